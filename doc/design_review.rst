@@ -1,0 +1,119 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had only the
+specification and the plan. They worked cases through it by hand, and each
+finding was checked against the plan, the kit and the sign-off tool before the
+plan was changed. A second review of the plan followed (rows S1 to S3). The
+table keeps each failing case, its severity, the fix, and the test or run that
+covers it. A row whose part is not built yet names the part and stands in
+``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Row
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+   * - R1
+     - The match fixes g_m1 = (R_s - R_lg)/(w0^2 L_s (L_g + L_s)). With L_g 8 nH,
+       L_s 0.8 nH and 7 mA, M1 sits at g_m/I_D 3.3 and leaves V_DS 0.28 V
+       against V_DSAT 0.24 V at ss_cold. Without C_ex the input's real part is
+       about 128 ohm (S11 -7.2 dB).
+     - high
+     - L_s 0.4 to 0.5 nH, L_g 7 to 7.5 nH, C_ex about 0.4 pF, C_in of at least
+       5 pF counted in the resonance, M1 at 5.5 mA and g_m/I_D near 8, M2 at
+       g_m/I_D of at least 12.
+     - Project rows m1_headroom, m2_headroom and m6_headroom (supply bench,
+       every corner); locked rows s11 and s21.
+   * - R2
+     - The thesis's skin-effect ratios belong to the network
+       Rs0' || (Rs1' + jwLs1'). Put into Rs0 + (Rs1 || jwLs1) they give about
+       6 R_dc at high frequency and Q near 4 for coil_lg, and the
+       specification's own calculator tests still pass.
+     - high
+     - Exact equivalent scaled to R_dc: Rs1 = 0.375 R_dc and
+       Ls1 = 0.0914 Ls0/(1 + D_in/D_out).
+     - Calculator test: the emitted series branch equals the thesis's network
+       at 0.1, 2.44 and 10 GHz within 0.1 %.
+   * - R3
+     - Without TopMetal2's 3800 ppm/K the coils read too good at ss_hot
+       (coil_lg Q 9.7 instead of 8.8) and too lossy at ff_cold.
+     - medium
+     - Rs0 and Rs1 carry tc1 = 3.8e-3 about 27 C.
+     - Calculator test: R at DC at 85 C is 1.22 times its 27 C value within
+       1 %, from ngspice.
+   * - R4
+     - D_ground is unchecked and the substrate depth uncapped. Q moves from 12
+       to 20 between D_ground 50 and 1000 um, and 5000 um would be accepted.
+     - medium
+     - D_ground is a deliberate value for each coil, the depth is capped at a
+       stated substrate thickness, and undrawable geometries are refused by
+       coil and field.
+     - Calculator tests, one case each in tests/cases/.
+   * - R5
+     - The tank and follower share of the noise figure was two to three times
+       too low. With the first plan's coils the sum reached 4.4 to 4.7 dB at
+       ss_hot.
+     - high
+     - With R1's L_s the budget is 0.6 dB for tank and follower. Typical target
+       2.8 dB, every corner 3.8 dB.
+     - Locked row nf (noise bench, every corner). The model's noise
+       contributions come with the model, which is not built yet.
+   * - R6
+     - The IIP3 rule was misstated. The input stage, not the follower, sets the
+       intercept.
+     - medium
+     - IIP3 = OIP3 into 50 ohm - S21, both stages cascaded at the source. Input
+       stage at least -3 dBm (g_m/I_D at most 9), follower OIP3 at least
+       +12 dBm.
+     - Locked row iip3 (model, not built yet, listed in signoff/pending).
+   * - R7
+     - M6 mirrored from VB inherits M1's overdrive and leaves 0.06 V of margin
+       at ss_cold, and V(IBIAS) near VDD leaves the chip's current source no
+       compliance.
+     - medium
+     - M6 takes its gate from its own diode leg (VB6). V(IBIAS) at most
+       VDD - 0.3 V.
+     - Project rows m6_headroom and ibias_compliance (supply bench, every
+       corner).
+   * - R8
+     - lna_tank had no VSS port, so the rppd body would land on a signal net in
+       the schematic and on the substrate in the layout.
+     - medium
+     - lna_tank has TANK, VDD and VSS. Every block with an rppd has VSS.
+     - Netlists. LVS of the drawn core will follow the layout.
+   * - R9
+     - Claimed: the core's analog configuration would fail the lock check
+       without a locked limits file of its name.
+     - none
+     - Wrong. The lock check asks for a locked file of the configuration's
+       name only where one exists.
+     - None needed.
+   * - S1
+     - The benches gave VDD a 1 nH bond wire and VSS none. With 1 nH on VSS
+       the follower's output current moves the on-chip ground in series with
+       M1's input loop, and K falls near 0.9.
+     - high
+     - Every bench returns VSS to the board ground through 1 nH and 0.2 ohm,
+       like VDD, with both RF ports referred to the board side. The port table
+       states that bound.
+     - benches/board.spice in every bench; locked rows rollett_k, s11, s21.
+   * - S2
+     - Ls0 came from the surrounding square, since 1.21 times an octagon's
+       perimeter (3.31 D) is 4.0 D. A 5-turn coil of 300/150 um read 8.0 nH
+       where the octagon's current-sheet expression gives 7.4 nH.
+     - medium
+     - Octagon coefficients in the self and mutual terms.
+     - Calculator test: Ls0 within 5 % of the octagon current-sheet expression
+       for a small and a large coil.
+   * - S3
+     - A large D_ground needs long leads to the core, which no netlist held.
+       Two 500 um leads add 0.37 nH to coil_ls and cost 2.4 dB of gain.
+     - medium
+     - Each coil's leads are part of its model (R and L), and D_ground may not
+       exceed the lead length, where the core's own substrate ties are.
+     - Calculator tests: lead share of R and L, and the refusal case.

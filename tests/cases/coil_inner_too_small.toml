@@ -1,0 +1,20 @@
+# Inner diameter too small to reach the inner end
+# expect: coil_lg inner_diameter
+
+[coil_lg]
+turns = 5.5
+width = 12.0
+spacing = 5.0
+inner_diameter = 20.0
+ground_distance = 200.0
+lead_length = 200.0
+lead_width = 20.0
+
+[coil_ls]
+turns = 2.0
+width = 15.0
+spacing = 5.0
+inner_diameter = 48.0
+ground_distance = 40.0
+lead_length = 40.0
+lead_width = 15.0
