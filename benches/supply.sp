@@ -22,7 +22,7 @@ vm2s m2s 0 0
 vm6d m6d 0 0
 vm6g m6g 0 0
 vbulk bulk 0 0
-xm1 m1d m1g m1s bulk sg13_lv_nmos w=5u l=0.13u ng=1
+xm1 m1d m1g m1s bulk sg13_lv_nmos w=2.3u l=0.13u ng=1
 xm2 m2d m2g m2s bulk sg13_lv_nmos w=5u l=0.13u ng=1
 xm6 m6d m6g bulk bulk sg13_lv_nmos w=5u l=0.13u ng=1
 

@@ -98,22 +98,25 @@ covers it. A row whose part is not built yet names the part and stands in
        the follower's output current moves the on-chip ground in series with
        M1's input loop, and K falls near 0.9.
      - high
-     - Every bench returns VSS to the board ground through 1 nH and 0.2 ohm,
-       like VDD, with both RF ports referred to the board side. The port table
-       states that bound.
-     - benches/board.spice in every bench; locked rows rollett_k, s11, s21.
+     - Held. The first assembled amplifier gave K = -0.91 at 1.02 GHz. The
+       decoupling is now damped (60 pF with 118 ohm), and the port table
+       bounds VSS at 0.5 nH and 0.1 ohm. Every bench returns VSS through that
+       bound, with both RF ports referred to the board ground.
+     - Locked rows rollett_k, s11 and s21 at every corner; project row
+       rollett_k_single_vss_wire holds K above 1 with one 1 nH VSS wire.
    * - S2
      - Ls0 came from the surrounding square, since 1.21 times an octagon's
        perimeter (3.31 D) is 4.0 D. A 5-turn coil of 300/150 um read 8.0 nH
        where the octagon's current-sheet expression gives 7.4 nH.
      - medium
-     - Octagon coefficients in the self and mutual terms.
+     - Held. The self terms and the M+ and M- mutual terms are summed over the
+       drawn octagon's own sides.
      - Calculator test: Ls0 within 5 % of the octagon current-sheet expression
        for a small and a large coil.
    * - S3
      - A large D_ground needs long leads to the core, which no netlist held.
        Two 500 um leads add 0.37 nH to coil_ls and cost 2.4 dB of gain.
      - medium
-     - Each coil's leads are part of its model (R and L), and D_ground may not
-       exceed the lead length, where the core's own substrate ties are.
+     - Held. Each coil's leads are part of its model (R and L), and D_ground
+       may not exceed the lead length, where the core's own substrate ties are.
      - Calculator tests: lead share of R and L, and the refusal case.

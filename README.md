@@ -1,0 +1,88 @@
+# mazecoil-lna
+
+A 2.44 GHz low-noise amplifier for the 2.40 to 2.48 GHz receive path of a Wi-Fi and Bluetooth transceiver, on IHP SG13G2 at 1.2 V. An inductively degenerated cascode drives an LC tank, and a source follower drives the 50 ohm output through a series capacitor. Every coil is a frequency-independent spiral equivalent circuit that the project's Python calculator (`mazecoil`) writes from the coil's drawn geometry, so the match and the gain already carry each coil's oxide capacitance, substrate loss and skin effect.
+
+```
+                                 VDD                          VDD
+                                  |                            |
+                       coil_ld || C_t || R_t                   |
+                                  |                            |
+                                TANK -------- R_g ------------ M5  follower
+                                  |                            |
+                                 M2  cascode, gate at VDD      +---||--- OUT = RFOUT -> 50 ohm
+                                  |                            |  C_out
+ RFIN --+-- coil_lg -- IN --||-- GATE -- M1                    M6  sink, gate at VB6
+        = C_pad          C_in     |       |                    |
+                        R_b1 -- VB      DEGEN -- coil_ls --- VSS
+```
+
+The match resonates C_pad, coil_lg, C_in and M1's gate capacitance (topped up by C_ex from gate to source) at 2.44 GHz, and coil_ls sets the real part. The reference current enters at IBIAS into a diode of M1's unit fingers (ratio 28), and a second diode leg, fed through a PMOS turn-around, sets M6's gate at a lower overdrive than M1's.
+
+## Ports
+
+| Port | Use |
+|---|---|
+| RFIN | RF input from a 50 ohm source, through the pad (100 fF) |
+| RFOUT | RF output into 50 ohm, DC-free (100 fF pad) |
+| IBIAS | 200 uA reference current pushed in from VDD by the chip's bias generator. Its pin voltage stays at least 0.3 V below VDD. |
+| VDD | 1.2 V (1.08 to 1.32 V), through at most 1 nH and 0.2 ohm of bond wire |
+| VSS | ground and substrate, through at most 0.5 nH and 0.1 ohm to the board ground (two bond wires or the exposed pad) |
+
+Every bench uses these bounds (benches/board.spice), with both RF ports referred to the board ground. One project row also holds K above 1 with a single 1 nH VSS bond wire.
+
+## Results
+
+All figures below come from `signoff run signoff/lna.toml` on the schematic netlists (transistors, kit resistors and capacitors, estimated wire loads, coils from the calculator). None is from an extracted layout yet. Corners are tt (1.2 V, 27 C), ss_hot (1.08 V, 85 C), ss_cold (1.08 V, -40 C) and ff_cold (1.32 V, -40 C), each with the kit's resistor and capacitor corner and the coil parameters.
+
+| Figure | Limit | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|---|
+| S21 at 2.44 GHz | at least 11 dB | 15.0 dB | 12.5 dB | 14.9 dB | 16.9 dB |
+| NF, worst over the band, 290 K source | at most 4.5 dB | 1.96 dB | 3.03 dB | 1.70 dB | 1.20 dB |
+| S11, worst over the band | at most -8 dB | -13.7 dB | -17.2 dB | -16.5 dB | -11.4 dB |
+| Rollett K, least over 0.1 to 10 GHz | above 1 | 1.62 | 1.63 | 1.61 | 1.39 |
+| K with one 1 nH VSS wire | above 1 | 1.15 | 1.34 | 1.10 | 1.04 |
+| Supply current with IBIAS | at most 16 mA at tt | 12.6 mA | | | |
+| V_DS - V_DSAT of M1 | at least 0.1 V | 0.40 V | 0.27 V | 0.24 V | 0.53 V |
+| V_DS - V_DSAT of M6 | at least 0.1 V | 0.40 V | 0.28 V | 0.27 V | 0.53 V |
+| VDD - V(IBIAS) | at least 0.3 V | 0.52 V | 0.37 V | 0.32 V | 0.67 V |
+
+Over ten mismatch samples of the bias at tt, S21 stays between 14.7 and 15.2 dB and the supply current between 11.6 and 13.4 mA (same run).
+
+IIP3 and the model's agreement with the transistors come from the Python model, which is not built yet. The core is not drawn or extracted yet. Both are listed in `signoff/pending`.
+
+## Coils
+
+`python3 -m mazecoil coils coils/coils.toml` writes coils/coil_lg.spice, coil_ls.spice and coil_ld.spice from coils/coils.toml and prints the table below (tt, 27 C, leads included).
+
+| Coil | Turns | Width / spacing | D_in / D_out | D_ground | L at 2.44 GHz | R at DC | Peak Q at | Q at 2.44 GHz |
+|---|---|---|---|---|---|---|---|---|
+| coil_lg | 5.5 | 12 / 5 um | 117 / 294 um | 200 um | 7.24 nH | 3.71 ohm | 15.2 at 3.19 GHz | 14.6 |
+| coil_ls | 2 | 15 / 5 um | 52 / 122 um | 40 um | 0.45 nH | 0.49 ohm | 64 at 27.7 GHz | 10.8 |
+| coil_ld | 5.5 | 5 / 2 um | 52 / 125 um | 40 um | 3.10 nH | 3.78 ohm | 21.7 at 10.5 GHz | 9.3 |
+
+Each coil is an octagonal spiral on TopMetal2. Its series branch is Rs0 + jwLs0 + (Rs1 || jwLs1), with Ls0 summed side by side over the drawn octagon (self terms and the M+ and M- mutual terms). The oxide capacitance covers D_out^2 - D_in^2, and the substrate branch reaches a depth of D_ground + (D_out - D_in)/2, capped at the 750 um substrate. Element values are expressions of the corner parameters tm2_rsheet and sub_rho, and the metal resistances carry TopMetal2's 3800 ppm/K. The leads to the core are part of each model, and D_ground may not exceed the lead length, because the core's own substrate ties sit at the leads' far end. A geometry that is missing, unreadable or cannot be drawn is refused with the coil and field named, and nothing is written.
+
+## Sign-off
+
+The project needs `signoff`, the sign-off command installed on the machine (`signoff help`). It runs the benches at every corner and over mismatch, holds each figure to the specification's locked limits, and plants the faults listed in signoff/lna.toml. Only a last line of SIGNOFF PASS is signed off. While `signoff/pending` lists open items, the verdict is SIGNOFF OPEN.
+
+## Commands
+
+| Command | What it does |
+|---|---|
+| `make` | writes the coils and runs the sparam, noise and supply benches at tt, then prints a table of results |
+| `make test` | runs the calculator's tests, prints `signoff/pending`, then `signoff run` on each configuration in signoff/ |
+
+`make gmid` writes the gm/ID table of sg13_lv_nmos (netlist/gmid_sg13_lv_nmos_tt.txt) that the device comments cite. CI (`.ci/run`) installs what it uses and calls `make test`.
+
+## Files
+
+| Folder | Contents |
+|---|---|
+| netlist/ | one block a file: lna_input, lna_bias, lna_tank, lna_buffer, the core lna_core and the top lna |
+| coils/ | coil geometries and the generated coil subcircuits |
+| mazecoil/ | the coil calculator |
+| benches/ | ngspice decks: sparam, noise, supply, and the board they share |
+| signoff/ | the locked limits, the configuration and the pending list |
+| tests/ | calculator tests, refusal cases and planted faults |
+| doc/ | design review table and design notes |

@@ -1,0 +1,28 @@
+# Design notes
+
+Each failure met while the amplifier was built, with its cause and fix. Figures are from `signoff sim signoff/lna.toml BENCH --corner CORNER` on the schematic, or from a copy of that run's deck with the one change named.
+
+## K below 1 near 1 GHz with a VSS bond wire
+
+The first assembled amplifier, with 15 pF of undamped decoupling in the core and 1 nH on both VDD and VSS, gave K = -0.91 at 1.02 GHz at tt (sparam bench). With VSS ideal the same circuit gave K = 1.87, so the cause is the VSS return. The decoupling and the two bond wires resonate near 1 GHz, the on-chip ground then floats, and the follower's output current moves it in series with M1's input loop. More capacitance (60 pF) only moved the dip to about 0.5 GHz.
+
+The fix has two parts. The decoupling is now 60 pF in series with 118 ohm of rppd, which damps the resonance and keeps VDD and VSS apart in the band, so the output current returns mostly through the VDD wire. The port table bounds VSS at 0.5 nH and 0.1 ohm (two bond wires or the exposed pad). With both, K is 1.62 at tt and 1.39 at ff_cold. A single 1 nH VSS wire still leaves K at 1.04 to 1.34 over the corners, and the project row rollett_k_single_vss_wire holds that case.
+
+## S21 of 11.8 dB at tt
+
+The tank's R_t was first chosen for 56 mS of input-stage transconductance from the source EMF. The input stage gives about 40 mS, and the VSS return takes some gain as well, so the whole amplifier gave 11.8 dB at tt. R_t went from 126 ohm to 200 ohm, which gives 15.0 dB at tt and 12.5 to 16.9 dB over the corners, with S11 at -13.7 dB at tt and K unchanged.
+
+## Gain lost through M6's gate
+
+With only the 10 kohm bias feed on VB6, the 0.24 pF gate-drain overlap of M6 couples the output onto its own gate, and M6 then sinks part of the signal current. In the buffer's block fixture the follower's gain fell from 0.55 to 0.42 (about 2.4 dB). A 12 pF cap_cmim from VB6 to VSS beside M6 holds its gate at RF.
+
+## Ls0 read for the surrounding square
+
+The equivalent square of 1.21 times an octagon's wire length is the square around the octagon, since an octagon's perimeter is 3.31 times its width across flats. That read Ls0 about 8 % high. The calculator now sums the self terms and the M+ and M- mutual terms over the drawn octagon's own sides. A test holds Ls0 within 5 % of the octagon current-sheet expression for a small and a large coil, and the coils fall within 3 % of it.
+
+## Thin margins to watch
+
+- VDD - V(IBIAS) is 0.32 V at ss_cold against the 0.3 V bound, set by M_b's V_GS at the mirror's current density.
+- S11 is -11.4 dB at ff_cold. M2's g_m/g_ds is only about 13 at L = 0.13 um, so the input follows the tank's impedance, and the fast corner's higher gain moves the match.
+- Over ten mismatch samples the supply current spreads from 11.6 to 13.4 mA, because M_b is only two fingers of M1's 2.3 um.
+- The rppd model prints "voltage is greater than specified by vmax" at the operating point of the resistors with their body at VSS and both ends near VDD. Every run converges.
