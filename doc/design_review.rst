@@ -37,15 +37,15 @@ covers it. A row whose part is not built yet names the part and stands in
      - high
      - Exact equivalent scaled to R_dc: Rs1 = 0.375 R_dc and
        Ls1 = 0.0914 Ls0/(1 + D_in/D_out).
-     - Calculator test: the emitted series branch equals the thesis's network
-       at 0.1, 2.44 and 10 GHz within 0.1 %.
+     - test_series_branch_equals_thesis_network: the emitted series branch
+       equals the thesis's network at 0.1, 2.44 and 10 GHz within 0.1 %.
    * - R3
      - Without TopMetal2's 3800 ppm/K the coils read too good at ss_hot
        (coil_lg Q 9.7 instead of 8.8) and too lossy at ff_cold.
      - medium
      - Rs0 and Rs1 carry tc1 = 3.8e-3 about 27 C.
-     - Calculator test: R at DC at 85 C is 1.22 times its 27 C value within
-       1 %, from ngspice.
+     - test_dc_resistance_follows_temperature: R at DC at 85 C is 1.22 times
+       its 27 C value within 1 %, from ngspice.
    * - R4
      - D_ground is unchecked and the substrate depth uncapped. Q moves from 12
        to 20 between D_ground 50 and 1000 um, and 5000 um would be accepted.
@@ -53,7 +53,8 @@ covers it. A row whose part is not built yet names the part and stands in
      - D_ground is a deliberate value for each coil, the depth is capped at a
        stated substrate thickness, and undrawable geometries are refused by
        coil and field.
-     - Calculator tests, one case each in tests/cases/.
+     - test_refused_geometry, one case each in tests/cases/, and
+       test_substrate_depth_is_capped.
    * - R5
      - The tank and follower share of the noise figure was two to three times
        too low. With the first plan's coils the sum reached 4.4 to 4.7 dB at
@@ -111,12 +112,13 @@ covers it. A row whose part is not built yet names the part and stands in
      - medium
      - Held. The self terms and the M+ and M- mutual terms are summed over the
        drawn octagon's own sides.
-     - Calculator test: Ls0 within 5 % of the octagon current-sheet expression
-       for a small and a large coil.
+     - test_ls0_against_current_sheet: Ls0 within 5 % of the octagon
+       current-sheet expression for a small and a large coil.
    * - S3
      - A large D_ground needs long leads to the core, which no netlist held.
        Two 500 um leads add 0.37 nH to coil_ls and cost 2.4 dB of gain.
      - medium
      - Held. Each coil's leads are part of its model (R and L), and D_ground
        may not exceed the lead length, where the core's own substrate ties are.
-     - Calculator tests: lead share of R and L, and the refusal case.
+     - test_leads_are_included, and the refusal case
+       coil_ground_beyond_lead in tests/cases/.

@@ -24,5 +24,6 @@ The equivalent square of 1.21 times an octagon's wire length is the square aroun
 
 - VDD - V(IBIAS) is 0.32 V at ss_cold against the 0.3 V bound, set by M_b's V_GS at the mirror's current density.
 - S11 is -11.4 dB at ff_cold. M2's g_m/g_ds is only about 13 at L = 0.13 um, so the input follows the tank's impedance, and the fast corner's higher gain moves the match.
+- M6 carries 5.5 mA at ss_cold and 7.3 mA at ff_cold instead of 6.5 mA, because its V_DS differs from the VB6 diode's. In the buffer's block fixture the follower's OIP3 into 50 ohm was +10.2 dBm at ss_cold (two-tone transient), short of the +12 dBm that the linearity budget gives it. The IIP3 row will judge the whole amplifier once the model exists.
 - Over ten mismatch samples the supply current spreads from 11.6 to 13.4 mA, because M_b is only two fingers of M1's 2.3 um.
 - The rppd model prints "voltage is greater than specified by vmax" at the operating point of the resistors with their body at VSS and both ends near VDD. Every run converges.
