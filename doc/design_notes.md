@@ -10,7 +10,7 @@ The fix has two parts. The decoupling is now 60 pF in series with 118 ohm of rpp
 
 ## S21 of 11.8 dB at tt
 
-The tank's R_t was first chosen for 56 mS of input-stage transconductance from the source EMF. The input stage gives about 40 mS, and the VSS return takes some gain as well, so the whole amplifier gave 11.8 dB at tt. R_t went from 126 ohm to 200 ohm, which gives 15.0 dB at tt and 12.5 to 16.9 dB over the corners, with S11 at -13.7 dB at tt and K unchanged.
+The tank's R_t was first chosen for 56 mS of input-stage transconductance from the source EMF. The input stage gives about 40 mS, and the VSS return takes some gain as well, so the whole amplifier gave 11.8 dB at tt. R_t went from 126 ohm to 200 ohm, which gives 15.0 dB at tt and 12.5 to 16.9 dB over the corners, with S11 at -13.7 dB at tt. The higher gain lowered K, to 1.27 at tt with 30 ohm of damping in the decoupling. The 118 ohm damping of the first note brings it to 1.62.
 
 ## Gain lost through M6's gate
 
@@ -18,7 +18,7 @@ With only the 10 kohm bias feed on VB6, the 0.24 pF gate-drain overlap of M6 cou
 
 ## Ls0 read for the surrounding square
 
-The equivalent square of 1.21 times an octagon's wire length is the square around the octagon, since an octagon's perimeter is 3.31 times its width across flats. That read Ls0 about 8 % high. The calculator now sums the self terms and the M+ and M- mutual terms over the drawn octagon's own sides. A test holds Ls0 within 5 % of the octagon current-sheet expression for a small and a large coil, and the coils fall within 3 % of it.
+The equivalent square of 1.21 times an octagon's wire length is the square around the octagon, since an octagon's perimeter is 3.31 times its width across flats. That read Ls0 about 8 % high. The calculator now sums the self terms and the M+ and M- mutual terms over the drawn octagon's own sides. A test holds Ls0 within 5 % of the octagon current-sheet expression for a small and a large coil, and the three coils fall within 3 % of it (calculator's own comparison, printed by `python3 -m pytest -s tests`).
 
 ## Thin margins to watch
 
