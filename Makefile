@@ -4,7 +4,7 @@ CONFIG := signoff/lna.toml
 BENCHES := sparam noise supply
 COILS := coils/coil_lg.spice coils/coil_ls.spice coils/coil_ld.spice
 
-.PHONY: all coils sims test pytest signoff gmid clean
+.PHONY: all coils sims test pytest signoff gmid crossings clean
 
 all: coils sims
 
@@ -37,6 +37,24 @@ signoff: coils
 	done
 
 test: pytest signoff
+
+# Run the benches once at each corner crossing, outside sign-off
+CROSSINGS := ss_cold ff_hot_low ss_fast_passives_cold ss_fast_passives_hot ff_slow_passives_cold ff_slow_passives_hot
+
+crossings: coils
+	@mkdir -p build/crossings
+	@for corner in $(CROSSINGS); do \
+		for bench in $(BENCHES); do \
+			echo "signoff sim benches/crossings.toml $$bench --corner $$corner --samples 0 --schematic"; \
+			signoff sim benches/crossings.toml $$bench --corner $$corner --samples 0 --schematic \
+				> build/crossings/$$bench.$$corner.txt 2>&1 || exit 1; \
+			grep -E "^(row|$$bench )" build/crossings/$$bench.$$corner.txt; \
+		done; \
+	done
+	@echo "signoff sim benches/crossings.toml supply --corner ss_cold --samples 10 --schematic"
+	@signoff sim benches/crossings.toml supply --corner ss_cold --samples 10 --schematic \
+		> build/crossings/supply.ss_cold.mismatch.txt 2>&1
+	@grep -E "^(row|supply )" build/crossings/supply.ss_cold.mismatch.txt
 
 gmid:
 	$(PYTHON) scripts/gmid_table.py

@@ -25,6 +25,17 @@ echo "s21_db = $&s21_db"
 echo "s11_max_db = $&s11_max_db"
 echo "s21_min_band_db = $&s21_min_band_db"
 
+* centres of the match and the gain
+sp lin 181 2.0e9 2.9e9
+let s11db = db(s_1_1)
+let s21db = db(s_2_1)
+meas sp s11_min_freq min_at s11db
+meas sp s21_peak_freq max_at s21db
+let s11_min_freq_ghz = s11_min_freq / 1e9
+let s21_peak_freq_ghz = s21_peak_freq / 1e9
+echo "s11_min_freq_ghz = $&s11_min_freq_ghz"
+echo "s21_peak_freq_ghz = $&s21_peak_freq_ghz"
+
 * stability, Rollett K and the mu factor
 sp dec 200 1e8 1e10
 let delta = s_1_1*s_2_2 - s_1_2*s_2_1

@@ -12,7 +12,7 @@ xmpd TURN TURN VDD VDD sg13_lv_pmos w=20u l=0.3u ng=10 ; 5 uA/um, V_SG 0.61 V at
 xmpo DIODE6 TURN VDD VDD sg13_lv_pmos w=22u l=0.3u ng=11 ; ratio 11/10 for 108 uA
 
 * VB6 diode and filter
-xm6d DIODE6 DIODE6 VSS VSS sg13_lv_nmos w=10u l=0.13u ng=2 ; two of M6's 5 um fingers, ratio 60 for 6.5 mA
+xm6d DIODE6 DIODE6 VSS VSS sg13_lv_nmos w=3u l=0.13u ng=1 ; one of M6's 3 um fingers, ratio 60 for 6.5 mA
 xrf6 DIODE6 VB6 VSS rppd w=0.5u l=20u ; 10.4 kohm, filters the diode noise that M6 multiplies by 60
 xcb6 VB6 VSS cap_cmim w=36u l=36u ; 2 pF, holds M6's gate at RF
 .ends lna_bias

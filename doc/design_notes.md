@@ -20,6 +20,18 @@ With only the 10 kohm bias feed on VB6, the 0.24 pF gate-drain overlap of M6 cou
 
 The equivalent square of 1.21 times an octagon's wire length is the square around the octagon, since an octagon's perimeter is 3.31 times its width across flats. That read Ls0 about 8 % high. The calculator now sums the self terms and the M+ and M- mutual terms over the drawn octagon's own sides. A test holds Ls0 within 5 % of the octagon current-sheet expression for a small and a large coil, and the three coils fall within 3 % of it (calculator's own comparison, printed by `python3 -m pytest -s tests`).
 
+## Match and tank off centre
+
+At tt the schematic's S11 minimum sat at 2.58 GHz and its S21 peak at 2.365 GHz (sparam bench, which now prints s11_min_freq_ghz and s21_peak_freq_ghz), so the band lay on the skirt of the match and S11 was only -11.4 dB at ff_cold. C_ex went from 15.2 um to 17.3 um a side and C_t from 21.3 um to 17.6 um, which puts both within 40 MHz of 2.44 GHz at tt. The higher tank frequency dropped S21 at ss_hot to 11.85 dB, so R_t went from 3.6 um to 4.4 um long (240 ohm typical), which gives 12.5 dB there.
+
+## K with one 1 nH VSS wire once the rails were loaded
+
+With the decoupling's bottom plate moved to VSS, the 100 fF of VDD-VSS wire load added and the match centred, K with one 1 nH VSS wire fell to 0.73 at ff_cold, at 4.47 GHz, where S12 had risen to -18.6 dB. Sweeping the damping resistor from 30 to 470 ohm made it worse, and even an ideal VDD wire gave only 0.93, so the supply was not the cause. The follower's 600 um of M6 drain loads SOURCE with its junction capacitance to VSS, and the output's signal current then returns through the VSS wire, which M1's input loop shares. Halving M5 made it worse (0.93). M6 is now 180 um at 36 uA/um, in 3 um fingers, and K with the 1 nH wire is 1.14 at ff_cold and 1.06 at slow transistors with fast passives (doc/crossings.md).
+
+## Supply current spread from one diode finger
+
+The VB6 diode is one of M6's 3 um fingers, ratio 60, so its mismatch reaches the follower's current in full. Over ten mismatch samples at ss_cold the supply current spreads from 8.81 to 11.09 mA (`make crossings`). The spread stays well inside the 16 mA limit, and M6 keeps 0.19 V of margin at the low end.
+
 ## Thin margins to watch
 
 - VDD - V(IBIAS) is 0.32 V at ss_cold against the 0.3 V bound, set by M_b's V_GS at the mirror's current density.
