@@ -11,13 +11,10 @@ xm6b SOURCE VB6 VSS VSS sg13_lv_nmos w=90u l=0.13u ng=30
 * Bypass VB6 at M6. Its 0.24 pF of gate-drain overlap would otherwise couple the output
 * onto VB6, and M6 would then sink part of the signal current (2.4 dB of gain lost with
 * only the bias diode on VB6).
-xcb VB6 VSS cap_cmim w=90u l=90u  ; 12 pF, 5 ohm at 2.44 GHz
+xcba VB6 VSS cap_cmim w=63.6u l=63.6u  ; both 12 pF, 5 ohm at 2.44 GHz, in two plates under the kit's largest MIM area
+xcbb VB6 VSS cap_cmim w=63.6u l=63.6u
 
 * output coupling, bottom plate on the driven source
 xco OUT SOURCE cap_cmim w=63u l=63u  ; 6 pF, 11 ohm at 2.44 GHz
-
-* estimated wire loads
-xcg GATE VSS cparasitic c=20f
-xcs SOURCE VSS cparasitic c=50f
 
 .ends lna_buffer

@@ -10,8 +10,9 @@ xbuffer TANK VB6 OUT VDD VSS lna_buffer
 * DAMP would add about 0.3 pF to the substrate across the damping, and K with
 * one VSS bond wire would fall below 1.
 xdamp VDD DAMP VSS rppd w=5u l=2u ; 118 ohm: damps the bond-wire resonance and keeps VDD and VSS apart in the band, which holds K
-xdecap DAMP VSS cap_cmim w=200u l=200u ; 60 pF: supply resonance with the bond wires below 1 GHz
-
-* rail overlap and wells, estimated until the core is extracted
-xcrail VDD VSS cparasitic c=100f
+* 18 pF in three plates, each under the kit's largest MIM area. 60 pF gave K only
+* 0.01 higher with one 1 nH VSS wire, because the 118 ohm sets the damping.
+xdecap1 DAMP VSS cap_cmim w=64u l=64u
+xdecap2 DAMP VSS cap_cmim w=64u l=64u
+xdecap3 DAMP VSS cap_cmim w=64u l=64u
 .ends lna_core

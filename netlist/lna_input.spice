@@ -10,11 +10,6 @@ xm2b TANK VDD CASCODE VSS sg13_lv_nmos w=320u l=0.13u ng=64
 
 * match and gate bias
 xcin IN GATE cap_cmim w=64u l=64u ; 6.1 pF in the resonance, above 5 pF because a smaller C_in lowers the real part of the match
-xcex GATE DEGEN cap_cmim w=17.3u l=17.3u ; 0.45 pF, brings C_gs to resonance with coil_lg and coil_ls at 2.44 GHz
+xcex GATE DEGEN cap_cmim w=20u l=15u ; 0.45 pF, brings C_gs to resonance with coil_lg and coil_ls at 2.44 GHz
 xrb1 VB GATE VSS rppd w=0.5u l=24u ; 12.6 kohm typ and 11.3 kohm at bcs, so its noise stays near 0.1 dB
-
-* Wire loads are estimates until the core is extracted.
-xcwg GATE VSS cparasitic c=20f
-xcwd DEGEN VSS cparasitic c=30f
-xcwt TANK VSS cparasitic c=30f
 .ends lna_input

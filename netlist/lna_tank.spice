@@ -10,7 +10,4 @@
 xct VDD TANK cap_cmim w=17.6u l=17.6u  ; 0.46 pF: with coil_ld 3.05 nH, 0.37 pF of M2 drain and 0.3 pF of follower input, 2.44 GHz; bottom plate on TANK, so it adds no VDD-VSS capacitance
 xrt TANK VDD VSS rppd w=5u l=4.4u  ; 240 ohm typ
 
-* estimated wire load
-xcw TANK VSS cparasitic c=30f
-
 .ends lna_tank

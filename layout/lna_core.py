@@ -1,0 +1,386 @@
+# LNA core layout
+#
+# Run with KLAYOUT_PATH set to the kit's klayout folder:
+#   klayout -zz -rd gds=build/gds/lna_core.gds -r layout/lna_core.py
+# Lengths are in um. Every device is a kit PCell (library SG13_dev).
+
+import pya
+
+GDS = globals().get("gds", "build/gds/lna_core.gds")
+
+layout = pya.Layout()
+layout.dbu = 0.001
+top = layout.create_cell("lna_core")
+library = pya.Library.library_by_name("SG13_dev")
+if library is None:
+    raise SystemExit("layout: the kit's PCell library SG13_dev is not loaded (KLAYOUT_PATH)")
+
+LAYERS = {
+    "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "pSD": (14, 0), "NWell": (31, 0),
+    "Metal1": (8, 0), "Via1": (19, 0), "Metal2": (10, 0), "Via2": (29, 0), "Metal3": (30, 0),
+    "Via3": (49, 0), "Metal4": (50, 0), "Via4": (66, 0), "Metal5": (67, 0), "TopVia1": (125, 0),
+    "TopMetal1": (126, 0), "TopVia2": (133, 0), "TopMetal2": (134, 0),
+}
+METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2"]
+# cut between METALS[i] and METALS[i + 1]: name, size, space, enclosure by both metals
+CUTS = [("Via1", 0.19, 0.29, 0.05), ("Via2", 0.19, 0.29, 0.05), ("Via3", 0.19, 0.29, 0.05),
+        ("Via4", 0.19, 0.29, 0.05), ("TopVia1", 0.42, 0.42, 0.42), ("TopVia2", 0.9, 1.06, 0.5)]
+
+
+def index(name):
+    return layout.layer(*LAYERS[name])
+
+
+def box(name, x1, y1, x2, y2):
+    top.shapes(index(name)).insert(pya.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
+    return (min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2))
+
+
+def cuts(name, x1, y1, x2, y2, size, space):
+    pitch = size + space
+    columns = max(1, int((x2 - x1 + space) / pitch + 1e-6))
+    rows = max(1, int((y2 - y1 + space) / pitch + 1e-6))
+    x0 = round((x1 + x2 - columns * pitch + space) / 2, 3)
+    y0 = round((y1 + y2 - rows * pitch + space) / 2, 3)
+    for column in range(columns):
+        for row in range(rows):
+            x, y = x0 + column * pitch, y0 + row * pitch
+            box(name, x, y, x + size, y + size)
+
+
+def via(x1, y1, x2, y2, lower, upper):
+    # Stack cuts from metal `lower` up to metal `upper` over the box, metal on every level.
+    first, last = METALS.index(lower), METALS.index(upper)
+    for level in range(first, last + 1):
+        box(METALS[level], x1, y1, x2, y2)
+    for level in range(first, last):
+        name, size, space, enclosure = CUTS[level]
+        cuts(name, x1 + enclosure, y1 + enclosure, x2 - enclosure, y2 - enclosure, size, space)
+
+
+def label(metal, x1, y1, x2, y2, text):
+    layer, _ = LAYERS[metal]
+    pin = layout.layer(layer, 2)
+    top.shapes(index(metal)).insert(pya.DBox(x1, y1, x2, y2))
+    top.shapes(pin).insert(pya.DBox(x1, y1, x2, y2))
+    top.shapes(pin).insert(pya.DText(text, pya.DTrans(pya.DVector((x1 + x2) / 2, (y1 + y2) / 2))))
+
+
+def pcell(name, x, y, **parameters):
+    cell = layout.create_cell(name, "SG13_dev", parameters)
+    if cell is None:
+        raise SystemExit(f"layout: PCell {name} did not build")
+    top.insert(pya.DCellInstArray(cell.cell_index(), pya.DTrans(pya.DVector(x, y))))
+    return cell
+
+
+def shapes(cell, name, x, y):
+    found = []
+    for shape in cell.shapes(index(name)).each():
+        if shape.is_box() or shape.is_polygon():
+            b = shape.dbbox()
+            found.append((round(b.left + x, 3), round(b.bottom + y, 3), round(b.right + x, 3), round(b.top + y, 3)))
+    return sorted(set(found))
+
+
+def mos(x, y, width, fingers, length=0.13, kind="nmos"):
+    """Place a transistor and strap it: gate bar on top, source bar below, drain bar across."""
+    finger = round(width / fingers, 3)
+    cell = pcell(kind, x, y, w=f"{width:g}u", l=f"{length:g}u", ng=fingers)
+    right = max(a[2] for a in shapes(cell, "Activ", x, y))
+    strips = [s for s in shapes(cell, "Metal1", x, y) if s[3] - s[1] > 0.5]
+    polys = shapes(cell, "GatPoly", x, y)
+    sources, drains = strips[0::2], strips[1::2]
+    top_y = y + finger
+
+    # source strips run down to a bar on Metal1 and Metal2
+    for s in sources:
+        box("Metal1", s[0], y - 0.7, s[2], y)
+    source = (x + 0.07, y - 1.7, right - 0.07, y - 0.7)
+    box("Metal1", *source)
+    via(source[0], source[1], source[2], source[3], "Metal1", "Metal2")
+
+    # drain strips widen for a column of Via1 under the drain bar
+    for d in drains:
+        middle = (d[0] + d[2]) / 2
+        box("Metal1", middle - 0.145, y + 0.1, middle + 0.145, top_y - 0.1)
+        cuts("Via1", middle - 0.095, y + 0.15, middle + 0.095, top_y - 0.15, 0.19, 0.29)
+    drain = (drains[0][0] - 0.1, y + 0.1, drains[-1][2] + 0.1, top_y - 0.1)
+    box("Metal2", *drain)
+
+    # poly bar joins the fingers above the active area
+    left, right = polys[0][0], polys[-1][2]
+    if right - left < 0.5:
+        left, right = (left + right) / 2 - 0.25, (left + right) / 2 + 0.25
+    box("GatPoly", left, top_y + 0.18, right, top_y + 0.58)
+    cuts("Cont", left + 0.07, top_y + 0.3, right - 0.07, top_y + 0.46, 0.16, 0.2)
+    box("Metal1", left, top_y + 0.25, right, top_y + 0.58)
+    gate = (left, top_y + 0.27, right, top_y + 0.56)
+    box("Metal2", *gate)
+    cuts("Via1", left + 0.05, top_y + 0.32, right - 0.05, top_y + 0.51, 0.19, 0.29)
+    return {"g": gate, "s": source, "d": drain, "x1": x, "x2": right}
+
+
+def ptap(x1, y1, x2, y2):
+    pcell("ptap1", x1, y1, w=f"{x2 - x1:g}u", l=f"{y2 - y1:g}u")
+
+
+def ntap(x1, y1, x2, y2):
+    pcell("ntap1", x1, y1, w=f"{x2 - x1:g}u", l=f"{y2 - y1:g}u")
+
+
+def mim(x, y, width, height=None):
+    """cap_cmim with its MIM corner at (x, y): returns the MIM box and the bottom plate (Metal5)."""
+    height = height or width
+    pcell("cmim", x, y, w=f"{width:g}u", l=f"{height:g}u")
+    return (x, y, x + width, y + height), (x - 0.6, y - 0.6, x + width + 0.6, y + height + 0.6)
+
+
+def rppd(x, y, width, length):
+    """Vertical rppd: returns the lower and upper Metal1 heads."""
+    pcell("rppd", x, y, w=f"{width:g}u", l=f"{length:g}u")
+    return (x + 0.02, y - 0.43, x + width - 0.02, y - 0.13), (x + 0.02, y + length + 0.13, x + width - 0.02, y + length + 0.43)
+
+
+WIDTH, HEIGHT = 372.0, 146.0
+
+# substrate ring
+ptap(0, 0, WIDTH, 2)
+ptap(0, HEIGHT - 2, WIDTH, HEIGHT)
+ptap(0, 2.6, 2, HEIGHT - 2.6)
+ptap(WIDTH - 2, 2.6, WIDTH, HEIGHT - 2.6)
+for x in (0.3, WIDTH - 1.7):
+    box("Metal1", x, 1, x + 1.4, HEIGHT - 1)
+
+# input capacitor C_in, IN from the left edge
+box("TopMetal1", 0, 30, 14, 46)
+label("TopMetal1", 0, 30, 2, 46, "IN")
+cin, cin_plate = mim(6, 5, 64)
+
+# substrate rows beside M1 and M2, strapped to the left edge on their own
+ptap(4, 72, 76, 73)
+ptap(4, 98, 76, 99)
+box("Metal1", 1, 72.1, 4.5, 72.9)
+box("Metal1", 1, 98.1, 4.5, 98.9)
+label("Metal1", 0.3, 72.1, 1.7, 72.9, "VSS")
+
+# M1 in two halves with the bias mirror between, a dummy at each end
+row1 = 76.5
+dummy_left = mos(6.0, row1, 2.3, 1)
+m1a = mos(7.81, row1, 64.4, 28)
+mb = mos(23.39, row1, 4.6, 2)
+mn = mos(25.71, row1, 2.3, 1)
+m1b = mos(27.52, row1, 64.4, 28)
+dummy_right = mos(43.10, row1, 2.3, 1)
+for device in (dummy_left, dummy_right):
+    box("Metal2", device["d"][0], device["s"][1], device["d"][2], device["g"][3])
+for device in (dummy_left, mb, mn, dummy_right):
+    box("Metal1", device["s"][0], 72.5, device["s"][2], device["s"][1] + 0.1)
+box("Metal2", mb["d"][0], mb["d"][1], mb["d"][2], mb["g"][3])
+
+# M2 directly above M1
+row2 = 91.0
+m2a = mos(6.0, row2, 320, 64)
+m2b = mos(39.94, row2, 320, 64)
+
+# CASCODE: short straps from M1's drains to M2's sources
+for x in (9.0, 13.0, 17.0, 21.0, 28.5, 32.5, 36.5, 40.5):
+    via(x, m1a["d"][1], x + 1, m1a["d"][3], "Metal2", "Metal3")
+    box("Metal3", x, m1a["d"][1], x + 1, m2a["s"][3])
+    via(x, m2a["s"][1], x + 1, m2a["s"][3], "Metal2", "Metal3")
+box("Metal3", 36.5, m2a["s"][1], 41.5, m2a["s"][3])
+
+# DEGEN: both halves of M1 to the left edge and to C_ex's bottom plate
+for device in (m1a, m1b):
+    via(device["s"][0] + 0.1, device["s"][1], device["s"][2] - 0.1, device["s"][3], "Metal2", "Metal4")
+box("Metal4", 0, 73.3, 68, 75.8)
+label("Metal4", 0, 73.3, 2, 75.8, "DEGEN")
+cex, cex_plate = mim(48, 73.5, 20, 15)
+via(48.5, 73.3, 67.5, 75.8, "Metal4", "Metal5")
+
+# GATE: M1's gate bars, C_in's bottom plate, C_ex's top plate and R_b1
+for x in (11.2, 15.2, 19.2, 30.7, 34.7, 38.7):
+    via(x, m1a["g"][1], x + 0.8, 80.9, "Metal2", "Metal4")
+box("Metal4", 7.8, 79.9, 80.0, 80.9)
+box("Metal5", 10, cin_plate[3] - 1, 16, 80.9)
+via(10, 79.9, 16, 80.9, "Metal4", "Metal5")
+via(69.6, 79.4, 73.2, 81.4, "Metal4", "TopMetal1")
+box("TopMetal1", 60, 79.4, 73.2, 81.4)
+rb1 = rppd(79, 78, 0.5, 24)
+box("Metal4", 79.0, 77.3, 80.0, 80.9)
+via(79.0, 77.47, 79.5, 77.97, "Metal1", "Metal4")
+
+# bias nets from the mirror, down under M1 and out along the gap between the bands
+tracks = {"IBIAS": 69.9, "VB": 70.7, "TURN": 71.5}
+box("Metal3", mb["d"][0], tracks["IBIAS"], mb["d"][2], mb["d"][3])
+via(mb["d"][0], mb["d"][1], mb["d"][2], mb["d"][3], "Metal2", "Metal3")
+box("Metal2", 24.9, mn["g"][1], mn["g"][2], mn["g"][3])
+box("Metal3", 24.9, tracks["VB"], 25.3, mn["g"][3])
+via(24.9, mn["g"][1], 25.3, mn["g"][3] + 0.1, "Metal2", "Metal3")
+box("Metal3", mn["d"][0], tracks["TURN"], mn["d"][2], mn["d"][3])
+via(mn["d"][0], mn["d"][1], mn["d"][2], mn["d"][3], "Metal2", "Metal3")
+box("Metal3", mb["d"][0], tracks["IBIAS"], 96.0, tracks["IBIAS"] + 0.4)
+box("Metal3", 24.9, tracks["VB"], 348.0, tracks["VB"] + 0.4)
+box("Metal3", mn["d"][0], tracks["TURN"], 310.0, tracks["TURN"] + 0.4)
+
+# R_f and R_f6 beside R_b1
+rf = rppd(83, 78, 0.5, 20)
+rf6 = rppd(87, 78, 0.5, 20)
+via(83.0, tracks["IBIAS"], 83.5, tracks["IBIAS"] + 0.4, "Metal3", "Metal4")
+box("Metal4", 83.0, tracks["IBIAS"], 83.5, 77.97)
+via(83.0, 77.47, 83.5, 77.97, "Metal1", "Metal4")
+via(81.0, tracks["VB"], 81.6, tracks["VB"] + 0.4, "Metal3", "Metal4")
+box("Metal4", 81.0, tracks["VB"], 81.6, 102.5)
+box("Metal4", 79.0, 102.0, 81.6, 102.55)
+via(79.0, 102.03, 79.5, 102.53, "Metal1", "Metal4")
+box("Metal4", 81.0, 98.03, 83.5, 98.53)
+via(83.0, 98.03, 83.5, 98.53, "Metal1", "Metal4")
+
+# IBIAS to the bottom edge
+via(95.0, tracks["IBIAS"], 96.0, tracks["IBIAS"] + 0.4, "Metal3", "Metal4")
+box("Metal4", 95.0, 0, 96.0, tracks["IBIAS"] + 0.4)
+label("Metal4", 95.0, 0, 96.0, 2, "IBIAS")
+
+# follower: M6 in two halves with the VB6 diode between, M5 above
+ptap(100, 74, 146, 75)
+ptap(100, 95, 146, 96)
+box("Metal1", 146.2, 74.1, 147.6, 95.9)
+box("Metal1", 164.0, 1, 166.0, 74.9)
+box("Metal1", 145.5, 74.1, 166.0, 74.9)
+row6, row5 = 78.0, 88.0
+m6a = mos(101.0, row6, 90, 30)
+m6d = mos(117.6, row6, 3, 1)
+m6b = mos(119.41, row6, 90, 30)
+m5a = mos(101.0, row5, 200, 40)
+m5b = mos(122.7, row5, 200, 40)
+for device in (m6a, m6d, m6b):
+    box("Metal1", device["s"][0], 74.5, device["s"][2], device["s"][1] + 0.1)
+box("Metal2", m6d["d"][0], m6d["d"][1], m6d["d"][2], m6d["g"][3])
+box("Metal2", m5a["s"][2], m5a["s"][1], m5b["s"][0], m5a["s"][3])
+box("Metal2", m5a["g"][2], m5a["g"][1], m5b["g"][0], m5a["g"][3])
+
+# SOURCE: M6's drains to M5's sources, and down to C_out's bottom plate
+for x in (103.0, 107.0, 111.0, 115.0, 121.0, 125.0, 129.0, 133.0):
+    via(x, m6a["d"][1], x + 1, m6a["d"][3], "Metal2", "Metal3")
+    box("Metal3", x, m6a["d"][1], x + 1, m5a["s"][3])
+    if x > 120:
+        via(x, m5a["s"][1], x + 1, m5a["s"][3], "Metal2", "Metal3")
+cout, cout_plate = mim(100, 4, 63)
+via(102.0, m5a["s"][1], 120.0, m5a["s"][3], "Metal2", "Metal5")
+box("Metal5", 102.0, cout_plate[3] - 1, 120.0, m5a["s"][3])
+
+# VB6: M6's gates, R_f6, the VB6 bypass and C_b6
+for x in (105.2, 109.2, 113.2, 123.2, 127.2, 131.2):
+    via(x, m6a["g"][1], x + 0.6, 83.2, "Metal2", "Metal4")
+box("Metal4", 87.0, 82.2, 148.0, 83.2)
+box("Metal4", 87.0, 82.2, 87.5, 98.53)
+via(87.0, 98.03, 87.5, 98.53, "Metal1", "Metal4")
+cba, cba_plate = mim(150, 78, 63.6)
+cbb, cbb_plate = mim(217.6, 78, 63.6)
+via(144.0, 80.0, 148.0, 84.0, "Metal4", "TopMetal1")
+box("TopMetal1", 144.0, 80.0, 160.0, 84.0)
+box("TopMetal1", 205.0, 100.0, 226.0, 110.0)
+
+# DIODE6: the diode, R_f6's lower end and the PMOS mirror's output
+tracks["DIODE6"] = 72.3
+box("Metal3", 117.8, tracks["DIODE6"], 118.2, m6d["g"][3])
+via(117.8, m6d["g"][1], 118.2, m6d["g"][3] + 0.1, "Metal2", "Metal3")
+box("Metal3", 87.0, tracks["DIODE6"], 310.0, tracks["DIODE6"] + 0.4)
+box("Metal3", 87.0, tracks["DIODE6"], 87.5, 77.97)
+via(87.0, 77.47, 87.5, 77.97, "Metal1", "Metal3")
+
+# GATE of the follower through R_g
+rg = rppd(101, 98.5, 3, 1)
+box("Metal2", 101.1, m5a["g"][1], 103.9, 98.5)
+via(101.02, 98.02, 103.98, 98.42, "Metal1", "Metal2")
+
+# bias caps and the PMOS turn-around
+cb, cb_plate = mim(286, 78, 62, 20.9)
+cb6, cb6_plate = mim(286, 102, 62, 20.9)
+box("TopMetal1", 275.0, 105.0, 296.0, 115.0)
+box("Metal5", 281.0, 80.0, 287.0, 120.0)
+via(340.0, tracks["VB"] - 0.2, 344.0, tracks["VB"] + 1.8, "Metal3", "TopMetal1")
+box("TopMetal1", 340.0, tracks["VB"] - 0.2, 344.0, 84.0)
+box("NWell", 286.0, 125.2, 306.0, 133.4)
+mpd = mos(287.0, 128.0, 20, 10, 0.3, "pmos")
+mpo = mos(296.0, 128.0, 22, 11, 0.3, "pmos")
+ntap(288.0, 132.0, 304.0, 133.0)
+box("Metal2", mpd["d"][0], mpd["d"][1], mpd["d"][2], mpd["g"][3])
+box("Metal2", mpd["g"][2], mpd["g"][1], mpo["g"][0], mpd["g"][3])
+box("Metal2", mpd["s"][2], mpd["s"][1], mpo["s"][0], mpd["s"][3])
+for x in (292.5, 302.5):
+    via(x, mpd["s"][1], x + 1, mpd["s"][3], "Metal2", "Metal3")
+    box("Metal3", x, mpd["s"][1], x + 1, 133.0)
+via(290.0, tracks["TURN"], 290.6, tracks["TURN"] + 0.4, "Metal3", "Metal4")
+box("Metal4", 290.0, tracks["TURN"], 290.6, mpd["d"][3])
+via(290.0, mpd["d"][1], 290.6, mpd["d"][3], "Metal2", "Metal4")
+via(300.0, tracks["DIODE6"], 300.6, tracks["DIODE6"] + 0.4, "Metal3", "Metal4")
+box("Metal4", 300.0, tracks["DIODE6"], 300.6, mpo["d"][3])
+via(300.0, mpo["d"][1], 300.6, mpo["d"][3], "Metal2", "Metal4")
+
+# damped decoupling: R_damp at VDD, plates on VSS along the bottom edge
+for x in (167.0, 234.2, 301.4):
+    mim(x, 4, 64)
+box("TopMetal1", 225.0, 30.0, 310.0, 40.0)
+via(167.0, 0.2, 365.0, 1.8, "Metal1", "Metal5")
+box("Metal5", 166.4, 0.2, 366.0, 4)
+label("Metal1", 200.0, 0.3, 210.0, 1.7, "VSS")
+rdamp = rppd(352, 78, 5, 2)
+box("Metal4", 352.02, 69.8, 356.98, 77.87)
+via(352.02, 77.57, 356.98, 77.87, "Metal1", "Metal4")
+via(352.0, 69.8, 357.0, 72.8, "Metal4", "TopMetal1")
+box("TopMetal1", 352.0, 60.0, 357.0, 72.8)
+via(352.02, 80.13, 356.98, 80.43, "Metal1", "Metal4")
+box("Metal4", 352.02, 80.13, 356.98, 136.5)
+via(352.0, 134.0, 357.0, 136.5, "Metal4", "TopMetal2")
+box("TopMetal2", 352.0, 134.0, 357.0, 143.0)
+
+# VSS under the bypass and bias caps, to the top of the ring
+via(150.0, 144.2, 348.0, 145.8, "Metal1", "Metal5")
+box("Metal5", 150.0, cba_plate[3] - 1, 348.0, 145.8)
+
+# TANK: M2's drains, C_t's bottom plate, R_t, R_g and the top edge
+for x in (8.0, 16.0, 24.0, 32.0, 44.0, 52.0, 60.0, 68.0):
+    via(x, m2a["d"][1] + 0.1, x + 1.5, m2a["d"][3] - 0.1, "Metal2", "Metal3")
+    box("Metal3", x, m2a["d"][1] + 0.1, x + 1.5, 103.8)
+    via(x, 101.2, x + 1.5, 103.8, "Metal3", "Metal5")
+box("Metal5", 6.0, 101.0, 104.0, 104.0)
+ct, ct_plate = mim(8, 108, 17.6)
+box("Metal5", 8.0, 101.0, 25.6, ct_plate[1] + 1)
+rt = rppd(34, 110, 5, 4.4)
+via(34.02, 109.57, 38.98, 109.87, "Metal1", "Metal5")
+box("Metal5", 34.02, 101.0, 38.98, 109.87)
+box("Metal5", 101.02, 99.63, 103.98, 104.0)
+via(101.02, 99.63, 103.98, 99.93, "Metal1", "Metal5")
+via(28.0, 101.0, 32.0, 104.0, "Metal5", "TopMetal1")
+box("TopMetal1", 28.0, 101.0, 32.0, HEIGHT)
+label("TopMetal1", 28.0, HEIGHT - 2, 32.0, HEIGHT, "TANK")
+
+# VDD: a TopMetal2 bus along the top edge
+box("TopMetal2", 8.0, 138.0, 360.0, 143.0)
+box("TopMetal2", 60.0, 138.0, 64.0, HEIGHT)
+label("TopMetal2", 60.0, HEIGHT - 2, 64.0, HEIGHT, "VDD")
+for x in (11.0, 19.0, 35.0, 47.0, 55.0, 63.0):
+    via(x, m2a["g"][1], x + 2.2, m2a["g"][1] + 2.2, "Metal2", "TopMetal2")
+    box("TopMetal2", x, m2a["g"][1], x + 2.2, 143.0)
+box("TopMetal1", 8.0, 125.0, 25.6, 132.0)
+for x in (11.0, 19.0):
+    via(x, 127.0, x + 2.2, 132.0, "TopMetal1", "TopMetal2")
+via(34.02, 114.53, 38.98, 114.83, "Metal1", "Metal4")
+box("Metal4", 34.02, 114.53, 38.98, 121.0)
+via(34.0, 118.0, 39.0, 121.0, "Metal4", "TopMetal2")
+box("TopMetal2", 34.0, 118.0, 39.0, 143.0)
+for x in (106.0, 125.0, 138.0):
+    via(x, m5a["d"][1] + 0.2, x + 2.2, m5a["d"][3] - 0.2, "Metal2", "TopMetal2")
+    box("TopMetal2", x, m5a["d"][1] + 0.2, x + 2.2, 143.0)
+via(290.0, 132.0, 302.0, 134.2, "Metal1", "TopMetal2")
+box("TopMetal2", 290.0, 132.0, 302.0, 143.0)
+
+# OUT: C_out's top plate to the right edge
+box("TopMetal1", 130.0, 60.0, 140.0, 73.0)
+via(130.0, 68.8, 140.0, 73.0, "TopMetal1", "TopMetal2")
+box("TopMetal2", 130.0, 68.8, WIDTH, 73.0)
+label("TopMetal2", WIDTH - 2, 68.8, WIDTH, 73.0, "OUT")
+
+layout.write(GDS)
+print(f"layout: wrote {GDS}, {WIDTH:g} x {HEIGHT:g} um")
