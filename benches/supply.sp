@@ -1,12 +1,18 @@
 LNA supply current and headroom
 .include $ROOT/netlist/lna_core.spice
-.include $ROOT/netlist/lna.spice
 .include $ROOT/benches/board.spice
 
 * supply ramps up through the bond wire
 vsupply supply 0 pwl(0 0 1u {vdd})
 xboard supply vdd vss ibias board
-xdut rfin rfout ibias vdd vss lna
+* The amplifier of netlist/lna.spice, written out at the top level so that the
+* core's inner nets can still be probed once the core is extracted.
+xpadin rfin vss cparasitic c=100f
+xpadout rfout vss cparasitic c=100f
+xlg rfin in vss coil_lg
+xls degen vss vss coil_ls
+xld tank vdd vss coil_ld
+xcore vdd vss ibias in degen tank rfout lna_core
 rsource rfin 0 50
 rload rfout 0 50
 
@@ -35,12 +41,12 @@ meas tran idd avg i(vsupply) from=4u to=5u
 meas tran v_vdd avg v(vdd) from=4u to=5u
 meas tran v_vss avg v(vss) from=4u to=5u
 meas tran v_ibias avg v(ibias) from=4u to=5u
-meas tran v_gate avg v(xdut.xcore.xinput.gate) from=4u to=5u
-meas tran v_cascode avg v(xdut.xcore.xinput.cascode) from=4u to=5u
-meas tran v_degen avg v(xdut.degen) from=4u to=5u
-meas tran v_tank avg v(xdut.tank) from=4u to=5u
-meas tran v_vb6 avg v(xdut.xcore.vb6) from=4u to=5u
-meas tran v_source avg v(xdut.xcore.xbuffer.source) from=4u to=5u
+meas tran v_gate avg v(xcore.xinput.gate) from=4u to=5u
+meas tran v_cascode avg v(xcore.xinput.cascode) from=4u to=5u
+meas tran v_degen avg v(degen) from=4u to=5u
+meas tran v_tank avg v(tank) from=4u to=5u
+meas tran v_vb6 avg v(xcore.vb6) from=4u to=5u
+meas tran v_source avg v(xcore.xbuffer.source) from=4u to=5u
 
 * bias the replicas
 alter vm1d dc = $&v_cascode

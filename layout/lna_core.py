@@ -182,6 +182,7 @@ box("Metal2", mb["d"][0], mb["d"][1], mb["d"][2], mb["g"][3])
 row2 = 91.0
 m2a = mos(6.0, row2, 320, 64)
 m2b = mos(39.94, row2, 320, 64)
+box("Metal2", m2a["g"][2], m2a["g"][1], m2b["g"][0], m2a["g"][3])
 
 # CASCODE: short straps from M1's drains to M2's sources
 for x in (9.0, 13.0, 17.0, 21.0, 28.5, 32.5, 36.5, 40.5):
@@ -195,7 +196,7 @@ for device in (m1a, m1b):
     via(device["s"][0] + 0.1, device["s"][1], device["s"][2] - 0.1, device["s"][3], "Metal2", "Metal4")
 box("Metal4", 0, 73.3, 68, 75.8)
 label("Metal4", 0, 73.3, 2, 75.8, "DEGEN")
-cex, cex_plate = mim(48, 73.5, 20, 15)
+cex, cex_plate = mim(48, 73.5, 18, 14.5)
 via(48.5, 73.3, 67.5, 75.8, "Metal4", "Metal5")
 
 # GATE: M1's gate bars, C_in's bottom plate, C_ex's top plate and R_b1
@@ -205,7 +206,7 @@ box("Metal4", 7.8, 79.9, 80.0, 80.9)
 box("Metal5", 10, cin_plate[3] - 1, 16, 80.9)
 via(10, 79.9, 16, 80.9, "Metal4", "Metal5")
 via(69.6, 79.4, 73.2, 81.4, "Metal4", "TopMetal1")
-box("TopMetal1", 60, 79.4, 73.2, 81.4)
+box("TopMetal1", cex[2] - 6, 79.4, 73.2, 81.4)
 rb1 = rppd(79, 78, 0.5, 24)
 box("Metal4", 79.0, 77.3, 80.0, 80.9)
 via(79.0, 77.47, 79.5, 77.97, "Metal1", "Metal4")
@@ -220,8 +221,8 @@ via(24.9, mn["g"][1], 25.3, mn["g"][3] + 0.1, "Metal2", "Metal3")
 box("Metal3", mn["d"][0], tracks["TURN"], mn["d"][2], mn["d"][3])
 via(mn["d"][0], mn["d"][1], mn["d"][2], mn["d"][3], "Metal2", "Metal3")
 box("Metal3", mb["d"][0], tracks["IBIAS"], 96.0, tracks["IBIAS"] + 0.4)
-box("Metal3", 24.9, tracks["VB"], 348.0, tracks["VB"] + 0.4)
-box("Metal3", mn["d"][0], tracks["TURN"], 310.0, tracks["TURN"] + 0.4)
+box("Metal3", 24.9, tracks["VB"], 344.0, tracks["VB"] + 0.4)
+box("Metal3", mn["d"][0], tracks["TURN"], 143.0, tracks["TURN"] + 0.4)
 
 # R_f and R_f6 beside R_b1
 rf = rppd(83, 78, 0.5, 20)
@@ -259,33 +260,58 @@ box("Metal2", m6d["d"][0], m6d["d"][1], m6d["d"][2], m6d["g"][3])
 box("Metal2", m5a["s"][2], m5a["s"][1], m5b["s"][0], m5a["s"][3])
 box("Metal2", m5a["g"][2], m5a["g"][1], m5b["g"][0], m5a["g"][3])
 
-# SOURCE: M6's drains to M5's sources, and down to C_out's bottom plate
+# SOURCE: M6's drains to M5's sources, and down to C_out's top plate
 for x in (103.0, 107.0, 111.0, 115.0, 121.0, 125.0, 129.0, 133.0):
     via(x, m6a["d"][1], x + 1, m6a["d"][3], "Metal2", "Metal3")
     box("Metal3", x, m6a["d"][1], x + 1, m5a["s"][3])
     if x > 120:
         via(x, m5a["s"][1], x + 1, m5a["s"][3], "Metal2", "Metal3")
-cout, cout_plate = mim(100, 4, 63)
 via(102.0, m5a["s"][1], 120.0, m5a["s"][3], "Metal2", "Metal5")
-box("Metal5", 102.0, cout_plate[3] - 1, 120.0, m5a["s"][3])
+box("Metal5", 102.0, 68.4, 120.0, m5a["s"][3])
+via(102.0, 68.4, 120.0, 71.0, "Metal5", "TopMetal1")
+box("TopMetal1", 102.0, 60.0, 120.0, 71.0)
+
+# C_out has its bottom plate on OUT, so that the plate's substrate capacitance
+# loads the 50 ohm port and not the follower's source.
+cout, cout_plate = mim(100, 4, 63)
+box("Metal5", 130.0, cout_plate[3] - 1, 140.0, 73.0)
+via(130.0, 68.8, 140.0, 73.0, "Metal5", "TopMetal2")
+box("TopMetal2", 130.0, 68.8, WIDTH, 73.0)
+label("TopMetal2", WIDTH - 2, 68.8, WIDTH, 73.0, "OUT")
 
 # VB6: M6's gates, R_f6, the VB6 bypass and C_b6
 for x in (105.2, 109.2, 113.2, 123.2, 127.2, 131.2):
     via(x, m6a["g"][1], x + 0.6, 83.2, "Metal2", "Metal4")
-box("Metal4", 87.0, 82.2, 148.0, 83.2)
+box("Metal4", 87.0, 82.2, 137.4, 83.2)
 box("Metal4", 87.0, 82.2, 87.5, 98.53)
 via(87.0, 98.03, 87.5, 98.53, "Metal1", "Metal4")
-cba, cba_plate = mim(150, 78, 63.6)
-cbb, cbb_plate = mim(217.6, 78, 63.6)
-via(144.0, 80.0, 148.0, 84.0, "Metal4", "TopMetal1")
-box("TopMetal1", 144.0, 80.0, 160.0, 84.0)
-box("TopMetal1", 205.0, 100.0, 226.0, 110.0)
+via(134.0, 80.0, 137.4, 84.0, "Metal4", "TopMetal1")
+box("TopMetal1", 134.0, 80.0, 148.0, 84.0)
+box("TopMetal1", 145.0, 70.0, 148.0, 84.0)
+box("TopMetal1", 145.0, 70.0, 175.0, 72.5)
+box("TopMetal1", 170.0, 60.0, 175.0, 72.5)
+cba, cba_plate = mim(167, 4, 63.6)
+cbb, cbb_plate = mim(234.2, 4, 63.6)
+box("TopMetal1", 225.0, 30.0, 240.0, 40.0)
+cb6, cb6_plate = mim(301.4, 20, 62, 20.9)
+box("TopMetal1", 290.0, 25.0, 310.0, 35.0)
+
+# VB: C_b at the end of its track
+cb, cb_plate = mim(301.4, 44, 62, 20.9)
+via(340.0, tracks["VB"] - 0.2, 344.0, tracks["VB"] + 1.8, "Metal3", "TopMetal1")
+box("TopMetal1", 340.0, 60.0, 344.0, tracks["VB"] + 1.8)
+box("Metal5", 300.8, 3.0, 364.0, cb_plate[3])
+
+# bottom plates of the band along the bottom edge to the ring
+via(167.0, 0.2, 365.0, 1.8, "Metal1", "Metal5")
+box("Metal5", 166.4, 0.2, 366.0, 4.0)
+label("Metal1", 200.0, 0.3, 210.0, 1.7, "VSS")
 
 # DIODE6: the diode, R_f6's lower end and the PMOS mirror's output
 tracks["DIODE6"] = 72.3
 box("Metal3", 117.8, tracks["DIODE6"], 118.2, m6d["g"][3])
 via(117.8, m6d["g"][1], 118.2, m6d["g"][3] + 0.1, "Metal2", "Metal3")
-box("Metal3", 87.0, tracks["DIODE6"], 310.0, tracks["DIODE6"] + 0.4)
+box("Metal3", 87.0, tracks["DIODE6"], 143.0, tracks["DIODE6"] + 0.4)
 box("Metal3", 87.0, tracks["DIODE6"], 87.5, 77.97)
 via(87.0, 77.47, 87.5, 77.97, "Metal1", "Metal3")
 
@@ -294,50 +320,38 @@ rg = rppd(101, 98.5, 3, 1)
 box("Metal2", 101.1, m5a["g"][1], 103.9, 98.5)
 via(101.02, 98.02, 103.98, 98.42, "Metal1", "Metal2")
 
-# bias caps and the PMOS turn-around
-cb, cb_plate = mim(286, 78, 62, 20.9)
-cb6, cb6_plate = mim(286, 102, 62, 20.9)
-box("TopMetal1", 275.0, 105.0, 296.0, 115.0)
-box("Metal5", 281.0, 80.0, 287.0, 120.0)
-via(340.0, tracks["VB"] - 0.2, 344.0, tracks["VB"] + 1.8, "Metal3", "TopMetal1")
-box("TopMetal1", 340.0, tracks["VB"] - 0.2, 344.0, 84.0)
-box("NWell", 286.0, 125.2, 306.0, 133.4)
-mpd = mos(287.0, 128.0, 20, 10, 0.3, "pmos")
-mpo = mos(296.0, 128.0, 22, 11, 0.3, "pmos")
-ntap(288.0, 132.0, 304.0, 133.0)
+# PMOS turn-around above the follower, close to VDD
+box("NWell", 109.4, 109.6, 127.4, 115.3)
+mpd = mos(110.0, 110.0, 20, 10, 0.3, "pmos")
+mpo = mos(119.0, 110.0, 22, 11, 0.3, "pmos")
+ntap(111.0, 114.0, 125.0, 115.0)
 box("Metal2", mpd["d"][0], mpd["d"][1], mpd["d"][2], mpd["g"][3])
 box("Metal2", mpd["g"][2], mpd["g"][1], mpo["g"][0], mpd["g"][3])
 box("Metal2", mpd["s"][2], mpd["s"][1], mpo["s"][0], mpd["s"][3])
-for x in (292.5, 302.5):
+for x in (112.0, 124.0):
     via(x, mpd["s"][1], x + 1, mpd["s"][3], "Metal2", "Metal3")
-    box("Metal3", x, mpd["s"][1], x + 1, 133.0)
-via(290.0, tracks["TURN"], 290.6, tracks["TURN"] + 0.4, "Metal3", "Metal4")
-box("Metal4", 290.0, tracks["TURN"], 290.6, mpd["d"][3])
-via(290.0, mpd["d"][1], 290.6, mpd["d"][3], "Metal2", "Metal4")
-via(300.0, tracks["DIODE6"], 300.6, tracks["DIODE6"] + 0.4, "Metal3", "Metal4")
-box("Metal4", 300.0, tracks["DIODE6"], 300.6, mpo["d"][3])
-via(300.0, mpo["d"][1], 300.6, mpo["d"][3], "Metal2", "Metal4")
+    box("Metal3", x, mpd["s"][1], x + 1, 115.5)
+via(140.0, tracks["TURN"], 140.6, tracks["TURN"] + 0.4, "Metal3", "Metal4")
+box("Metal4", 140.0, tracks["TURN"], 140.6, 111.0)
+box("Metal4", 114.0, 110.4, 140.6, 111.0)
+via(114.0, mpd["d"][1], 116.0, mpd["d"][3], "Metal2", "Metal4")
+via(142.0, tracks["DIODE6"], 142.6, tracks["DIODE6"] + 0.4, "Metal3", "Metal4")
+box("Metal4", 142.0, tracks["DIODE6"], 142.6, 113.5)
+box("Metal4", 120.5, 113.0, 142.6, 113.5)
+via(120.5, 113.0, 121.5, 113.5, "Metal3", "Metal4")
+box("Metal3", 120.5, mpo["d"][1], 121.5, 113.5)
+via(120.5, mpo["d"][1], 121.5, mpo["d"][3], "Metal2", "Metal3")
 
-# damped decoupling: R_damp at VDD, plates on VSS along the bottom edge
-for x in (167.0, 234.2, 301.4):
-    mim(x, 4, 64)
-box("TopMetal1", 225.0, 30.0, 310.0, 40.0)
-via(167.0, 0.2, 365.0, 1.8, "Metal1", "Metal5")
-box("Metal5", 166.4, 0.2, 366.0, 4)
-label("Metal1", 200.0, 0.3, 210.0, 1.7, "VSS")
-rdamp = rppd(352, 78, 5, 2)
-box("Metal4", 352.02, 69.8, 356.98, 77.87)
-via(352.02, 77.57, 356.98, 77.87, "Metal1", "Metal4")
-via(352.0, 69.8, 357.0, 72.8, "Metal4", "TopMetal1")
-box("TopMetal1", 352.0, 60.0, 357.0, 72.8)
-via(352.02, 80.13, 356.98, 80.43, "Metal1", "Metal4")
-box("Metal4", 352.02, 80.13, 356.98, 136.5)
-via(352.0, 134.0, 357.0, 136.5, "Metal4", "TopMetal2")
-box("TopMetal2", 352.0, 134.0, 357.0, 143.0)
-
-# VSS under the bypass and bias caps, to the top of the ring
-via(150.0, 144.2, 348.0, 145.8, "Metal1", "Metal5")
-box("Metal5", 150.0, cba_plate[3] - 1, 348.0, 145.8)
+# damped decoupling: R_damp at VDD, plates on VSS along the top edge
+for x in (150.0, 217.6, 285.2):
+    mim(x, 78, 64)
+box("TopMetal1", 205.0, 100.0, 226.0, 110.0)
+box("TopMetal1", 275.0, 100.0, 295.0, 110.0)
+via(150.0, 144.2, 349.0, 145.8, "Metal1", "Metal5")
+box("Metal5", 150.0, 141.0, 349.0, 145.8)
+rdamp = rppd(130, 104, 5, 2)
+via(130.0, 106.13, 135.0, 108.6, "Metal1", "TopMetal1")
+box("TopMetal1", 130.0, 106.13, 155.0, 108.6)
 
 # TANK: M2's drains, C_t's bottom plate, R_t, R_g and the top edge
 for x in (8.0, 16.0, 24.0, 32.0, 44.0, 52.0, 60.0, 68.0):
@@ -345,42 +359,37 @@ for x in (8.0, 16.0, 24.0, 32.0, 44.0, 52.0, 60.0, 68.0):
     box("Metal3", x, m2a["d"][1] + 0.1, x + 1.5, 103.8)
     via(x, 101.2, x + 1.5, 103.8, "Metal3", "Metal5")
 box("Metal5", 6.0, 101.0, 104.0, 104.0)
-ct, ct_plate = mim(8, 108, 17.6)
-box("Metal5", 8.0, 101.0, 25.6, ct_plate[1] + 1)
-rt = rppd(34, 110, 5, 4.4)
-via(34.02, 109.57, 38.98, 109.87, "Metal1", "Metal5")
-box("Metal5", 34.02, 101.0, 38.98, 109.87)
+ct, ct_plate = mim(56, 108, 17.6)
+box("Metal5", ct[0], 101.0, ct[2], ct_plate[1] + 1)
+rt = rppd(44, 110, 5, 4.4)
+via(44.02, 109.57, 48.98, 109.87, "Metal1", "Metal5")
+box("Metal5", 44.02, 101.0, 48.98, 109.87)
 box("Metal5", 101.02, 99.63, 103.98, 104.0)
 via(101.02, 99.63, 103.98, 99.93, "Metal1", "Metal5")
 via(28.0, 101.0, 32.0, 104.0, "Metal5", "TopMetal1")
 box("TopMetal1", 28.0, 101.0, 32.0, HEIGHT)
 label("TopMetal1", 28.0, HEIGHT - 2, 32.0, HEIGHT, "TANK")
 
-# VDD: a TopMetal2 bus along the top edge
-box("TopMetal2", 8.0, 138.0, 360.0, 143.0)
-box("TopMetal2", 60.0, 138.0, 64.0, HEIGHT)
-label("TopMetal2", 60.0, HEIGHT - 2, 64.0, HEIGHT, "VDD")
-for x in (11.0, 19.0, 35.0, 47.0, 55.0, 63.0):
-    via(x, m2a["g"][1], x + 2.2, m2a["g"][1] + 2.2, "Metal2", "TopMetal2")
-    box("TopMetal2", x, m2a["g"][1], x + 2.2, 143.0)
-box("TopMetal1", 8.0, 125.0, 25.6, 132.0)
-for x in (11.0, 19.0):
-    via(x, 127.0, x + 2.2, 132.0, "TopMetal1", "TopMetal2")
-via(34.02, 114.53, 38.98, 114.83, "Metal1", "Metal4")
-box("Metal4", 34.02, 114.53, 38.98, 121.0)
-via(34.0, 118.0, 39.0, 121.0, "Metal4", "TopMetal2")
-box("TopMetal2", 34.0, 118.0, 39.0, 143.0)
-for x in (106.0, 125.0, 138.0):
+# VDD: short TopMetal2 straps from the top edge to M2's gates, C_t, R_t, the
+# follower, the PMOS mirror and R_damp. Every um of it adds capacitance to the
+# substrate, which VSS's bond wire does not see as ground.
+box("TopMetal2", 62.0, m2a["g"][1], 65.0, HEIGHT)
+label("TopMetal2", 62.0, HEIGHT - 2, 65.0, HEIGHT, "VDD")
+via(62.0, m2a["g"][1], 65.0, m2a["g"][1] + 2.2, "Metal2", "TopMetal2")
+box("TopMetal2", 62.0, 96.3, 142.0, 98.5)
+box("TopMetal1", ct[0], ct[3] - 3, ct[2], 132.0)
+via(62.0, 127.0, 65.0, 132.0, "TopMetal1", "TopMetal2")
+via(44.02, 114.53, 48.98, 114.83, "Metal1", "Metal4")
+box("Metal4", 44.02, 114.53, 48.98, 132.0)
+via(44.0, 127.0, 49.0, 132.0, "Metal4", "TopMetal1")
+box("TopMetal1", 44.0, ct[3] - 3, ct[0] + 1, 132.0)
+for x in (106.0, 118.0, 126.0):
     via(x, m5a["d"][1] + 0.2, x + 2.2, m5a["d"][3] - 0.2, "Metal2", "TopMetal2")
-    box("TopMetal2", x, m5a["d"][1] + 0.2, x + 2.2, 143.0)
-via(290.0, 132.0, 302.0, 134.2, "Metal1", "TopMetal2")
-box("TopMetal2", 290.0, 132.0, 302.0, 143.0)
-
-# OUT: C_out's top plate to the right edge
-box("TopMetal1", 130.0, 60.0, 140.0, 73.0)
-via(130.0, 68.8, 140.0, 73.0, "TopMetal1", "TopMetal2")
-box("TopMetal2", 130.0, 68.8, WIDTH, 73.0)
-label("TopMetal2", WIDTH - 2, 68.8, WIDTH, 73.0, "OUT")
+    box("TopMetal2", x, m5a["d"][1] + 0.2, x + 2.2, 98.5)
+via(112.0, 114.0, 125.0, 116.2, "Metal1", "TopMetal2")
+box("TopMetal2", 112.0, 96.3, 114.2, 116.2)
+via(130.0, 101.6, 135.0, 103.87, "Metal1", "TopMetal2")
+box("TopMetal2", 130.0, 96.3, 135.0, 103.87)
 
 layout.write(GDS)
 print(f"layout: wrote {GDS}, {WIDTH:g} x {HEIGHT:g} um")

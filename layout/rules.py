@@ -155,7 +155,7 @@ def spacing(flat, rule, layer, bound, width, run, exempt):
     finding = Finding(rule, bound)
     metal = flat.region(layer)
     if metal.is_empty():
-        finding.note = "no shapes"
+        finding.passed, finding.note = False, "layer absent"
         return finding
 
     # Keep lines wider than the width

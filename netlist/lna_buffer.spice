@@ -14,7 +14,7 @@ xm6b SOURCE VB6 VSS VSS sg13_lv_nmos w=90u l=0.13u ng=30
 xcba VB6 VSS cap_cmim w=63.6u l=63.6u  ; both 12 pF, 5 ohm at 2.44 GHz, in two plates under the kit's largest MIM area
 xcbb VB6 VSS cap_cmim w=63.6u l=63.6u
 
-* output coupling, bottom plate on the driven source
-xco OUT SOURCE cap_cmim w=63u l=63u  ; 6 pF, 11 ohm at 2.44 GHz
+* output coupling, bottom plate on OUT so that its substrate capacitance does not load SOURCE
+xco SOURCE OUT cap_cmim w=63u l=63u  ; 6 pF, 11 ohm at 2.44 GHz
 
 .ends lna_buffer
