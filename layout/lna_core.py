@@ -349,9 +349,9 @@ box("TopMetal1", 205.0, 100.0, 226.0, 110.0)
 box("TopMetal1", 275.0, 100.0, 295.0, 110.0)
 via(150.0, 144.2, 349.0, 145.8, "Metal1", "Metal5")
 box("Metal5", 150.0, 141.0, 349.0, 145.8)
-rdamp = rppd(130, 104, 5, 2)
-via(130.0, 106.13, 135.0, 108.6, "Metal1", "TopMetal1")
-box("TopMetal1", 130.0, 106.13, 155.0, 108.6)
+rdamp = rppd(130, 104, 5, 3.5)
+via(130.0, 107.63, 135.0, 109.9, "Metal1", "TopMetal1")
+box("TopMetal1", 130.0, 107.63, 155.0, 109.9)
 
 # TANK: M2's drains, C_t's bottom plate, R_t, R_g and the top edge
 for x in (8.0, 16.0, 24.0, 32.0, 44.0, 52.0, 60.0, 68.0):
