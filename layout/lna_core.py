@@ -59,11 +59,13 @@ def via(x1, y1, x2, y2, lower, upper):
 
 
 def label(metal, x1, y1, x2, y2, text):
+    # Pin shape and text on the pin purpose (Magic), text on the text purpose (KLayout LVS)
     layer, _ = LAYERS[metal]
-    pin = layout.layer(layer, 2)
+    centre = pya.DTrans(pya.DVector((x1 + x2) / 2, (y1 + y2) / 2))
     top.shapes(index(metal)).insert(pya.DBox(x1, y1, x2, y2))
-    top.shapes(pin).insert(pya.DBox(x1, y1, x2, y2))
-    top.shapes(pin).insert(pya.DText(text, pya.DTrans(pya.DVector((x1 + x2) / 2, (y1 + y2) / 2))))
+    top.shapes(layout.layer(layer, 2)).insert(pya.DBox(x1, y1, x2, y2))
+    top.shapes(layout.layer(layer, 2)).insert(pya.DText(text, centre))
+    top.shapes(layout.layer(layer, 25)).insert(pya.DText(text, centre))
 
 
 def pcell(name, x, y, **parameters):
@@ -121,12 +123,21 @@ def mos(x, y, width, fingers, length=0.13, kind="nmos"):
     return {"g": gate, "s": source, "d": drain, "x1": x, "x2": right}
 
 
+def tap(x1, y1, x2, y2):
+    # Drawn, not the ptap1 and ntap1 PCells: the kit's KLayout LVS takes those
+    # for resistors between a net and the substrate or well.
+    box("Activ", x1, y1, x2, y2)
+    cuts("Cont", x1 + 0.07, y1 + 0.07, x2 - 0.07, y2 - 0.07, 0.16, 0.2)
+    box("Metal1", x1 + 0.02, y1 + 0.02, x2 - 0.02, y2 - 0.02)
+
+
 def ptap(x1, y1, x2, y2):
-    pcell("ptap1", x1, y1, w=f"{x2 - x1:g}u", l=f"{y2 - y1:g}u")
+    tap(x1, y1, x2, y2)
+    box("pSD", x1 - 0.03, y1 - 0.03, x2 + 0.03, y2 + 0.03)
 
 
 def ntap(x1, y1, x2, y2):
-    pcell("ntap1", x1, y1, w=f"{x2 - x1:g}u", l=f"{y2 - y1:g}u")
+    tap(x1, y1, x2, y2)
 
 
 def mim(x, y, width, height=None):
@@ -245,7 +256,7 @@ label("Metal4", 95.0, 0, 96.0, 2, "IBIAS")
 # follower: M6 in two halves with the VB6 diode between, M5 above
 ptap(100, 74, 146, 75)
 ptap(100, 95, 146, 96)
-box("Metal1", 146.2, 74.1, 147.6, 95.9)
+box("Metal1", 145.5, 74.1, 147.6, 95.9)
 box("Metal1", 164.0, 1, 166.0, 74.9)
 box("Metal1", 145.5, 74.1, 166.0, 74.9)
 row6, row5 = 78.0, 88.0

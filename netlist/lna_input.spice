@@ -5,6 +5,10 @@
 * Each device is drawn as two halves with the bias mirror between them.
 xm1a CASCODE GATE DEGEN VSS sg13_lv_nmos w=64.4u l=0.13u ng=28 ; 42 uA/um, gm/ID 8 at 5.4 mA for both halves (gm/ID table, VDS 0.6 V): 43 mS for the match
 xm1b CASCODE GATE DEGEN VSS sg13_lv_nmos w=64.4u l=0.13u ng=28
+* End dummies of M1's row, every terminal on VSS
+xmdl VSS VSS VSS VSS sg13_lv_nmos w=2.3u l=0.13u ng=1
+xmdr VSS VSS VSS VSS sg13_lv_nmos w=2.3u l=0.13u ng=1
+
 xm2a TANK VDD CASCODE VSS sg13_lv_nmos w=320u l=0.13u ng=64 ; 8.4 uA/um, gm/ID 13: small V_GS2 leaves M1 0.24 V over V_DSAT at ss_cold
 xm2b TANK VDD CASCODE VSS sg13_lv_nmos w=320u l=0.13u ng=64
 

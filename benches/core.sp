@@ -1,0 +1,20 @@
+LNA core alone, supply current
+.include $ROOT/netlist/lna_core.spice
+
+* ideal supply and reference, the coils as their DC resistances
+vsupply vdd 0 pwl(0 0 1u {vdd})
+ibias vdd ibias dc 200u
+xcore vdd 0 ibias in degen tank out lna_core
+rls degen 0 0.5
+rld vdd tank 3.8
+rin in 0 1g
+rout out 0 50
+
+.control
+set num_threads=1
+tran 1n 5u
+meas tran idd avg i(vsupply) from=4u to=5u
+let idd_ma = -1000 * idd
+echo "idd_ma = $&idd_ma"
+.endc
+.end
