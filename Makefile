@@ -48,7 +48,7 @@ sims: coils $(GDS)
 		signoff sim $(CONFIG) $$bench --corner tt --samples 0 || exit 1; \
 	done
 	@echo
-	@echo "Results at tt (schematic)"
+	@echo "Results at tt (extracted core, coil models)"
 	@for bench in $(BENCHES); do \
 		tail -n +3 build/signoff/lna.sim.$$bench/spec/table.md; \
 	done
@@ -65,7 +65,7 @@ signoff: coils $(GDS)
 		signoff run $$config || exit 1; \
 	done
 
-test: pytest rules signoff
+test: pytest rules klayout-lvs signoff
 
 # Run the benches once at each corner crossing, outside sign-off
 CROSSINGS := ss_cold ff_hot_low ss_fast_passives_cold ss_fast_passives_hot ff_slow_passives_cold ff_slow_passives_hot
@@ -74,14 +74,14 @@ crossings: coils $(GDS)
 	@mkdir -p build/crossings
 	@for corner in $(CROSSINGS); do \
 		for bench in $(BENCHES); do \
-			echo "signoff sim benches/crossings.toml $$bench --corner $$corner --samples 0 --schematic"; \
-			signoff sim benches/crossings.toml $$bench --corner $$corner --samples 0 --schematic \
+			echo "signoff sim benches/crossings.toml $$bench --corner $$corner --samples 0"; \
+			signoff sim benches/crossings.toml $$bench --corner $$corner --samples 0 \
 				> build/crossings/$$bench.$$corner.txt 2>&1 || exit 1; \
 			grep -E "^(row|$$bench )" build/crossings/$$bench.$$corner.txt; \
 		done; \
 	done
-	@echo "signoff sim benches/crossings.toml supply --corner ss_cold --samples 10 --schematic"
-	@signoff sim benches/crossings.toml supply --corner ss_cold --samples 10 --schematic \
+	@echo "signoff sim benches/crossings.toml supply --corner ss_cold --samples 10"
+	@signoff sim benches/crossings.toml supply --corner ss_cold --samples 10 \
 		> build/crossings/supply.ss_cold.mismatch.txt 2>&1
 	@grep -E "^(row|supply )" build/crossings/supply.ss_cold.mismatch.txt
 

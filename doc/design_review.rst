@@ -4,7 +4,9 @@ Design review
 The plan was reviewed before design work by reviewers who had only the
 specification and the plan. They worked cases through it by hand, and each
 finding was checked against the plan, the kit and the sign-off tool before the
-plan was changed. A second review of the plan followed (rows S1 to S3). The
+plan was changed. A second review of the plan followed (rows S1 to S3), and a review of the
+core's layout plan and the corner crossings once the schematic met every row
+(rows L1 to L4 and C1). The
 table keeps each failing case, its severity, the fix, and the test or run that
 covers it. A row whose part is not built yet names the part and stands in
 ``signoff/pending``.
@@ -122,3 +124,53 @@ covers it. A row whose part is not built yet names the part and stands in
        may not exceed the lead length, where the core's own substrate ties are.
      - test_leads_are_included, and the refusal case
        coil_ground_beyond_lead in tests/cases/.
+   * - L1
+     - The decoupling's bottom plate on DAMP adds about 311 fF to the
+       substrate across the damping rppd once drawn. K with one 1 nH VSS wire
+       fell from 1.04 to 0.45 at ff_cold in the reviewer's copy, and 50 fF of
+       undamped VDD-VSS capacitance alone took it to 0.97.
+     - high
+     - Held. The rppd sits on the VDD side and the plates on VSS. On the first
+       extracted core K was still 0.88, from a long VDD bus and C_out's plate
+       on SOURCE. VDD now runs on short straps, C_out's bottom plate is on
+       OUT, and the damping is about 200 ohm (design notes, three attempts).
+       The extracted VDD-VSS capacitance is 52 fF, above the review's 25 fF,
+       and K with the 1 nH wire is 1.04 or more.
+     - Project row rollett_k_single_vss_wire on the extracted core at every
+       corner, ss_fast_passives_cold included (``signoff run
+       signoff/lna.toml``).
+   * - L2
+     - At slow transistors with fast passives and -40 C, K with one 1 nH VSS
+       wire was 0.993 on the schematic.
+     - medium
+     - Held. The follower's sink M6 is 180 um at 36 uA/um, which loads SOURCE
+       with less drain capacitance, and the crossing is a corner of the
+       sign-off (ss_fast_passives_cold), so every row holds there.
+     - Project row rollett_k_single_vss_wire and every locked row at
+       ss_fast_passives_cold; ``make crossings`` (doc/crossings.md).
+   * - L3
+     - The planted C_ex fault patched only the netlist, so the extracted core
+       kept C_ex and S11 stayed in bounds.
+     - medium
+     - Held. The patch removes C_ex from the netlist and from the layout
+       script, and the fault rebuilds the GDS (``build = "make layout"``).
+     - Faults check of signoff/lna.toml (fault cex_left_off, row s11).
+   * - L4
+     - End dummies beside M1 with their gate on VSS and their diffusion on
+       DEGEN would appear in LVS as two extra devices.
+     - low
+     - Held. Each dummy has its own diffusion and every terminal on VSS. The
+       kit's KLayout LVS does not drop such dummies, so they also stand in
+       lna_input's netlist.
+     - LVS of signoff/lna_core.toml (Magic and netgen) and ``make
+       klayout-lvs``, both matching.
+   * - C1
+     - The crossings of the specification's ranges were not run.
+     - medium
+     - Held. ``make crossings`` runs every bench at slow and cold, fast and
+       hot at 1.08 V, and slow transistors with fast passives and the
+       reverse, at both temperatures, and the bias's ten mismatch samples at
+       ss_cold. Every row is met at every crossing. The slow-transistor,
+       fast-passive crossing at -40 C leaves the least K, and it became a
+       sign-off corner.
+     - doc/crossings.md, with the command that made each figure.

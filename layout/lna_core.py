@@ -95,14 +95,14 @@ def mos(x, y, width, fingers, length=0.13, kind="nmos"):
     sources, drains = strips[0::2], strips[1::2]
     top_y = y + finger
 
-    # source strips run down to a bar on Metal1 and Metal2
+    # Run the source strips down to a bar on Metal1 and Metal2
     for s in sources:
         box("Metal1", s[0], y - 0.7, s[2], y)
     source = (x + 0.07, y - 1.7, right - 0.07, y - 0.7)
     box("Metal1", *source)
     via(source[0], source[1], source[2], source[3], "Metal1", "Metal2")
 
-    # drain strips widen for a column of Via1 under the drain bar
+    # Widen the drain strips for a column of Via1 under the drain bar
     for d in drains:
         middle = (d[0] + d[2]) / 2
         box("Metal1", middle - 0.145, y + 0.1, middle + 0.145, top_y - 0.1)
@@ -110,7 +110,7 @@ def mos(x, y, width, fingers, length=0.13, kind="nmos"):
     drain = (drains[0][0] - 0.1, y + 0.1, drains[-1][2] + 0.1, top_y - 0.1)
     box("Metal2", *drain)
 
-    # poly bar joins the fingers above the active area
+    # Join the fingers with a poly bar above the active area
     left, right = polys[0][0], polys[-1][2]
     if right - left < 0.5:
         left, right = (left + right) / 2 - 0.25, (left + right) / 2 + 0.25
@@ -155,7 +155,7 @@ def rppd(x, y, width, length):
 
 WIDTH, HEIGHT = 372.0, 146.0
 
-# substrate ring
+# Draw the substrate ring
 ptap(0, 0, WIDTH, 2)
 ptap(0, HEIGHT - 2, WIDTH, HEIGHT)
 ptap(0, 2.6, 2, HEIGHT - 2.6)
@@ -163,19 +163,19 @@ ptap(WIDTH - 2, 2.6, WIDTH, HEIGHT - 2.6)
 for x in (0.3, WIDTH - 1.7):
     box("Metal1", x, 1, x + 1.4, HEIGHT - 1)
 
-# input capacitor C_in, IN from the left edge
+# Place C_in, fed from IN at the left edge
 box("TopMetal1", 0, 30, 14, 46)
 label("TopMetal1", 0, 30, 2, 46, "IN")
 cin, cin_plate = mim(6, 5, 64)
 
-# substrate rows beside M1 and M2, strapped to the left edge on their own
+# Tie the substrate beside M1 and M2, strapped to the left edge on their own
 ptap(4, 72, 76, 73)
 ptap(4, 98, 76, 99)
 box("Metal1", 1, 72.1, 4.5, 72.9)
 box("Metal1", 1, 98.1, 4.5, 98.9)
 label("Metal1", 0.3, 72.1, 1.7, 72.9, "VSS")
 
-# M1 in two halves with the bias mirror between, a dummy at each end
+# Place M1 in two halves with the bias mirror between, a dummy at each end
 row1 = 76.5
 dummy_left = mos(6.0, row1, 2.3, 1)
 m1a = mos(7.81, row1, 64.4, 28)
@@ -189,20 +189,20 @@ for device in (dummy_left, mb, mn, dummy_right):
     box("Metal1", device["s"][0], 72.5, device["s"][2], device["s"][1] + 0.1)
 box("Metal2", mb["d"][0], mb["d"][1], mb["d"][2], mb["g"][3])
 
-# M2 directly above M1
+# Place M2 directly above M1
 row2 = 91.0
 m2a = mos(6.0, row2, 320, 64)
 m2b = mos(39.94, row2, 320, 64)
 box("Metal2", m2a["g"][2], m2a["g"][1], m2b["g"][0], m2a["g"][3])
 
-# CASCODE: short straps from M1's drains to M2's sources
+# Strap CASCODE from M1's drains to M2's sources
 for x in (9.0, 13.0, 17.0, 21.0, 28.5, 32.5, 36.5, 40.5):
     via(x, m1a["d"][1], x + 1, m1a["d"][3], "Metal2", "Metal3")
     box("Metal3", x, m1a["d"][1], x + 1, m2a["s"][3])
     via(x, m2a["s"][1], x + 1, m2a["s"][3], "Metal2", "Metal3")
 box("Metal3", 36.5, m2a["s"][1], 41.5, m2a["s"][3])
 
-# DEGEN: both halves of M1 to the left edge and to C_ex's bottom plate
+# Run DEGEN from both halves of M1 to the left edge and to C_ex's bottom plate
 for device in (m1a, m1b):
     via(device["s"][0] + 0.1, device["s"][1], device["s"][2] - 0.1, device["s"][3], "Metal2", "Metal4")
 box("Metal4", 0, 73.3, 68, 75.8)
@@ -210,7 +210,7 @@ label("Metal4", 0, 73.3, 2, 75.8, "DEGEN")
 cex, cex_plate = mim(48, 73.5, 18, 14.5)
 via(48.5, 73.3, 67.5, 75.8, "Metal4", "Metal5")
 
-# GATE: M1's gate bars, C_in's bottom plate, C_ex's top plate and R_b1
+# Join GATE: M1's gate bars, C_in's bottom plate, C_ex's top plate and R_b1
 for x in (11.2, 15.2, 19.2, 30.7, 34.7, 38.7):
     via(x, m1a["g"][1], x + 0.8, 80.9, "Metal2", "Metal4")
 box("Metal4", 7.8, 79.9, 80.0, 80.9)
@@ -222,7 +222,7 @@ rb1 = rppd(79, 78, 0.5, 24)
 box("Metal4", 79.0, 77.3, 80.0, 80.9)
 via(79.0, 77.47, 79.5, 77.97, "Metal1", "Metal4")
 
-# bias nets from the mirror, down under M1 and out along the gap between the bands
+# Take the mirror's nets down under M1 and out along the gap between the bands
 tracks = {"IBIAS": 69.9, "VB": 70.7, "TURN": 71.5}
 box("Metal3", mb["d"][0], tracks["IBIAS"], mb["d"][2], mb["d"][3])
 via(mb["d"][0], mb["d"][1], mb["d"][2], mb["d"][3], "Metal2", "Metal3")
@@ -235,7 +235,7 @@ box("Metal3", mb["d"][0], tracks["IBIAS"], 96.0, tracks["IBIAS"] + 0.4)
 box("Metal3", 24.9, tracks["VB"], 344.0, tracks["VB"] + 0.4)
 box("Metal3", mn["d"][0], tracks["TURN"], 143.0, tracks["TURN"] + 0.4)
 
-# R_f and R_f6 beside R_b1
+# Place R_f and R_f6 beside R_b1
 rf = rppd(83, 78, 0.5, 20)
 rf6 = rppd(87, 78, 0.5, 20)
 via(83.0, tracks["IBIAS"], 83.5, tracks["IBIAS"] + 0.4, "Metal3", "Metal4")
@@ -248,12 +248,12 @@ via(79.0, 102.03, 79.5, 102.53, "Metal1", "Metal4")
 box("Metal4", 81.0, 98.03, 83.5, 98.53)
 via(83.0, 98.03, 83.5, 98.53, "Metal1", "Metal4")
 
-# IBIAS to the bottom edge
+# Run IBIAS to the bottom edge
 via(95.0, tracks["IBIAS"], 96.0, tracks["IBIAS"] + 0.4, "Metal3", "Metal4")
 box("Metal4", 95.0, 0, 96.0, tracks["IBIAS"] + 0.4)
 label("Metal4", 95.0, 0, 96.0, 2, "IBIAS")
 
-# follower: M6 in two halves with the VB6 diode between, M5 above
+# Place the follower: M6 in two halves with the VB6 diode between, M5 above
 ptap(100, 74, 146, 75)
 ptap(100, 95, 146, 96)
 box("Metal1", 145.5, 74.1, 147.6, 95.9)
@@ -271,7 +271,7 @@ box("Metal2", m6d["d"][0], m6d["d"][1], m6d["d"][2], m6d["g"][3])
 box("Metal2", m5a["s"][2], m5a["s"][1], m5b["s"][0], m5a["s"][3])
 box("Metal2", m5a["g"][2], m5a["g"][1], m5b["g"][0], m5a["g"][3])
 
-# SOURCE: M6's drains to M5's sources, and down to C_out's top plate
+# Join SOURCE: M6's drains, M5's sources and C_out's top plate
 for x in (103.0, 107.0, 111.0, 115.0, 121.0, 125.0, 129.0, 133.0):
     via(x, m6a["d"][1], x + 1, m6a["d"][3], "Metal2", "Metal3")
     box("Metal3", x, m6a["d"][1], x + 1, m5a["s"][3])
@@ -290,7 +290,7 @@ via(130.0, 68.8, 140.0, 73.0, "Metal5", "TopMetal2")
 box("TopMetal2", 130.0, 68.8, WIDTH, 73.0)
 label("TopMetal2", WIDTH - 2, 68.8, WIDTH, 73.0, "OUT")
 
-# VB6: M6's gates, R_f6, the VB6 bypass and C_b6
+# Join VB6: M6's gates, R_f6, the VB6 bypass and C_b6
 for x in (105.2, 109.2, 113.2, 123.2, 127.2, 131.2):
     via(x, m6a["g"][1], x + 0.6, 83.2, "Metal2", "Metal4")
 box("Metal4", 87.0, 82.2, 137.4, 83.2)
@@ -307,18 +307,18 @@ box("TopMetal1", 225.0, 30.0, 240.0, 40.0)
 cb6, cb6_plate = mim(301.4, 20, 62, 20.9)
 box("TopMetal1", 290.0, 25.0, 310.0, 35.0)
 
-# VB: C_b at the end of its track
+# End the VB track on C_b
 cb, cb_plate = mim(301.4, 44, 62, 20.9)
 via(340.0, tracks["VB"] - 0.2, 344.0, tracks["VB"] + 1.8, "Metal3", "TopMetal1")
 box("TopMetal1", 340.0, 60.0, 344.0, tracks["VB"] + 1.8)
 box("Metal5", 300.8, 3.0, 364.0, cb_plate[3])
 
-# bottom plates of the band along the bottom edge to the ring
+# Tie the band's bottom plates to the ring along the bottom edge
 via(167.0, 0.2, 365.0, 1.8, "Metal1", "Metal5")
 box("Metal5", 166.4, 0.2, 366.0, 4.0)
 label("Metal1", 200.0, 0.3, 210.0, 1.7, "VSS")
 
-# DIODE6: the diode, R_f6's lower end and the PMOS mirror's output
+# Join DIODE6: the diode, R_f6's lower end and the PMOS mirror's output
 tracks["DIODE6"] = 72.3
 box("Metal3", 117.8, tracks["DIODE6"], 118.2, m6d["g"][3])
 via(117.8, m6d["g"][1], 118.2, m6d["g"][3] + 0.1, "Metal2", "Metal3")
@@ -326,12 +326,12 @@ box("Metal3", 87.0, tracks["DIODE6"], 143.0, tracks["DIODE6"] + 0.4)
 box("Metal3", 87.0, tracks["DIODE6"], 87.5, 77.97)
 via(87.0, 77.47, 87.5, 77.97, "Metal1", "Metal3")
 
-# GATE of the follower through R_g
+# Feed the follower's gate through R_g
 rg = rppd(101, 98.5, 3, 1)
 box("Metal2", 101.1, m5a["g"][1], 103.9, 98.5)
 via(101.02, 98.02, 103.98, 98.42, "Metal1", "Metal2")
 
-# PMOS turn-around above the follower, close to VDD
+# Place the PMOS turn-around above the follower, close to VDD
 box("NWell", 109.4, 109.6, 127.4, 115.3)
 mpd = mos(110.0, 110.0, 20, 10, 0.3, "pmos")
 mpo = mos(119.0, 110.0, 22, 11, 0.3, "pmos")
@@ -353,7 +353,7 @@ via(120.5, 113.0, 121.5, 113.5, "Metal3", "Metal4")
 box("Metal3", 120.5, mpo["d"][1], 121.5, 113.5)
 via(120.5, mpo["d"][1], 121.5, mpo["d"][3], "Metal2", "Metal3")
 
-# damped decoupling: R_damp at VDD, plates on VSS along the top edge
+# Place the damped decoupling: R_damp at VDD, plates on VSS to the top edge
 for x in (150.0, 217.6, 285.2):
     mim(x, 78, 64)
 box("TopMetal1", 205.0, 100.0, 226.0, 110.0)
@@ -364,7 +364,7 @@ rdamp = rppd(130, 104, 5, 3.5)
 via(130.0, 107.63, 135.0, 109.9, "Metal1", "TopMetal1")
 box("TopMetal1", 130.0, 107.63, 155.0, 109.9)
 
-# TANK: M2's drains, C_t's bottom plate, R_t, R_g and the top edge
+# Join TANK: M2's drains, C_t's bottom plate, R_t, R_g and the top edge
 for x in (8.0, 16.0, 24.0, 32.0, 44.0, 52.0, 60.0, 68.0):
     via(x, m2a["d"][1] + 0.1, x + 1.5, m2a["d"][3] - 0.1, "Metal2", "Metal3")
     box("Metal3", x, m2a["d"][1] + 0.1, x + 1.5, 103.8)
@@ -381,9 +381,10 @@ via(28.0, 101.0, 32.0, 104.0, "Metal5", "TopMetal1")
 box("TopMetal1", 28.0, 101.0, 32.0, HEIGHT)
 label("TopMetal1", 28.0, HEIGHT - 2, 32.0, HEIGHT, "TANK")
 
-# VDD: short TopMetal2 straps from the top edge to M2's gates, C_t, R_t, the
-# follower, the PMOS mirror and R_damp. Every um of it adds capacitance to the
-# substrate, which VSS's bond wire does not see as ground.
+# Keep VDD on short TopMetal2 straps from the top edge to M2's gates, C_t, R_t,
+# the follower, the PMOS mirror and R_damp. Every um of VDD adds capacitance to
+# the substrate, which the VSS bond wire separates from the board's ground, and
+# K with one 1 nH VSS wire falls with it.
 box("TopMetal2", 62.0, m2a["g"][1], 65.0, HEIGHT)
 label("TopMetal2", 62.0, HEIGHT - 2, 65.0, HEIGHT, "VDD")
 via(62.0, m2a["g"][1], 65.0, m2a["g"][1] + 2.2, "Metal2", "TopMetal2")

@@ -64,14 +64,24 @@ Each coil is an octagonal spiral on TopMetal2. Its series branch is Rs0 + jwLs0 
 
 ## Sign-off
 
-The project needs `signoff`, the sign-off command installed on the machine (`signoff help`). It runs the benches at every corner and over mismatch, holds each figure to the specification's locked limits, and plants the faults listed in signoff/lna.toml. Only a last line of SIGNOFF PASS is signed off. While `signoff/pending` lists open items, the verdict is SIGNOFF OPEN.
+The project needs `signoff`, the sign-off command installed on the machine (`signoff help`). It runs the benches at every corner and over mismatch, holds each figure to the specification's locked limits, and plants the faults listed in the configurations. Only a last line of SIGNOFF PASS is signed off. While `signoff/pending` lists open items, the verdict of signoff/lna.toml is SIGNOFF OPEN.
+
+| Configuration | What it judges |
+|---|---|
+| signoff/lna.toml | every locked row and the project's own rows on the extracted core with the coil models, at tt, ss_hot, ss_cold, ff_cold and ss_fast_passives_cold; the planted fault cex_left_off |
+| signoff/lna_core.toml | the drawn core on its own: the kit's KLayout DRC, Magic and netgen LVS, C-only extraction, its supply current at tt, ss_hot and ff_cold, and the planted layout fault m2_gates_unjoined |
 
 ## Commands
 
 | Command | What it does |
 |---|---|
-| `make` | writes the coils and runs the sparam, noise and supply benches at tt, then prints a table of results |
-| `make test` | runs the calculator's tests, prints `signoff/pending`, then `signoff run` on each configuration in signoff/ |
+| `make` | writes the coils, draws the core and runs the sparam, noise and supply benches at tt, then prints a table of results |
+| `make layout` | draws the core into build/gds/lna_core.gds (KLayout with the kit's PCells) |
+| `make rules` | measures LU.b and the wide-line spacing rules on the drawn core and prints the worst case of each |
+| `make klayout-lvs` | runs the kit's own KLayout LVS (run_lvs.py, deep mode) on the drawn core |
+| `make picture` | writes doc/lna_core_layout.png from the drawn core |
+| `make crossings` | runs every bench once at each corner crossing (doc/crossings.md), outside CI |
+| `make test` | runs the calculator's and the rule measure's tests, the rule measure, the kit's LVS, prints `signoff/pending`, then `signoff run` on each configuration in signoff/ |
 
 `make gmid` writes the gm/ID table of sg13_lv_nmos (netlist/gmid_sg13_lv_nmos_tt.txt) that the device comments cite. CI (`.ci/run`) installs what it uses and calls `make test`.
 
@@ -80,9 +90,10 @@ The project needs `signoff`, the sign-off command installed on the machine (`sig
 | Folder | Contents |
 |---|---|
 | netlist/ | one block a file: lna_input, lna_bias, lna_tank, lna_buffer, the core lna_core and the top lna |
+| layout/ | the core's layout script, its picture script and the rule measure |
 | coils/ | coil geometries and the generated coil subcircuits |
 | mazecoil/ | the coil calculator |
-| benches/ | ngspice decks: sparam, noise, supply, and the board they share |
-| signoff/ | the locked limits, the configuration and the pending list |
-| tests/ | calculator tests, refusal cases and planted faults |
-| doc/ | design review table and design notes |
+| benches/ | ngspice decks: sparam, noise, supply, the core on its own, and the board they share; the crossings' corners |
+| signoff/ | the locked limits, the two configurations and the pending list |
+| tests/ | calculator and rule-measure tests, refusal cases and planted faults |
+| doc/ | design review table, design notes, the crossings and the layout picture |

@@ -6,7 +6,7 @@ The sign-off corners hold transistors, passives, supply and temperature together
 make crossings
 ```
 
-It calls `signoff sim benches/crossings.toml BENCH --corner CORNER --samples 0 --schematic` for the sparam, noise and supply benches, and then the supply bench over ten mismatch samples at ss_cold. Each log is left in build/crossings/. The target runs outside CI.
+It calls `signoff sim benches/crossings.toml BENCH --corner CORNER --samples 0` for the sparam, noise and supply benches, and then the supply bench over ten mismatch samples at ss_cold. Each log is left in build/crossings/. The target runs outside CI. It simulates the extracted core with the coil models. Before the core was drawn, the same benches ran on the schematic with `--schematic`.
 
 ## Corners
 
@@ -19,9 +19,24 @@ It calls `signoff sim benches/crossings.toml BENCH --corner CORNER --samples 0 -
 | ff_slow_passives_cold | ff | 1.32 V | -40 C | wcs | 0.0145, 0.375 |
 | ff_slow_passives_hot | ff | 1.08 V | 85 C | wcs | 0.0145, 0.375 |
 
+## Results on the extracted core
+
+`make crossings`, with the drawn core extracted by Magic (C only) and the coil models, after the design changes of the drawn core. Every row is met at every crossing. K is the least from 0.1 to 10 GHz, and the S11 minimum and S21 peak are the sparam bench's centres at the board's nominal 0.5 nH VSS.
+
+| Corner | S21 (dB) | S11 worst (dB) | K | K, one 1 nH VSS wire | NF worst (dB) | I_DD (mA) | M1, M2, M6 margin (V) | VDD - V(IBIAS) (V) | S11 min, S21 peak (GHz) |
+|---|---|---|---|---|---|---|---|---|---|
+| ss_cold | 14.62 | -17.6 | 1.66 | 1.21 | 1.78 | 10.02 | 0.239, 0.486, 0.213 | 0.324 | 2.380, 2.415 |
+| ff_hot_low | 14.47 | -17.7 | 1.72 | 1.25 | 2.15 | 12.39 | 0.349, 0.291, 0.295 | 0.481 | 2.495, 2.455 |
+| ss_fast_passives_cold | 15.69 | -15.9 | 1.43 | 1.053 | 1.26 | 10.10 | 0.239, 0.495, 0.221 | 0.324 | 2.530, 2.520 |
+| ss_fast_passives_hot | 14.80 | -16.2 | 1.64 | 1.17 | 2.14 | 12.56 | 0.486, 0.418, 0.428 | 0.609 | 2.525, 2.485 |
+| ff_slow_passives_cold | 15.48 | -19.9 | 1.60 | 1.25 | 1.71 | 13.38 | 0.534, 0.403, 0.468 | 0.668 | 2.385, 2.405 |
+| ff_slow_passives_hot | 12.57 | -17.1 | 1.64 | 1.44 | 3.11 | 12.25 | 0.348, 0.275, 0.282 | 0.481 | 2.350, 2.325 |
+
+Over the ten mismatch samples of the bias at ss_cold, VDD - V(IBIAS) stays between 0.318 and 0.331 V against the 0.3 V bound, the supply current between 9.53 and 10.60 mA, and M6's margin between 0.202 and 0.231 V. The spread is narrower than on the schematic because the extracted netlist holds every finger as its own device, each with its own mismatch draw.
+
 ## Results on the schematic
 
-Schematic netlists with 100 fF of VDD-VSS wire load in the core, before the core was drawn. Every row is met at every crossing.
+Schematic netlists with 100 fF of VDD-VSS wire load in the core, before the core was drawn (`make crossings` with `--schematic`). Every row is met at every crossing.
 
 | Corner | S21 (dB) | S11 worst (dB) | K | K, one 1 nH VSS wire | NF worst (dB) | I_DD (mA) | M1, M2, M6 margin (V) | VDD - V(IBIAS) (V) |
 |---|---|---|---|---|---|---|---|---|
@@ -38,4 +53,4 @@ Over the ten mismatch samples of the bias at ss_cold, VDD - V(IBIAS) stays betwe
 
 Before the follower was changed, K with one 1 nH VSS wire was 0.993 at slow transistors with fast passives and -40 C, and it fell further once the 100 fF of VDD-VSS wire load was added (0.73 at ff_cold). The cause and the fix are in the design notes. That crossing is now the corner ss_fast_passives_cold of the sign-off, so every row, the 1 nH row too, is held there on the extracted core.
 
-The fastest-gain crossing (ss transistors with fast passives at -40 C) gives the lowest K and the least margin on the 1 nH row. The slow passives at 85 C with fast transistors at 1.08 V give the lowest gain and the highest noise. VDD - V(IBIAS) is least at slow and cold and does not depend on the passives.
+The crossing of slow transistors with fast passives at -40 C gives the lowest K and the least margin on the 1 nH row (1.053 on the extracted core). Fast transistors with slow passives at 85 C and 1.08 V give the lowest gain (12.57 dB) and the highest noise (3.11 dB). VDD - V(IBIAS) is least at slow and cold and does not depend on the passives. At the fast-passive crossings the match moves up to about 2.53 GHz and the gain peak with it, which S11 still meets with 5.9 dB to spare.
