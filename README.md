@@ -32,23 +32,40 @@ Every bench uses these bounds (benches/board.spice), with both RF ports referred
 
 ## Results
 
-All figures below come from `signoff run signoff/lna.toml` on the schematic netlists (transistors, kit resistors and capacitors, estimated wire loads, coils from the calculator). None is from an extracted layout yet. Corners are tt (1.2 V, 27 C), ss_hot (1.08 V, 85 C), ss_cold (1.08 V, -40 C) and ff_cold (1.32 V, -40 C), each with the kit's resistor and capacitor corner and the coil parameters.
+Every figure in this table comes from `signoff run signoff/lna.toml`, which simulates the drawn core as Magic extracts it (devices finger by finger and wiring capacitance, no inductance) with the coil models and pads around it. Corners are tt (1.2 V, 27 C), ss_hot (1.08 V, 85 C), ss_cold (1.08 V, -40 C) and ff_cold (1.32 V, -40 C), each with the kit's resistor and capacitor corner and the coil parameters, and ss_fast_passives_cold (ss transistors at 1.08 V and -40 C with the fast resistor, capacitor and coil corner), where the corner crossings left the least stability margin.
 
-| Figure | Limit | tt | ss_hot | ss_cold | ff_cold |
-|---|---|---|---|---|---|
-| S21 at 2.44 GHz | at least 11 dB | 15.0 dB | 12.5 dB | 14.9 dB | 16.9 dB |
-| NF, worst over the band, 290 K source | at most 4.5 dB | 1.96 dB | 3.03 dB | 1.70 dB | 1.20 dB |
-| S11, worst over the band | at most -8 dB | -13.7 dB | -17.2 dB | -16.5 dB | -11.4 dB |
-| Rollett K, least over 0.1 to 10 GHz | above 1 | 1.62 | 1.63 | 1.61 | 1.39 |
-| K with one 1 nH VSS wire | above 1 | 1.15 | 1.34 | 1.10 | 1.04 |
-| Supply current with IBIAS | at most 16 mA at tt | 12.6 mA | | | |
-| V_DS - V_DSAT of M1 | at least 0.1 V | 0.40 V | 0.27 V | 0.24 V | 0.53 V |
-| V_DS - V_DSAT of M6 | at least 0.1 V | 0.40 V | 0.28 V | 0.27 V | 0.53 V |
-| VDD - V(IBIAS) | at least 0.3 V | 0.52 V | 0.37 V | 0.32 V | 0.67 V |
+| Figure | Limit | tt | ss_hot | ss_cold | ff_cold | ss_fast_passives_cold |
+|---|---|---|---|---|---|---|
+| S21 at 2.44 GHz | at least 11 dB | 14.67 dB | 12.24 dB | 14.62 dB | 16.54 dB | 15.69 dB |
+| NF, worst over the band, 290 K source | at most 4.5 dB | 2.03 dB | 3.19 dB | 1.78 dB | 1.21 dB | 1.26 dB |
+| S11, worst over the band | at most -8 dB | -21.8 dB | -16.6 dB | -17.6 dB | -17.9 dB | -15.9 dB |
+| Rollett K, least over 0.1 to 10 GHz | above 1 | 1.70 | 1.68 | 1.66 | 1.41 | 1.43 |
+| K with one 1 nH VSS wire | above 1 | 1.25 | 1.46 | 1.21 | 1.11 | 1.05 |
+| Supply current with IBIAS | at most 16 mA at tt | 12.03 mA | | | | |
+| V_DS - V_DSAT of M1 | at least 0.1 V | 0.40 V | 0.27 V | 0.24 V | 0.53 V | 0.24 V |
+| V_DS - V_DSAT of M6 | at least 0.1 V | 0.35 V | 0.22 V | 0.21 V | 0.48 V | 0.22 V |
+| VDD - V(IBIAS) | at least 0.3 V | 0.52 V | 0.37 V | 0.32 V | 0.67 V | 0.32 V |
 
-Over ten mismatch samples of the bias at tt, S21 stays between 14.7 and 15.2 dB and the supply current between 11.6 and 13.4 mA (same run).
+At tt the S11 minimum lies at 2.445 GHz and the S21 peak at 2.43 GHz. Over ten mismatch samples of the bias at tt, S21 stays between 14.45 and 14.86 dB and the supply current between 11.49 and 12.67 mA (same run). The crossings of the specification's ranges are in doc/crossings.md (`make crossings`).
 
-IIP3 and the model's agreement with the transistors come from the Python model, which is not built yet. The core is not drawn or extracted yet. Both are listed in `signoff/pending`.
+IIP3 and the model's agreement with the transistors come from the Python model, which is not built yet. Both rows are listed in `signoff/pending`, and the verdict is SIGNOFF OPEN.
+
+## Layout
+
+![The drawn core](doc/lna_core_layout.png)
+
+The active core (lna_core: the four blocks and the decoupling) is 372 by 146 um, 54,343 um^2 (`signoff run signoff/lna_core.toml`). layout/lna_core.py draws it with the kit's PCells, and `make picture` writes the picture above. The input stage sits at the left edge, where coil_lg and coil_ls land on IN and DEGEN with VSS between them. M2 stands directly above M1, and M_b and the 100 uA mirror leg sit between the two halves of M1, with a dummy at each end. The follower sits beside the input stage, with the VB6 diode between the halves of M6 and the PMOS turn-around above. TANK and VDD leave at the top edge, OUT at the right edge and IBIAS at the bottom. The decoupling's three plates fill the top band, the VB6 bypass, C_out and the bias capacitors the bottom band, and a substrate ring surrounds the core with rows of ties beside every transistor row.
+
+| Check | Result | Run |
+|---|---|---|
+| KLayout DRC, the kit's deck | 0 errors | `signoff run signoff/lna_core.toml` |
+| LVS, Magic and netgen | match | same run |
+| LVS, the kit's KLayout deck (run_lvs.py, deep) | match | `make klayout-lvs` |
+| LU.b, N+ area to a substrate tie | 7.0 um at worst, bound 20 um | `make rules` |
+| Wide-line spacing, Metal2 | 0.37 um at worst, bound 0.24 um | same run |
+| Supply current of the core alone | 12.06 mA at tt, 10.68 mA at ss_hot, 13.41 mA at ff_cold, at most 16 mA | `signoff run signoff/lna_core.toml` |
+
+The other wide-line rules find either no line wide enough to apply or no pair within twice their bound. Magic extracts (`signoff extract signoff/lna_core.toml lna_core`) 52 fF between VDD and VSS, 46 fF between the follower's source and VSS and 55 fF between OUT and VSS, and the 1 nH row above holds with them. The 240 um OUT strap adds about 0.25 nH that is not extracted, and the design notes give its effect.
 
 ## Coils
 
@@ -58,9 +75,9 @@ IIP3 and the model's agreement with the transistors come from the Python model, 
 |---|---|---|---|---|---|---|---|---|
 | coil_lg | 5.5 | 12 / 5 um | 117 / 294 um | 200 um | 7.24 nH | 3.71 ohm | 15.2 at 3.19 GHz | 14.6 |
 | coil_ls | 2 | 15 / 5 um | 52 / 122 um | 40 um | 0.45 nH | 0.49 ohm | 64 at 27.7 GHz | 10.8 |
-| coil_ld | 5.5 | 5 / 2 um | 52 / 125 um | 40 um | 3.10 nH | 3.78 ohm | 21.7 at 10.5 GHz | 9.3 |
+| coil_ld | 5.5 | 5 / 2 um | 52 / 125 um | 40 um | 3.14 nH | 4.04 ohm | 21.2 at 10.7 GHz | 9.0 |
 
-Each coil is an octagonal spiral on TopMetal2. Its series branch is Rs0 + jwLs0 + (Rs1 || jwLs1), with Ls0 summed side by side over the drawn octagon (self terms and the M+ and M- mutual terms). The oxide capacitance covers D_out^2 - D_in^2, and the substrate branch reaches a depth of D_ground + (D_out - D_in)/2, capped at the 750 um substrate. Element values are expressions of the corner parameters tm2_rsheet and sub_rho, and the metal resistances carry TopMetal2's 3800 ppm/K. The leads to the core are part of each model, and D_ground may not exceed the lead length, because the core's own substrate ties sit at the leads' far end. A geometry that is missing, unreadable or cannot be drawn is refused with the coil and field named, and nothing is written.
+Each coil is an octagonal spiral on TopMetal2. Its series branch is Rs0 + jwLs0 + (Rs1 || jwLs1), with Ls0 summed side by side over the drawn octagon (self terms and the M+ and M- mutual terms). The oxide capacitance covers D_out^2 - D_in^2, and the substrate branch reaches a depth of D_ground + (D_out - D_in)/2, capped at the 750 um substrate. Element values are expressions of the corner parameters tm2_rsheet and sub_rho, and the metal resistances carry TopMetal2's 3800 ppm/K. The leads to the core are part of each model, and D_ground may not exceed the lead length, because the core's own substrate ties sit at the leads' far end. Magic extracts no inductance from the drawn core, so coil_ld's lead also holds the core's 60 um TANK strap. A geometry that is missing, unreadable or cannot be drawn is refused with the coil and field named, and nothing is written.
 
 ## Sign-off
 

@@ -71,8 +71,11 @@ OUT runs 240 um on TopMetal2 from C_out to the right edge, about 0.25 nH, which 
 
 ## Thin margins to watch
 
-- VDD - V(IBIAS) is 0.32 V at ss_cold against the 0.3 V bound, set by M_b's V_GS at the mirror's current density.
-- S11 is -11.4 dB at ff_cold. M2's g_m/g_ds is only about 13 at L = 0.13 um, so the input follows the tank's impedance, and the fast corner's higher gain moves the match.
-- M6 carries 5.5 mA at ss_cold and 7.3 mA at ff_cold instead of 6.5 mA, because its V_DS differs from the VB6 diode's. In the buffer's block fixture the follower's OIP3 into 50 ohm was +10.2 dBm at ss_cold (two-tone transient), short of the +12 dBm that the linearity budget gives it. The IIP3 row will judge the whole amplifier once the model exists.
-- Over ten mismatch samples the supply current spreads from 11.6 to 13.4 mA, because M_b is only two fingers of M1's 2.3 um.
+Figures are from `signoff run signoff/lna.toml` on the extracted core unless named otherwise.
+
+- VDD - V(IBIAS) is 0.32 V at ss_cold and ss_fast_passives_cold against the 0.3 V bound, set by M_b's V_GS at the mirror's current density. Over ten mismatch samples at ss_cold it stays between 0.318 and 0.331 V (`make crossings`).
+- K with one 1 nH VSS wire is 1.05 at ss_fast_passives_cold. Each 10 fF more from VDD, SOURCE or OUT to the substrate lowers it by 0.01 to 0.02 (see the note on K after extraction).
+- S21 is 12.24 dB at ss_hot and 12.57 dB at fast transistors with slow passives at 85 C and 1.08 V (`make crossings`), against the 11 dB limit.
+- On the schematic before drawing, M6 carried 5.5 mA at ss_cold and 7.3 mA at ff_cold instead of 6.5 mA, because its V_DS differs from the VB6 diode's. In the buffer's block fixture the follower's OIP3 into 50 ohm was +10.2 dBm at ss_cold (two-tone transient), short of the +12 dBm that the linearity budget gives it. The IIP3 row will judge the whole amplifier once the model exists.
+- Over ten mismatch samples at tt the supply current spreads from 11.49 to 12.67 mA. The extracted netlist draws each finger's mismatch on its own, so this spread is narrower than the schematic's, where each half of a device had one draw.
 - The rppd model prints "voltage is greater than specified by vmax" at the operating point of the resistors with their body at VSS and both ends near VDD. Every run converges.
