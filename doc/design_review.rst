@@ -102,7 +102,8 @@ covers it. A row whose part is not built yet names the part and stands in
        M1's input loop, and K falls near 0.9.
      - high
      - Held. The first assembled amplifier gave K = -0.91 at 1.02 GHz. The
-       decoupling is now damped (60 pF with 118 ohm), and the port table
+       decoupling is now damped (60 pF with 118 ohm, later 18 pF with about
+       200 ohm, row L1), and the port table
        bounds VSS at 0.5 nH and 0.1 ohm. Every bench returns VSS through that
        bound, with both RF ports referred to the board ground.
      - Locked rows rollett_k, s11 and s21 at every corner; project row

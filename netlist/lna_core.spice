@@ -10,8 +10,9 @@ xbuffer TANK VB6 OUT VDD VSS lna_buffer
 * DAMP would add about 0.3 pF to the substrate across the damping, and K with
 * one VSS bond wire would fall below 1.
 xdamp VDD DAMP VSS rppd w=5u l=3.5u ; about 200 ohm: damps the supply loop of the bond wires, the decoupling and the drawn core's rail capacitance, which holds K with one 1 nH VSS wire
-* 18 pF in three plates, each under the kit's largest MIM area. 60 pF gave K only
-* 0.01 higher with one 1 nH VSS wire, because the 118 ohm sets the damping.
+* 18 pF in three plates, each under the kit's largest MIM area. On the schematic,
+* 60 pF gave K only about 0.015 higher than 12 to 24 pF with one 1 nH VSS wire,
+* because the resistor sets the damping.
 xdecap1 DAMP VSS cap_cmim w=64u l=64u
 xdecap2 DAMP VSS cap_cmim w=64u l=64u
 xdecap3 DAMP VSS cap_cmim w=64u l=64u

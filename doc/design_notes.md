@@ -34,7 +34,7 @@ The VB6 diode is one of M6's 3 um fingers, ratio 60, so its mismatch reaches the
 
 ## MIM plates larger than the kit allows
 
-The first floorplan held the decoupling as one 200 um plate and the VB6 bypass as one 90 um plate. The kit's DRC deck limits one MIM to 5625 um^2 (rule MIM.g), so the bypass is two plates of 63.6 um and the decoupling three plates of 64 um (18 pF). With the damping of the note below, 18 pF and 60 pF gave K within 0.01 of each other with one 1 nH VSS wire, because the resistor sets the damping. C_b and C_b6 are 62 by 20.9 um, the same area as before, so that they fit one slot of the floorplan.
+The first floorplan held the decoupling as one 200 um plate and the VB6 bypass as one 90 um plate. The kit's DRC deck limits one MIM to 5625 um^2 (rule MIM.g), so the bypass is two plates of 63.6 um and the decoupling three plates of 64 um (18 pF). On the schematic with 118 ohm of damping, 60, 24 and 12 pF gave K 1.058, 1.050 and 1.037 with one 1 nH VSS wire at ss_fast_passives_cold (sparam bench), because the resistor sets the damping. C_b and C_b6 are 62 by 20.9 um, the same area as before, so that they fit one slot of the floorplan.
 
 ## Match and tank after extraction
 
