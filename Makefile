@@ -3,7 +3,7 @@ PYTHON ?= python3
 CONFIG := signoff/lna.toml
 BENCHES := sparam noise supply
 COILS := coils/coil_lg.spice coils/coil_ls.spice coils/coil_ld.spice
-CORE := netlist/lna_core.spice netlist/lna_input.spice netlist/lna_bias.spice netlist/lna_tank.spice netlist/lna_buffer.spice
+CORE := $(wildcard netlist/lna_*.spice)
 GDS := build/gds/lna_core.gds
 KIT_KLAYOUT := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 

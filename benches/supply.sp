@@ -1,17 +1,14 @@
 LNA supply current and headroom
 .include $ROOT/netlist/lna_core.spice
+.include $ROOT/netlist/lna.spice
 .include $ROOT/benches/board.spice
 
 * supply ramps up through the bond wire
 vsupply supply 0 pwl(0 0 1u {vdd})
 xboard supply vdd vss ibias board
-* The amplifier of netlist/lna.spice, written out at the top level so that the
-* core's inner nets can still be probed once the core is extracted.
-xpadin rfin vss cparasitic c=100f
-xpadout rfout vss cparasitic c=100f
-xlg rfin in vss coil_lg
-xls degen vss vss coil_ls
-xld tank vdd vss coil_ld
+* The amplifier's two halves at the top level, not the lna subcircuit, so that
+* the core's inner nets can still be probed once the core is extracted.
+xring rfin rfout in degen tank vdd vss lna_pads_coils
 xcore vdd vss ibias in degen tank rfout lna_core
 rsource rfin 0 50
 rload rfout 0 50

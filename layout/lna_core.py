@@ -33,7 +33,13 @@ def index(name):
 
 def box(name, x1, y1, x2, y2):
     top.shapes(index(name)).insert(pya.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
-    return (min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2))
+
+
+def pad(head, size):
+    """The box grown about its centre to at least size in each direction."""
+    x1, y1, x2, y2 = head
+    grow_x, grow_y = max(0.0, size - (x2 - x1)) / 2, max(0.0, size - (y2 - y1)) / 2
+    return (round(x1 - grow_x, 3), round(y1 - grow_y, 3), round(x2 + grow_x, 3), round(y2 + grow_y, 3))
 
 
 def cuts(name, x1, y1, x2, y2, size, space):
@@ -89,7 +95,7 @@ def mos(x, y, width, fingers, length=0.13, kind="nmos"):
     """Place a transistor and strap it: gate bar on top, source bar below, drain bar across."""
     finger = round(width / fingers, 3)
     cell = pcell(kind, x, y, w=f"{width:g}u", l=f"{length:g}u", ng=fingers)
-    right = max(a[2] for a in shapes(cell, "Activ", x, y))
+    active_right = max(a[2] for a in shapes(cell, "Activ", x, y))
     strips = [s for s in shapes(cell, "Metal1", x, y) if s[3] - s[1] > 0.5]
     polys = shapes(cell, "GatPoly", x, y)
     sources, drains = strips[0::2], strips[1::2]
@@ -98,7 +104,7 @@ def mos(x, y, width, fingers, length=0.13, kind="nmos"):
     # Run the source strips down to a bar on Metal1 and Metal2
     for s in sources:
         box("Metal1", s[0], y - 0.7, s[2], y)
-    source = (x + 0.07, y - 1.7, right - 0.07, y - 0.7)
+    source = (x + 0.07, y - 1.7, active_right - 0.07, y - 0.7)
     box("Metal1", *source)
     via(source[0], source[1], source[2], source[3], "Metal1", "Metal2")
 
@@ -111,16 +117,14 @@ def mos(x, y, width, fingers, length=0.13, kind="nmos"):
     box("Metal2", *drain)
 
     # Join the fingers with a poly bar above the active area
-    left, right = polys[0][0], polys[-1][2]
-    if right - left < 0.5:
-        left, right = (left + right) / 2 - 0.25, (left + right) / 2 + 0.25
+    left, _, right, _ = pad((polys[0][0], 0, polys[-1][2], 0), 0.5)
     box("GatPoly", left, top_y + 0.18, right, top_y + 0.58)
     cuts("Cont", left + 0.07, top_y + 0.3, right - 0.07, top_y + 0.46, 0.16, 0.2)
     box("Metal1", left, top_y + 0.25, right, top_y + 0.58)
     gate = (left, top_y + 0.27, right, top_y + 0.56)
     box("Metal2", *gate)
     cuts("Via1", left + 0.05, top_y + 0.32, right - 0.05, top_y + 0.51, 0.19, 0.29)
-    return {"g": gate, "s": source, "d": drain, "x1": x, "x2": right}
+    return {"g": gate, "s": source, "d": drain}
 
 
 def tap(x1, y1, x2, y2):
@@ -134,10 +138,6 @@ def tap(x1, y1, x2, y2):
 def ptap(x1, y1, x2, y2):
     tap(x1, y1, x2, y2)
     box("pSD", x1 - 0.03, y1 - 0.03, x2 + 0.03, y2 + 0.03)
-
-
-def ntap(x1, y1, x2, y2):
-    tap(x1, y1, x2, y2)
 
 
 def mim(x, y, width, height=None):
@@ -218,9 +218,9 @@ box("Metal5", 10, cin_plate[3] - 1, 16, 80.9)
 via(10, 79.9, 16, 80.9, "Metal4", "Metal5")
 via(69.6, 79.4, 73.2, 81.4, "Metal4", "TopMetal1")
 box("TopMetal1", cex[2] - 6, 79.4, 73.2, 81.4)
-rb1 = rppd(79, 78, 0.5, 24)
-box("Metal4", 79.0, 77.3, 80.0, 80.9)
-via(79.0, 77.47, 79.5, 77.97, "Metal1", "Metal4")
+rb1_gate, rb1_vb = (pad(head, 0.5) for head in rppd(79, 78, 0.5, 24))
+box("Metal4", rb1_gate[0], 77.3, 80.0, 80.9)
+via(*rb1_gate, "Metal1", "Metal4")
 
 # Take the mirror's nets down under M1 and out along the gap between the bands
 tracks = {"IBIAS": 69.9, "VB": 70.7, "TURN": 71.5}
@@ -236,17 +236,17 @@ box("Metal3", 24.9, tracks["VB"], 344.0, tracks["VB"] + 0.4)
 box("Metal3", mn["d"][0], tracks["TURN"], 143.0, tracks["TURN"] + 0.4)
 
 # Place R_f and R_f6 beside R_b1
-rf = rppd(83, 78, 0.5, 20)
-rf6 = rppd(87, 78, 0.5, 20)
-via(83.0, tracks["IBIAS"], 83.5, tracks["IBIAS"] + 0.4, "Metal3", "Metal4")
-box("Metal4", 83.0, tracks["IBIAS"], 83.5, 77.97)
-via(83.0, 77.47, 83.5, 77.97, "Metal1", "Metal4")
+rf_ibias, rf_vb = (pad(head, 0.5) for head in rppd(83, 78, 0.5, 20))
+rf6_diode, rf6_vb6 = (pad(head, 0.5) for head in rppd(87, 78, 0.5, 20))
+via(rf_ibias[0], tracks["IBIAS"], rf_ibias[2], tracks["IBIAS"] + 0.4, "Metal3", "Metal4")
+box("Metal4", rf_ibias[0], tracks["IBIAS"], rf_ibias[2], rf_ibias[3])
+via(*rf_ibias, "Metal1", "Metal4")
 via(81.0, tracks["VB"], 81.6, tracks["VB"] + 0.4, "Metal3", "Metal4")
 box("Metal4", 81.0, tracks["VB"], 81.6, 102.5)
-box("Metal4", 79.0, 102.0, 81.6, 102.55)
-via(79.0, 102.03, 79.5, 102.53, "Metal1", "Metal4")
-box("Metal4", 81.0, 98.03, 83.5, 98.53)
-via(83.0, 98.03, 83.5, 98.53, "Metal1", "Metal4")
+box("Metal4", rb1_vb[0], 102.0, 81.6, 102.55)
+via(*rb1_vb, "Metal1", "Metal4")
+box("Metal4", 81.0, rf_vb[1], rf_vb[2], rf_vb[3])
+via(*rf_vb, "Metal1", "Metal4")
 
 # Run IBIAS to the bottom edge
 via(95.0, tracks["IBIAS"], 96.0, tracks["IBIAS"] + 0.4, "Metal3", "Metal4")
@@ -294,8 +294,8 @@ label("TopMetal2", WIDTH - 2, 68.8, WIDTH, 73.0, "OUT")
 for x in (105.2, 109.2, 113.2, 123.2, 127.2, 131.2):
     via(x, m6a["g"][1], x + 0.6, 83.2, "Metal2", "Metal4")
 box("Metal4", 87.0, 82.2, 137.4, 83.2)
-box("Metal4", 87.0, 82.2, 87.5, 98.53)
-via(87.0, 98.03, 87.5, 98.53, "Metal1", "Metal4")
+box("Metal4", rf6_vb6[0], 82.2, rf6_vb6[2], rf6_vb6[3])
+via(*rf6_vb6, "Metal1", "Metal4")
 via(134.0, 80.0, 137.4, 84.0, "Metal4", "TopMetal1")
 box("TopMetal1", 134.0, 80.0, 148.0, 84.0)
 box("TopMetal1", 145.0, 70.0, 148.0, 84.0)
@@ -323,19 +323,19 @@ tracks["DIODE6"] = 72.3
 box("Metal3", 117.8, tracks["DIODE6"], 118.2, m6d["g"][3])
 via(117.8, m6d["g"][1], 118.2, m6d["g"][3] + 0.1, "Metal2", "Metal3")
 box("Metal3", 87.0, tracks["DIODE6"], 143.0, tracks["DIODE6"] + 0.4)
-box("Metal3", 87.0, tracks["DIODE6"], 87.5, 77.97)
-via(87.0, 77.47, 87.5, 77.97, "Metal1", "Metal3")
+box("Metal3", rf6_diode[0], tracks["DIODE6"], rf6_diode[2], rf6_diode[3])
+via(*rf6_diode, "Metal1", "Metal3")
 
 # Feed the follower's gate through R_g
-rg = rppd(101, 98.5, 3, 1)
+rg_gate, rg_tank = rppd(101, 98.5, 3, 1)
 box("Metal2", 101.1, m5a["g"][1], 103.9, 98.5)
-via(101.02, 98.02, 103.98, 98.42, "Metal1", "Metal2")
+via(*pad(rg_gate, 0.4), "Metal1", "Metal2")
 
 # Place the PMOS turn-around above the follower, close to VDD
 box("NWell", 109.4, 109.6, 127.4, 115.3)
 mpd = mos(110.0, 110.0, 20, 10, 0.3, "pmos")
 mpo = mos(119.0, 110.0, 22, 11, 0.3, "pmos")
-ntap(111.0, 114.0, 125.0, 115.0)
+tap(111.0, 114.0, 125.0, 115.0)
 box("Metal2", mpd["d"][0], mpd["d"][1], mpd["d"][2], mpd["g"][3])
 box("Metal2", mpd["g"][2], mpd["g"][1], mpo["g"][0], mpd["g"][3])
 box("Metal2", mpd["s"][2], mpd["s"][1], mpo["s"][0], mpd["s"][3])
@@ -360,9 +360,9 @@ box("TopMetal1", 205.0, 100.0, 226.0, 110.0)
 box("TopMetal1", 275.0, 100.0, 295.0, 110.0)
 via(150.0, 144.2, 349.0, 145.8, "Metal1", "Metal5")
 box("Metal5", 150.0, 141.0, 349.0, 145.8)
-rdamp = rppd(130, 104, 5, 3.5)
-via(130.0, 107.63, 135.0, 109.9, "Metal1", "TopMetal1")
-box("TopMetal1", 130.0, 107.63, 155.0, 109.9)
+rdamp_vdd, rdamp_damp = rppd(130, 104, 5, 3.5)
+via(130.0, rdamp_damp[1], 135.0, 109.9, "Metal1", "TopMetal1")
+box("TopMetal1", 130.0, rdamp_damp[1], 155.0, 109.9)
 
 # Join TANK: M2's drains, C_t's bottom plate, R_t, R_g and the top edge
 for x in (8.0, 16.0, 24.0, 32.0, 44.0, 52.0, 60.0, 68.0):
@@ -372,11 +372,11 @@ for x in (8.0, 16.0, 24.0, 32.0, 44.0, 52.0, 60.0, 68.0):
 box("Metal5", 6.0, 101.0, 104.0, 104.0)
 ct, ct_plate = mim(56, 108, 17.6)
 box("Metal5", ct[0], 101.0, ct[2], ct_plate[1] + 1)
-rt = rppd(44, 110, 5, 4.4)
-via(44.02, 109.57, 48.98, 109.87, "Metal1", "Metal5")
-box("Metal5", 44.02, 101.0, 48.98, 109.87)
-box("Metal5", 101.02, 99.63, 103.98, 104.0)
-via(101.02, 99.63, 103.98, 99.93, "Metal1", "Metal5")
+rt_tank, rt_vdd = rppd(44, 110, 5, 4.4)
+via(*rt_tank, "Metal1", "Metal5")
+box("Metal5", rt_tank[0], 101.0, rt_tank[2], rt_tank[3])
+box("Metal5", rg_tank[0], rg_tank[1], rg_tank[2], 104.0)
+via(*rg_tank, "Metal1", "Metal5")
 via(28.0, 101.0, 32.0, 104.0, "Metal5", "TopMetal1")
 box("TopMetal1", 28.0, 101.0, 32.0, HEIGHT)
 label("TopMetal1", 28.0, HEIGHT - 2, 32.0, HEIGHT, "TANK")
@@ -391,8 +391,8 @@ via(62.0, m2a["g"][1], 65.0, m2a["g"][1] + 2.2, "Metal2", "TopMetal2")
 box("TopMetal2", 62.0, 96.3, 142.0, 98.5)
 box("TopMetal1", ct[0], ct[3] - 3, ct[2], 132.0)
 via(62.0, 127.0, 65.0, 132.0, "TopMetal1", "TopMetal2")
-via(44.02, 114.53, 48.98, 114.83, "Metal1", "Metal4")
-box("Metal4", 44.02, 114.53, 48.98, 132.0)
+via(*rt_vdd, "Metal1", "Metal4")
+box("Metal4", rt_vdd[0], rt_vdd[1], rt_vdd[2], 132.0)
 via(44.0, 127.0, 49.0, 132.0, "Metal4", "TopMetal1")
 box("TopMetal1", 44.0, ct[3] - 3, ct[0] + 1, 132.0)
 for x in (106.0, 118.0, 126.0):
@@ -400,8 +400,8 @@ for x in (106.0, 118.0, 126.0):
     box("TopMetal2", x, m5a["d"][1] + 0.2, x + 2.2, 98.5)
 via(112.0, 114.0, 125.0, 116.2, "Metal1", "TopMetal2")
 box("TopMetal2", 112.0, 96.3, 114.2, 116.2)
-via(130.0, 101.6, 135.0, 103.87, "Metal1", "TopMetal2")
-box("TopMetal2", 130.0, 96.3, 135.0, 103.87)
+via(130.0, 101.6, 135.0, rdamp_vdd[3], "Metal1", "TopMetal2")
+box("TopMetal2", 130.0, 96.3, 135.0, rdamp_vdd[3])
 
 layout.write(GDS)
 print(f"layout: wrote {GDS}, {WIDTH:g} x {HEIGHT:g} um")

@@ -1,6 +1,6 @@
 # Design notes
 
-Each failure met while the amplifier was built, with its cause and fix. Figures are from `signoff sim signoff/lna.toml BENCH --corner CORNER` on the schematic, or from a copy of that run's deck with the one change named.
+Each failure met while the amplifier was built, with its cause and fix. Figures are from `signoff sim signoff/lna.toml BENCH --corner CORNER`, or from a copy of that run's deck with the one change named. The notes up to "Supply current spread from one diode finger" are on the schematic, before the core was drawn (`--schematic`). The later notes are on the core as Magic extracts it (C only), with the coil models.
 
 ## K below 1 near 1 GHz with a VSS bond wire
 
@@ -30,7 +30,7 @@ With the decoupling's bottom plate moved to VSS, the 100 fF of VDD-VSS wire load
 
 ## Supply current spread from one diode finger
 
-The VB6 diode is one of M6's 3 um fingers, ratio 60, so its mismatch reaches the follower's current in full. Over ten mismatch samples at ss_cold the supply current spreads from 8.81 to 11.09 mA (`make crossings`). The spread stays well inside the 16 mA limit, and M6 keeps 0.19 V of margin at the low end.
+The VB6 diode is one of M6's 3 um fingers, ratio 60, so its mismatch reaches the follower's current in full. Over ten mismatch samples at ss_cold the supply current spread from 8.81 to 11.09 mA on the schematic (`make crossings` with `--schematic`). On the extracted core, where each finger has its own mismatch draw, it spreads from 9.53 to 10.60 mA (`make crossings`). The spread stays well inside the 16 mA limit, and M6 keeps 0.19 V of margin at the low end.
 
 ## MIM plates larger than the kit allows
 
@@ -38,13 +38,13 @@ The first floorplan held the decoupling as one 200 um plate and the VB6 bypass a
 
 ## Match and tank after extraction
 
-The first extraction moved the match to 2.345 GHz and the gain peak to 2.395 GHz at tt (sparam bench), because the drawn core adds gate and tank capacitance of its own. C_ex went from 20 by 15 um to 18 by 14.5 um, and C_t stayed at 17.6 um. The extracted core now puts the S11 minimum at 2.445 GHz and the S21 peak at 2.43 GHz at tt, with coil_ld's lead holding the TANK strap.
+The first extraction moved the match to 2.345 GHz and the gain peak to 2.395 GHz at tt (`signoff sim signoff/lna.toml sparam --corner tt`, extracted core), because the drawn core adds gate and tank capacitance of its own. C_ex went from 20 by 15 um to 18 by 14.5 um, and C_t stayed at 17.6 um. The extracted core now puts the S11 minimum at 2.445 GHz and the S21 peak at 2.43 GHz at tt, with coil_ld's lead holding the TANK strap.
 
 One trial with a smaller C_t put the gain peak at 2.65 GHz and K at 0.56. Its top-plate strap had been drawn at a fixed height, so it missed the smaller plate and left C_t open. The layout script now draws every plate strap from the capacitor's own corner.
 
 ## K with one 1 nH VSS wire after extraction
 
-The project row rollett_k_single_vss_wire failed on the first extracted core, and three attempts were needed. Figures are from the sparam bench at ss_fast_passives_cold with one 1 nH VSS wire, and the causes were found by setting one extracted capacitance at a time to zero in a copy of that deck.
+The project row rollett_k_single_vss_wire failed on the first extracted core, and three attempts were needed. Figures are from the sparam bench on the extracted core (`signoff sim signoff/lna.toml sparam --corner ss_fast_passives_cold`, and the same at ff_cold) with one 1 nH VSS wire, and the causes were found by setting one extracted capacitance at a time to zero in a copy of that deck.
 
 | Attempt | Change | K, ss_fast_passives_cold | K, ff_cold |
 |---|---|---|---|
@@ -60,13 +60,20 @@ The design review asked for less than about 25 fF of undamped VDD-VSS capacitanc
 
 ## The OUT strap
 
-OUT runs 240 um on TopMetal2 from C_out to the right edge, about 0.25 nH, which Magic does not extract and no coil can hold. Adding 0.25 nH in series at RFOUT in a copy of the ss_fast_passives_cold sparam deck with one 1 nH VSS wire moved S21 by -0.04 dB and K from 1.043 to 1.053.
+OUT runs 240 um on TopMetal2 from C_out to the right edge, about 0.25 nH by the usual estimate of 1 nH/mm, which Magic does not extract and no coil can hold. Adding 0.25 nH in series at RFOUT in a copy of the extracted core's ss_fast_passives_cold sparam deck with one 1 nH VSS wire moved S21 by -0.04 dB and K from 1.043 to 1.053.
+
+## DRC failures while drawing
+
+The kit's DRC deck found overlapping via arrays where two stacks met on one pad (Via1 and Via2 width and space), Metal1 and TopMetal1 notches where a strap stopped just short of a PCell's own metal, and, before the decoupling was split, MIM plates above the largest area. Each stack now stands alone on its pad, each strap overlaps the metal that it joins, and the plates are split as the MIM note says. `signoff run signoff/lna_core.toml` finds no error.
 
 ## LVS failures while drawing
 
 - The VB6 strap on TopMetal1 ran 1 um into the decoupling's MIM and joined VB6 to DAMP. It now stops 2.5 um short.
 - Each half of M2 had its own gate bar, and only the second half's was tied to VDD, so the first half's gates floated. A Metal2 strap joins the bars, and leaving it out is the planted layout fault.
-- DIODE6's via column touched a PMOS source strap on Metal3.
+- DIODE6's via column touched a PMOS source strap on Metal3, which joined DIODE6 to VDD. The column moved 1.5 um left.
+- A TURN via pad overlapped a PMOS source strap on Metal3, which joined TURN to VDD. The source straps moved clear of it.
+- When the decoupling moved to the top band, the strap that ties the bottom band's plates to the ring was left out, and three plates' bottom plates floated. It is back.
+- The upper substrate row beside the follower missed its Metal1 strap by 0.34 um. Magic passed it, because the tie reaches the substrate, and the kit's KLayout LVS showed it as a tap of its own. The strap now overlaps the row.
 - The kit's KLayout LVS takes the ptap1 and ntap1 PCells for resistors from a net to the substrate or well, and it reads devices only under the CDL letters M, C and R. The taps are now drawn from layers, `make klayout-lvs` writes the CDL form of the netlists, and the end dummies of M1's row stand in the schematic, since that deck does not drop them.
 
 ## Thin margins to watch
