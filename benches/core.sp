@@ -1,12 +1,12 @@
 LNA core alone, supply current
 .include $ROOT/netlist/lna_core.spice
 
-* ideal supply and reference, the coils as their DC resistances
+* ideal supply and reference, coil_ls and coil_ld as their DC resistances at 27 C (calculator table)
 vsupply vdd 0 pwl(0 0 1u {vdd})
 ibias vdd ibias dc 200u
 xcore vdd 0 ibias in degen tank out lna_core
-rls degen 0 0.5
-rld vdd tank 3.8
+rls degen 0 0.49
+rld vdd tank 4.04
 rin in 0 1g
 rout out 0 50
 

@@ -63,7 +63,7 @@ The active core (lna_core: the four blocks and the decoupling) is 372 by 146 um,
 | LVS, the kit's KLayout deck (run_lvs.py, deep) | match | `make klayout-lvs` |
 | LU.b, N+ area to a substrate tie | 7.0 um at worst, bound 20 um | `make rules` |
 | Wide-line spacing, Metal2 | 0.37 um at worst, bound 0.24 um | same run |
-| Supply current of the core alone | 12.06 mA at tt, 10.68 mA at ss_hot, 13.41 mA at ff_cold, at most 16 mA | `signoff run signoff/lna_core.toml` |
+| Supply current of the core alone | 12.06 mA at tt, 10.67 mA at ss_hot, 13.41 mA at ff_cold, at most 16 mA | `signoff run signoff/lna_core.toml` |
 
 The other wide-line rules find either no line wide enough to apply or no pair within twice their bound. Magic extracts (`signoff extract signoff/lna_core.toml lna_core`) 52 fF between VDD and VSS, 46 fF between the follower's source and VSS and 55 fF between OUT and VSS, and the 1 nH row above holds with them. The 240 um OUT strap adds about 0.25 nH that is not extracted, and the design notes give its effect.
 
