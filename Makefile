@@ -1,42 +1,80 @@
 # mazecoil-lna
 PYTHON ?= python3
 CONFIG := signoff/lna.toml
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := sparam noise supply
 COILS := coils/coil_lg.spice coils/coil_ls.spice coils/coil_ld.spice
+TOP_COILS = $(shell awk 'tolower($$1) ~ /^x/ && $$NF ~ /^coil_/ { print $$NF }' netlist/lna.spice | sort -u)
 CORE := $(wildcard netlist/lna_*.spice)
 GDS := build/gds/lna_core.gds
 KIT_KLAYOUT := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+TOOLS := ngspice klayout magic netgen signoff
+STAMP := build/requirements.stamp
 
-.PHONY: all coils sims layout rules klayout-lvs picture test pytest signoff gmid crossings clean
+.PHONY: all setup check coils sims layout rules klayout-lvs picture test pytest signoff gmid crossings clean
 
 all: coils sims
 
-coils: $(COILS)
+# Name each stage of make test as it starts
+announce = $(if $(TESTING),@echo "test: $1")
+test: TESTING = yes
 
-$(COILS): coils/coils.toml $(wildcard mazecoil/*.py)
+# Check the tools, Python and the PDK, then install the Python packages once
+setup: $(STAMP)
+
+check:
+	@missing=""; for tool in $(TOOLS); do command -v $$tool >/dev/null || missing="$$missing $$tool"; done; \
+	[ -z "$$missing" ] || { echo "setup: not found on PATH:$$missing"; exit 1; }
+	@command -v $(PYTHON) >/dev/null || { echo "setup: $(PYTHON) is not on PATH, and Python 3.11 or later is needed"; exit 1; }
+	@$(PYTHON) -c 'import sys; sys.exit(sys.version_info < (3, 11))' || \
+		{ echo "setup: $(PYTHON) is $$($(PYTHON) -V 2>&1), and the calculator needs 3.11 or later (tomllib)"; exit 1; }
+	@[ -n "$(PDK_ROOT)" ] || { echo "setup: PDK_ROOT is not set, and it must name the folder that holds ihp-sg13g2"; exit 1; }
+	@[ -d "$(PDK_ROOT)/ihp-sg13g2" ] || { echo "setup: PDK_ROOT=$(PDK_ROOT) does not hold ihp-sg13g2"; exit 1; }
+
+$(STAMP): requirements.txt | check
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	@mkdir -p $(dir $@) && touch $@
+
+# Write the coils, and fail if one that the top level uses is missing or stale
+coils: $(COILS)
+	@[ -n "$(TOP_COILS)" ] || { echo "coils: no coil instance found in netlist/lna.spice"; exit 1; }
+	@for coil in $(TOP_COILS); do \
+		[ -s coils/$$coil.spice ] && [ ! coils/coils.toml -nt coils/$$coil.spice ] || \
+			{ echo "coils: netlist/lna.spice uses $$coil, but coils/$$coil.spice was not written"; exit 1; }; \
+	done
+
+$(COILS) &: coils/coils.toml $(wildcard mazecoil/*.py) | $(STAMP)
 	$(PYTHON) -m mazecoil coils coils/coils.toml
 
-# Draw the active core with the kit's PCells
+# Draw the active core with the kit's PCells. A failed or empty drawing is
+# removed, so that the next run draws it again.
 layout: $(GDS)
 
-$(GDS): layout/lna_core.py
-	@mkdir -p $(dir $@)
-	KLAYOUT_PATH=$(KIT_KLAYOUT) klayout -zz -rd gds=$@ -r layout/lna_core.py
+$(GDS): layout/lna_core.py | $(STAMP)
+	@mkdir -p $(dir $@) && rm -f $@
+	KLAYOUT_PATH=$(KIT_KLAYOUT) klayout -zz -rd gds=$@ -r layout/lna_core.py || { rm -f $@; exit 1; }
+	@[ -s $@ ] || { rm -f $@; echo "layout: klayout ran, but $@ was not written"; exit 1; }
 
 # Measure LU.b and the wide-line spacing rules on the drawn core
 rules: $(GDS)
+	$(call announce,rules)
 	$(PYTHON) layout/rules.py $(GDS)
 
 # The kit's own KLayout LVS. Its reader takes CDL element letters, so the
 # netlists' x lines of devices become M, C and R lines first.
+LVS_LOG := build/klayout-lvs/run.log
+
 klayout-lvs: $(GDS)
+	$(call announce,klayout-lvs)
 	@rm -rf build/klayout-lvs && mkdir -p build/klayout-lvs
 	cat $(CORE) | sed -E 's/;.*//; s/^x(\S+)(.*\ssg13_lv_[np]mos\s)/M\1\2/; s/^x(\S+)(.*\scap_cmim\s)/C\1\2/; s/^x(\S+)(.*\srppd\s)/R\1\2/' \
 		> build/klayout-lvs/lna_core.cdl
-	$(PYTHON) $(KIT_KLAYOUT)/tech/lvs/run_lvs.py --layout=$(GDS) --netlist=build/klayout-lvs/lna_core.cdl \
-		--topcell=lna_core --run_mode=deep --run_dir=build/klayout-lvs > build/klayout-lvs/run.log 2>&1 || true
-	@grep -E "Status|Outcome" build/klayout-lvs/run.log
-	@grep -q "Comparison mode: PASS" build/klayout-lvs/run.log
+	@status=0; $(PYTHON) $(KIT_KLAYOUT)/tech/lvs/run_lvs.py --layout=$(GDS) --netlist=build/klayout-lvs/lna_core.cdl \
+		--topcell=lna_core --run_mode=deep --run_dir=build/klayout-lvs > $(LVS_LOG) 2>&1 || status=$$?; \
+	grep -E "Status|Outcome" $(LVS_LOG); \
+	if [ $$status -ne 0 ] || ! grep -q "Comparison mode: PASS" $(LVS_LOG); then \
+		echo "klayout-lvs: failed (exit $$status), last lines of $(LVS_LOG):"; tail -n 30 $(LVS_LOG); exit 1; \
+	fi
 
 # Picture of the drawn core for the documents
 picture: $(GDS)
@@ -50,42 +88,52 @@ sims: coils $(GDS)
 	@echo
 	@echo "Results at tt (extracted core, coil models)"
 	@for bench in $(BENCHES); do \
-		tail -n +3 build/signoff/lna.sim.$$bench/spec/table.md; \
+		tail -n +3 build/signoff/lna.sim.$$bench/spec/table.md || exit 1; \
 	done
 
-pytest:
+pytest: $(STAMP)
+	$(call announce,pytest)
 	$(PYTHON) -m pytest -s tests
 
 # Sign off every configuration in signoff/
 signoff: coils $(GDS)
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
-	@for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
-		echo "signoff run $$config"; \
+	@for config in $(CONFIGS); do \
+		echo "$(if $(TESTING),test: )signoff run $$config"; \
 		signoff run $$config || exit 1; \
 	done
 
+# Close with each configuration's table, the worst value of every row and its
+# corner. The run folder takes the configuration's file name.
 test: pytest rules klayout-lvs signoff
+	@for config in $(CONFIGS); do \
+		table=build/signoff/$$(basename $$config .toml)/spec/table.md; \
+		[ -s $$table ] || { echo "test: signoff run $$config left no $$table"; exit 1; }; \
+		echo; echo "Results of signoff run $$config ($$table)"; \
+		cat $$table; \
+	done
 
 # Run the benches once at each corner crossing, outside sign-off
 CROSSINGS := ss_cold ff_hot_low ss_fast_passives_cold ss_fast_passives_hot ff_slow_passives_cold ff_slow_passives_hot
+CROSSINGS_FAILED = { echo "crossings: failed, last lines of $$log:"; tail -n 30 $$log; exit 1; }
 
 crossings: coils $(GDS)
 	@mkdir -p build/crossings
 	@for corner in $(CROSSINGS); do \
 		for bench in $(BENCHES); do \
+			log=build/crossings/$$bench.$$corner.txt; \
 			echo "signoff sim benches/crossings.toml $$bench --corner $$corner --samples 0"; \
-			signoff sim benches/crossings.toml $$bench --corner $$corner --samples 0 \
-				> build/crossings/$$bench.$$corner.txt 2>&1 || exit 1; \
-			grep -E "^(row|$$bench )" build/crossings/$$bench.$$corner.txt; \
+			signoff sim benches/crossings.toml $$bench --corner $$corner --samples 0 > $$log 2>&1 || $(CROSSINGS_FAILED); \
+			grep -E "^(row|$$bench )" $$log; \
 		done; \
 	done
 	@echo "signoff sim benches/crossings.toml supply --corner ss_cold --samples 10"
-	@signoff sim benches/crossings.toml supply --corner ss_cold --samples 10 \
-		> build/crossings/supply.ss_cold.mismatch.txt 2>&1
-	@grep -E "^(row|supply )" build/crossings/supply.ss_cold.mismatch.txt
+	@log=build/crossings/supply.ss_cold.mismatch.txt; \
+	signoff sim benches/crossings.toml supply --corner ss_cold --samples 10 > $$log 2>&1 || $(CROSSINGS_FAILED); \
+	grep -E "^(row|supply )" $$log
 
-gmid:
+gmid: $(STAMP)
 	$(PYTHON) scripts/gmid_table.py
 
 clean:

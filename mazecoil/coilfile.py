@@ -18,19 +18,42 @@ class GeometryError(Exception):
         self.messages = list(messages)
 
 
-def _locate(text, line_number):
-    # Find the coil table and the key on a line that the TOML parser rejected
-    coil, field = "(no coil)", "(unknown field)"
+HEADER = re.compile(r"\s*\[+\s*([^\]#]*?)\s*(\]|#|$)")
+STATEMENT = re.compile(r"\s*(\[|[A-Za-z_\"'][^=#]*=)")
+
+
+def _header(line):
+    # Name the table of a header line, closed or not
+    name = HEADER.match(line).group(1).strip("\"' ")
+    return name or "(no coil)"
+
+
+def _locate(text, line_number, unclosed=False):
+    # Find the coil table and the key of the statement that the TOML parser rejected
     lines = text.splitlines()
-    for line in lines[:line_number]:
-        header = re.match(r"\s*\[\s*([^\]\s]+)\s*\]", line)
-        if header:
-            coil = header.group(1)
-    if 0 < line_number <= len(lines):
-        key = re.match(r"\s*([A-Za-z0-9_\-]+)\s*=", lines[line_number - 1])
-        if key:
-            field = key.group(1)
-    return coil, field
+    if not 0 < line_number <= len(lines):
+        line_number = len(lines) + 1
+
+    # The parser reports an unclosed array or inline table, and any error at the
+    # end of the document, past the statement that caused it
+    if unclosed or line_number > len(lines):
+        earlier = [number for number in range(1, line_number) if STATEMENT.match(lines[number - 1])]
+        if not earlier:
+            return "(no coil)", "(unknown field)"
+        line_number = earlier[-1]
+
+    line = lines[line_number - 1]
+    if line.lstrip().startswith("["):
+        return _header(line), "(header)"
+
+    coil = "(no coil)"
+    for earlier in lines[: line_number - 1]:
+        if earlier.lstrip().startswith("["):
+            coil = _header(earlier)
+    statement = line.split("#", 1)[0]
+    words = statement.split("=", 1)[0].split() if "=" in statement else statement.split()[:1]
+    key = " ".join(words).strip("\"'")
+    return coil, key or "(unknown field)"
 
 
 def _parse(path):
@@ -50,8 +73,15 @@ def _parse(path):
     try:
         return tomllib.loads(text)
     except tomllib.TOMLDecodeError as error:
-        found = re.search(r"line (\d+)", str(error))
+        found = re.search(r"at line (\d+), column (\d+)", str(error))
         line_number = int(found.group(1)) if found else 0
+        unclosed = str(error).startswith("Unclosed") and (not found or found.group(2) == "1")
+        coil, field = _locate(text, line_number, unclosed)
+        raise GeometryError([f"{path}: {coil}: {field}: unreadable, {error}"]) from None
+    except ValueError as error:
+        # An integer past Python's digit limit raises a plain ValueError with no line
+        found = re.search(r"[0-9_]{4300,}", text)
+        line_number = text.count("\n", 0, found.start()) + 1 if found else 0
         coil, field = _locate(text, line_number)
         raise GeometryError([f"{path}: {coil}: {field}: unreadable, {error}"]) from None
 
@@ -64,10 +94,43 @@ def _number(table, name, field, problems):
     if isinstance(value, bool) or not isinstance(value, (int, float)):
         problems.append(f"{name}: {field}: not a number ({value!r})")
         return None
-    if not math.isfinite(value):
+    try:
+        number = float(value)
+    except OverflowError:
+        problems.append(f"{name}: {field}: out of range, an integer too large for a floating-point number")
+        return None
+    if not math.isfinite(number):
         problems.append(f"{name}: {field}: not a finite number ({value!r})")
         return None
-    return float(value)
+    return number
+
+
+def _bounds(values, name, problems):
+    # Refuse values past the upper bounds before anything is computed from them
+    count = len(problems)
+    limits = (
+        ("turns", process.MAX_TURNS, "turns, which at TopMetal2's minimum width and space already put D_out "
+         f"past {process.MAX_OUTER_DIAMETER:g} um"),
+        ("width", process.MAX_WIDTH, f"um, half the largest D_out ({process.MAX_OUTER_DIAMETER:g} um), "
+         "which spans two widths"),
+        ("spacing", process.MAX_SPACING, f"um, half the largest D_out ({process.MAX_OUTER_DIAMETER:g} um), "
+         "which spans two spacings from the second turn on"),
+        ("inner_diameter", process.MAX_INNER_DIAMETER, "um, the largest D_out"),
+        ("lead_length", process.MAX_LEAD_LENGTH, "um, the longest lead that the coil's lumped model holds for "
+         "(about a fifteenth of the wavelength in the oxide at 10 GHz)"),
+        ("ground_distance", process.MAX_GROUND_DISTANCE, "um, the Si bulk thickness that caps the substrate "
+         "depth, so a farther tie ring changes nothing"),
+    )
+    for field, limit, reason in limits:
+        if values[field] > limit:
+            problems.append(f"{name}: {field}: {values[field]:g} is over {limit:g} {reason}")
+
+    # The leads' bar formula gives a wider lead more inductance once it is about
+    # twice as wide as long, so a lead may be at most as wide as it is long
+    if 0 < values["lead_length"] <= process.MAX_LEAD_LENGTH and values["lead_width"] > values["lead_length"]:
+        problems.append(f"{name}: lead_width: {values['lead_width']:g} um is wider than lead_length "
+                        f"{values['lead_length']:g} um, and the lead model holds only for a lead longer than wide")
+    return len(problems) == count
 
 
 def _check(geometry, problems):
@@ -137,7 +200,7 @@ def load(path):
                 problems.append(f"{name}: {field}: unknown field")
 
         values = {field: _number(table, name, field, problems) for field in FIELDS}
-        if any(value is None for value in values.values()):
+        if any(value is None for value in values.values()) or not _bounds(values, name, problems):
             continue
         geometry = Geometry(name=name, **values)
         _check(geometry, problems)

@@ -33,5 +33,23 @@ TM2_WIDE_SPACE = 5.0
 # Largest outer diameter the floorplan allows, in um
 MAX_OUTER_DIAMETER = 300.0
 
+# Upper bounds of the other fields, in turns or um. With no centre and at the
+# minimum width and space, D_out = 8 n - 4 um, so more turns cannot fit.
+MAX_TURNS = (MAX_OUTER_DIAMETER + 2 * TM2_MIN_SPACE) / (2 * (TM2_MIN_WIDTH + TM2_MIN_SPACE))
+
+# D_out spans two widths, and two spacings from the second turn on
+MAX_WIDTH = MAX_OUTER_DIAMETER / 2
+MAX_SPACING = MAX_OUTER_DIAMETER / 2
+MAX_INNER_DIAMETER = MAX_OUTER_DIAMETER
+
+# The leads are lumped into the coil's pi model, which holds only while they are
+# short against the wavelength. 1 mm is about a fifteenth of it in the oxide at
+# 10 GHz, the top of the stability sweep.
+MAX_LEAD_LENGTH = 1000.0
+
+# The substrate depth is capped at the Si bulk, so a tie ring farther away than
+# the bulk is thick changes nothing
+MAX_GROUND_DISTANCE = SUBSTRATE_THICKNESS * 1e6
+
 # Typical corner
 TYPICAL = {"tm2_rsheet": TM2_RSHEET_TYPICAL, "sub_rho": SUB_RHO_TYPICAL, "temperature": TNOM}

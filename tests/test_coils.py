@@ -11,8 +11,8 @@ import numpy as np
 import pytest
 
 from mazecoil import process
-from mazecoil.coilfile import load
-from mazecoil.spiral import Coil, Geometry, skin_depth, wire_length
+from mazecoil.coilfile import GeometryError, load
+from mazecoil.spiral import FIELDS, Coil, Geometry, skin_depth, wire_length
 
 ROOT = Path(__file__).resolve().parents[1]
 COILS = ROOT / "coils" / "coils.toml"
@@ -157,14 +157,16 @@ def test_substrate_depth_is_capped():
 
 
 def expected_refusal(case):
-    found = re.search(r"^# expect: (\S+) (\S+)", case.read_text(), re.M)
+    text = case.read_text()
+    found = re.search(r"^# expect: (\S+) (\S+)\s*$", text, re.M)
     assert found, f"{case.name} has no expect line"
-    return found.group(1), found.group(2)
+    reason = re.search(r"^# says: (.+?)\s*$", text, re.M)
+    return found.group(1), found.group(2), reason.group(1) if reason else None
 
 
 @pytest.mark.parametrize("case", CASES, ids=[case.stem for case in CASES])
 def test_refused_geometry(case, tmp_path):
-    coil, field = expected_refusal(case)
+    coil, field, reason = expected_refusal(case)
     geometry = tmp_path / "coils.toml"
     shutil.copy(case, geometry)
 
@@ -176,11 +178,37 @@ def test_refused_geometry(case, tmp_path):
                             capture_output=True, text=True, cwd=ROOT)
     message = result.stderr.strip()
     print(f"{case.name}: exit {result.returncode}, expected coil {coil} and field {field}")
-    print(f"  {message.splitlines()[0] if message else '(no message)'}")
+    print(f"  {message.splitlines()[0][:200] if message else '(no message)'}")
     assert result.returncode != 0
-    assert re.search(rf"{re.escape(coil)}: {re.escape(field)}:", message)
+    assert "Traceback" not in message
+    named = [line for line in message.splitlines() if f"{coil}: {field}:" in line]
+    assert named
+    if reason:
+        assert any(reason in line for line in named)
     assert existing.read_text() == "* older coil_lg\n"
     assert sorted(path.name for path in tmp_path.iterdir()) == ["coil_lg.spice", "coils.toml"]
+
+
+EXTREMES = {"largest_float": "1e308", "lowest_float": "-1e308", "digits_300": "9" * 300, "digits_400": "1" + "0" * 399}
+
+
+@pytest.mark.parametrize("field", FIELDS)
+@pytest.mark.parametrize("label", list(EXTREMES))
+def test_extreme_value_is_refused(field, label, tmp_path):
+    # Put the value into coil_ld, the last table, and keep the others as committed
+    text = COILS.read_text()
+    head, tail = text.split("[coil_ld]")
+    tail, count = re.subn(rf"^{field} = .*$", f"{field} = {EXTREMES[label]}", tail, flags=re.M)
+    assert count == 1
+    geometry = tmp_path / "coils.toml"
+    geometry.write_text(head + "[coil_ld]" + tail)
+
+    with pytest.raises(GeometryError) as refusal:
+        load(str(geometry))
+    messages = refusal.value.messages
+    print(f"coil_ld {field} = {label}: {messages[0].split(': ', 1)[1][:160]}")
+    assert any(f"coil_ld: {field}:" in message for message in messages)
+    assert all("coil_ld:" in message for message in messages)
 
 
 @pytest.mark.parametrize("name", ["coil_lg", "coil_ls", "coil_ld"])

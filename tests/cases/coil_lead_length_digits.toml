@@ -1,0 +1,21 @@
+# Lead length given as a 300-digit integer
+# expect: coil_ls lead_length
+# says: is over 1000 um
+
+[coil_lg]
+turns = 5.5
+width = 12.0
+spacing = 5.0
+inner_diameter = 108.0
+ground_distance = 200.0
+lead_length = 200.0
+lead_width = 20.0
+
+[coil_ls]
+turns = 2.0
+width = 15.0
+spacing = 5.0
+inner_diameter = 48.0
+ground_distance = 40.0
+lead_length = 999999999999999999999999999999999999999999999999999999999999999999999999999999999999999999999999999999999999999999999999999999999999999999999999999999999999999999999999999999999999999999999999999999999999999999999999999999999999999999999999999999999999999999999999999999999999999999999999999999999999
+lead_width = 15.0

@@ -1,0 +1,21 @@
+# Winding wider than half the largest D_out
+# expect: coil_lg width
+# says: is over 150 um
+
+[coil_lg]
+turns = 5.5
+width = 160.0
+spacing = 5.0
+inner_diameter = 108.0
+ground_distance = 200.0
+lead_length = 200.0
+lead_width = 20.0
+
+[coil_ls]
+turns = 2.0
+width = 15.0
+spacing = 5.0
+inner_diameter = 48.0
+ground_distance = 40.0
+lead_length = 40.0
+lead_width = 15.0

@@ -88,6 +88,38 @@ The project needs `signoff`, the sign-off command installed on the machine (`sig
 | signoff/lna.toml | every locked row and the project's own rows on the extracted core with the coil models, at tt, ss_hot, ss_cold, ff_cold and ss_fast_passives_cold; the planted fault cex_left_off |
 | signoff/lna_core.toml | the drawn core on its own: the kit's KLayout DRC, Magic and netgen LVS, C-only extraction, its supply current at tt, ss_hot and ff_cold, and the planted layout fault m2_gates_unjoined |
 
+Every run of a bench simulates the core as Magic extracts it (lna_core) with the three coils as the calculator's subcircuits. The coils have no layout, so they stay models, and signoff counts them as schematics. `make` therefore closes each bench with a line such as
+
+```
+Not a sign-off. Schematic of coil_lg, coil_ls, coil_ld; runs in build/signoff/lna.sim.sparam/spec
+```
+
+and the rows of signoff/lna.toml read "met on the schematic" for the same reason. The line does not mean that the core is simulated from its schematic. signoff/lna.toml judges the extracted core with the coil models, and each run's cells.spice (for example build/signoff/lna/spec/sparam/tt/cells.spice) says which cells were extracted: lna_core comes first under `* lna_core, extracted by Magic`, followed by the coils' generated subcircuits.
+
+## Set-up
+
+You need the following on the machine:
+
+| Requirement | Used for |
+|---|---|
+| ngspice, on PATH | the benches and the calculator's tests |
+| KLayout (`klayout`), on PATH | drawing the core, the kit's DRC and LVS |
+| Magic (`magic`) and netgen (`netgen`), on PATH | extraction and LVS in the sign-off |
+| `signoff`, on PATH | the sign-off command |
+| Python 3.11 or later (`python3`) | the calculator, which reads coils/coils.toml with tomllib, the rule measure and the tests |
+| PDK_ROOT | the folder that holds ihp-sg13g2 |
+
+From a fresh clone, `make` runs the main job and `make test` runs the checks, and both work with an empty HOME. Before anything else, make checks the tools, the Python version and PDK_ROOT, and it stops with a line that names what is missing (for example `setup: not found on PATH: ngspice` or `setup: PDK_ROOT=/nonexistent does not hold ihp-sg13g2`). It then installs the Python packages of requirements.txt with `python3 -m pip install -r requirements.txt` and leaves build/requirements.stamp, so they are installed again only when requirements.txt changes or after `make clean`.
+
+`make test` prints one line as each long stage starts (`test: pytest`, `test: rules`, `test: klayout-lvs`, `test: signoff run signoff/lna.toml` and `test: signoff run signoff/lna_core.toml`). It ends with the results table of each configuration (build/signoff/lna/spec/table.md and build/signoff/lna_core/spec/table.md), which gives the worst value of every row and the corner where it occurs. A missing table fails the run.
+
+On a fresh clone on an 8-core machine, with an empty HOME and the run held to two of the cores (`taskset -c 0,1`), the two commands took the times below. `make test` ran after `make` in the same clone, so it found the Python packages, the coils and the drawn core in place.
+
+| Command | Time |
+|---|---|
+| `make` | 35 s |
+| `make test` | 5 min 1 s |
+
 ## Commands
 
 | Command | What it does |
