@@ -1,0 +1,4 @@
+# Empty list of paths
+# expect: holds no [[path]] table
+
+path = []
