@@ -1,11 +1,13 @@
 * Bench board around the LNA
 .param vss_inductance=0.5n vss_resistance=0.1
 
-.subckt board SUPPLY VDD VSS IBIAS
-* One bond wire to VDD. VSS returns through two in parallel (or the exposed
+.subckt board SUPPLY VDD VDDO VSS IBIAS
+* One bond wire each to VDD and to the follower's VDDO. VSS returns through two in parallel (or the exposed
 * pad), the most that the port table allows, unless a row asks for more.
 lvdd SUPPLY vdd_wire 1n
 rvdd vdd_wire VDD 0.2
+lvddo SUPPLY vddo_wire 1n
+rvddo vddo_wire VDDO 0.2
 lvss 0 vss_wire {vss_inductance}
 rvss vss_wire VSS {vss_resistance}
 

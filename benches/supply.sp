@@ -5,11 +5,16 @@ LNA supply current and headroom
 
 * supply ramps up through the bond wire
 vsupply supply 0 pwl(0 0 1u {vdd})
-xboard supply vdd vss ibias board
+xboard supply vdd vddo vss ibias board
 * The amplifier's two halves at the top level, not the lna subcircuit, so that
 * the core's inner nets can still be probed once the core is extracted.
-xring rfin rfout in degen tank vdd vss lna_pads_coils
-xcore vdd vss ibias in degen tank rfout lna_core
+xring rfin rfout in degen tank vdd vss landing lna_pads_coils
+xcore vdd vddo_core landing_core ibias in degen_core tank rfout lna_core
+
+* branch currents: M1 through DEGEN, the follower from VDDO, the core's VSS pin
+vdegen degen_core degen 0
+vfollower vddo vddo_core 0
+vlanding landing_core landing 0
 rsource rfin 0 50
 rload rfout 0 50
 
@@ -36,7 +41,10 @@ tran 1n 5u
 * settled window
 meas tran idd avg i(vsupply) from=4u to=5u
 meas tran v_vdd avg v(vdd) from=4u to=5u
-meas tran v_vss avg v(vss) from=4u to=5u
+meas tran v_vss avg v(landing) from=4u to=5u
+meas tran i_m1 avg i(vdegen) from=4u to=5u
+meas tran i_follower avg i(vfollower) from=4u to=5u
+meas tran i_vss avg i(vlanding) from=4u to=5u
 meas tran v_ibias avg v(ibias) from=4u to=5u
 meas tran v_gate avg v(xcore.xinput.gate) from=4u to=5u
 meas tran v_cascode avg v(xcore.xinput.cascode) from=4u to=5u
@@ -62,7 +70,13 @@ let m6_margin_v = tran1.v_source - tran1.v_vss - @n.xm6.nsg13_lv_nmos[vdss]
 let idd_ma = -1000 * tran1.idd
 let ibias_compliance_v = tran1.v_vdd - tran1.v_ibias
 
+let i_m1_ma = 1000 * tran1.i_m1
+let i_follower_ma = 1000 * tran1.i_follower
+let i_vss_ma = 1000 * tran1.i_vss
 echo "idd_ma = $&idd_ma"
+echo "i_m1_ma = $&i_m1_ma"
+echo "i_follower_ma = $&i_follower_ma"
+echo "i_vss_ma = $&i_vss_ma"
 echo "m1_margin_v = $&m1_margin_v"
 echo "m2_margin_v = $&m2_margin_v"
 echo "m6_margin_v = $&m6_margin_v"

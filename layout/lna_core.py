@@ -4,16 +4,25 @@
 #   klayout -zz -rd gds=build/gds/lna_core.gds -r layout/lna_core.py
 # Lengths are in um. Every device is a kit PCell (library SG13_dev).
 
+import sys
+
 import pya
 
 GDS = globals().get("gds", "build/gds/lna_core.gds")
+
+
+def fail(message):
+    # SystemExit with a message exits 0 under klayout -zz, so print and exit 1
+    print(f"layout: {message}", file=sys.stderr, flush=True)
+    sys.exit(1)
+
 
 layout = pya.Layout()
 layout.dbu = 0.001
 top = layout.create_cell("lna_core")
 library = pya.Library.library_by_name("SG13_dev")
 if library is None:
-    raise SystemExit("layout: the kit's PCell library SG13_dev is not loaded (KLAYOUT_PATH)")
+    fail("the kit's PCell library SG13_dev is not loaded (KLAYOUT_PATH)")
 
 LAYERS = {
     "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "pSD": (14, 0), "NWell": (31, 0),
@@ -77,7 +86,7 @@ def label(metal, x1, y1, x2, y2, text):
 def pcell(name, x, y, **parameters):
     cell = layout.create_cell(name, "SG13_dev", parameters)
     if cell is None:
-        raise SystemExit(f"layout: PCell {name} did not build")
+        fail(f"PCell {name} did not build")
     top.insert(pya.DCellInstArray(cell.cell_index(), pya.DTrans(pya.DVector(x, y))))
     return cell
 
@@ -153,27 +162,41 @@ def rppd(x, y, width, length):
     return (x + 0.02, y - 0.43, x + width - 0.02, y - 0.13), (x + 0.02, y + length + 0.13, x + width - 0.02, y + length + 0.43)
 
 
-WIDTH, HEIGHT = 372.0, 146.0
+# The left edge starts at x = LEFT, so the coils and the VSS pad land on a
+# column of their own beside the input stage.
+LEFT, WIDTH, HEIGHT = -24.0, 372.0, 146.0
 
 # Draw the substrate ring
-ptap(0, 0, WIDTH, 2)
-ptap(0, HEIGHT - 2, WIDTH, HEIGHT)
-ptap(0, 2.6, 2, HEIGHT - 2.6)
+ptap(LEFT, 0, WIDTH, 2)
+ptap(LEFT, HEIGHT - 2, WIDTH, HEIGHT)
+ptap(LEFT, 2.6, LEFT + 2, HEIGHT - 2.6)
 ptap(WIDTH - 2, 2.6, WIDTH, HEIGHT - 2.6)
-for x in (0.3, WIDTH - 1.7):
+for x in (LEFT + 0.3, WIDTH - 1.7):
     box("Metal1", x, 1, x + 1.4, HEIGHT - 1)
 
-# Place C_in, fed from IN at the left edge
-box("TopMetal1", 0, 30, 14, 46)
-label("TopMetal1", 0, 30, 2, 46, "IN")
+# Land coil_lg on IN, 20 um of TopMetal2 like its lead, and feed C_in
+box("TopMetal2", LEFT, 25, -4, 45)
+label("TopMetal2", LEFT, 25, LEFT + 2, 45, "IN")
+via(-10, 27, -4, 45, "TopMetal1", "TopMetal2")
+box("TopMetal1", -10, 27, 14, 45)
 cin, cin_plate = mim(6, 5, 64)
 
-# Tie the substrate beside M1 and M2, strapped to the left edge on their own
+# Land coil_ls's ground end and the VSS pad's lead on one TopMetal2 landing,
+# tied to the ring and to M1's substrate rows there and nowhere else
+box("TopMetal2", LEFT, 48, 0, 67)
+label("TopMetal2", LEFT, 48, LEFT + 2, 67, "VSS")
+via(LEFT, 49, LEFT + 5, 66, "Metal1", "TopMetal2")
+via(-4, 50, 0, 66, "Metal1", "TopMetal2")
 ptap(4, 72, 76, 73)
 ptap(4, 98, 76, 99)
-box("Metal1", 1, 72.1, 4.5, 72.9)
-box("Metal1", 1, 98.1, 4.5, 98.9)
-label("Metal1", 0.3, 72.1, 1.7, 72.9, "VSS")
+box("Metal1", -3, 50, -1, 98.9)
+box("Metal1", -3, 72.1, 4.5, 72.9)
+box("Metal1", -3, 98.1, 4.5, 98.9)
+
+# Run the VSS bus on TopMetal2 from the landing past the follower to the right edge
+bus = (69.6, 73.2)
+box("TopMetal2", -4, 48, 0, bus[1])
+box("TopMetal2", -4, bus[0], 369.5, bus[1])
 
 # Place M1 in two halves with the bias mirror between, a dummy at each end
 row1 = 76.5
@@ -195,19 +218,26 @@ m2a = mos(6.0, row2, 320, 64)
 m2b = mos(39.94, row2, 320, 64)
 box("Metal2", m2a["g"][2], m2a["g"][1], m2b["g"][0], m2a["g"][3])
 
-# Strap CASCODE from M1's drains to M2's sources
+# Strap CASCODE from M1's drains to an Metal3 plate under the full width of M2's sources
 for x in (9.0, 13.0, 17.0, 21.0, 28.5, 32.5, 36.5, 40.5):
     via(x, m1a["d"][1], x + 1, m1a["d"][3], "Metal2", "Metal3")
     box("Metal3", x, m1a["d"][1], x + 1, m2a["s"][3])
-    via(x, m2a["s"][1], x + 1, m2a["s"][3], "Metal2", "Metal3")
-box("Metal3", 36.5, m2a["s"][1], 41.5, m2a["s"][3])
+for device in (m2a, m2b):
+    via(device["s"][0] + 0.1, device["s"][1], device["s"][2] - 0.1, device["s"][3], "Metal2", "Metal3")
+box("Metal3", 7.0, 81.5, 73.0, m2a["s"][3])
 
-# Run DEGEN from both halves of M1 to the left edge and to C_ex's bottom plate
-for device in (m1a, m1b):
-    via(device["s"][0] + 0.1, device["s"][1], device["s"][2] - 0.1, device["s"][3], "Metal2", "Metal4")
-box("Metal4", 0, 73.3, 68, 75.8)
-label("Metal4", 0, 73.3, 2, 75.8, "DEGEN")
+# Run DEGEN on TopMetal1 from both halves of M1 to a 15 um TopMetal2 pin, the
+# width of coil_ls's lead. The stacks skip GATE's Metal5 strap at x 10 to 16.
+degen = (73.5, 76.5)
+for x1, x2 in ((m1a["s"][0] + 0.1, 9.4), (16.8, m1a["s"][2] - 0.1), (m1b["s"][0] + 0.1, m1b["s"][2] - 0.1)):
+    via(x1, m1a["s"][3] - 1.3, x2, m1a["s"][3], "Metal2", "TopMetal1")
+box("TopMetal1", -10, degen[0], 46.4, degen[1])
+via(-10, degen[0], -6, degen[1], "TopMetal1", "TopMetal2")
+box("TopMetal2", LEFT, 72, -6, 87)
+label("TopMetal2", LEFT, 72, LEFT + 2, 87, "DEGEN")
 cex, cex_plate = mim(48, 73.5, 18, 14.5)
+box("Metal4", 44, 73.3, 68, 75.8)
+via(44, 73.5, 46.4, 75.8, "Metal4", "TopMetal1")
 via(48.5, 73.3, 67.5, 75.8, "Metal4", "Metal5")
 
 # Join GATE: M1's gate bars, C_in's bottom plate, C_ex's top plate and R_b1
@@ -257,8 +287,6 @@ label("Metal4", 95.0, 0, 96.0, 2, "IBIAS")
 ptap(100, 74, 146, 75)
 ptap(100, 95, 146, 96)
 box("Metal1", 145.5, 74.1, 147.6, 95.9)
-box("Metal1", 164.0, 1, 166.0, 74.9)
-box("Metal1", 145.5, 74.1, 166.0, 74.9)
 row6, row5 = 78.0, 88.0
 m6a = mos(101.0, row6, 90, 30)
 m6d = mos(117.6, row6, 3, 1)
@@ -271,6 +299,12 @@ box("Metal2", m6d["d"][0], m6d["d"][1], m6d["d"][2], m6d["g"][3])
 box("Metal2", m5a["s"][2], m5a["s"][1], m5b["s"][0], m5a["s"][3])
 box("Metal2", m5a["g"][2], m5a["g"][1], m5b["g"][0], m5a["g"][3])
 
+# Return M6's current on Metal4 under its sources to the VSS bus, clear of SOURCE's Metal5
+for device in (m6a, m6b):
+    via(device["s"][0] + 0.1, device["s"][1], device["s"][2] - 0.1, device["s"][3], "Metal2", "Metal4")
+box("Metal4", 101.0, 73.8, 137.0, m6a["s"][3])
+via(122.0, 72.0, 137.0, 76.6, "Metal4", "TopMetal2")
+
 # Join SOURCE: M6's drains, M5's sources and C_out's top plate
 for x in (103.0, 107.0, 111.0, 115.0, 121.0, 125.0, 129.0, 133.0):
     via(x, m6a["d"][1], x + 1, m6a["d"][3], "Metal2", "Metal3")
@@ -278,17 +312,17 @@ for x in (103.0, 107.0, 111.0, 115.0, 121.0, 125.0, 129.0, 133.0):
     if x > 120:
         via(x, m5a["s"][1], x + 1, m5a["s"][3], "Metal2", "Metal3")
 via(102.0, m5a["s"][1], 120.0, m5a["s"][3], "Metal2", "Metal5")
-box("Metal5", 102.0, 68.4, 120.0, m5a["s"][3])
-via(102.0, 68.4, 120.0, 71.0, "Metal5", "TopMetal1")
-box("TopMetal1", 102.0, 60.0, 120.0, 71.0)
+box("Metal5", 102.0, 68.3, 120.0, m5a["s"][3])
+via(102.0, 68.3, 120.0, 69.6, "Metal5", "TopMetal1")
+box("TopMetal1", 102.0, 60.0, 120.0, 69.6)
 
 # C_out has its bottom plate on OUT, so that the plate's substrate capacitance
 # loads the 50 ohm port and not the follower's source.
+# OUT leaves at the bottom edge right under the plate, so the output has no strap.
 cout, cout_plate = mim(100, 4, 63)
-box("Metal5", 130.0, cout_plate[3] - 1, 140.0, 73.0)
-via(130.0, 68.8, 140.0, 73.0, "Metal5", "TopMetal2")
-box("TopMetal2", 130.0, 68.8, WIDTH, 73.0)
-label("TopMetal2", WIDTH - 2, 68.8, WIDTH, 73.0, "OUT")
+box("Metal5", 125.0, 0, 135.0, cout_plate[1] + 1)
+via(125.0, 0, 135.0, 2.3, "Metal5", "TopMetal2")
+label("TopMetal2", 125.0, 0, 135.0, 2.3, "OUT")
 
 # Join VB6: M6's gates, R_f6, the VB6 bypass and C_b6
 for x in (105.2, 109.2, 113.2, 123.2, 127.2, 131.2):
@@ -316,7 +350,11 @@ box("Metal5", 300.8, 3.0, 364.0, cb_plate[3])
 # Tie the band's bottom plates to the ring along the bottom edge
 via(167.0, 0.2, 365.0, 1.8, "Metal1", "Metal5")
 box("Metal5", 166.4, 0.2, 366.0, 4.0)
-label("Metal1", 200.0, 0.3, 210.0, 1.7, "VSS")
+
+# Bring the VSS bus down the right edge to the band's plates and the bottom edge
+via(364.0, 0.2, 369.5, 4.0, "Metal5", "TopMetal2")
+box("TopMetal2", 364.0, 0, 369.5, bus[1])
+label("TopMetal2", 364.0, 0, 369.5, 2.3, "VSS")
 
 # Join DIODE6: the diode, R_f6's lower end and the PMOS mirror's output
 tracks["DIODE6"] = 72.3
@@ -360,6 +398,9 @@ box("TopMetal1", 205.0, 100.0, 226.0, 110.0)
 box("TopMetal1", 275.0, 100.0, 295.0, 110.0)
 via(150.0, 144.2, 349.0, 145.8, "Metal1", "Metal5")
 box("Metal5", 150.0, 141.0, 349.0, 145.8)
+box("Metal5", 180.0, 73.5, 190.0, 78.5)
+via(180.0, 73.5, 190.0, 76.3, "Metal5", "TopMetal2")
+box("TopMetal2", 180.0, bus[0], 190.0, 76.3)
 rdamp_vdd, rdamp_damp = rppd(130, 104, 5, 3.5)
 via(130.0, rdamp_damp[1], 135.0, 109.9, "Metal1", "TopMetal1")
 box("TopMetal1", 130.0, rdamp_damp[1], 155.0, 109.9)
@@ -372,21 +413,23 @@ for x in (8.0, 16.0, 24.0, 32.0, 44.0, 52.0, 60.0, 68.0):
 box("Metal5", 6.0, 101.0, 104.0, 104.0)
 ct, ct_plate = mim(56, 108, 17.6)
 box("Metal5", ct[0], 101.0, ct[2], ct_plate[1] + 1)
-rt_tank, rt_vdd = rppd(44, 110, 5, 4.4)
+rt_tank, rt_vdd = rppd(44, 110, 5, 2.0)
 via(*rt_tank, "Metal1", "Metal5")
 box("Metal5", rt_tank[0], 101.0, rt_tank[2], rt_tank[3])
 box("Metal5", rg_tank[0], rg_tank[1], rg_tank[2], 104.0)
 via(*rg_tank, "Metal1", "Metal5")
 via(28.0, 101.0, 32.0, 104.0, "Metal5", "TopMetal1")
 box("TopMetal1", 28.0, 101.0, 32.0, HEIGHT)
-label("TopMetal1", 28.0, HEIGHT - 2, 32.0, HEIGHT, "TANK")
+via(27.5, 139.0, 32.5, HEIGHT, "TopMetal1", "TopMetal2")
+label("TopMetal2", 27.5, HEIGHT - 2, 32.5, HEIGHT, "TANK")
 
 # Keep VDD on short TopMetal2 straps from the top edge to M2's gates, C_t, R_t,
 # the follower, the PMOS mirror and R_damp. Every um of VDD adds capacitance to
 # the substrate, which the VSS bond wire separates from the board's ground, and
 # K with one 1 nH VSS wire falls with it.
 box("TopMetal2", 62.0, m2a["g"][1], 65.0, HEIGHT)
-label("TopMetal2", 62.0, HEIGHT - 2, 65.0, HEIGHT, "VDD")
+box("TopMetal2", 61.0, 139.0, 66.0, HEIGHT)
+label("TopMetal2", 61.0, HEIGHT - 2, 66.0, HEIGHT, "VDD")
 via(62.0, m2a["g"][1], 65.0, m2a["g"][1] + 2.2, "Metal2", "TopMetal2")
 box("TopMetal2", 62.0, 96.3, 142.0, 98.5)
 box("TopMetal1", ct[0], ct[3] - 3, ct[2], 132.0)
@@ -395,9 +438,16 @@ via(*rt_vdd, "Metal1", "Metal4")
 box("Metal4", rt_vdd[0], rt_vdd[1], rt_vdd[2], 132.0)
 via(44.0, 127.0, 49.0, 132.0, "Metal4", "TopMetal1")
 box("TopMetal1", 44.0, ct[3] - 3, ct[0] + 1, 132.0)
-for x in (106.0, 118.0, 126.0):
-    via(x, m5a["d"][1] + 0.2, x + 2.2, m5a["d"][3] - 0.2, "Metal2", "TopMetal2")
-    box("TopMetal2", x, m5a["d"][1] + 0.2, x + 2.2, 98.5)
+
+# Feed M5's drains from VDDO, a supply pin of the follower's own. Its current
+# then never flows through the VDD wire that the tank shares.
+drains5 = (m5a["d"][1] + 0.2, m5a["d"][3] - 0.2)
+for x in (103.0, 113.0, 124.5, 135.0):
+    via(x, drains5[0], x + 3.0, drains5[1], "Metal2", "TopMetal1")
+box("TopMetal1", 101.5, drains5[0], 144.0, drains5[1])
+box("TopMetal1", 105.0, drains5[0], 110.0, HEIGHT)
+via(105.0, 139.0, 110.0, HEIGHT, "TopMetal1", "TopMetal2")
+label("TopMetal2", 105.0, HEIGHT - 2, 110.0, HEIGHT, "VDDO")
 via(112.0, 114.0, 125.0, 116.2, "Metal1", "TopMetal2")
 box("TopMetal2", 112.0, 96.3, 114.2, 116.2)
 via(130.0, 101.6, 135.0, rdamp_vdd[3], "Metal1", "TopMetal2")

@@ -8,6 +8,7 @@ from mazecoil import process
 from mazecoil.coilfile import GeometryError, load
 from mazecoil.emit import subcircuit, write_all
 from mazecoil.spiral import Coil, skin_depth
+from mazecoil import strap
 
 FREQUENCY = 2.44e9
 
@@ -49,14 +50,46 @@ def run_coils(path):
     return 0
 
 
+def run_straps(path):
+    try:
+        chains = strap.load(path)
+    except strap.StrapError as error:
+        print(f"refused: {error}", file=sys.stderr)
+        print("refused: no strap file written", file=sys.stderr)
+        return 1
+
+    command = f"python3 -m mazecoil straps {path}"
+    folder = os.path.dirname(path) or "."
+    texts = {os.path.join(folder, f"{chain}.spice"): strap.subcircuit(chain, pieces, command)
+             for chain, pieces in chains.items()}
+
+    # Report at the typical corner
+    print(f"{'strap':<22}{'length':>8}{'width':>8}{'R':>9}{'L':>9}")
+    print(f"{'':<22}{'um':>8}{'um':>8}{'mohm':>9}{'pH':>9}")
+    for chain, pieces in chains.items():
+        for piece, length, width in pieces:
+            resistance = process.TM2_RSHEET_TYPICAL * length / width * 1e3
+            print(f"{chain + '.' + piece:<22}{length:>8g}{width:>8g}{resistance:>9.1f}"
+                  f"{strap.inductance(length, width) * 1e12:>9.1f}")
+
+    write_all(texts)
+    for file in texts:
+        print(f"wrote {file}")
+    return 0
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m mazecoil", description="Spiral coil calculator")
     commands = parser.add_subparsers(dest="command", required=True)
     coils = commands.add_parser("coils", help="check a coil geometry file and write its subcircuits beside it")
     coils.add_argument("geometry", help="TOML file of coil geometries, e.g. coils/coils.toml")
+    straps = commands.add_parser("straps", help="write the subcircuits of straight TopMetal2 straps beside their file")
+    straps.add_argument("geometry", help="TOML file of straps, e.g. coils/straps.toml")
     arguments = parser.parse_args(argv)
     if arguments.command == "coils":
         return run_coils(arguments.geometry)
+    if arguments.command == "straps":
+        return run_straps(arguments.geometry)
     return 2
 
 

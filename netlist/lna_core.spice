@@ -1,9 +1,9 @@
 * LNA active core
-.subckt lna_core VDD VSS IBIAS IN DEGEN TANK OUT
+.subckt lna_core VDD VDDO VSS IBIAS IN DEGEN TANK OUT
 xinput IN DEGEN TANK VB VDD VSS lna_input
 xbias IBIAS VB VB6 VDD VSS lna_bias
 xtank TANK VDD VSS lna_tank
-xbuffer TANK VB6 OUT VDD VSS lna_buffer
+xbuffer TANK VB6 OUT VDDO VSS lna_buffer
 
 * supply decoupling, damped
 * The rppd sits on the VDD side and the cmim's bottom plate on VSS. A plate on
