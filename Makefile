@@ -4,6 +4,7 @@ CONFIG := signoff/lna.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := sparam noise supply
 COILS := coils/coil_lg.spice coils/coil_ls.spice coils/coil_ld.spice
+STRAPS := coils/vss_return.spice
 TOP_COILS = $(shell awk 'tolower($$1) ~ /^x/ && $$NF ~ /^coil_/ { print $$NF }' netlist/lna.spice | sort -u)
 CORE := $(wildcard netlist/lna_*.spice)
 GDS := build/gds/lna_core.gds
@@ -36,7 +37,7 @@ $(STAMP): requirements.txt | check
 	@mkdir -p $(dir $@) && touch $@
 
 # Write the coils, and fail if one that the top level uses is missing or stale
-coils: $(COILS)
+coils: $(COILS) $(STRAPS)
 	@[ -n "$(TOP_COILS)" ] || { echo "coils: no coil instance found in netlist/lna.spice"; exit 1; }
 	@for coil in $(TOP_COILS); do \
 		[ -s coils/$$coil.spice ] && [ ! coils/coils.toml -nt coils/$$coil.spice ] || \
@@ -45,6 +46,9 @@ coils: $(COILS)
 
 $(COILS) &: coils/coils.toml $(wildcard mazecoil/*.py) | $(STAMP)
 	$(PYTHON) -m mazecoil coils coils/coils.toml
+
+$(STRAPS) &: coils/straps.toml $(wildcard mazecoil/*.py) | $(STAMP)
+	$(PYTHON) -m mazecoil straps coils/straps.toml
 
 # Draw the active core with the kit's PCells. A failed or empty drawing is
 # removed, so that the next run draws it again.
@@ -55,10 +59,16 @@ $(GDS): layout/lna_core.py | $(STAMP)
 	KLAYOUT_PATH=$(KIT_KLAYOUT) klayout -zz -rd gds=$@ -r layout/lna_core.py || { rm -f $@; exit 1; }
 	@[ -s $@ ] || { rm -f $@; echo "layout: klayout ran, but $@ was not written"; exit 1; }
 
-# Measure LU.b and the wide-line spacing rules on the drawn core
-rules: $(GDS)
+# Measure LU.b and the wide-line spacing rules on the drawn core, then its DC
+# paths at the currents of the supply bench at ff_cold
+PATHS_RUN := signoff sim $(CONFIG) supply --corner ff_cold --samples 0
+PATHS_LOG := build/signoff/lna.sim.supply/spec/supply/ff_cold/run.log
+
+rules: coils $(GDS)
 	$(call announce,rules)
 	$(PYTHON) layout/rules.py $(GDS)
+	$(PATHS_RUN) > build/paths-currents.txt 2>&1 || { echo "rules: $(PATHS_RUN) failed, last lines:"; tail -n 30 build/paths-currents.txt; exit 1; }
+	$(PYTHON) layout/paths.py $(GDS) layout/paths.toml --currents $(PATHS_LOG) --corner ff_cold --run "$(PATHS_RUN)"
 
 # The kit's own KLayout LVS. Its reader takes CDL element letters, so the
 # netlists' x lines of devices become M, C and R lines first.

@@ -411,7 +411,7 @@ for x in (8.0, 16.0, 24.0, 32.0, 44.0, 52.0, 60.0, 68.0):
     box("Metal3", x, m2a["d"][1] + 0.1, x + 1.5, 103.8)
     via(x, 101.2, x + 1.5, 103.8, "Metal3", "Metal5")
 box("Metal5", 6.0, 101.0, 104.0, 104.0)
-ct, ct_plate = mim(56, 108, 17.6)
+ct, ct_plate = mim(56, 108, 13.5)
 box("Metal5", ct[0], 101.0, ct[2], ct_plate[1] + 1)
 rt_tank, rt_vdd = rppd(44, 110, 5, 2.0)
 via(*rt_tank, "Metal1", "Metal5")

@@ -237,7 +237,8 @@ def measure(gds, paths_file, currents_file, cell=None, progress=None):
                 element.resistance = resistance / element.size
                 element.limit = limit * element.size
             element.ratio = element.current / element.limit
-        path.resistance = sum(element.resistance for element in path.elements)
+        # Weight each element by its share, so the sum is the path's IR drop over its current
+        path.resistance = sum(element.resistance * element.share for element in path.elements)
         path.worst = max(path.elements, key=lambda element: (element.ratio, element.kind, element.name))
         report(f"path {path.name} measured")
     return paths
@@ -274,8 +275,8 @@ def main(argv=None):
                 narrowest[element.layer] = min(narrowest.get(element.layer, math.inf), element.size)
         if narrowest:
             print("  narrowest: " + ", ".join(f"{layer} {width:.3f} um" for layer, width in narrowest.items()))
-        print(f"  series resistance {path.resistance:.4f} ohm "
-              "(every element summed as printed, so parallel straps listed separately add in series)")
+        print(f"  series resistance {path.resistance:.4f} ohm, {path.resistance * path.current:.2f} mV "
+              "(each element weighted by its share of the path's current)")
         print(f"  worst ratio {path.worst.ratio:.3f} at {path.worst.kind} {path.worst.name} ({path.worst.layer})")
 
     # Rank the paths by worst ratio, so the table does not follow the file order

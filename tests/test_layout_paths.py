@@ -248,7 +248,8 @@ def test_shares(tmp_path):
     assert stack.size == 4
     assert stack.current == pytest.approx(1.0, rel=1e-9)
     assert stack.ratio == pytest.approx(1.0 / (4 * 0.4), rel=1e-9)
-    assert result.resistance == pytest.approx(0.088 * 10 / 1.6 + 9.0 / 4, rel=1e-9)
+    # The path's resistance is its IR drop over its current, each element weighted by its share
+    assert result.resistance == pytest.approx(0.5 * 0.088 * 10 / 1.6 + 0.25 * 9.0 / 4, rel=1e-9)
 
 
 # Currents from a real ngspice log
