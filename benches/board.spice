@@ -1,7 +1,7 @@
 * Bench board around the LNA
 .param vss_inductance=0.5n vss_resistance=0.1
 
-.subckt board SUPPLY VDD VDDO VSS IBIAS
+.subckt board SUPPLY VDD VDDO VSS VSSO IBIAS
 * One bond wire each to VDD and to the follower's VDDO. VSS returns through two in parallel (or the exposed
 * pad), the most that the port table allows, unless a row asks for more.
 lvdd SUPPLY vdd_wire 1n
@@ -10,6 +10,8 @@ lvddo SUPPLY vddo_wire 1n
 rvddo vddo_wire VDDO 0.2
 lvss 0 vss_wire {vss_inductance}
 rvss vss_wire VSS {vss_resistance}
+lvsso 0 vsso_wire 1n
+rvsso vsso_wire VSSO 0.2
 
 * reference current from the chip's bias generator
 ibias SUPPLY IBIAS dc 200u

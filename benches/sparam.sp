@@ -4,8 +4,8 @@ LNA S-parameters, 0.1 to 10 GHz
 .include $ROOT/benches/board.spice
 
 vsupply supply 0 {vdd}
-xboard supply vdd vddo vss ibias board
-xdut rfin rfout ibias vdd vddo vss lna
+xboard supply vdd vddo vss vsso ibias board
+xdut rfin rfout ibias vdd vddo vss vsso lna
 
 * 50 ohm ports referred to the board ground
 vport1 rfin 0 dc 0 ac 1 portnum 1 z0 50

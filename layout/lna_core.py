@@ -218,7 +218,7 @@ m2a = mos(6.0, row2, 320, 64)
 m2b = mos(39.94, row2, 320, 64)
 box("Metal2", m2a["g"][2], m2a["g"][1], m2b["g"][0], m2a["g"][3])
 
-# Strap CASCODE from M1's drains to an Metal3 plate under the full width of M2's sources
+# Strap CASCODE from M1's drains to a Metal3 plate under the full width of M2's sources
 for x in (9.0, 13.0, 17.0, 21.0, 28.5, 32.5, 36.5, 40.5):
     via(x, m1a["d"][1], x + 1, m1a["d"][3], "Metal2", "Metal3")
     box("Metal3", x, m1a["d"][1], x + 1, m2a["s"][3])
@@ -365,7 +365,7 @@ box("Metal3", rf6_diode[0], tracks["DIODE6"], rf6_diode[2], rf6_diode[3])
 via(*rf6_diode, "Metal1", "Metal3")
 
 # Feed the follower's gate through R_g
-rg_gate, rg_tank = rppd(101, 98.5, 3, 1)
+rg_gate, rg_tank = rppd(101, 98.5, 3, 1.15)
 box("Metal2", 101.1, m5a["g"][1], 103.9, 98.5)
 via(*pad(rg_gate, 0.4), "Metal1", "Metal2")
 
@@ -411,9 +411,9 @@ for x in (8.0, 16.0, 24.0, 32.0, 44.0, 52.0, 60.0, 68.0):
     box("Metal3", x, m2a["d"][1] + 0.1, x + 1.5, 103.8)
     via(x, 101.2, x + 1.5, 103.8, "Metal3", "Metal5")
 box("Metal5", 6.0, 101.0, 104.0, 104.0)
-ct, ct_plate = mim(56, 108, 13.5)
+ct, ct_plate = mim(56, 108, 14.5)
 box("Metal5", ct[0], 101.0, ct[2], ct_plate[1] + 1)
-rt_tank, rt_vdd = rppd(44, 110, 5, 2.0)
+rt_tank, rt_vdd = rppd(44, 110, 5, 2.2)
 via(*rt_tank, "Metal1", "Metal5")
 box("Metal5", rt_tank[0], 101.0, rt_tank[2], rt_tank[3])
 box("Metal5", rg_tank[0], rg_tank[1], rg_tank[2], 104.0)
@@ -424,9 +424,9 @@ via(27.5, 139.0, 32.5, HEIGHT, "TopMetal1", "TopMetal2")
 label("TopMetal2", 27.5, HEIGHT - 2, 32.5, HEIGHT, "TANK")
 
 # Keep VDD on short TopMetal2 straps from the top edge to M2's gates, C_t, R_t,
-# the follower, the PMOS mirror and R_damp. Every um of VDD adds capacitance to
-# the substrate, which the VSS bond wire separates from the board's ground, and
-# K with one 1 nH VSS wire falls with it.
+# the PMOS mirror and R_damp. Every um of VDD adds capacitance to the substrate,
+# which the VSS bond wire separates from the board's ground, and K with one
+# long VSS wire falls with it.
 box("TopMetal2", 62.0, m2a["g"][1], 65.0, HEIGHT)
 box("TopMetal2", 61.0, 139.0, 66.0, HEIGHT)
 label("TopMetal2", 61.0, HEIGHT - 2, 66.0, HEIGHT, "VDD")
