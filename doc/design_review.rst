@@ -6,7 +6,10 @@ specification and the plan. They worked cases through it by hand, and each
 finding was checked against the plan, the kit and the sign-off tool before the
 plan was changed. A second review of the plan followed (rows S1 to S3), and a review of the
 core's layout plan and the corner crossings once the schematic met every row
-(rows L1 to L4 and C1). The
+(rows L1 to L4 and C1). The drawn core was then reviewed with cut lines on the
+GDS and from the README as a new user would (rows G1 to G5 and N1 to N3), and
+the plan's ground, model, datasheet and shield sections were reviewed (row P1
+here; P2 to P7 come with the model and the shield). The
 table keeps each failing case, its severity, the fix, and the test or run that
 covers it. A row whose part is not built yet names the part and stands in
 ``signoff/pending``.
@@ -175,3 +178,86 @@ covers it. A row whose part is not built yet names the part and stands in
        fast-passive crossing at -40 C leaves the least K, and it became a
        sign-off corner.
      - doc/crossings.md, with the command that made each figure.
+   * - G1
+     - coil_ls landed on a 1.4 um Metal1 VSS label, joined to the rest of VSS
+       only through the substrate ring's Metal1 (about 9 ohm and 0.25 nH).
+       With that in series with coil_ls's ground end, S21 fell to 11.72 dB at
+       tt and 9.58 dB at ss_hot, and M1's current gave 1.8 mA/um on Metal1.
+     - high
+     - Held. A 24 by 19 um TopMetal2 landing at the left edge takes coil_ls's
+       ground end, the VSS pad's lead and M1's substrate rows. A 3.6 um
+       TopMetal2 bus runs from it past the follower and the decoupling to the
+       right edge and down to the bottom band's plates. The landing, the pad's
+       lead and the pad (69 pH, 69 mOhm) are carried in the top level
+       (coils/vss_return.spice), so the board's 0.5 nH is the bond wire's
+       alone.
+     - ``make rules`` (path "vss bus", 3.4 mV at ff_cold); locked rows on the
+       extracted core with vss_return in the netlist (``signoff run
+       signoff/lna.toml``).
+   * - G2
+     - The follower's 6.4 to 7.4 mA returned through a 0.8 um Metal1 strap,
+       eight times the limit, with about 48 mV of drop off M6's margin.
+     - high
+     - Held. M6's sources are stacked to a 3.5 um Metal4 strap under them and
+       from there to the TopMetal2 bus. The Metal1 links from the follower's
+       substrate rows to the ring are gone.
+     - ``make rules`` (path "follower", worst ratio 0.57); project row
+       m6_headroom.
+   * - G3
+     - The second half of M2 took its source current through four Via2 cuts.
+     - medium
+     - Held. Via2 runs along both halves' source bars into a Metal3 plate
+       under the full width of M2, which M1's drain straps reach.
+     - ``make rules`` (path "m1", 136 Via2 cuts under M2b).
+   * - G4
+     - DEGEN ran on 2.5 um of Metal4 (2.3 mA/um at ff_cold), and its pin was
+       smaller than coil_ls's 15 um lead.
+     - medium
+     - Held. DEGEN runs on 3 um of TopMetal1 to a 15 um TopMetal2 pin. IN is a
+       20 um TopMetal2 pin like coil_lg's lead, TANK and VDD 5 um like
+       coil_ld's, and VDDO and OUT sit on TopMetal2 too.
+     - ``make rules`` (path "m1"); LVS of signoff/lna_core.toml.
+   * - G5
+     - The 240 um OUT strap was not simulated.
+     - low
+     - Held. OUT leaves at the bottom edge directly under C_out, so the output
+       has no strap.
+     - Layout picture; locked rows on the extracted core.
+   * - N1
+     - A new user could not set up from the README.
+     - medium
+     - Held. The README has a set-up section, and ``make`` and ``make test``
+       check the tools, Python and the PDK, and install requirements.txt.
+     - A fresh clone with an empty HOME runs ``make`` and ``make test`` (.ci/run).
+   * - N2
+     - The layout script passed silently without the kit, because SystemExit
+       exits 0 under ``klayout -zz``.
+     - medium
+     - Held. The script prints to stderr and exits 1, and the Makefile checks
+       that the GDS was written.
+     - ``make layout`` with KLAYOUT_PATH unset fails with a message.
+   * - N3
+     - The kit's LVS hid its crashes, and the calculator answered overflowing
+       numbers with tracebacks, accepted a 10 cm lead and blamed an unclosed
+       header on the previous coil.
+     - medium
+     - Held. ``make klayout-lvs`` and ``make crossings`` print the failing
+       log's tail. The calculator refuses out-of-range numbers by coil and
+       field, with upper bounds, and names the line's own table on a syntax
+       error.
+     - test_refused_geometry and test_extreme_value_is_refused, with the cases
+       in tests/cases/.
+   * - P1
+     - K with one VSS wire crossed 1 at 1.015 nH at ss_fast_passives_cold, and
+       the VSS pad, its lead and the landing (50 to 100 pH) were counted
+       nowhere.
+     - high
+     - Held, at a cause other than the one named. Giving the follower's sink a
+       ground of its own made K worse (0.35 at 1.1 nH). The follower's output
+       current returned through the VDD wire, which the tank shares, so its
+       drain now draws from VDDO, a supply pin of its own, and the RFOUT pad
+       returns to VSSO, a ground pad of its own (design notes, three
+       attempts). The pad and lead are carried, and the project row holds K
+       with one 1.1 nH VSS wire on top of them.
+     - Project row rollett_k_single_vss_wire at 1.1 nH, every corner; K
+       against VSS inductance in the design notes.

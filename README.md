@@ -3,7 +3,7 @@
 A 2.44 GHz low-noise amplifier for the 2.40 to 2.48 GHz receive path of a Wi-Fi and Bluetooth transceiver, on IHP SG13G2 at 1.2 V. An inductively degenerated cascode drives an LC tank, and a source follower drives the 50 ohm output through a series capacitor. Every coil is a frequency-independent spiral equivalent circuit that the project's Python calculator (`mazecoil`) writes from the coil's drawn geometry, so the match and the gain already carry each coil's oxide capacitance, substrate loss and skin effect.
 
 ```
-                                 VDD                          VDD
+                                 VDD                          VDDO
                                   |                            |
                        coil_ld || C_t || R_t                   |
                                   |                            |
@@ -16,7 +16,7 @@ A 2.44 GHz low-noise amplifier for the 2.40 to 2.48 GHz receive path of a Wi-Fi 
                         R_b1 -- VB      DEGEN -- coil_ls --- VSS
 ```
 
-The match resonates C_pad, coil_lg, C_in and M1's gate capacitance (topped up by C_ex from gate to source) at 2.44 GHz, and coil_ls sets the real part. The reference current enters at IBIAS into a diode of M1's unit fingers (ratio 28), and a second diode leg, fed through a PMOS turn-around, sets M6's gate at a lower overdrive than M1's.
+The match resonates C_pad, coil_lg, C_in and M1's gate capacitance (topped up by C_ex from gate to source) at 2.44 GHz, and coil_ls sets the real part. The follower draws from VDDO, a supply pin of its own, so its output current never flows through the VDD wire that the tank shares, and R_t alone sets the gain. The reference current enters at IBIAS into a diode of M1's unit fingers (ratio 28), and a second diode leg, fed through a PMOS turn-around, sets M6's gate at a lower overdrive than M1's.
 
 ## Ports
 
@@ -25,10 +25,12 @@ The match resonates C_pad, coil_lg, C_in and M1's gate capacitance (topped up by
 | RFIN | RF input from a 50 ohm source, through the pad (100 fF) |
 | RFOUT | RF output into 50 ohm, DC-free (100 fF pad) |
 | IBIAS | 200 uA reference current pushed in from VDD by the chip's bias generator. Its pin voltage stays at least 0.3 V below VDD. |
-| VDD | 1.2 V (1.08 to 1.32 V), through at most 1 nH and 0.2 ohm of bond wire |
-| VSS | ground and substrate, through at most 0.5 nH and 0.1 ohm to the board ground (two bond wires or the exposed pad) |
+| VDD | 1.2 V (1.08 to 1.32 V) for the input stage, the tank, the bias and the decoupling, through at most 1 nH and 0.2 ohm of bond wire |
+| VDDO | the same supply for the output follower alone (6.3 mA at tt), through a bond wire of its own, at most 1 nH and 0.2 ohm |
+| VSS | ground and substrate, through at most 0.5 nH and 0.1 ohm of bond wire to the board ground (two bond wires or the exposed pad) |
+| VSSO | ground of the RFOUT pad's ring segment, a ground pad beside RFOUT with a bond wire of its own, at most 1 nH and 0.2 ohm |
 
-Every bench uses these bounds (benches/board.spice), with both RF ports referred to the board ground. One project row also holds K above 1 with a single 1 nH VSS bond wire.
+The bond wire figures are the wires' alone. The VSS pad, its 100 um lead and the landing in the core are carried in the top level (coils/vss_return.spice, 69 pH and 69 mOhm). Every bench uses these bounds (benches/board.spice), with both RF ports referred to the board ground. One project row also holds K above 1 with a single 1.1 nH VSS bond wire on top of the carried pad and lead.
 
 ## Results
 
@@ -36,17 +38,18 @@ Every figure in this table comes from `signoff run signoff/lna.toml`, which simu
 
 | Figure | Limit | tt | ss_hot | ss_cold | ff_cold | ss_fast_passives_cold |
 |---|---|---|---|---|---|---|
-| S21 at 2.44 GHz | at least 11 dB | 14.67 dB | 12.24 dB | 14.62 dB | 16.54 dB | 15.69 dB |
-| NF, worst over the band, 290 K source | at most 4.5 dB | 2.03 dB | 3.19 dB | 1.78 dB | 1.21 dB | 1.26 dB |
-| S11, worst over the band | at most -8 dB | -21.8 dB | -16.6 dB | -17.6 dB | -17.9 dB | -15.9 dB |
-| Rollett K, least over 0.1 to 10 GHz | above 1 | 1.70 | 1.68 | 1.66 | 1.41 | 1.43 |
-| K with one 1 nH VSS wire | above 1 | 1.25 | 1.46 | 1.21 | 1.11 | 1.05 |
-| Supply current with IBIAS | at most 16 mA at tt | 12.03 mA | | | | |
+| S21 at 2.44 GHz | at least 11 dB | 14.63 dB | 12.08 dB | 14.43 dB | 16.78 dB | 15.81 dB |
+| NF, worst over the band, 290 K source | at most 4.5 dB | 2.50 dB | 3.70 dB | 2.18 dB | 1.60 dB | 1.64 dB |
+| S11, worst over the band | at most -8 dB | -14.0 dB | -13.0 dB | -12.6 dB | -12.2 dB | -11.1 dB |
+| Rollett K, least over 0.1 to 10 GHz | above 1 | 2.37 | 2.39 | 2.30 | 1.80 | 2.17 |
+| K with one 1.1 nH VSS wire | above 1 | 1.75 | 2.23 | 1.80 | 1.17 | 1.34 |
+| Supply current with IBIAS | at most 16 mA at tt | 12.04 mA | | | | |
 | V_DS - V_DSAT of M1 | at least 0.1 V | 0.40 V | 0.27 V | 0.24 V | 0.53 V | 0.24 V |
+| V_DS - V_DSAT of M2 | at least 0.1 V | 0.39 V | 0.38 V | 0.49 V | 0.41 V | 0.50 V |
 | V_DS - V_DSAT of M6 | at least 0.1 V | 0.35 V | 0.22 V | 0.21 V | 0.48 V | 0.22 V |
 | VDD - V(IBIAS) | at least 0.3 V | 0.52 V | 0.37 V | 0.32 V | 0.67 V | 0.32 V |
 
-At tt the S11 minimum lies at 2.445 GHz and the S21 peak at 2.43 GHz. Over ten mismatch samples of the bias at tt, S21 stays between 14.45 and 14.86 dB and the supply current between 11.49 and 12.67 mA (same run). The crossings of the specification's ranges are in doc/crossings.md (`make crossings`).
+At tt the S11 minimum lies at 2.42 GHz and the S21 peak at 2.40 GHz, and S22 is -4.5 dB (`signoff sim signoff/lna.toml sparam --corner tt`). Over ten mismatch samples of the bias at tt, S21 stays between 14.35 and 14.89 dB and the supply current between 11.49 and 12.68 mA (`signoff run signoff/lna.toml`). K with one VSS wire crosses 1 near 1.45 nH at ff_cold and ss_fast_passives_cold, and the design notes give K against the wire's inductance. The crossings of the specification's ranges are in doc/crossings.md (`make crossings`).
 
 IIP3 and the model's agreement with the transistors come from the Python model, which is not built yet. Both rows are listed in `signoff/pending`, and the verdict is SIGNOFF OPEN.
 
@@ -54,7 +57,7 @@ IIP3 and the model's agreement with the transistors come from the Python model, 
 
 ![The drawn core](doc/lna_core_layout.png)
 
-The active core (lna_core: the four blocks and the decoupling) is 372 by 146 um, 54,343 um^2 (`signoff run signoff/lna_core.toml`). layout/lna_core.py draws it with the kit's PCells, and `make picture` writes the picture above. The input stage sits at the left edge, where coil_lg and coil_ls land on IN and DEGEN with VSS between them. M2 stands directly above M1, and M_b and the 100 uA mirror leg sit between the two halves of M1, with a dummy at each end. The follower sits beside the input stage, with the VB6 diode between the halves of M6 and the PMOS turn-around above. TANK and VDD leave at the top edge, OUT at the right edge and IBIAS at the bottom. The decoupling's three plates fill the top band, the VB6 bypass, C_out and the bias capacitors the bottom band, and a substrate ring surrounds the core with rows of ties beside every transistor row.
+The active core (lna_core: the four blocks and the decoupling) is 396 by 146 um, 57,849 um^2 (`signoff run signoff/lna_core.toml`). layout/lna_core.py draws it with the kit's PCells, and `make picture` writes the picture above. A 24 um column at the left edge takes the coils and the VSS pad. coil_lg lands on a 20 um TopMetal2 IN pin, and coil_ls on a 15 um TopMetal2 DEGEN pin beside a 24 by 19 um TopMetal2 VSS landing. The VSS pad's lead and M1's substrate rows join the landing, so the input loop closes there. M2 stands directly above M1, with CASCODE a Metal3 plate under its full width, and M_b and the 100 uA mirror leg sit between the two halves of M1, with a dummy at each end. The follower sits beside the input stage, with the VB6 diode between the halves of M6 and the PMOS turn-around above. TANK, VDD and VDDO leave at the top edge on TopMetal2 (5 um, like coil_ld's lead), OUT at the bottom edge directly under C_out, and IBIAS at the bottom. A 3.6 um TopMetal2 VSS bus runs from the landing past the follower, whose sources reach it on Metal4, to the decoupling and down the right edge to the bottom band's plates. The decoupling's three plates fill the top band, the VB6 bypass, C_out and the bias capacitors the bottom band, and a substrate ring of ties surrounds the core with rows of ties beside every transistor row.
 
 | Check | Result | Run |
 |---|---|---|
@@ -63,9 +66,10 @@ The active core (lna_core: the four blocks and the decoupling) is 372 by 146 um,
 | LVS, the kit's KLayout deck (run_lvs.py, deep) | match | `make klayout-lvs` |
 | LU.b, N+ area to a substrate tie | 7.0 um at worst, bound 20 um | `make rules` |
 | Wide-line spacing, Metal2 | 0.37 um at worst, bound 0.24 um | same run |
-| Supply current of the core alone | 12.06 mA at tt, 10.67 mA at ss_hot, 13.41 mA at ff_cold, at most 16 mA | `signoff run signoff/lna_core.toml` |
+| DC paths against the current-density limits at ff_cold | worst ratio 0.57 (follower), 0.48 (M1), 0.13 (VSS bus) | same run |
+| Supply current of the core alone | 12.06 mA at tt, 10.68 mA at ss_hot, 13.41 mA at ff_cold, at most 16 mA | `signoff run signoff/lna_core.toml` |
 
-The other wide-line rules find either no line wide enough to apply or no pair within twice their bound. Magic extracts (`signoff extract signoff/lna_core.toml lna_core`) 52 fF between VDD and VSS, 46 fF between the follower's source and VSS and 55 fF between OUT and VSS, and the 1 nH row above holds with them. The 240 um OUT strap adds about 0.25 nH that is not extracted, and the design notes give its effect.
+The other wide-line rules find either no line wide enough to apply or no pair within twice their bound. `make rules` also runs `signoff sim signoff/lna.toml supply --corner ff_cold`, whose branch currents (M1 5.74 mA through DEGEN, the follower 7.32 mA from VDDO, 7.74 mA at the core's VSS pin) layout/paths.py holds against the process specification's limits (section 2.15) for every strap and via array of the paths named in layout/paths.toml. It prints each path's narrowest width on each layer, its vias, its density against the limit and its resistance. The VSS bus drops 3.4 mV. Magic extracts 50 fF between VDD and VSS, 56 fF between the follower's source and VSS and 38 fF between OUT and VSS (`signoff run signoff/lna.toml`, extracted netlist), and the 1.1 nH row above holds with them. Magic extracts no inductance, so coil_ld's lead holds the core's TANK strap, and the VSS landing, pad lead and pad are carried in coils/vss_return.spice.
 
 ## Coils
 
@@ -78,6 +82,8 @@ The other wide-line rules find either no line wide enough to apply or no pair wi
 | coil_ld | 5.5 | 5 / 2 um | 52 / 125 um | 40 um | 3.14 nH | 4.04 ohm | 21.2 at 10.7 GHz | 9.0 |
 
 Each coil is an octagonal spiral on TopMetal2. Its series branch is Rs0 + jwLs0 + (Rs1 || jwLs1), with Ls0 summed side by side over the drawn octagon (self terms and the M+ and M- mutual terms). The oxide capacitance covers D_out^2 - D_in^2, and the substrate branch reaches a depth of D_ground + (D_out - D_in)/2, capped at the 750 um substrate. Element values are expressions of the corner parameters tm2_rsheet and sub_rho, and the metal resistances carry TopMetal2's 3800 ppm/K. The leads to the core are part of each model, and D_ground may not exceed the lead length, because the core's own substrate ties sit at the leads' far end. Magic extracts no inductance from the drawn core, so coil_ld's lead also holds the core's 60 um TANK strap. A geometry that is missing, unreadable or cannot be drawn is refused with the coil and field named, and nothing is written.
+
+`python3 -m mazecoil straps coils/straps.toml` writes coils/vss_return.spice, the TopMetal2 pieces from the core's VSS landing to the bond wire. Each piece is a resistor with TopMetal2's sheet and temperature coefficient in series with the partial self inductance of a straight bar.
 
 ## Sign-off
 
@@ -126,11 +132,11 @@ On a fresh clone on an 8-core machine, with an empty HOME and the run held to tw
 |---|---|
 | `make` | writes the coils, draws the core and runs the sparam, noise and supply benches at tt, then prints a table of results |
 | `make layout` | draws the core into build/gds/lna_core.gds (KLayout with the kit's PCells) |
-| `make rules` | measures LU.b and the wide-line spacing rules on the drawn core and prints the worst case of each |
+| `make rules` | measures LU.b and the wide-line spacing rules on the drawn core and prints the worst case of each, then measures the DC paths at the supply bench's currents at ff_cold |
 | `make klayout-lvs` | runs the kit's own KLayout LVS (run_lvs.py, deep mode) on the drawn core |
 | `make picture` | writes doc/lna_core_layout.png from the drawn core |
 | `make crossings` | runs every bench once at each corner crossing (doc/crossings.md), outside CI |
-| `make test` | runs the calculator's and the rule measure's tests, the rule measure, the kit's LVS, prints `signoff/pending`, then `signoff run` on each configuration in signoff/ |
+| `make test` | runs the calculator's and the layout measures' tests, the layout measures, the kit's LVS, prints `signoff/pending`, then `signoff run` on each configuration in signoff/, and ends with both configurations' results tables |
 
 `make gmid` writes the gm/ID table of sg13_lv_nmos (netlist/gmid_sg13_lv_nmos_tt.txt) that the device comments cite. CI (`.ci/run`) installs what it uses and calls `make test`.
 
@@ -139,10 +145,10 @@ On a fresh clone on an 8-core machine, with an empty HOME and the run held to tw
 | Folder | Contents |
 |---|---|
 | netlist/ | one block a file: lna_input, lna_bias, lna_tank, lna_buffer, the core lna_core and the top lna |
-| layout/ | the core's layout script, its picture script and the rule measure |
-| coils/ | coil geometries and the generated coil subcircuits |
-| mazecoil/ | the coil calculator |
+| layout/ | the core's layout script, its picture script, the rule measure, and the path measure with its path file |
+| coils/ | coil and strap geometries and the generated subcircuits |
+| mazecoil/ | the coil and strap calculator |
 | benches/ | ngspice decks: sparam, noise, supply, the core on its own, and the board they share; the crossings' corners |
 | signoff/ | the locked limits, the two configurations and the pending list |
-| tests/ | calculator and rule-measure tests, refusal cases and planted faults |
+| tests/ | calculator, rule-measure and path-measure tests, refusal cases and planted faults |
 | doc/ | design review table, design notes, the crossings and the layout picture |

@@ -21,18 +21,20 @@ It calls `signoff sim benches/crossings.toml BENCH --corner CORNER --samples 0` 
 
 ## Results on the extracted core
 
-`make crossings`, with the drawn core extracted by Magic (C only) and the coil models, after the design changes of the drawn core. Every row is met at every crossing. K is the least from 0.1 to 10 GHz, and the S11 minimum and S21 peak are the sparam bench's centres at the board's nominal 0.5 nH VSS.
+`make crossings` (3 min 38 s on 8 cores), with the drawn core extracted by Magic (C only), the coil models and the carried VSS pad and lead, after the follower moved to its own supply VDDO. Every row is met at every crossing. K is the least from 0.1 to 10 GHz, and the S11 minimum and S21 peak are the sparam bench's centres at the board's nominal 0.5 nH VSS.
 
-| Corner | S21 (dB) | S11 worst (dB) | K | K, one 1 nH VSS wire | NF worst (dB) | I_DD (mA) | M1, M2, M6 margin (V) | VDD - V(IBIAS) (V) | S11 min, S21 peak (GHz) |
+| Corner | S21 (dB) | S11 worst (dB) | K | K, one 1.1 nH VSS wire | NF worst (dB) | I_DD (mA) | M1, M2, M6 margin (V) | VDD - V(IBIAS) (V) | S11 min, S21 peak (GHz) |
 |---|---|---|---|---|---|---|---|---|---|
-| ss_cold | 14.62 | -17.6 | 1.66 | 1.21 | 1.78 | 10.02 | 0.239, 0.486, 0.213 | 0.324 | 2.380, 2.415 |
-| ff_hot_low | 14.47 | -17.7 | 1.72 | 1.25 | 2.15 | 12.39 | 0.349, 0.291, 0.295 | 0.481 | 2.495, 2.455 |
-| ss_fast_passives_cold | 15.69 | -15.9 | 1.43 | 1.053 | 1.26 | 10.10 | 0.239, 0.495, 0.221 | 0.324 | 2.530, 2.520 |
-| ss_fast_passives_hot | 14.80 | -16.2 | 1.64 | 1.17 | 2.14 | 12.56 | 0.486, 0.418, 0.428 | 0.609 | 2.525, 2.485 |
-| ff_slow_passives_cold | 15.48 | -19.9 | 1.60 | 1.25 | 1.71 | 13.38 | 0.534, 0.403, 0.468 | 0.668 | 2.385, 2.405 |
-| ff_slow_passives_hot | 12.57 | -17.1 | 1.64 | 1.44 | 3.11 | 12.25 | 0.348, 0.275, 0.282 | 0.481 | 2.350, 2.325 |
+| ss_cold | 14.43 | -12.6 | 2.30 | 1.80 | 2.18 | 10.02 | 0.239, 0.486, 0.213 | 0.324 | 2.355, 2.375 |
+| ff_hot_low | 14.39 | -12.6 | 2.50 | 1.77 | 2.68 | 12.40 | 0.350, 0.291, 0.296 | 0.482 | 2.470, 2.420 |
+| ss_fast_passives_cold | 15.81 | -11.1 | 2.17 | 1.34 | 1.64 | 10.10 | 0.240, 0.495, 0.221 | 0.324 | 2.495, 2.470 |
+| ss_fast_passives_hot | 14.92 | -11.9 | 2.42 | 1.50 | 2.67 | 12.56 | 0.486, 0.418, 0.428 | 0.609 | 2.495, 2.460 |
+| ff_slow_passives_cold | 15.38 | -14.0 | 2.29 | 1.62 | 2.11 | 13.39 | 0.534, 0.403, 0.468 | 0.669 | 2.365, 2.370 |
+| ff_slow_passives_hot | 12.39 | -13.4 | 2.42 | 2.25 | 3.61 | 12.25 | 0.348, 0.275, 0.283 | 0.481 | 2.330, 2.305 |
 
-Over the ten mismatch samples of the bias at ss_cold, VDD - V(IBIAS) stays between 0.318 and 0.331 V against the 0.3 V bound, the supply current between 9.53 and 10.60 mA, and M6's margin between 0.202 and 0.231 V. The spread is narrower than on the schematic because the extracted netlist holds every finger as its own device, each with its own mismatch draw.
+Over the ten mismatch samples of the bias at ss_cold, VDD - V(IBIAS) stays between 0.318 and 0.331 V against the 0.3 V bound, the supply current between 9.53 and 10.61 mA, and M6's margin between 0.202 and 0.231 V. The extracted netlist holds every finger as its own device, each with its own mismatch draw.
+
+The table that these figures replace, for the core before the ground and supply changes, is in the project's history. Its least K with one 1 nH VSS wire was 1.053 at ss_fast_passives_cold, and its least S21 12.57 dB at ff_slow_passives_hot.
 
 ## Results on the schematic
 

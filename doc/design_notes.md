@@ -76,13 +76,51 @@ The kit's DRC deck found overlapping via arrays where two stacks met on one pad 
 - The upper substrate row beside the follower missed its Metal1 strap by 0.34 um. Magic passed it, because the tie reaches the substrate, and the kit's KLayout LVS showed it as a tap of its own. The strap now overlaps the row.
 - The kit's KLayout LVS takes the ptap1 and ntap1 PCells for resistors from a net to the substrate or well, and it reads devices only under the CDL letters M, C and R. The taps are now drawn from layers, `make klayout-lvs` writes the CDL form of the netlists, and the end dummies of M1's row stand in the schematic, since that deck does not drop them.
 
+## Ground and current paths of the drawn core
+
+The first drawn core passed DRC and LVS, but the C-only extraction took every net as one ideal node, and the drawn metal was not. coil_ls landed on a 1.4 um Metal1 VSS label that reached the rest of VSS only through the substrate ring's Metal1, the follower returned 7.4 mA at ff_cold through 0.8 um of Metal1, M2's second half fed CASCODE through four Via2 cuts, and DEGEN ran on 2.5 um of Metal4 (2.3 mA/um against 2 mA/um).
+
+The core now has a column of its own at the left edge (24 um, so the core is 396 by 146 um). coil_lg lands on a 20 um TopMetal2 IN pin, and coil_ls on a 15 um TopMetal2 DEGEN pin and a 24 by 19 um TopMetal2 VSS landing, which also takes the VSS pad's lead and M1's substrate rows. A 3.6 um TopMetal2 bus runs from the landing past the follower to the decoupling and down the right edge to the bottom band's plates. M6's sources reach it through a 3.5 um Metal4 strap under them, DEGEN runs on 3 um of TopMetal1, and CASCODE is a Metal3 plate under the full width of M2 with Via2 along both halves. OUT leaves at the bottom edge directly under C_out, so the 240 um OUT strap is gone. `make rules` measures the three named paths at the currents of the supply bench at ff_cold (`signoff sim signoff/lna.toml supply --corner ff_cold`: M1 5.74 mA, follower 7.32 mA, core VSS pin 7.74 mA). The worst ratio to the process specification's limits is 0.57 (a Via2 pair under one SOURCE strap), and the VSS bus drops 3.4 mV.
+
+The landing, the pad's lead (100 by 20 um) and the pad to the bond wire's foot are carried in the top level as coils/vss_return.spice (69 pH and 69 mOhm in all, written by `python3 -m mazecoil straps coils/straps.toml`), so the board's 0.5 nH is the bond wire's alone. On a copy of the sparam deck of the final core with vss_return set to zero, S21 is 14.73 dB at tt and 12.15 dB at ss_hot, against 14.63 and 12.08 dB with it, and S11 -13.2 dB against -14.0 dB at tt.
+
+## K with one VSS wire and the follower's supply
+
+On the core drawn before this change, K with one VSS wire crossed 1 at 1.015 nH at ss_fast_passives_cold, before the VSS pad and lead were carried. The attempts below ran on copies of that extracted sparam deck at ss_fast_passives_cold with one 1.1 nH VSS wire, where K was 0.739 at 4.47 GHz.
+
+| Attempt | Change | K at 1.1 nH | K at 1.2 nH |
+|---|---|---|---|
+| 1 | M6 and the VB6 diode on a ground of their own with its own 1.1 nH wire; with the VB6 bypass too; with the decoupling too | 0.19; 0.36; -0.95 | 0.12; 0.05; -1.19 |
+| 2 | the RFOUT pad's 100 fF on a ground of its own; with OUT's extracted 55 fF as well; with 200 fF between the two grounds, as a Metal1 shield under C_out would give | 1.04; 1.22; 0.46 | 0.75; 0.94; 0.19 |
+| 3 | M5's drain on a supply of its own (VDDO, one 1 nH wire), R_t halved | 1.63 | 1.43 |
+
+The damping resistor was swept again in the same copy (1.5 to 8 um long), which gave K from 0.45 to 0.81, so the decoupling was not the cause. Driving RFOUT in a copy of the deck showed the cause: 1 V at the port moved VDD by 0.20 V at 2.44 GHz and 0.48 V at 4.44 GHz, because the follower's output current returned through the VDD wire that the tank, M2's gate and the decoupling share. A ground of the follower's own (attempt 1) leaves that path in place and adds a second floating node, so K fell. With M5's drain on VDDO the VDD wire carries no output current, and S21 rose from 14.7 to 20.4 dB in the same copy. The VDD wire had been about 6 dB of negative feedback, so the gain leaned on the board's bond wire. R_t was therefore halved (now 130 ohm), and the RFOUT pad returns to VSSO, a ground pad of its own (attempt 2), because that took in-band K near 2.6 GHz from 0.93 to 1.08 at ff_cold. R_g went from 110 to 120 ohm and C_t from 17.6 to 14.5 um, which took it to 1.29, and R_t was then raised from 120 to 130 ohm for gain at ss_hot.
+
+K against the VSS wire's inductance, with 0.2 ohm in series, on top of the carried pad and lead after the change (`signoff sim signoff/lna.toml sparam --corner CORNER --samples 0 --at vss_inductance=... --at vss_resistance=0.2`). The first row is the core before the change, without the carried pad and lead.
+
+| Design, corner | 0.5 nH | 1.0 nH | 1.1 nH | 1.2 nH | 1.3 nH | 1.5 nH |
+|---|---|---|---|---|---|---|
+| before, ss_fast_passives_cold | 1.420 | 1.053 | 0.739 | 0.503 | | |
+| after, ss_fast_passives_cold | 2.164 | 1.422 | 1.344 | 1.278 | 1.220 | 0.987 |
+| after, ff_cold | 1.796 | 1.227 | 1.169 | 1.119 | 1.076 | 0.882 |
+
+Before the change, K was 0.983 at 1.02 nH and 0.884 at 1.05 nH at ss_fast_passives_cold. ff_cold is now the corner with the least K, and the project row holds 1.1 nH at every corner (1.169 at least, `signoff run signoff/lna.toml`).
+
+The change costs noise and output match. With R_t at 130 ohm instead of 240 ohm, the tank's noise current is larger for the same gain. NF is 2.50 dB at tt and 3.70 dB at ss_hot, against 2.03 and 3.19 dB before (noise bench). S22 at 2.44 GHz is -4.5 dB at tt and -2.9 dB at ff_cold (sparam bench), since the follower's output now shows its own impedance to the port. S22 is not a row of the specification.
+
+## DRC and LVS failures while redrawing
+
+- The M2 to Metal4 stack on the VB6 diode's source touched the DIODE6 strap on Metal3 and joined DIODE6 to VSS (LVS). The diode's source now reaches VSS only through the substrate row's Metal1.
+- The TopVia1 row that takes SOURCE from Metal5 to C_out's top plate was 1.25 um tall, under the 1.26 um that two enclosures and a cut need (TV1.d). It is 1.3 um.
+- The DEGEN bus on TopMetal1 ended 1.58 um from C_ex's top plate (TM1.b, 1.64 um). It ends 0.2 um sooner.
+
 ## Thin margins to watch
 
 Figures are from `signoff run signoff/lna.toml` on the extracted core unless named otherwise.
 
-- VDD - V(IBIAS) is 0.32 V at ss_cold and ss_fast_passives_cold against the 0.3 V bound, set by M_b's V_GS at the mirror's current density. Over ten mismatch samples at ss_cold it stays between 0.318 and 0.331 V (`make crossings`).
-- K with one 1 nH VSS wire is 1.05 at ss_fast_passives_cold. Each 10 fF more from VDD, SOURCE or OUT to the substrate lowers it by 0.01 to 0.02 (see the note on K after extraction).
-- S21 is 12.24 dB at ss_hot and 12.57 dB at fast transistors with slow passives at 85 C and 1.08 V (`make crossings`), against the 11 dB limit.
+- VDD - V(IBIAS) is 0.32 V at ss_cold and ss_fast_passives_cold against the 0.3 V bound, set by M_b's V_GS at the mirror's current density.
+- S21 is 12.08 dB at ss_hot against the 11 dB limit, and NF 3.70 dB there against 4.5 dB.
+- K with one 1.1 nH VSS wire is 1.17 at ff_cold, and it crosses 1 near 1.45 nH (see the note on the follower's supply).
 - On the schematic before drawing, M6 carried 5.5 mA at ss_cold and 7.3 mA at ff_cold instead of 6.5 mA, because its V_DS differs from the VB6 diode's. In the buffer's block fixture the follower's OIP3 into 50 ohm was +10.2 dBm at ss_cold (two-tone transient), short of the +12 dBm that the linearity budget gives it. The IIP3 row will judge the whole amplifier once the model exists.
 - Over ten mismatch samples at tt the supply current spreads from 11.49 to 12.67 mA. The extracted netlist draws each finger's mismatch on its own, so this spread is narrower than the schematic's, where each half of a device had one draw.
 - The rppd model prints "voltage is greater than specified by vmax" at the operating point of the resistors with their body at VSS and both ends near VDD. Every run converges.
