@@ -228,11 +228,11 @@ box("Metal3", 7.0, 81.5, 73.0, m2a["s"][3])
 
 # Run DEGEN on TopMetal1 from both halves of M1 to a 15 um TopMetal2 pin, the
 # width of coil_ls's lead. The stacks skip GATE's Metal5 strap at x 10 to 16.
-degen = (73.5, 76.5)
+degen = (73.5, 78.5)
 for x1, x2 in ((m1a["s"][0] + 0.1, 9.4), (16.8, m1a["s"][2] - 0.1), (m1b["s"][0] + 0.1, m1b["s"][2] - 0.1)):
     via(x1, m1a["s"][3] - 1.3, x2, m1a["s"][3], "Metal2", "TopMetal1")
 box("TopMetal1", -10, degen[0], 46.4, degen[1])
-via(-10, degen[0], -6, degen[1], "TopMetal1", "TopMetal2")
+via(-22, degen[0], -6, 86, "TopMetal1", "TopMetal2")
 box("TopMetal2", LEFT, 72, -6, 87)
 label("TopMetal2", LEFT, 72, LEFT + 2, 87, "DEGEN")
 cex, cex_plate = mim(48, 73.5, 18, 14.5)
@@ -411,16 +411,16 @@ for x in (8.0, 16.0, 24.0, 32.0, 44.0, 52.0, 60.0, 68.0):
     box("Metal3", x, m2a["d"][1] + 0.1, x + 1.5, 103.8)
     via(x, 101.2, x + 1.5, 103.8, "Metal3", "Metal5")
 box("Metal5", 6.0, 101.0, 104.0, 104.0)
-ct, ct_plate = mim(56, 108, 14.5)
+ct, ct_plate = mim(56, 108, 13.5)
 box("Metal5", ct[0], 101.0, ct[2], ct_plate[1] + 1)
-rt_tank, rt_vdd = rppd(44, 110, 5, 2.2)
+rt_tank, rt_vdd = rppd(44, 110, 5, 2.3)
 via(*rt_tank, "Metal1", "Metal5")
 box("Metal5", rt_tank[0], 101.0, rt_tank[2], rt_tank[3])
 box("Metal5", rg_tank[0], rg_tank[1], rg_tank[2], 104.0)
 via(*rg_tank, "Metal1", "Metal5")
-via(28.0, 101.0, 32.0, 104.0, "Metal5", "TopMetal1")
+via(24.0, 101.0, 36.0, 104.0, "Metal5", "TopMetal1")
 box("TopMetal1", 28.0, 101.0, 32.0, HEIGHT)
-via(27.5, 139.0, 32.5, HEIGHT, "TopMetal1", "TopMetal2")
+via(27.5, 120.0, 32.5, HEIGHT, "TopMetal1", "TopMetal2")
 label("TopMetal2", 27.5, HEIGHT - 2, 32.5, HEIGHT, "TANK")
 
 # Keep VDD on short TopMetal2 straps from the top edge to M2's gates, C_t, R_t,

@@ -9,8 +9,13 @@ xpadin RFIN LANDING cparasitic c=100f
 xpadout RFOUT VSSO cparasitic c=100f
 
 xlg RFIN IN LANDING coil_lg
-xls DEGEN LANDING LANDING coil_ls
-xld TANK VDD LANDING coil_ld
+xls degen_coil LANDING LANDING coil_ls
+xld tank_coil VDD LANDING coil_ld
+
+* metal inside the core that the C-only extraction leaves out, from M1's
+* sources and M2's drains to the pins (make rules, paths m1 degen and m1 tank)
+rdegen DEGEN degen_coil 0.56
+rtank TANK tank_coil 0.58
 xreturn LANDING VSS vss_return
 .ends lna_pads_coils
 

@@ -7,7 +7,7 @@
 * gain moves little when C_t and the coils shift over corners. The gain no
 * longer leans on the VDD wire, since the follower draws from VDDO, and R_t
 * sets it alone.
-xct VDD TANK cap_cmim w=14.5u l=14.5u  ; 0.33 pF: with coil_ld, M2's drain, the follower's input and the drawn TANK wiring, the gain peaks near 2.4 GHz at tt, so the slow corners keep their gain; bottom plate on TANK, so it adds no VDD-VSS capacitance
-xrt TANK VDD VSS rppd w=5u l=2.2u  ; 130 ohm typ: S21 12.1 dB at ss_hot, and K with one 1.1 nH VSS wire 1.17 at ff_cold
+xct VDD TANK cap_cmim w=13.5u l=13.5u  ; 0.29 pF: with coil_ld, M2's drain, the follower's input and the drawn TANK wiring, the gain peaks near 2.44 GHz at tt, so the slow corners keep their gain; bottom plate on TANK, so it adds no VDD-VSS capacitance
+xrt TANK VDD VSS rppd w=5u l=2.3u  ; 135 ohm typ: S21 12.0 dB at ss_hot, and K with one 1.1 nH VSS wire 1.11 at ff_cold
 
 .ends lna_tank
