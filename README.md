@@ -26,7 +26,7 @@ The match resonates C_pad, coil_lg, C_in and M1's gate capacitance (topped up by
 | RFOUT | RF output into 50 ohm, DC-free (100 fF pad) |
 | IBIAS | 200 uA reference current pushed in from VDD by the chip's bias generator. Its pin voltage stays at least 0.3 V below VDD. |
 | VDD | 1.2 V (1.08 to 1.32 V) for the input stage, the tank, the bias and the decoupling, through at most 1 nH and 0.2 ohm of bond wire |
-| VDDO | the same supply for the output follower alone (6.3 mA at tt), through a bond wire of its own, at most 1 nH and 0.2 ohm |
+| VDDO | the same supply for the output follower alone (6.2 mA at tt), through a bond wire of its own, at most 1 nH and 0.2 ohm |
 | VSS | ground and substrate, through at most 0.5 nH and 0.1 ohm of bond wire to the board ground (two bond wires or the exposed pad) |
 | VSSO | ground of the RFOUT pad's ring segment, a ground pad beside RFOUT with a bond wire of its own, at most 1 nH and 0.2 ohm |
 
@@ -34,22 +34,22 @@ The bond wire figures are the wires' alone. The VSS pad, its 100 um lead and the
 
 ## Results
 
-Every figure in this table comes from `signoff run signoff/lna.toml`, which simulates the drawn core as Magic extracts it (devices finger by finger and wiring capacitance, no inductance) with the coil models and pads around it. Corners are tt (1.2 V, 27 C), ss_hot (1.08 V, 85 C), ss_cold (1.08 V, -40 C) and ff_cold (1.32 V, -40 C), each with the kit's resistor and capacitor corner and the coil parameters, and ss_fast_passives_cold (ss transistors at 1.08 V and -40 C with the fast resistor, capacitor and coil corner), where the corner crossings left the least stability margin.
+Every figure in this table comes from `signoff run signoff/lna.toml`, which simulates the drawn core as Magic extracts it (devices finger by finger and wiring capacitance, no inductance) with the coil models, the pads and the carried VSS, DEGEN and TANK metal around it. Corners are tt (1.2 V, 27 C), ss_hot (1.08 V, 85 C), ss_cold (1.08 V, -40 C) and ff_cold (1.32 V, -40 C), each with the kit's resistor and capacitor corner and the coil parameters, and ss_fast_passives_cold (ss transistors at 1.08 V and -40 C with the fast resistor, capacitor and coil corner), where the corner crossings left the least stability margin.
 
 | Figure | Limit | tt | ss_hot | ss_cold | ff_cold | ss_fast_passives_cold |
 |---|---|---|---|---|---|---|
-| S21 at 2.44 GHz | at least 11 dB | 14.63 dB | 12.08 dB | 14.43 dB | 16.78 dB | 15.81 dB |
-| NF, worst over the band, 290 K source | at most 4.5 dB | 2.50 dB | 3.70 dB | 2.18 dB | 1.60 dB | 1.64 dB |
-| S11, worst over the band | at most -8 dB | -14.0 dB | -13.0 dB | -12.6 dB | -12.2 dB | -11.1 dB |
-| Rollett K, least over 0.1 to 10 GHz | above 1 | 2.37 | 2.39 | 2.30 | 1.80 | 2.17 |
-| K with one 1.1 nH VSS wire | above 1 | 1.75 | 2.23 | 1.80 | 1.17 | 1.34 |
-| Supply current with IBIAS | at most 16 mA at tt | 12.04 mA | | | | |
-| V_DS - V_DSAT of M1 | at least 0.1 V | 0.40 V | 0.27 V | 0.24 V | 0.53 V | 0.24 V |
-| V_DS - V_DSAT of M2 | at least 0.1 V | 0.39 V | 0.38 V | 0.49 V | 0.41 V | 0.50 V |
+| S21 at 2.44 GHz | at least 11 dB | 14.50 dB | 12.00 dB | 14.29 dB | 16.60 dB | 15.65 dB |
+| NF, worst over the band, 290 K source | at most 4.5 dB | 2.55 dB | 3.75 dB | 2.23 dB | 1.64 dB | 1.69 dB |
+| S11, worst over the band | at most -8 dB | -13.8 dB | -13.2 dB | -12.7 dB | -11.5 dB | -10.6 dB |
+| Rollett K, least over 0.1 to 10 GHz | above 1 | 2.38 | 2.40 | 2.31 | 1.72 | 2.09 |
+| K with one 1.1 nH VSS wire | above 1 | 1.68 | 2.24 | 1.73 | 1.11 | 1.28 |
+| Supply current with IBIAS | at most 16 mA at tt | 11.89 mA | | | | |
+| V_DS - V_DSAT of M1 | at least 0.1 V | 0.40 V | 0.27 V | 0.24 V | 0.54 V | 0.24 V |
+| V_DS - V_DSAT of M2 | at least 0.1 V | 0.39 V | 0.38 V | 0.48 V | 0.41 V | 0.49 V |
 | V_DS - V_DSAT of M6 | at least 0.1 V | 0.35 V | 0.22 V | 0.21 V | 0.48 V | 0.22 V |
 | VDD - V(IBIAS) | at least 0.3 V | 0.52 V | 0.37 V | 0.32 V | 0.67 V | 0.32 V |
 
-At tt the S11 minimum lies at 2.42 GHz and the S21 peak at 2.40 GHz, and S22 is -4.5 dB (`signoff sim signoff/lna.toml sparam --corner tt`). Over ten mismatch samples of the bias at tt, S21 stays between 14.35 and 14.89 dB and the supply current between 11.49 and 12.68 mA (`signoff run signoff/lna.toml`). K with one VSS wire crosses 1 near 1.45 nH at ff_cold and ss_fast_passives_cold, and the design notes give K against the wire's inductance. The crossings of the specification's ranges are in doc/crossings.md (`make crossings`).
+At tt the S11 minimum lies at 2.43 GHz and the S21 peak at 2.425 GHz, and S22 is -4.4 dB. Over ten mismatch samples of the bias at tt, S21 stays between 14.22 and 14.76 dB and the supply current between 11.34 and 12.52 mA. K with one VSS wire crosses 1 near 1.37 nH at ff_cold and above 1.5 nH at ss_fast_passives_cold, and the design notes give K against the wire's inductance. The crossings of the specification's ranges are in doc/crossings.md (`make crossings`).
 
 IIP3 and the model's agreement with the transistors come from the Python model, which is not built yet. Both rows are listed in `signoff/pending`, and the verdict is SIGNOFF OPEN.
 
@@ -67,9 +67,10 @@ The active core (lna_core: the four blocks and the decoupling) is 396 by 146 um,
 | LU.b, N+ area to a substrate tie | 7.0 um at worst, bound 20 um | `make rules` |
 | Wide-line spacing, Metal2 | 0.37 um at worst, bound 0.24 um | same run |
 | DC paths against the current-density limits at ff_cold | worst ratio 0.57 (follower), 0.48 (M1), 0.13 (VSS bus) | same run |
+| Drawn metal carried into the top level | DEGEN 0.56 ohm, TANK 0.58 ohm (netlist/lna.spice) | same run |
 | Supply current of the core alone | 12.06 mA at tt, 10.68 mA at ss_hot, 13.41 mA at ff_cold, at most 16 mA | `signoff run signoff/lna_core.toml` |
 
-The other wide-line rules find either no line wide enough to apply or no pair within twice their bound. `make rules` also runs `signoff sim signoff/lna.toml supply --corner ff_cold`, whose branch currents (M1 5.74 mA through DEGEN, the follower 7.32 mA from VDDO, 7.74 mA at the core's VSS pin) layout/paths.py holds against the process specification's limits (section 2.15) for every strap and via array of the paths named in layout/paths.toml. It prints each path's narrowest width on each layer, its vias, its density against the limit and its resistance. The VSS bus drops 3.4 mV. Magic extracts 50 fF between VDD and VSS, 56 fF between the follower's source and VSS and 38 fF between OUT and VSS (`signoff run signoff/lna.toml`, extracted netlist), and the 1.1 nH row above holds with them. Magic extracts no inductance, so coil_ld's lead holds the core's TANK strap, and the VSS landing, pad lead and pad are carried in coils/vss_return.spice.
+The other wide-line rules find either no line wide enough to apply or no pair within twice their bound. `make rules` also runs `signoff sim signoff/lna.toml supply --corner ff_cold`, whose branch currents (M1 5.74 mA through DEGEN, the follower 7.32 mA from VDDO, 7.74 mA at the core's VSS pin) layout/paths.py holds against the process specification's limits (section 2.15) for every strap and via array of the paths named in layout/paths.toml. It prints each path's narrowest width on each layer, its vias, its density against the limit and its resistance, each element weighted by its share of the path's current. The resistances of the paths m1 degen and m1 tank stand in the top level beside the DEGEN and TANK pins. The VSS bus drops 3.4 mV. Magic extracts 50 fF between VDD and VSS, 56 fF between the follower's source and VSS and 38 fF between OUT and VSS (`signoff run signoff/lna.toml`, extracted netlist), and the 1.1 nH row above holds with them. Magic extracts no inductance, so coil_ld's lead holds the core's TANK strap, and the VSS landing, pad lead and pad are carried in coils/vss_return.spice.
 
 ## Coils
 
@@ -94,13 +95,13 @@ The project needs `signoff`, the sign-off command installed on the machine (`sig
 | signoff/lna.toml | every locked row and the project's own rows on the extracted core with the coil models, at tt, ss_hot, ss_cold, ff_cold and ss_fast_passives_cold; the planted fault cex_left_off |
 | signoff/lna_core.toml | the drawn core on its own: the kit's KLayout DRC, Magic and netgen LVS, C-only extraction, its supply current at tt, ss_hot and ff_cold, and the planted layout fault m2_gates_unjoined |
 
-Every run of a bench simulates the core as Magic extracts it (lna_core) with the three coils as the calculator's subcircuits. The coils have no layout, so they stay models, and signoff counts them as schematics. `make` therefore closes each bench with a line such as
+Every run of a bench simulates the core as Magic extracts it (lna_core) with the three coils and the VSS return (vss_return) as the calculator's subcircuits. These have no layout, so they stay models, and signoff counts them as schematics. `make` therefore closes each bench with a line such as
 
 ```
-Not a sign-off. Schematic of coil_lg, coil_ls, coil_ld; runs in build/signoff/lna.sim.sparam/spec
+Not a sign-off. Schematic of coil_lg, coil_ls, coil_ld, vss_return; runs in build/signoff/lna.sim.sparam/spec
 ```
 
-and the rows of signoff/lna.toml read "met on the schematic" for the same reason. The line does not mean that the core is simulated from its schematic. signoff/lna.toml judges the extracted core with the coil models, and each run's cells.spice (for example build/signoff/lna/spec/sparam/tt/cells.spice) says which cells were extracted: lna_core comes first under `* lna_core, extracted by Magic`, followed by the coils' generated subcircuits.
+and the rows of signoff/lna.toml read "met on the schematic" for the same reason. The line does not mean that the core is simulated from its schematic. signoff/lna.toml judges the extracted core with the coil models, and each run's cells.spice (for example build/signoff/lna/spec/sparam/tt/cells.spice) says which cells were extracted: lna_core comes first under `* lna_core, extracted by Magic`, followed by the generated subcircuits of the coils and the VSS return.
 
 ## Set-up
 

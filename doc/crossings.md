@@ -21,18 +21,18 @@ It calls `signoff sim benches/crossings.toml BENCH --corner CORNER --samples 0` 
 
 ## Results on the extracted core
 
-`make crossings` (3 min 38 s on 8 cores), with the drawn core extracted by Magic (C only), the coil models and the carried VSS pad and lead, after the follower moved to its own supply VDDO. Every row is met at every crossing. K is the least from 0.1 to 10 GHz, and the S11 minimum and S21 peak are the sparam bench's centres at the board's nominal 0.5 nH VSS.
+`make crossings` (about 3.5 min on 8 cores), with the drawn core extracted by Magic (C only), the coil models and the carried VSS, DEGEN and TANK metal, after the follower moved to its own supply VDDO. Every row is met at every crossing. K is the least from 0.1 to 10 GHz, and the S11 minimum and S21 peak are the sparam bench's centres at the board's nominal 0.5 nH VSS.
 
 | Corner | S21 (dB) | S11 worst (dB) | K | K, one 1.1 nH VSS wire | NF worst (dB) | I_DD (mA) | M1, M2, M6 margin (V) | VDD - V(IBIAS) (V) | S11 min, S21 peak (GHz) |
 |---|---|---|---|---|---|---|---|---|---|
-| ss_cold | 14.43 | -12.6 | 2.30 | 1.80 | 2.18 | 10.02 | 0.239, 0.486, 0.213 | 0.324 | 2.355, 2.375 |
-| ff_hot_low | 14.39 | -12.6 | 2.50 | 1.77 | 2.68 | 12.40 | 0.350, 0.291, 0.296 | 0.482 | 2.470, 2.420 |
-| ss_fast_passives_cold | 15.81 | -11.1 | 2.17 | 1.34 | 1.64 | 10.10 | 0.240, 0.495, 0.221 | 0.324 | 2.495, 2.470 |
-| ss_fast_passives_hot | 14.92 | -11.9 | 2.42 | 1.50 | 2.67 | 12.56 | 0.486, 0.418, 0.428 | 0.609 | 2.495, 2.460 |
-| ff_slow_passives_cold | 15.38 | -14.0 | 2.29 | 1.62 | 2.11 | 13.39 | 0.534, 0.403, 0.468 | 0.669 | 2.365, 2.370 |
-| ff_slow_passives_hot | 12.39 | -13.4 | 2.42 | 2.25 | 3.61 | 12.25 | 0.348, 0.275, 0.283 | 0.481 | 2.330, 2.305 |
+| ss_cold | 14.29 | -12.7 | 2.31 | 1.73 | 2.23 | 9.89 | 0.240, 0.484, 0.212 | 0.324 | 2.370, 2.400 |
+| ff_hot_low | 14.27 | -12.1 | 2.52 | 1.70 | 2.73 | 12.26 | 0.350, 0.288, 0.294 | 0.482 | 2.480, 2.440 |
+| ss_fast_passives_cold | 15.65 | -10.6 | 2.09 | 1.28 | 1.69 | 9.97 | 0.240, 0.492, 0.219 | 0.324 | 2.505, 2.495 |
+| ss_fast_passives_hot | 14.79 | -11.4 | 2.33 | 1.43 | 2.72 | 12.42 | 0.487, 0.415, 0.426 | 0.609 | 2.510, 2.485 |
+| ff_slow_passives_cold | 15.24 | -14.1 | 2.31 | 1.56 | 2.16 | 13.22 | 0.535, 0.400, 0.466 | 0.669 | 2.380, 2.395 |
+| ff_slow_passives_hot | 12.31 | -13.5 | 2.44 | 2.26 | 3.66 | 12.12 | 0.349, 0.272, 0.281 | 0.481 | 2.345, 2.330 |
 
-Over the ten mismatch samples of the bias at ss_cold, VDD - V(IBIAS) stays between 0.318 and 0.331 V against the 0.3 V bound, the supply current between 9.53 and 10.61 mA, and M6's margin between 0.202 and 0.231 V. The extracted netlist holds every finger as its own device, each with its own mismatch draw.
+Over the ten mismatch samples of the bias at ss_cold, VDD - V(IBIAS) stays between 0.318 and 0.331 V against the 0.3 V bound, the supply current between 9.40 and 10.47 mA, and M6's margin between 0.201 and 0.230 V. The extracted netlist holds every finger as its own device, each with its own mismatch draw.
 
 The table that these figures replace, for the core before the ground and supply changes, is in the project's history. Its least K with one 1 nH VSS wire was 1.053 at ss_fast_passives_cold, and its least S21 12.57 dB at ff_slow_passives_hot.
 

@@ -60,7 +60,7 @@ The design review asked for less than about 25 fF of undamped VDD-VSS capacitanc
 
 ## The OUT strap
 
-OUT runs 240 um on TopMetal2 from C_out to the right edge, about 0.25 nH by the usual estimate of 1 nH/mm, which Magic does not extract and no coil can hold. Adding 0.25 nH in series at RFOUT in a copy of the extracted core's ss_fast_passives_cold sparam deck with one 1 nH VSS wire moved S21 by -0.04 dB and K from 1.043 to 1.053.
+In the first drawing, OUT ran 240 um on TopMetal2 from C_out to the right edge, about 0.25 nH by the usual estimate of 1 nH/mm, which Magic does not extract and no coil can hold. OUT now leaves at the bottom edge under C_out (see the ground and current paths below). Adding 0.25 nH in series at RFOUT in a copy of the extracted core's ss_fast_passives_cold sparam deck with one 1 nH VSS wire moved S21 by -0.04 dB and K from 1.043 to 1.053.
 
 ## DRC failures while drawing
 
@@ -80,9 +80,9 @@ The kit's DRC deck found overlapping via arrays where two stacks met on one pad 
 
 The first drawn core passed DRC and LVS, but the C-only extraction took every net as one ideal node, and the drawn metal was not. coil_ls landed on a 1.4 um Metal1 VSS label that reached the rest of VSS only through the substrate ring's Metal1, the follower returned 7.4 mA at ff_cold through 0.8 um of Metal1, M2's second half fed CASCODE through four Via2 cuts, and DEGEN ran on 2.5 um of Metal4 (2.3 mA/um against 2 mA/um).
 
-The core now has a column of its own at the left edge (24 um, so the core is 396 by 146 um). coil_lg lands on a 20 um TopMetal2 IN pin, and coil_ls on a 15 um TopMetal2 DEGEN pin and a 24 by 19 um TopMetal2 VSS landing, which also takes the VSS pad's lead and M1's substrate rows. A 3.6 um TopMetal2 bus runs from the landing past the follower to the decoupling and down the right edge to the bottom band's plates. M6's sources reach it through a 3.5 um Metal4 strap under them, DEGEN runs on 3 um of TopMetal1, and CASCODE is a Metal3 plate under the full width of M2 with Via2 along both halves. OUT leaves at the bottom edge directly under C_out, so the 240 um OUT strap is gone. `make rules` measures the three named paths at the currents of the supply bench at ff_cold (`signoff sim signoff/lna.toml supply --corner ff_cold`: M1 5.74 mA, follower 7.32 mA, core VSS pin 7.74 mA). The worst ratio to the process specification's limits is 0.57 (a Via2 pair under one SOURCE strap), and the VSS bus drops 3.4 mV.
+The core now has a column of its own at the left edge (24 um, so the core is 396 by 146 um). coil_lg lands on a 20 um TopMetal2 IN pin, and coil_ls on a 15 um TopMetal2 DEGEN pin and a 24 by 19 um TopMetal2 VSS landing, which also takes the VSS pad's lead and M1's substrate rows. A 3.6 um TopMetal2 bus runs from the landing past the follower to the decoupling and down the right edge to the bottom band's plates. M6's sources reach it through a 3.5 um Metal4 strap under them, DEGEN runs on 3 um of TopMetal1, and CASCODE is a Metal3 plate under the full width of M2 with Via2 along both halves. OUT leaves at the bottom edge directly under C_out, so the 240 um OUT strap is gone. `make rules` measures the three named paths at the currents of the supply bench at ff_cold (`signoff sim signoff/lna.toml supply --corner ff_cold`: M1 5.74 mA, follower 7.32 mA, core VSS pin 7.74 mA). The worst ratio to the process specification's limits is 0.57 (the Via2 cuts under one SOURCE strap), and the VSS bus drops 3.4 mV.
 
-The landing, the pad's lead (100 by 20 um) and the pad to the bond wire's foot are carried in the top level as coils/vss_return.spice (69 pH and 69 mOhm in all, written by `python3 -m mazecoil straps coils/straps.toml`), so the board's 0.5 nH is the bond wire's alone. On a copy of the sparam deck of the final core with vss_return set to zero, S21 is 14.73 dB at tt and 12.15 dB at ss_hot, against 14.63 and 12.08 dB with it, and S11 -13.2 dB against -14.0 dB at tt.
+The landing, the pad's lead (100 by 20 um) and the pad to the bond wire's foot are carried in the top level as coils/vss_return.spice (69 pH and 69 mOhm in all, written by `python3 -m mazecoil straps coils/straps.toml`), so the board's 0.5 nH is the bond wire's alone. The drawn metal from M1's sources to the DEGEN pin (0.56 ohm) and from the TANK pin to M2's drains (0.58 ohm), as `make rules` gives them (paths m1 degen and m1 tank), sit in the top level beside the pins as well. The first drawing of this change had two TopVia2 cuts under the DEGEN pin (0.55 ohm alone) and six under the TANK pin; both now have a wide array. On copies of the final core's sparam deck, S21 is 14.50 dB at tt and 12.00 dB at ss_hot. With vss_return set to zero it is 14.60 and 12.07 dB (S11 -13.1 against -13.8 dB at tt), and with the DEGEN and TANK resistors set to zero 14.81 and 12.28 dB.
 
 ## K with one VSS wire and the follower's supply
 
@@ -94,19 +94,19 @@ On the core drawn before this change, K with one VSS wire crossed 1 at 1.015 nH 
 | 2 | the RFOUT pad's 100 fF on a ground of its own; with OUT's extracted 55 fF as well; with 200 fF between the two grounds, as a Metal1 shield under C_out would give | 1.04; 1.22; 0.46 | 0.75; 0.94; 0.19 |
 | 3 | M5's drain on a supply of its own (VDDO, one 1 nH wire), R_t halved | 1.63 | 1.43 |
 
-The damping resistor was swept again in the same copy (1.5 to 8 um long), which gave K from 0.45 to 0.81, so the decoupling was not the cause. Driving RFOUT in a copy of the deck showed the cause: 1 V at the port moved VDD by 0.20 V at 2.44 GHz and 0.48 V at 4.44 GHz, because the follower's output current returned through the VDD wire that the tank, M2's gate and the decoupling share. A ground of the follower's own (attempt 1) leaves that path in place and adds a second floating node, so K fell. With M5's drain on VDDO the VDD wire carries no output current, and S21 rose from 14.7 to 20.4 dB in the same copy. The VDD wire had been about 6 dB of negative feedback, so the gain leaned on the board's bond wire. R_t was therefore halved (now 130 ohm), and the RFOUT pad returns to VSSO, a ground pad of its own (attempt 2), because that took in-band K near 2.6 GHz from 0.93 to 1.08 at ff_cold. R_g went from 110 to 120 ohm and C_t from 17.6 to 14.5 um, which took it to 1.29, and R_t was then raised from 120 to 130 ohm for gain at ss_hot.
+The damping resistor was swept again in the same copy (1.5 to 8 um long), which gave K from 0.45 to 0.81, so the decoupling was not the cause. Driving RFOUT in a copy of the deck showed the cause: 1 V at the port moved VDD by 0.20 V at 2.44 GHz and 0.48 V at 4.44 GHz, because the follower's output current returned through the VDD wire that the tank, M2's gate and the decoupling share. A ground of the follower's own (attempt 1) leaves that path in place and adds a second floating node, so K fell. With M5's drain on VDDO the VDD wire carries no output current, and S21 rose from 14.7 to 20.4 dB in the same copy. The VDD wire had been about 6 dB of negative feedback, so the gain leaned on the board's bond wire. R_t was therefore halved (now 130 ohm), and the RFOUT pad returns to VSSO, a ground pad of its own (attempt 2), because that took in-band K near 2.6 GHz from 0.93 to 1.08 at ff_cold. R_g went from 110 to 120 ohm and C_t from 17.6 to 14.5 um, which took it to 1.29. Once the DEGEN and TANK metal was carried, S21 at ss_hot fell to 11.80 dB, so C_t went to 13.5 um (the tank's peak near 2.43 GHz at tt) and R_t to 135 ohm, which gives 12.00 dB there.
 
 K against the VSS wire's inductance, with 0.2 ohm in series, on top of the carried pad and lead after the change (`signoff sim signoff/lna.toml sparam --corner CORNER --samples 0 --at vss_inductance=... --at vss_resistance=0.2`). The first row is the core before the change, without the carried pad and lead.
 
 | Design, corner | 0.5 nH | 1.0 nH | 1.1 nH | 1.2 nH | 1.3 nH | 1.5 nH |
 |---|---|---|---|---|---|---|
 | before, ss_fast_passives_cold | 1.420 | 1.053 | 0.739 | 0.503 | | |
-| after, ss_fast_passives_cold | 2.164 | 1.422 | 1.344 | 1.278 | 1.220 | 0.987 |
-| after, ff_cold | 1.796 | 1.227 | 1.169 | 1.119 | 1.076 | 0.882 |
+| after, ss_fast_passives_cold | 2.089 | 1.359 | 1.284 | 1.219 | 1.163 | 1.019 |
+| after, ff_cold | 1.723 | 1.167 | 1.111 | 1.063 | 1.022 | 0.904 |
 
-Before the change, K was 0.983 at 1.02 nH and 0.884 at 1.05 nH at ss_fast_passives_cold. ff_cold is now the corner with the least K, and the project row holds 1.1 nH at every corner (1.169 at least, `signoff run signoff/lna.toml`).
+Before the change, K was 0.983 at 1.02 nH and 0.884 at 1.05 nH at ss_fast_passives_cold. ff_cold is now the corner with the least K (0.987 at 1.4 nH), and the project row holds 1.1 nH at every corner (1.111 at least, `signoff run signoff/lna.toml`).
 
-The change costs noise and output match. With R_t at 130 ohm instead of 240 ohm, the tank's noise current is larger for the same gain. NF is 2.50 dB at tt and 3.70 dB at ss_hot, against 2.03 and 3.19 dB before (noise bench). S22 at 2.44 GHz is -4.5 dB at tt and -2.9 dB at ff_cold (sparam bench), since the follower's output now shows its own impedance to the port. S22 is not a row of the specification.
+The change costs noise and output match. With R_t at 135 ohm instead of 240 ohm, the tank's noise current is larger for the same gain, and the carried DEGEN metal adds its own. NF is 2.55 dB at tt and 3.75 dB at ss_hot, against 2.03 and 3.19 dB before (`signoff run signoff/lna.toml`). S22 at 2.44 GHz is -4.4 dB at tt (sparam bench), since the follower's output now shows its own impedance to the port. S22 is not a row of the specification.
 
 ## DRC and LVS failures while redrawing
 
@@ -119,8 +119,8 @@ The change costs noise and output match. With R_t at 130 ohm instead of 240 ohm,
 Figures are from `signoff run signoff/lna.toml` on the extracted core unless named otherwise.
 
 - VDD - V(IBIAS) is 0.32 V at ss_cold and ss_fast_passives_cold against the 0.3 V bound, set by M_b's V_GS at the mirror's current density.
-- S21 is 12.08 dB at ss_hot against the 11 dB limit, and NF 3.70 dB there against 4.5 dB.
-- K with one 1.1 nH VSS wire is 1.17 at ff_cold, and it crosses 1 near 1.45 nH (see the note on the follower's supply).
+- S21 is 12.00 dB at ss_hot against the 11 dB limit, and NF 3.75 dB there against 4.5 dB.
+- K with one 1.1 nH VSS wire is 1.11 at ff_cold, and it crosses 1 near 1.37 nH there (see the note on the follower's supply).
 - On the schematic before drawing, M6 carried 5.5 mA at ss_cold and 7.3 mA at ff_cold instead of 6.5 mA, because its V_DS differs from the VB6 diode's. In the buffer's block fixture the follower's OIP3 into 50 ohm was +10.2 dBm at ss_cold (two-tone transient), short of the +12 dBm that the linearity budget gives it. The IIP3 row will judge the whole amplifier once the model exists.
 - Over ten mismatch samples at tt the supply current spreads from 11.49 to 12.67 mA. The extracted netlist draws each finger's mismatch on its own, so this spread is narrower than the schematic's, where each half of a device had one draw.
 - The rppd model prints "voltage is greater than specified by vmax" at the operating point of the resistors with their body at VSS and both ends near VDD. Every run converges.
