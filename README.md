@@ -120,12 +120,12 @@ From a fresh clone, `make` runs the main job and `make test` runs the checks, an
 
 `make test` prints one line as each long stage starts (`test: pytest`, `test: rules`, `test: klayout-lvs`, `test: signoff run signoff/lna.toml` and `test: signoff run signoff/lna_core.toml`). It ends with the results table of each configuration (build/signoff/lna/spec/table.md and build/signoff/lna_core/spec/table.md), which gives the worst value of every row and the corner where it occurs. A missing table fails the run.
 
-On a fresh clone on an 8-core machine, with an empty HOME and the run held to two of the cores (`taskset -c 0,1`), the two commands took the times below. `make test` ran after `make` in the same clone, so it found the Python packages, the coils and the drawn core in place.
+On a fresh clone on an 8-core machine, with an empty HOME, the two commands took the times below. `make test` ran through `.ci/run` (which first installs make, patch and rsync with apt-get) after `make` in the same clone, so it found the Python packages, the coils and the drawn core in place.
 
 | Command | Time |
 |---|---|
-| `make` | 35 s |
-| `make test` | 5 min 1 s |
+| `make` | 30 s |
+| `bash .ci/run` (`make test`) | 2 min 21 s |
 
 ## Commands
 
