@@ -47,7 +47,7 @@ coils: $(COILS) $(STRAPS)
 $(COILS) &: coils/coils.toml $(wildcard mazecoil/*.py) | $(STAMP)
 	$(PYTHON) -m mazecoil coils coils/coils.toml
 
-$(STRAPS) &: coils/straps.toml $(wildcard mazecoil/*.py) | $(STAMP)
+$(STRAPS): coils/straps.toml $(wildcard mazecoil/*.py) | $(STAMP)
 	$(PYTHON) -m mazecoil straps coils/straps.toml
 
 # Draw the active core with the kit's PCells. A failed or empty drawing is

@@ -4,6 +4,7 @@ import math
 import tomllib
 
 from mazecoil import process
+from mazecoil.coilfile import _number
 from mazecoil.spiral import _bar_self
 
 
@@ -25,19 +26,19 @@ def load(path):
             raise StrapError(f"{path}: {chain}: must be a table of pieces")
         chains[chain] = []
         for piece, fields in pieces.items():
+            name = f"{chain}.{piece}"
             if not isinstance(fields, dict) or set(fields) != {"length", "width"}:
-                raise StrapError(f"{path}: {chain}.{piece}: needs exactly length and width")
-            values = []
-            for field in ("length", "width"):
-                value = fields[field]
-                if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) \
-                        or not 0 < value <= process.MAX_LEAD_LENGTH:
-                    raise StrapError(f"{path}: {chain}.{piece}: {field}: must be a number above 0 and at most "
-                                     f"{process.MAX_LEAD_LENGTH:g} um (got {value!r})")
-                values.append(float(value))
-            if values[1] < process.TM2_MIN_WIDTH:
-                raise StrapError(f"{path}: {chain}.{piece}: width: under TopMetal2 minimum width "
-                                 f"{process.TM2_MIN_WIDTH:g} um (TM2.a)")
+                raise StrapError(f"{path}: {name}: needs exactly length and width")
+            problems = []
+            values = [_number(fields, name, field, problems) for field in ("length", "width")]
+            for field, value in zip(("length", "width"), values):
+                if value is not None and not 0 < value <= process.MAX_LEAD_LENGTH:
+                    problems.append(f"{name}: {field}: must be above 0 and at most {process.MAX_LEAD_LENGTH:g} um "
+                                    f"(got {value:g})")
+            if not problems and values[1] < process.TM2_MIN_WIDTH:
+                problems.append(f"{name}: width: under TopMetal2 minimum width {process.TM2_MIN_WIDTH:g} um (TM2.a)")
+            if problems:
+                raise StrapError(f"{path}: {problems[0]}")
             chains[chain].append((piece, *values))
     if not chains:
         raise StrapError(f"{path}: holds no strap")
