@@ -12,7 +12,7 @@ KIT_KLAYOUT := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 TOOLS := ngspice klayout magic netgen signoff
 STAMP := build/requirements.stamp
 
-.PHONY: all setup check coils sims layout rules klayout-lvs picture test pytest signoff gmid crossings clean
+.PHONY: all setup check coils sims layout rules klayout-lvs picture test pytest signoff gmid crossings two-tone sweeps datasheet clean
 
 all: coils sims
 
@@ -142,6 +142,38 @@ crossings: coils $(GDS)
 	@log=build/crossings/supply.ss_cold.mismatch.txt; \
 	signoff sim benches/crossings.toml supply --corner ss_cold --samples 10 > $$log 2>&1 || $(CROSSINGS_FAILED); \
 	grep -E "^(row|supply )" $$log
+
+# Transistor two-tone of the whole amplifier at tt over input levels up past
+# 1 dB compression, with the model's intercept and compression beside it
+TWO_TONE_RUN := signoff sim benches/two_tone.toml two_tone --corner tt --samples 0
+TWO_TONE_LOG := build/two-tone.txt
+
+two-tone: coils $(GDS)
+	@mkdir -p build
+	@echo "$(TWO_TONE_RUN)"
+	@$(TWO_TONE_RUN) > $(TWO_TONE_LOG) 2>&1 || { echo "two-tone: failed, last lines of $(TWO_TONE_LOG):"; tail -n 30 $(TWO_TONE_LOG); exit 1; }
+	@grep -E "^two_tone " $(TWO_TONE_LOG)
+	@echo "two-tone: levels and powers in build/signoff/two_tone.sim.two_tone/spec/two_tone/tt/two_tone.csv"
+
+# Two-tone and dynamic-range sweeps of the model, from the model runs of
+# signoff run $(CONFIG) and the transistor points of make two-tone
+sweeps: $(STAMP)
+	$(PYTHON) -m lnamodel sweeps --config $(CONFIG)
+
+# Write doc/datasheet.md and its plots from results that are already present.
+# Nothing is rerun here, so each input names the command that makes it.
+DATASHEET_INPUTS := \
+	build/signoff/lna/spec/values.csv:"signoff run $(CONFIG)" \
+	build/signoff/two_tone.sim.two_tone/spec/two_tone/tt/command.log:"make two-tone" \
+	doc/sweeps_two_tone.png:"make sweeps" \
+	doc/sweeps_sfdr.png:"make sweeps" \
+	doc/lna_core_layout.png:"make picture"
+
+datasheet: $(STAMP)
+	@missing=0; for input in $(DATASHEET_INPUTS); do \
+		[ -s "$${input%%:*}" ] || { echo "datasheet: $${input%%:*} is missing, run $${input#*:} first"; missing=1; }; \
+	done; [ $$missing -eq 0 ]
+	$(PYTHON) scripts/datasheet.py
 
 gmid: $(STAMP)
 	$(PYTHON) scripts/gmid_table.py

@@ -27,5 +27,14 @@ let nf_max_db = vecmax(nf)
 let nf_center_db = nf[8]
 echo "nf_max_db = $&nf_max_db"
 echo "nf_center_db = $&nf_center_db"
+
+* NF from 1 to 4 GHz against the same 290 K source, into this run's folder
+noise v(rfout) vsig lin 301 1e9 4e9
+setplot noise3
+let source_density = 4 * 1.380649e-23 * 290 * 50
+let nf = 10 * log10(1 + inoise_spectrum^2 / source_density)
+set wr_singlescale
+set wr_vecnames
+wrdata noise_curve.dat nf
 .endc
 .end

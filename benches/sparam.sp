@@ -49,5 +49,12 @@ meas sp s22_db find s22db at=2.44e9
 echo "k_min = $&k_min"
 echo "mu_min = $&mu_min"
 echo "s22_db = $&s22_db"
+
+* write the curves of this run into its own folder
+let s11db = db(s_1_1)
+let s21db = db(s_2_1)
+set wr_singlescale
+set wr_vecnames
+wrdata sparam_curves.dat s11db s21db s22db k mu
 .endc
 .end

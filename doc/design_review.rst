@@ -8,8 +8,8 @@ plan was changed. A second review of the plan followed (rows S1 to S3), and a re
 core's layout plan and the corner crossings once the schematic met every row
 (rows L1 to L4 and C1). The drawn core was then reviewed with cut lines on the
 GDS and from the README as a new user would (rows G1 to G5 and N1 to N3), and
-the plan's ground, model, datasheet and shield sections were reviewed (row P1
-here; P2 to P7 come with the model and the shield). The
+the plan's ground, model, datasheet and shield sections were reviewed (rows P1
+to P4 and P7 here; P5 and P6 come with the ground shield). The
 table keeps each failing case, its severity, the fix, and the test or run that
 covers it. A row whose part is not built yet names the part and stands in
 ``signoff/pending``.
@@ -67,16 +67,23 @@ covers it. A row whose part is not built yet names the part and stands in
      - high
      - With R1's L_s the budget is 0.6 dB for tank and follower. Typical target
        2.8 dB, every corner 3.8 dB.
-     - Locked row nf (noise bench, every corner). The model's noise
-       contributions come with the model, which is not built yet.
+     - Locked row nf (noise bench, every corner). The model bench prints
+       each source's part of the noise factor at 2.44 GHz
+       (``signoff run signoff/lna.toml``, model/CORNER/command.log).
    * - R6
-     - The IIP3 rule was misstated. The input stage, not the follower, sets the
-       intercept.
+     - The IIP3 rule was misstated, and the stage that sets the intercept was
+       misnamed. The plan named the input stage. The model puts the input stage
+       at +0.9 to +5.9 dBm referred to the source and the follower at -2.8 to
+       -7.7 dBm, so the follower sets the intercept at every corner
+       (``signoff run signoff/lna.toml``, iip3_input_dbm and
+       iip3_follower_dbm).
      - medium
-     - IIP3 = OIP3 into 50 ohm - S21, both stages cascaded at the source. Input
-       stage at least -3 dBm (g_m/I_D at most 9), follower OIP3 at least
-       +12 dBm.
-     - Locked row iip3 (model, not built yet, listed in signoff/pending).
+     - IIP3 = OIP3 into 50 ohm - S21, both stages cascaded at the source as
+       1/A^2 = 1/A_input^2 + 1/A_follower^2. The input stage keeps M1 at
+       g_m/I_D near 8, and the follower's intercept is the one to watch.
+     - Locked row iip3 (model bench, every corner, -8.3 dBm at worst at
+       ss_fast_passives_cold); project row iip3_error against the transistor
+       two-tone in the same bench; ``make two-tone`` at tt.
    * - R7
      - M6 mirrored from VB inherits M1's overdrive and leaves 0.06 V of margin
        at ss_cold, and V(IBIAS) near VDD leaves the chip's current source no
@@ -261,3 +268,48 @@ covers it. A row whose part is not built yet names the part and stands in
        with one 1.1 nH VSS wire on top of them.
      - Project row rollett_k_single_vss_wire at 1.1 nH, every corner; K
        against VSS inductance in the design notes.
+   * - P2
+     - A model over the nodes of the plan's list misses the board's wires and
+       the follower's gate resistor. With both wires at 1 pH S21 rises 1.5 to
+       2.4 dB, and with R_g shorted 2.4 dB, each beyond the 0.5 dB agreement.
+     - high
+     - Held. The model reads the sparam bench's own circuit (benches/board.spice,
+       netlist/lna.spice and the extracted core) and keeps every element: the
+       board's wires, the pads, the coils, the VSS return, R_g, the VB6 and VB
+       bypasses, DAMP and every extracted wiring capacitance.
+     - Locked row model_agreement at every corner, 0.025 to 0.034 dB
+       (``signoff run signoff/lna.toml``).
+   * - P3
+     - The follower's intercept from a DC sweep of M5 alone reads about 4 dB
+       high, because its second-order currents at 2 w and at the beat see
+       SOURCE, C_out and the VDDO wire, and the follower sets IIP3.
+     - high
+     - Held. Each device's drain current is a Taylor series in v_gs, v_ds and
+       v_bs to third order. Its second-order currents at DC, 20 MHz and the
+       second harmonics are solved through the whole network and mixed again
+       with the fundamentals, so every stage's own second-order terms reach
+       its IM3 through the real impedances there.
+     - Project row iip3_error, -0.43 to -0.19 dB at every corner, against a
+       transistor two-tone at -35 and -30 dBm per tone whose intercepts agree
+       within 0.11 dB (project row two_tone_levels); test_intercept_of_a_polynomial
+       holds the method to the closed form of a degenerated stage within 0.1 dB.
+   * - P4
+     - A replica written as the schematic's multi-finger instance has 30 to
+       33 % less C_gg than the extracted fingers.
+     - medium
+     - Held. Each replica is a copy of the device's fingers as the extracted
+       netlist holds them, one ng=1 instance a finger with its diffusion
+       areas, with drain and source swapped where the finger has them swapped.
+     - Locked row model_agreement at every corner.
+   * - P7
+     - signoff's values.csv calls every run "schematic" while the coils have no
+       layout, and holds one number a row and corner, so it can neither label
+       the datasheet's figures nor give its curves.
+     - low
+     - Held. The sparam and noise benches write their sweeps into their run
+       folders with wrdata, and the datasheet's generator takes each figure's
+       source from the configuration: a bench on lna_core, which has a layout
+       key, is the extracted core with the coil models, and the bench model is
+       the model.
+     - tests/test_datasheet.py; ``make datasheet``.
+

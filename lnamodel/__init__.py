@@ -1,0 +1,1 @@
+"""Small-signal and distortion model of the LNA"""

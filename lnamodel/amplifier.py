@@ -1,0 +1,164 @@
+"""The amplifier's small-signal circuit at one corner"""
+
+from dataclasses import dataclass
+
+import numpy as np
+
+from lnamodel import blocks, circuit, nodal
+from mazecoil import process, strap
+from mazecoil.coilfile import load as load_coils
+from mazecoil.spiral import Coil
+
+PORTS = ("rfin", "rfout")
+KELVIN = 273.15
+
+# Devices by the core's net on their gate, as the extracted netlist names it
+DEVICE_NAMES = {"xinput_gate": "m1", "xbuffer_gate": "m5", "vb6": "m6"}
+CASCODE_DRAIN = "tank"
+STAGES = {"input": ("m1", "m2"), "follower": ("m5", "m6")}
+
+
+@dataclass
+class Corner:
+    name: str
+    vdd: float
+    temperature: float
+    tm2_rsheet: float
+    sub_rho: float
+
+    @property
+    def kelvin(self):
+        return self.temperature + KELVIN
+
+
+def read_circuit(netlist, root):
+    """Flat elements of the sparam bench's circuit with the extracted core."""
+    subcircuits, parameters = {}, {}
+    for path in (netlist, root / "netlist/lna.spice", root / "benches/board.spice"):
+        circuit.read(path.read_text(), subcircuits, parameters)
+    top = circuit.read((root / "benches/sparam.sp").read_text(), {}, {}, deck=True)
+    return circuit.flatten(top, subcircuits, parameters)
+
+
+def device_name(device):
+    local = device.gate.rsplit(".", 1)[-1]
+    if local in DEVICE_NAMES:
+        return DEVICE_NAMES[local]
+    if device.drain.endswith(CASCODE_DRAIN) and local == "vdd":
+        return "m2"
+    return "bias " + "/".join(node.rsplit(".", 1)[-1] for node in device.terminals[:3])
+
+
+@dataclass
+class Transistor:
+    """Small-signal and Taylor values of one device at the corner."""
+    name: str
+    nodes: tuple
+    taylor: dict
+    capacitance: np.ndarray
+    drain_noise: float
+
+    @property
+    def current(self):
+        return self.taylor[(0, 0, 0)]
+
+    @property
+    def gm(self):
+        return self.taylor[(1, 0, 0)]
+
+    @property
+    def gds(self):
+        return self.taylor[(0, 1, 0)]
+
+    @property
+    def gmb(self):
+        return self.taylor[(0, 0, 1)]
+
+    def conductance(self):
+        """Terminal conductances (d, g, s, b) of i_d = gm v_gs + gds v_ds + gmb v_bs."""
+        row = np.array([self.gds, self.gm, -(self.gm + self.gds + self.gmb), self.gmb])
+        return np.array([row, np.zeros(4), -row, np.zeros(4)])
+
+
+def nets(element):
+    """Local names of an element's first two nets, for labels."""
+    return "/".join(node.rsplit(".", 1)[-1] for node in element.nodes[:2])
+
+
+def add_coil(network, element, coil, corner):
+    """The calculator's pi model, as the coil's subcircuit holds it."""
+    values = coil.elements(corner.tm2_rsheet, corner.sub_rho, corner.kelvin - KELVIN)
+    p1, p2, sub = element.nodes
+    node = lambda name: f"{element.name}.{name}"
+    temperature = corner.kelvin
+    label = element.kind
+    network.resistor(p1, node("l1"), values["rlead"] / 2, temperature, label)
+    network.inductor(node("l1"), node("a"), values["llead"] / 2)
+    network.resistor(node("a"), node("s1"), values["rs0"], temperature, label)
+    network.inductor(node("s1"), node("s2"), values["ls0"])
+    network.resistor(node("s2"), node("b"), values["rs1"], temperature, label)
+    network.inductor(node("s2"), node("b"), values["ls1"])
+    for end, shunt in (("a", "x1"), ("b", "x2")):
+        network.capacitor(node(end), node(shunt), values["cox"])
+        network.resistor(node(shunt), sub, values["rsi"], temperature, label)
+        network.capacitor(node(shunt), sub, values["csi"])
+    network.inductor(node("b"), node("l2"), values["llead"] / 2)
+    network.resistor(node("l2"), p2, values["rlead"] / 2, temperature, label)
+
+
+def add_strap(network, element, pieces, corner):
+    """TopMetal2 bars in series, each its resistance and partial self inductance."""
+    heat = 1 + process.TM2_TC1 * (corner.temperature - process.TNOM)
+    node = element.nodes[0]
+    for index, (piece, length, width) in enumerate(pieces):
+        middle = f"{element.name}.n{index}"
+        end = element.nodes[1] if index == len(pieces) - 1 else f"{element.name}.m{index}"
+        network.resistor(node, middle, corner.tm2_rsheet * length / width * heat, corner.kelvin, element.kind)
+        network.inductor(middle, end, strap.inductance(length, width))
+        node = end
+
+
+def build(elements, transistors, passives, corner, root):
+    """Network of every element of the bench's circuit at RF."""
+    network = nodal.Network()
+    coils = {geometry.name: Coil(geometry) for geometry in load_coils(root / "coils/coils.toml")}
+    straps = strap.load(root / "coils/straps.toml")
+    temperature = corner.kelvin
+    for element in elements:
+        kind = element.kind
+        a, b = element.nodes[:2]
+        if kind == "r":
+            network.resistor(a, b, element.value, temperature, element.name)
+        elif kind == "l":
+            network.inductor(a, b, element.value)
+        elif kind == "c":
+            network.capacitor(a, b, element.value)
+        elif kind == "v":
+            if a not in PORTS:
+                network.short(a, b)
+        elif kind == "i":
+            continue
+        elif kind == "cparasitic":
+            network.capacitor(a, b, passives[element.name]["c"])
+        elif kind == "cap_cmim":
+            middle = element.name + ".plate"
+            network.resistor(a, middle, passives[element.name]["r"], temperature, "cap_cmim " + nets(element))
+            network.capacitor(middle, b, passives[element.name]["c"])
+        elif kind == "rppd":
+            values = passives[element.name]
+            body = element.nodes[2]
+            network.resistor(a, b, values["r"], temperature, "rppd " + nets(element))
+            network.capacitor(a, body, values["c1"])
+            network.capacitor(b, body, values["c2"])
+        elif kind in coils:
+            add_coil(network, element, coils[kind], corner)
+        elif kind in straps:
+            add_strap(network, element, straps[kind], corner)
+        elif kind in blocks.TRANSISTORS:
+            continue
+        else:
+            raise circuit.NetlistError(f"{element.name}: {kind} is not modelled")
+    for device in transistors:
+        network.terminal_matrix(device.nodes, device.conductance(), device.capacitance)
+        network.noise_current(device.nodes[0], device.nodes[2], device.drain_noise, device.name)
+    return network

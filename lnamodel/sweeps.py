@@ -1,0 +1,130 @@
+"""Two-tone and dynamic-range sweeps of the model"""
+
+import csv
+import tomllib
+from pathlib import Path
+
+import numpy as np
+
+from lnamodel import amplifier, model
+from lnamodel.corners import worst
+
+RUNS = Path("build/signoff/lna/spec/model")
+TRANSISTOR_TWO_TONE = Path("build/signoff/two_tone.sim.two_tone/spec/two_tone/tt/two_tone.csv")
+TRANSISTOR_COLUMNS = ("p_in_dbm", "p_2440mhz_dbm", "p_2460mhz_dbm", "p_im3_2420mhz_dbm", "p_im3_2480mhz_dbm")
+OUTPUT = Path("build/sweeps")
+PLOTS = Path("doc")
+POWERS = np.arange(-40.0, -4.0, 1.0)
+BANDWIDTHS = np.geomspace(1e6, 80e6, 41)
+
+
+def corners(configuration):
+    """Corner names of the configuration and of the files it includes, in their order."""
+    names = []
+    path = Path(configuration)
+    data = tomllib.loads(path.read_text())
+    if "include" in data:
+        names += corners(data["include"])
+    names += [corner["name"] for corner in data.get("corner", [])]
+    return names
+
+
+def load_corner(name, root):
+    folder = RUNS / name
+    record_path = folder / "model.json"
+    netlist = folder / "cells.spice"
+    for path in (record_path, netlist):
+        if not path.is_file():
+            raise SystemExit(f"sweeps: {path} is missing; run `signoff run signoff/lna.toml` (make signoff) first")
+    record = model.load(record_path)
+    return record, model.Model(record, netlist, root, amplifier.Corner(**record["corner"]))
+
+
+def transistor_points():
+    if not TRANSISTOR_TWO_TONE.is_file():
+        raise SystemExit(f"sweeps: {TRANSISTOR_TWO_TONE} is missing; run make two-tone first")
+    with open(TRANSISTOR_TWO_TONE) as handle:
+        rows = list(csv.DictReader(handle))
+    if not rows:
+        raise SystemExit(f"sweeps: {TRANSISTOR_TWO_TONE} holds no level")
+    missing = [column for column in TRANSISTOR_COLUMNS if column not in rows[0]]
+    if missing:
+        raise SystemExit(f"sweeps: {TRANSISTOR_TWO_TONE} has no column {', '.join(missing)}")
+    # As the two-tone's intercept takes them: the mean of the two fundamentals
+    # and the larger of the two IM3 products
+    points = []
+    for row in rows:
+        try:
+            power, low, high, im3_low, im3_high = (float(row[column]) for column in TRANSISTOR_COLUMNS)
+        except ValueError:
+            raise SystemExit(f"sweeps: {TRANSISTOR_TWO_TONE} has an unreadable row {row}")
+        points.append((power, (low + high) / 2, max(im3_low, im3_high)))
+    return np.array(points)
+
+
+def run(configuration, root):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    OUTPUT.mkdir(parents=True, exist_ok=True)
+    names = corners(configuration)
+    models = {name: load_corner(name, root)[1] for name in names}
+
+    # Two-tone sweep at tt
+    typical = models["tt"]
+    stages, iip3 = typical.intercepts()
+    rows, p1db = typical.two_tone(POWERS, iip3)
+    with open(OUTPUT / "two_tone_tt.csv", "w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(["p_in_dbm", "fundamental_dbm", "im3_dbm"])
+        writer.writerows([[f"{v:.3f}" for v in row] for row in rows])
+    print(f"sweeps: model at tt, IIP3 {iip3:.2f} dBm (input stage {stages['input']:.2f}, "
+          f"follower {stages['follower']:.2f}), 1 dB compression per tone "
+          + (f"{p1db:.2f} dBm" if p1db is not None else "not reached"))
+
+    points = transistor_points()
+    figure, axes = plt.subplots(figsize=(6.4, 4.2), dpi=100)
+    power, fundamental, im3 = np.array(rows).T
+    keep = power <= (p1db + 3 if p1db is not None else power[-1])
+    axes.plot(power[keep], fundamental[keep], label="model, fundamental")
+    axes.plot(power[keep], im3[keep], label="model, IM3")
+    axes.plot(points[:, 0], points[:, 1], "o", label="transistors, fundamental")
+    axes.plot(points[:, 0], points[:, 2], "s", label="transistors, IM3")
+    axes.set_xlabel("input power per tone (dBm)")
+    axes.set_ylabel("output power per tone (dBm)")
+    axes.set_title("Two tones at 2.44 and 2.46 GHz, tt (model; transistors from make two-tone)", fontsize=10)
+    axes.grid(True, alpha=0.3)
+    axes.legend(fontsize=8)
+    figure.tight_layout()
+    figure.savefig(PLOTS / "sweeps_two_tone.png")
+    plt.close(figure)
+
+    # SFDR against channel bandwidth at every corner
+    figure, axes = plt.subplots(figsize=(6.4, 4.2), dpi=100)
+    table, at_channel = {}, {}
+    for name, corner_model in models.items():
+        _, intercept = corner_model.intercepts()
+        noise = max(corner_model.nf_db(f) for f in model.BAND)
+        table[name] = [model.sfdr_db(intercept, noise, b) for b in BANDWIDTHS]
+        at_channel[name] = model.sfdr_db(intercept, noise, model.CHANNEL)
+        axes.semilogx(BANDWIDTHS / 1e6, table[name], label=name)
+    corner, value = worst(at_channel, lower_is_worse=True)
+    print(f"sweeps: SFDR in 20 MHz, worst {value:.1f} dB at {corner}")
+    with open(OUTPUT / "sfdr.csv", "w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(["bandwidth_mhz", *table])
+        for i, bandwidth in enumerate(BANDWIDTHS):
+            writer.writerow([f"{bandwidth / 1e6:.3f}", *(f"{table[name][i]:.2f}" for name in table)])
+    axes.axhline(58, color="grey", linestyle="--", linewidth=1, label="58 dB in 20 MHz (stretch row)")
+    axes.set_xlabel("channel bandwidth (MHz)")
+    axes.set_ylabel("SFDR (dB)")
+    axes.set_title("Spurious-free dynamic range, model")
+    axes.grid(True, which="both", alpha=0.3)
+    axes.legend(fontsize=8)
+    figure.tight_layout()
+    figure.savefig(PLOTS / "sweeps_sfdr.png")
+    plt.close(figure)
+    print(f"sweeps: wrote {OUTPUT / 'two_tone_tt.csv'}, {OUTPUT / 'sfdr.csv'}, "
+          f"{PLOTS / 'sweeps_two_tone.png'} and {PLOTS / 'sweeps_sfdr.png'}")
+    return 0

@@ -1,0 +1,225 @@
+"""Two-tone runs of the whole amplifier"""
+
+import math
+import os
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+
+from lnamodel.blocks import LOAD_OHMS, SOURCE_OHMS, amplifier
+from lnamodel.spice import BlockError, read_figures, read_table, run
+
+CENTRE_HZ = 2.44e9
+
+TONES_HZ = (2.44e9, 2.46e9)
+IM3_HZ = (2 * TONES_HZ[0] - TONES_HZ[1], 2 * TONES_HZ[1] - TONES_HZ[0])
+WINDOW_S = 50e-9
+SETTLE_S = 10e-9
+STEP_S = 5e-12
+
+# levels per tone, and the weakly nonlinear pair for IIP3
+LEVELS_DBM = (-35.0, -30.0, -20.0, -19.0, -18.0, -16.0)
+WEAK_LEVELS_DBM = (-35.0, -30.0)
+INTERCEPT_AGREEMENT_DB = 0.3
+
+
+class CompressionNotReached(ValueError):
+    """The sweep ends before the gain falls by 1 dB"""
+
+
+def amplitude(p_dbm):
+    """Open-circuit peak voltage of a 50 ohm source whose available power is p_dbm."""
+    return math.sqrt(8 * SOURCE_OHMS * 1e-3 * 10 ** (p_dbm / 10))
+
+
+def transistor_s21(folder, header, netlist, root):
+    """S21 in dB at 2.44 GHz from one AC run, as 2 V(rfout) over the source's open-circuit voltage."""
+    lines = ["LNA gain at 2.44 GHz, 50 ohm ports"] + amplifier(header, netlist, root) + [
+        "vsource source 0 dc 0 ac 1",
+        ".control",
+        "set num_threads=1",
+        f"ac lin 1 {CENTRE_HZ:g} {CENTRE_HZ:g}",
+        "let s21 = db(2 * v(rfout) / v(source))",
+        "print s21",
+        ".endc",
+        ".end",
+    ]
+    log = run("transistor s21", folder, "\n".join(lines) + "\n")
+    return read_figures("transistor s21", log, ["s21"])["s21"]
+
+
+def two_tone_deck(header, netlist, root, p_dbm, step_s=STEP_S):
+    """Deck of one two-tone transient at p_dbm available per tone."""
+    volts = amplitude(p_dbm)
+    stop = SETTLE_S + WINDOW_S
+    lines = [f"LNA two-tone transient, {p_dbm:g} dBm per tone"] + amplifier(header, netlist, root)
+
+    # place both tones behind the source resistor, each at a fixed phase of 0
+    lines += [
+        f"vtone1 source tone2 dc 0 sin(0 {volts:.6e} {TONES_HZ[0]:g} 0 0 0)",
+        f"vtone2 tone2 0 dc 0 sin(0 {volts:.6e} {TONES_HZ[1]:g} 0 0 0)",
+        ".option method=gear",
+        ".control",
+        "set num_threads=1",
+        f"tran {step_s:g} {stop:g} {SETTLE_S:g} {step_s:g}",
+        "linearize v(rfout)",
+        "wrdata rfout.txt v(rfout)",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def tone_powers(time_s, volts, frequencies_hz, window_s=WINDOW_S, load_ohms=LOAD_OHMS):
+    """Power in dBm into the load at each frequency, from a DFT of the last window of a uniform waveform."""
+    time_s = np.asarray(time_s, dtype=float)
+    volts = np.asarray(volts, dtype=float)
+    step = (time_s[-1] - time_s[0]) / (len(time_s) - 1)
+    if not np.allclose(np.diff(time_s), step, rtol=1e-4, atol=0):
+        raise ValueError("the waveform is not sampled uniformly")
+    count = int(round(window_s / step))
+    if abs(count * step - window_s) > 1e-6 * window_s:
+        raise ValueError(f"a window of {window_s:g} s is not a whole number of {step:g} s steps")
+    if count > len(time_s):
+        raise ValueError(f"the waveform is shorter than the {window_s:g} s window")
+
+    # keep the last whole window
+    time_s = time_s[-count:]
+    volts = volts[-count:]
+    powers = []
+    for frequency in frequencies_hz:
+        periods = frequency * window_s
+        if abs(periods - round(periods)) > 1e-6:
+            raise ValueError(f"{frequency:g} Hz does not fit whole periods into the window")
+        phasor = 2 / count * np.sum(volts * np.exp(-2j * np.pi * frequency * time_s))
+        power = abs(phasor) ** 2 / (2 * load_ohms)
+        powers.append(10 * math.log10(power / 1e-3) if power > 0 else -math.inf)
+    return powers
+
+
+def two_tone(folder, header, netlist, root, levels_dbm, step_s=STEP_S):
+    """Powers in dBm of both tones and both IM3 products at the output, one transient for each level."""
+    results = []
+    for p_dbm in levels_dbm:
+        block = f"two-tone at {p_dbm:g} dBm"
+        level_folder = Path(folder) / f"p{p_dbm:+g}dBm"
+        started = time.monotonic()
+        run(block, level_folder, two_tone_deck(header, netlist, root, p_dbm, step_s))
+        table = read_table(block, level_folder / "rfout.txt", 2, min_rows=2)
+        try:
+            fundamentals = tone_powers(table[:, 0], table[:, 1], TONES_HZ)
+            products = tone_powers(table[:, 0], table[:, 1], IM3_HZ)
+        except ValueError as error:
+            raise BlockError(block, f"{level_folder / 'rfout.txt'}: {error}") from error
+        seconds = time.monotonic() - started
+        print(f"two-tone: {p_dbm:g} dBm per tone, fundamentals {fundamentals[0]:.2f} {fundamentals[1]:.2f} dBm, "
+              f"IM3 {products[0]:.2f} {products[1]:.2f} dBm, {seconds:.0f} s", flush=True)
+        results.append({"p_in_dbm": p_dbm, "fundamental_dbm": fundamentals, "im3_dbm": products})
+    return results
+
+
+def intercept(p_in_dbm, p_fund_dbm, p_im3_dbm):
+    """Input-referred IIP3 in dBm from the mean of the two fundamentals and the worse (larger) IM3 product."""
+    fundamental = np.mean(np.asarray(p_fund_dbm, dtype=float), axis=-1)
+    product = np.max(np.asarray(p_im3_dbm, dtype=float), axis=-1)
+    return np.asarray(p_in_dbm, dtype=float) + (fundamental - product) / 2
+
+
+def compression_point(p_in_dbm, p_fund_dbm):
+    """Input power per tone where the gain of either tone first falls 1 dB below its value at the lowest level."""
+    p_in = np.asarray(p_in_dbm, dtype=float)
+    order = np.argsort(p_in)
+    p_in = p_in[order]
+    gains = np.asarray(p_fund_dbm, dtype=float).reshape(len(p_in), -1)[order] - p_in[:, None]
+
+    points = []
+    for tone in range(gains.shape[1]):
+        drop = gains[0, tone] - gains[:, tone]
+        beyond = np.nonzero(drop >= 1.0)[0]
+        if len(beyond) == 0:
+            raise CompressionNotReached(
+                f"the gain of tone {tone + 1} falls at most {drop.max():.2f} dB up to {p_in[-1]:g} dBm, "
+                "so the sweep does not reach 1 dB compression")
+        upper = beyond[0]
+        lower = upper - 1
+        fraction = (1.0 - drop[lower]) / (drop[upper] - drop[lower])
+        points.append(p_in[lower] + fraction * (p_in[upper] - p_in[lower]))
+    return min(points)
+
+
+def write_csv(path, results):
+    """Write the swept levels and the output powers."""
+    lines = ["p_in_dbm,p_2440mhz_dbm,p_2460mhz_dbm,p_im3_2420mhz_dbm,p_im3_2480mhz_dbm"]
+    for row in results:
+        values = [row["p_in_dbm"], *row["fundamental_dbm"], *row["im3_dbm"]]
+        lines.append(",".join(f"{value:.4f}" for value in values))
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
+def weak_intercept(results):
+    """IIP3 from the two weakly nonlinear levels, which must agree."""
+    rows = {row["p_in_dbm"]: row for row in results}
+    intercepts = [float(intercept(p, rows[p]["fundamental_dbm"], rows[p]["im3_dbm"])) for p in WEAK_LEVELS_DBM]
+    for p, value in zip(WEAK_LEVELS_DBM, intercepts):
+        print(f"two-tone: intercept from {p:g} dBm is {value:.2f} dBm", flush=True)
+    spread = max(intercepts) - min(intercepts)
+    if spread > INTERCEPT_AGREEMENT_DB:
+        raise ValueError(f"the intercepts from {WEAK_LEVELS_DBM[0]:g} and {WEAK_LEVELS_DBM[1]:g} dBm differ by "
+                         f"{spread:.2f} dB, more than {INTERCEPT_AGREEMENT_DB} dB, so these levels are not "
+                         "weakly nonlinear here")
+    return sum(intercepts) / len(intercepts)
+
+
+def main():
+    from lnamodel import model
+
+    try:
+        folder = Path(os.environ["SIGNOFF_DIR"])
+        header = os.environ["SIGNOFF_HEADER"]
+        netlist = os.environ["SIGNOFF_NETLIST"]
+    except KeyError as error:
+        sys.exit(f"two-tone: {error.args[0]} is not set, and the bench must be run by signoff")
+    root = Path.cwd()
+    corner = model.corner_from_environment()
+
+    # sweep the levels
+    try:
+        results = two_tone(folder, header, netlist, root, LEVELS_DBM)
+    except BlockError as error:
+        sys.exit(f"{error}")
+    write_csv(folder / "two_tone.csv", results)
+    print(f"two-tone: wrote {folder / 'two_tone.csv'}", flush=True)
+
+    # extract the intercept and the compression point
+    p_in = [row["p_in_dbm"] for row in results]
+    fundamentals = [row["fundamental_dbm"] for row in results]
+    try:
+        iip3 = weak_intercept(results)
+        p1db = compression_point(p_in, fundamentals)
+    except ValueError as error:
+        sys.exit(f"two-tone: {error}")
+
+    # the model's figures at the same corner
+    print("two-tone: block simulations of the model", flush=True)
+    try:
+        record = model.simulate_blocks(folder / "model", header, netlist, root, corner)
+    except BlockError as error:
+        sys.exit(f"{error}")
+    amplifier_model = model.Model(record, netlist, root, corner)
+    _, model_iip3 = amplifier_model.intercepts()
+    _, model_p1db = amplifier_model.two_tone([], model_iip3)
+    if model_p1db is None:
+        sys.exit("two-tone: the model's third-order terms expand the gain, so it has no 1 dB compression point")
+
+    print(f"iip3_dbm = {iip3:.3f}")
+    print(f"p1db_in_dbm = {p1db:.3f}")
+    print(f"model_iip3_dbm = {model_iip3:.3f}")
+    print(f"model_p1db_in_dbm = {model_p1db:.3f}")
+    print(f"iip3_error_db = {model_iip3 - iip3:.3f}")
+    print(f"p1db_error_db = {model_p1db - p1db:.3f}")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,1179 @@
+#!/usr/bin/env python3
+"""LNA datasheet generator"""
+
+import argparse
+import ast
+import csv
+import io
+import json
+import math
+import re
+import string
+import sys
+import tomllib
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+import matplotlib  # noqa: E402
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+
+from lnamodel.corners import worst  # noqa: E402
+from lnamodel.twotone import INTERCEPT_AGREEMENT_DB, LEVELS_DBM, TONES_HZ, WEAK_LEVELS_DBM  # noqa: E402
+from mazecoil.coilfile import GeometryError, load  # noqa: E402
+from mazecoil.spiral import Coil  # noqa: E402
+
+COMMAND = "make datasheet"
+CONFIG = "signoff/lna.toml"
+TWO_TONE_CONFIG = "benches/two_tone.toml"
+TWO_TONE_BENCH = "two_tone"
+MODEL_BENCH = "model"
+
+# Runs that must have been made before the datasheet, and the command of each
+SWEEP_PLOTS = {"doc/sweeps_two_tone.png": "make sweeps", "doc/sweeps_sfdr.png": "make sweeps"}
+LAYOUT_PICTURE = ("doc/lna_core_layout.png", "make picture")
+
+# Figures that the text and the plots use, beyond the rows' own
+NEEDED = {
+    "sparam": ["s21_db", "s11_max_db", "s22_db", "k_min", "mu_min", "s11_min_freq_ghz", "s21_peak_freq_ghz"],
+    "noise": ["nf_max_db", "nf_center_db"],
+    "supply": ["idd_ma", "ibias_compliance_v", "i_follower_ma"],
+    MODEL_BENCH: ["s21_db", "s21_error_db", "nf_db", "iip3_dbm", "iip3_input_dbm", "iip3_follower_dbm",
+                  "iip3_error_db", "sfdr_db", "transistor_s21_db", "transistor_iip3_dbm"],
+    TWO_TONE_BENCH: ["iip3_dbm", "p1db_in_dbm"],
+}
+
+# Curve files that the decks write into each run folder
+CURVES = {
+    "sparam": ("sparam_curves.dat", ["frequency", "s11db", "s21db", "s22db", "k", "mu"]),
+    "noise": ("noise_curve.dat", ["frequency", "nf"]),
+}
+
+# Stale results: any of these newer than values.csv
+DESIGN_INPUTS = ["signoff/lna*.toml", "benches/*.sp", "benches/*.spice", "netlist/*.spice", "coils/*.spice",
+                 "build/gds/lna_core.gds"]
+
+BAND = (2.40e9, 2.48e9)
+PLOT_SIZE = (6.4, 4.2)
+PLOT_DPI = 100
+GROUP_STYLES = ["-", "--", ":", "-."]
+CORNER_COLOURS = ["black", "tab:red", "tab:blue", "tab:green", "tab:purple", "tab:orange", "tab:brown"]
+COIL_FREQUENCIES = np.geomspace(1e8, 1e10, 241)
+
+FIGURE_LINE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(?=\s|$)")
+SPICE_NUMBER = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(meg|[fpnumkg])?", re.IGNORECASE)
+SPICE_SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
+
+UNITS = [("_dbm", "dBm"), ("_db", "dB"), ("_ghz", "GHz"), ("_ma", "mA"), ("_v", "V"), ("_freq", "Hz")]
+PREFIX_UNITS = [("v_", "V"), ("i_", "A"), ("idd", "A")]
+
+DESCRIPTIONS = {
+    "sparam": {
+        "s21_db": "S21 at 2.44 GHz",
+        "s21_min_band_db": "S21, least over 2.40 to 2.48 GHz",
+        "s11_max_db": "S11, worst over 2.40 to 2.48 GHz",
+        "s22_db": "S22 at 2.44 GHz",
+        "s11_min_freq": "Frequency of the S11 minimum",
+        "s11_min_freq_ghz": "Frequency of the S11 minimum",
+        "s21_peak_freq": "Frequency of the S21 peak",
+        "s21_peak_freq_ghz": "Frequency of the S21 peak",
+        "k_min": "Rollett K, least over 0.1 to 10 GHz",
+        "mu_min": "mu, least over 0.1 to 10 GHz",
+    },
+    "noise": {
+        "nf_max_db": "NF, worst over 2.40 to 2.48 GHz, 290 K source",
+        "nf_center_db": "NF at 2.44 GHz, 290 K source",
+    },
+    "supply": {
+        "idd": "Current of the supply source (negative while it supplies)",
+        "v_vdd": "V(VDD) at the pin",
+        "v_vss": "V(VSS) at the core's landing",
+        "i_m1": "Current of M1, through DEGEN",
+        "i_follower": "Current of the follower, from VDDO",
+        "i_vss": "Current at the core's VSS pin",
+        "v_ibias": "V(IBIAS)",
+        "v_gate": "V(GATE), M1's gate",
+        "v_cascode": "V(CASCODE), M1's drain",
+        "v_degen": "V(DEGEN)",
+        "v_tank": "V(TANK)",
+        "v_vb6": "V(VB6), M6's gate",
+        "v_source": "V(SOURCE), the follower's output",
+        "idd_ma": "Supply current, VDD, VDDO and IBIAS together",
+        "i_m1_ma": "Current of M1, through DEGEN",
+        "i_follower_ma": "Current of the follower, from VDDO",
+        "i_vss_ma": "Current at the core's VSS pin",
+        "m1_margin_v": "V_DS - V_DSAT of M1",
+        "m2_margin_v": "V_DS - V_DSAT of M2",
+        "m6_margin_v": "V_DS - V_DSAT of M6",
+        "ibias_compliance_v": "VDD - V(IBIAS)",
+    },
+    MODEL_BENCH: {
+        "s21_db": "S21 at 2.44 GHz, model",
+        "s11_max_db": "S11, worst in the band, model",
+        "s21_error_db": "Model S21 less transistor S21",
+        "transistor_s21_db": "S21 at 2.44 GHz, transistors",
+        "nf_db": "NF, model",
+        "iip3_dbm": "IIP3 of the amplifier, model",
+        "iip3_input_dbm": "IIP3 of the input stage, model",
+        "iip3_follower_dbm": "IIP3 of the follower, model",
+        "iip3_error_db": "IIP3 error of the model against the transistors",
+        "transistor_iip3_dbm": "IIP3, transistors",
+        "transistor_iip3_spread_db": "Spread of the transistor intercepts at -35 and -30 dBm",
+        "sfdr_db": "SFDR in 20 MHz, model",
+    },
+    TWO_TONE_BENCH: {
+        "iip3_dbm": "IIP3, two-tone transient",
+        "p1db_in_dbm": "Input 1 dB compression point",
+        "model_iip3_dbm": "IIP3, model at the same corner",
+        "model_p1db_in_dbm": "Input 1 dB compression point, model",
+        "iip3_error_db": "Model IIP3 less the two-tone's",
+        "p1db_error_db": "Model compression point less the two-tone's",
+    },
+}
+
+PORTS = {
+    "RFIN": "RF input from a 50 ohm source, through the RFIN pad (100 fF) and coil_lg",
+    "RFOUT": "RF output into 50 ohm, DC-free, through the RFOUT pad (100 fF)",
+    "IBIAS": "Reference current input, 200 uA pushed in from VDD",
+    "VDD": "Supply of the input stage, the tank, the bias and the decoupling",
+    "VDDO": "Supply of the output follower alone",
+    "VSS": "Ground and substrate",
+    "VSSO": "Ground of the RFOUT pad's ring segment, a ground pad beside RFOUT",
+}
+
+PINS = {
+    "IN": "coil_lg's core end, to M1's gate through C_in",
+    "DEGEN": "coil_ls's upper end, M1's sources",
+    "VSS left": "VSS landing of coil_ls's lower end and the VSS pad's lead",
+    "VSS bottom": "end of the VSS bus at the bottom band's capacitor plates, joined to the landing in the core",
+    "VSS": "ground",
+    "IBIAS": "reference current input",
+    "OUT": "output, C_out's bottom plate, to the RFOUT pad",
+    "TANK": "coil_ld's lower end, M2's drains",
+    "VDD": "supply of the input stage, the tank, the bias and the decoupling",
+    "VDDO": "supply of the follower's M5",
+}
+
+EDGES = ["left", "bottom", "top", "right"]
+
+TEMPLATE = """\
+# mazecoil-lna datasheet
+
+This file is generated by `$command` (scripts/datasheet.py) from the results of the runs that it names. Edit the script, not this file.
+
+mazecoil-lna is a low-noise amplifier for the 2.40 to 2.48 GHz receive path of a Wi-Fi and Bluetooth transceiver, on IHP SG13G2 at 1.2 V. An inductively degenerated cascode drives an LC tank, and a source follower drives the 50 ohm output through a series capacitor. The IP is the drawn active core (lna_core, $core_size) with three spiral coils on TopMetal2 and the RF pads around it. The coils are not drawn yet, so every figure here uses the coil calculator's models of them. Where the source reads "extracted core", the core is simulated as Magic extracts it (devices finger by finger and wiring capacitance, no inductance).
+
+$verdict_text
+
+## Ports
+
+You connect the amplifier at the ports below, listed in the order of the subcircuit lna (netlist/lna.spice).
+
+$port_table
+
+coil_lg runs from RFIN to IN, coil_ls from DEGEN to the VSS landing, and coil_ld from VDD to TANK. The VSS pad, its lead and the landing are part of the top level (vss_return), so the bond wire bounds below are the wires' alone.
+
+## Pins of the core
+
+The core's pins are labelled on its edges in layout/lna_core.py. The table lists them in that drawing's order (the left edge from bottom to top, then the bottom and top edges from left to right). A position is the pin's centre along its edge, in um from the core's lower-left corner.
+
+$pin_table
+
+## Bias and power-up
+
+IBIAS takes a reference current of 200 uA, which your bias generator pushes in from VDD. The generator must keep regulating while its output sits at V(IBIAS), and the amplifier leaves it a compliance of VDD - V(IBIAS). The specification asks for at least $compliance_limit V, and the least that the amplifier leaves is $compliance_worst V at $compliance_corner. Expect the supply currents below, which include the 200 uA of IBIAS.
+
+$bias_table
+
+The supply bench ramps one supply from 0 V to VDD in $ramp, which feeds VDD and VDDO through their bond wires together. The 200 uA reference is an ideal current source from the same node, so it flows from the first instant. Every figure in the table above is averaged from $window_start to $window_stop, after the ramp. The bench therefore shows only that the amplifier reaches its operating point after this one ramp. The following were not simulated, and you must check them in your own power-up sequence:
+
+- VDD and VDDO rising at different times or rates,
+- IBIAS arriving before or after the supplies, or being absent,
+- the bias generator's own compliance and start-up while VDD rises,
+- the settling time, and any ramp other than $ramp,
+- power-down, and an RF signal present during power-up.
+
+## Operating range
+
+| Quantity | Range |
+|---|---|
+| Frequency | 2.40 to 2.48 GHz |
+| Supply VDD and VDDO | $vdd_range V |
+| Temperature | $temp_range C |
+| Source and load | 50 ohm |
+
+Every bench places the bond wires below between the board and the pins (benches/board.spice), with both RF ports referred to the board ground. Your bond wires must stay within these bounds.
+
+$wire_table
+
+$single_wire
+
+## Corners
+
+$corner_table
+
+## Results against the specification
+
+The limits are the rows of $configs. Worst is the corner (or mismatch sample) where the row comes closest to its limit. Stretch rows are goals and gate nothing.
+
+$row_table
+
+## Figures at every corner
+
+Every figure that a bench prints in its nominal run is listed here, at every corner. The runs with one VSS wire and the mismatch samples appear only in the rows above. A figure without a unit is a ratio.
+
+$figure_tables
+
+## Transistor two-tone
+
+$two_tone_table
+
+## Plots
+
+Each plot names the run that made it. Curves are drawn at every corner, and the band (2.40 to 2.48 GHz) is shaded.
+
+![S21 against frequency](datasheet_s21.png)
+
+S21 from 0.1 to 10 GHz ($sparam_source, `$run`).
+
+![S11 against frequency](datasheet_s11.png)
+
+S11 from 0.1 to 10 GHz ($sparam_source, `$run`).
+
+![S22 against frequency](datasheet_s22.png)
+
+S22 from 0.1 to 10 GHz ($sparam_source, `$run`).
+
+![NF against frequency](datasheet_nf.png)
+
+NF from 1 to 4 GHz against a 50 ohm source at 290 K, whatever the corner's temperature ($noise_source, `$run`). The load's noise is left out, because it belongs to the next stage.
+
+![K and mu against frequency](datasheet_stability.png)
+
+Rollett K and mu from 0.1 to 10 GHz with the bond wires above ($sparam_source, `$run`). The amplifier is unconditionally stable where both stay above 1.
+
+![Two-tone sweep](sweeps_two_tone.png)
+
+Fundamental and IM3 output power per tone against input power per tone at tt: the lines are the model (model runs of `$run`, `make sweeps`), the points the transistor two-tone (`make two-tone`).
+
+![SFDR against bandwidth](sweeps_sfdr.png)
+
+SFDR of the model against channel bandwidth from 1 to 80 MHz at every corner, from its IIP3 and its worst NF in the band (model runs of `$run`, `make sweeps`).
+
+![Coil L and Q](datasheet_coils.png)
+
+L and Q of the three coils with their leads, at each corner's TopMetal2 sheet resistance, substrate resistivity and temperature (coil calculator on coils/coils.toml, `$command`). Corners with the same coil parameters share a curve.
+
+## Layout
+
+![The drawn core](lna_core_layout.png)
+
+The drawn core, $core_size (`make picture`).
+"""
+
+
+class Refused(Exception):
+    pass
+
+
+class Inputs:
+    """Collects every missing or unreadable input before giving up."""
+
+    def __init__(self, root):
+        self.root = root
+        self.problems = []
+
+    def refuse(self, path, reason):
+        self.problems.append(f"{path}: {reason}")
+
+    def check(self):
+        if self.problems:
+            raise Refused("\n".join(self.problems))
+
+    def path(self, relative):
+        return self.root / relative
+
+    def text(self, relative, run):
+        try:
+            return self.path(relative).read_text()
+        except FileNotFoundError:
+            self.refuse(relative, f"missing ({run})")
+        except (OSError, UnicodeDecodeError) as error:
+            self.refuse(relative, f"unreadable ({error})")
+        return None
+
+
+# Configuration
+
+def load_config(inputs, relative, run="the configuration", seen=()):
+    if relative in seen:
+        inputs.refuse(relative, "includes itself")
+        return None
+    text = inputs.text(relative, run)
+    if text is None:
+        return None
+    try:
+        data = tomllib.loads(text)
+    except tomllib.TOMLDecodeError as error:
+        inputs.refuse(relative, f"unreadable ({error})")
+        return None
+
+    merged = {}
+    include = data.pop("include", None)
+    if include:
+        merged = load_config(inputs, include, run, seen + (relative,))
+        if merged is None:
+            return None
+    for key, value in data.items():
+        if isinstance(value, list) and isinstance(merged.get(key), list):
+            merged[key] = merged[key] + value
+        elif isinstance(value, dict) and isinstance(merged.get(key), dict):
+            merged[key] = {**merged[key], **value}
+        else:
+            merged[key] = value
+    merged.setdefault("_files", [])
+    merged["_files"] = merged["_files"] + [relative]
+    return merged
+
+
+def spice_value(text, params=None):
+    text = text.strip()
+    if text.startswith("{") and text.endswith("}"):
+        name = text[1:-1].strip().lower()
+        if params is None or name not in params:
+            raise ValueError(f"unknown parameter {name}")
+        return spice_value(params[name])
+    found = SPICE_NUMBER.match(text)
+    if not found:
+        raise ValueError(f"not a number: {text}")
+    scale = SPICE_SCALE[found.group(2).lower()] if found.group(2) else 1.0
+    return float(found.group(1)) * scale
+
+
+def spice_lines(text):
+    lines = []
+    for line in text.splitlines():
+        line = line.split(";", 1)[0].rstrip()
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        elif line.strip() and not line.lstrip().startswith("*"):
+            lines.append(line.strip())
+    return lines
+
+
+def cells_used(inputs, deck, cell_names):
+    """Configured cells that a deck instantiates, through its included subcircuits."""
+    definitions, top, pending = {}, [], [deck]
+    read = set()
+    while pending:
+        relative = pending.pop()
+        if relative in read:
+            continue
+        read.add(relative)
+        text = inputs.text(relative, "a bench deck or the netlist it includes")
+        if text is None:
+            return None
+        current = None
+        # Skip the deck's title line, which may be any text
+        for index, line in enumerate(spice_lines(text)):
+            if index == 0 and relative == deck:
+                continue
+            words = line.split()
+            keyword = words[0].lower()
+            if keyword == ".include":
+                pending.append(words[1].strip("\"'").replace("$ROOT/", ""))
+            elif keyword == ".subckt":
+                current = words[1].lower()
+                definitions[current] = []
+            elif keyword == ".ends":
+                current = None
+            elif keyword.startswith("x"):
+                names = [word for word in words[1:] if "=" not in word]
+                if names:
+                    (definitions[current] if current else top).append(names[-1].lower())
+
+    used, stack = set(), list(top)
+    while stack:
+        name = stack.pop()
+        if name in cell_names:
+            used.add(name)
+        elif name in definitions:
+            stack.extend(definitions.pop(name))
+    return used
+
+
+def source_of(config, bench, inputs, transistors=False):
+    """Where a bench's figures come from. The model bench's own figures come
+    from the model; with transistors=True, the source of its transistor runs."""
+    if bench["name"] == MODEL_BENCH and not transistors:
+        return "model"
+    cells = {cell["name"].lower(): cell for cell in config.get("cell", [])}
+    if "deck" in bench:
+        used = cells_used(inputs, bench["deck"], set(cells))
+        if used is None:
+            return None
+    else:
+        # A command bench of this project builds the whole amplifier on its
+        # cell, with the coils and the VSS return as the calculator's models
+        used = {bench.get("cell", "").lower()} & set(cells)
+        if used:
+            used |= {name for name, cell in cells.items() if "layout" not in cell}
+    extracted = sorted(name for name in used if "layout" in cells[name])
+    modelled = [name for name in used if "layout" not in cells[name]]
+    if not extracted:
+        return "schematic"
+    words = "extracted core" if extracted == ["lna_core"] else "extracted " + ", ".join(extracted)
+    return words + (", coil models" if modelled else "")
+
+
+# Logs and values
+
+def read_figures(inputs, relative, run):
+    text = inputs.text(relative, run)
+    if text is None:
+        return None
+    # A deck's meas line and its echo print one figure at different precision,
+    # so a repeated name must agree to rounding, and the first value is kept.
+    figures = {}
+    for line in text.splitlines():
+        found = FIGURE_LINE.match(line)
+        if not found:
+            continue
+        name, value = found.group(1), float(found.group(2))
+        if name in figures and abs(figures[name] - value) > 1e-4 * max(abs(value), abs(figures[name])) + 1e-12:
+            inputs.refuse(relative, f"prints {name} as both {figures[name]:g} and {value:g}")
+            continue
+        figures.setdefault(name, value)
+    if not figures:
+        inputs.refuse(relative, f"prints no figure as name = number ({run})")
+    return figures
+
+
+def read_values(inputs, relative, run):
+    text = inputs.text(relative, run)
+    if text is None:
+        return None
+    rows = {}
+    reader = csv.DictReader(io.StringIO(text))
+    if not reader.fieldnames or not {"row", "where", "value"} <= set(reader.fieldnames):
+        inputs.refuse(relative, "has no row, where and value columns")
+        return None
+    for line in reader:
+        try:
+            value = float(line["value"])
+        except (TypeError, ValueError):
+            inputs.refuse(relative, f"row {line['row']} at {line['where']}: value {line['value']!r} is not a number")
+            continue
+        rows.setdefault(line["row"], {}).setdefault(line["where"], []).append(value)
+    return rows
+
+
+def read_curve(inputs, relative, columns, run):
+    text = inputs.text(relative, run)
+    if text is None:
+        return None
+    lines = text.split("\n")
+    header = lines[0].split()
+    if header != columns:
+        inputs.refuse(relative, f"columns {' '.join(header) or '(none)'}, expected {' '.join(columns)}")
+        return None
+    try:
+        data = np.loadtxt(io.StringIO("\n".join(lines[1:])), ndmin=2)
+    except ValueError as error:
+        inputs.refuse(relative, f"unreadable ({error})")
+        return None
+    if data.shape[0] < 2 or data.shape[1] != len(columns) or not np.all(np.isfinite(data)):
+        inputs.refuse(relative, "holds fewer than two rows, a short row or a value that is not finite")
+        return None
+    return {name: data[:, index] for index, name in enumerate(columns)}
+
+
+def run_folder(where):
+    return where.replace(" ", "_").replace("=", "_")
+
+
+def close(first, second):
+    return abs(first - second) <= 1e-6 * max(abs(first), abs(second)) + 1e-12
+
+
+# Layout, netlist and board
+
+def evaluate(node, names):
+    if isinstance(node, ast.Constant) and isinstance(node.value, (int, float)):
+        return float(node.value)
+    if isinstance(node, ast.Name) and node.id in names:
+        return names[node.id]
+    if isinstance(node, ast.UnaryOp) and isinstance(node.op, ast.USub):
+        return -evaluate(node.operand, names)
+    if isinstance(node, ast.BinOp):
+        left, right = evaluate(node.left, names), evaluate(node.right, names)
+        operations = {ast.Add: left + right, ast.Sub: left - right, ast.Mult: left * right}
+        if type(node.op) in operations:
+            return operations[type(node.op)]
+        if isinstance(node.op, ast.Div):
+            return left / right
+    raise ValueError(ast.unparse(node))
+
+
+def read_pins(inputs, relative, ports):
+    text = inputs.text(relative, "the core's layout script")
+    if text is None:
+        return None, None
+    try:
+        module = ast.parse(text)
+    except SyntaxError as error:
+        inputs.refuse(relative, f"unreadable ({error})")
+        return None, None
+
+    # Take the outline from the constant assignments
+    names = {}
+    for node in module.body:
+        if isinstance(node, ast.Assign) and len(node.targets) == 1:
+            target, value = node.targets[0], node.value
+            pairs = []
+            if isinstance(target, ast.Tuple) and isinstance(value, ast.Tuple):
+                pairs = zip(target.elts, value.elts)
+            elif isinstance(target, ast.Name):
+                pairs = [(target, value)]
+            for name, expression in pairs:
+                if isinstance(name, ast.Name):
+                    try:
+                        names[name.id] = evaluate(expression, names)
+                    except (ValueError, ZeroDivisionError):
+                        pass
+    if not {"LEFT", "WIDTH", "HEIGHT"} <= set(names):
+        inputs.refuse(relative, "LEFT, WIDTH and HEIGHT of the core are not plain numbers")
+        return None, None
+    left, right, bottom, top = names["LEFT"], names["WIDTH"], 0.0, names["HEIGHT"]
+
+    # Place each label on its edge
+    pins = []
+    for node in module.body:
+        if not (isinstance(node, ast.Expr) and isinstance(node.value, ast.Call)
+                and isinstance(node.value.func, ast.Name) and node.value.func.id == "label"):
+            continue
+        arguments = node.value.args
+        try:
+            metal, pin = arguments[0].value, arguments[5].value
+            x1, y1, x2, y2 = (evaluate(argument, names) for argument in arguments[1:5])
+        except (IndexError, AttributeError, ValueError):
+            inputs.refuse(relative, f"label at line {node.lineno} is not plain numbers and names")
+            continue
+        if math.isclose(x1, left):
+            edge, low, high, start = "left", y1, y2, bottom
+        elif math.isclose(x2, right):
+            edge, low, high, start = "right", y1, y2, bottom
+        elif math.isclose(y1, bottom):
+            edge, low, high, start = "bottom", x1, x2, left
+        elif math.isclose(y2, top):
+            edge, low, high, start = "top", x1, x2, left
+        else:
+            inputs.refuse(relative, f"label {pin} at line {node.lineno} is on no edge of the core")
+            continue
+        pins.append({"pin": pin, "metal": metal, "edge": edge, "centre": (low + high) / 2 - start,
+                     "width": high - low})
+
+    missing = sorted(set(ports) - {pin["pin"] for pin in pins})
+    if missing:
+        inputs.refuse(relative, f"no label for the port {', '.join(missing)} of lna_core")
+    pins.sort(key=lambda pin: (EDGES.index(pin["edge"]), pin["centre"]))
+    return pins, (right - left, top - bottom)
+
+
+def read_ports(inputs, relative, cell):
+    text = inputs.text(relative, "the top-level netlist")
+    if text is None:
+        return None
+    for line in spice_lines(text):
+        words = line.split()
+        if words[0].lower() == ".subckt" and words[1].lower() == cell:
+            return words[2:]
+    inputs.refuse(relative, f"defines no subcircuit {cell}")
+    return None
+
+
+def read_wires(inputs, relative):
+    text = inputs.text(relative, "the bench board")
+    if text is None:
+        return None
+    lines = spice_lines(text)
+    params, elements, ports = {}, [], []
+    for line in lines:
+        words = line.split()
+        keyword = words[0].lower()
+        if keyword == ".param":
+            for word in words[1:]:
+                name, _, value = word.partition("=")
+                params[name.lower()] = value
+        elif keyword == ".subckt" and words[1].lower() == "board":
+            ports = [word.lower() for word in words[2:]]
+        elif keyword[0] in "lr":
+            elements.append(words)
+
+    wires = []
+    try:
+        for port in ports:
+            resistor = [words for words in elements if words[0][0].lower() == "r"
+                        and port in (words[1].lower(), words[2].lower())]
+            if not resistor:
+                continue
+            words = resistor[0]
+            middle = words[2].lower() if words[1].lower() == port else words[1].lower()
+            inductor = [other for other in elements if other[0][0].lower() == "l"
+                        and middle in (other[1].lower(), other[2].lower())]
+            if not inductor:
+                inputs.refuse(relative, f"the wire of {port.upper()} has no inductor")
+                continue
+            wires.append((port.upper(), spice_value(inductor[0][3], params), spice_value(words[3], params)))
+    except (ValueError, IndexError) as error:
+        inputs.refuse(relative, f"unreadable element value ({error})")
+        return None
+    if not wires:
+        inputs.refuse(relative, "holds no bond wire (series L and R to a port of board)")
+    return wires
+
+
+def read_ramp(inputs, relative):
+    text = inputs.text(relative, "the supply bench")
+    if text is None:
+        return None
+    ramp = re.search(r"^vsupply\s+\S+\s+\S+\s+pwl\(\s*0\s+0\s+(\S+)\s+\{vdd\}\s*\)", text, re.MULTILINE | re.IGNORECASE)
+    window = re.search(r"meas\s+tran\s+idd\s+avg\s+\S+\s+from=(\S+)\s+to=(\S+)", text, re.IGNORECASE)
+    if not ramp or not window:
+        inputs.refuse(relative, "no supply ramp pwl(0 0 T {vdd}) or no averaged idd window")
+        return None
+    return ramp.group(1), window.group(1), window.group(2)
+
+
+def check_png(inputs, relative, run):
+    try:
+        with open(inputs.path(relative), "rb") as handle:
+            if handle.read(8) != b"\x89PNG\r\n\x1a\n":
+                inputs.refuse(relative, f"not a PNG picture ({run})")
+    except FileNotFoundError:
+        inputs.refuse(relative, f"missing ({run})")
+    except OSError as error:
+        inputs.refuse(relative, f"unreadable ({error})")
+
+
+def check_fresh(inputs, relative, run):
+    target = inputs.path(relative)
+    if not target.exists():
+        return
+    built = target.stat().st_mtime
+    for pattern in DESIGN_INPUTS:
+        for source in sorted(inputs.root.glob(pattern)):
+            if source.stat().st_mtime > built:
+                inputs.refuse(relative, f"older than {source.relative_to(inputs.root)}, rerun {run}")
+                return
+
+
+# Formatting
+
+def pin_use(pin):
+    return PINS.get(f"{pin['pin']} {pin['edge']}", PINS.get(pin["pin"]))
+
+
+def number(value):
+    if value is None:
+        return ""
+    if value == 0:
+        return "0"
+    if 100 <= abs(value) < 1e5:
+        return f"{value:.1f}"
+    return f"{value:#.4g}"
+
+
+def unit_of(name, units):
+    if name in units:
+        return units[name]
+    for suffix, unit in UNITS:
+        if name.endswith(suffix):
+            return unit
+    for prefix, unit in PREFIX_UNITS:
+        if name.startswith(prefix):
+            return unit
+    return ""
+
+
+def limit_text(row):
+    unit = f" {row['unit']}" if row.get("unit") else ""
+    parts = []
+    if "min" in row:
+        parts.append(f"at least {row['min']:g}{unit}")
+    if "max" in row:
+        parts.append(f"at most {row['max']:g}{unit}")
+    text = ", ".join(parts)
+    return text + " (stretch)" if row.get("stretch") else text
+
+
+def table(header, rows):
+    lines = ["| " + " | ".join(header) + " |", "|" + "---|" * len(header)]
+    lines += ["| " + " | ".join(str(cell) for cell in row) + " |" for row in rows]
+    return "\n".join(lines)
+
+
+# Plots
+
+def new_plot(rows=1, columns=1, share=False):
+    figure, axes = plt.subplots(rows, columns, figsize=PLOT_SIZE, dpi=PLOT_DPI, sharex=share, squeeze=False)
+    return figure, axes
+
+
+def colour(index):
+    return CORNER_COLOURS[index % len(CORNER_COLOURS)]
+
+
+def shade_band(axis):
+    axis.axvspan(BAND[0] / 1e9, BAND[1] / 1e9, color="0.85", zorder=0)
+
+
+def finish(figure):
+    figure.tight_layout()
+    buffer = io.BytesIO()
+    figure.savefig(buffer, format="png", dpi=PLOT_DPI)
+    plt.close(figure)
+    return buffer.getvalue()
+
+
+def plot_sparameter(curves, corners, column, title, run):
+    figure, axes = new_plot()
+    axis = axes[0][0]
+    shade_band(axis)
+    for index, corner in enumerate(corners):
+        data = curves[corner]
+        axis.semilogx(data["frequency"] / 1e9, data[column], color=colour(index), lw=1, label=corner)
+    axis.set_xlabel("Frequency (GHz)")
+    axis.set_ylabel(f"{title} (dB)")
+    axis.set_title(f"{title}, {run}", fontsize=9)
+    axis.grid(True, which="both", lw=0.3)
+    axis.legend(fontsize=7)
+    return finish(figure)
+
+
+def plot_noise(curves, corners, limit, run):
+    figure, axes = new_plot()
+    axis = axes[0][0]
+    shade_band(axis)
+    for index, corner in enumerate(corners):
+        data = curves[corner]
+        axis.plot(data["frequency"] / 1e9, data["nf"], color=colour(index), lw=1, label=corner)
+    if limit is not None:
+        axis.axhline(limit, color="0.4", ls="--", lw=0.8, label=f"limit in band, {limit:g} dB")
+    axis.set_xlabel("Frequency (GHz)")
+    axis.set_ylabel("NF (dB)")
+    axis.set_title(f"NF, 290 K source, {run}", fontsize=9)
+    axis.grid(True, lw=0.3)
+    axis.legend(fontsize=7)
+    return finish(figure)
+
+
+def plot_stability(curves, corners, run):
+    figure, axes = new_plot(2, 1, share=True)
+    for row, (column, title) in enumerate((("k", "Rollett K"), ("mu", "mu"))):
+        axis = axes[row][0]
+        shade_band(axis)
+        for index, corner in enumerate(corners):
+            data = curves[corner]
+            axis.loglog(data["frequency"] / 1e9, data[column], color=colour(index), lw=1, label=corner)
+        axis.axhline(1, color="0.4", ls="--", lw=0.8)
+        axis.set_ylabel(title)
+        axis.grid(True, which="major", lw=0.3)
+    axes[0][0].set_title(f"Stability, {run}", fontsize=9)
+    axes[0][0].legend(fontsize=6, ncol=2, loc="upper right")
+    axes[1][0].set_xlabel("Frequency (GHz)")
+    return finish(figure)
+
+
+def plot_coils(coils, groups):
+    figure, axes = new_plot(2, len(coils), share=True)
+    for column, coil in enumerate(coils):
+        for index, (label, (tm2_rsheet, sub_rho, temperature)) in enumerate(groups):
+            inductance = coil.inductance(COIL_FREQUENCIES, tm2_rsheet, sub_rho, temperature) * 1e9
+            quality = coil.quality_factor(COIL_FREQUENCIES, tm2_rsheet, sub_rho, temperature)
+            style = {"color": colour(index), "ls": GROUP_STYLES[index % len(GROUP_STYLES)], "lw": 1, "label": label}
+            axes[0][column].semilogx(COIL_FREQUENCIES / 1e9, inductance, **style)
+            axes[1][column].semilogx(COIL_FREQUENCIES / 1e9, quality, **style)
+        axes[0][column].set_title(coil.geometry.name, fontsize=9)
+        axes[1][column].set_xlabel("Frequency (GHz)", fontsize=8)
+        for row in (0, 1):
+            shade_band(axes[row][column])
+            axes[row][column].grid(True, which="major", lw=0.3)
+            axes[row][column].tick_params(labelsize=7)
+    figure.suptitle("Coils, calculator on coils/coils.toml", fontsize=9)
+    axes[0][0].set_ylabel("L (nH)", fontsize=8)
+    axes[1][0].set_ylabel("Q", fontsize=8)
+    axes[1][0].legend(fontsize=5)
+    return finish(figure)
+
+
+# Gather every input, then write
+
+def gather(root):
+    inputs = Inputs(root)
+    config = load_config(inputs, CONFIG)
+    inputs.check()
+    run = f"signoff run {CONFIG}"
+    spec = f"build/signoff/{Path(CONFIG).stem}/spec"
+
+    corners = [corner["name"] for corner in config.get("corner", [])]
+    benches = {bench["name"]: bench for bench in config.get("bench", [])}
+    rows = config.get("spec", [])
+    cells = {cell["name"]: cell for cell in config.get("cell", [])}
+    if not corners:
+        inputs.refuse(CONFIG, "lists no corner")
+    for needed in ("sparam", "noise", "supply", MODEL_BENCH):
+        if needed not in benches:
+            model = " (the Python model's command bench)" if needed == MODEL_BENCH else ""
+            inputs.refuse(CONFIG, f"has no bench {needed}{model}")
+    if "lna_core" not in cells:
+        inputs.refuse(CONFIG, "has no cell lna_core")
+
+    # Figures and curves of every bench at every corner
+    sources, figures, curves = {}, {}, {}
+    for name, bench in benches.items():
+        sources[name] = source_of(config, bench, inputs)
+        log = "run.log" if "deck" in bench else "command.log"
+        figures[name] = {}
+        for corner in corners:
+            found = read_figures(inputs, f"{spec}/{name}/{corner}/{log}", run)
+            if found is not None:
+                figures[name][corner] = found
+        if name in CURVES:
+            file, columns = CURVES[name]
+            curves[name] = {}
+            for corner in corners:
+                curve = read_curve(inputs, f"{spec}/{name}/{corner}/{file}", columns, run)
+                if curve is not None:
+                    curves[name][corner] = curve
+
+    # Refuse a figure that some corner leaves out
+    for name in benches:
+        if not figures[name]:
+            continue
+        everywhere = set.intersection(*(set(found) for found in figures[name].values()))
+        for corner, found in figures[name].items():
+            for figure in sorted(set(found) - everywhere):
+                inputs.refuse(f"{spec}/{name}/{corner}", f"prints {figure}, which another corner does not")
+        if len(figures[name]) == len(corners):
+            for figure in NEEDED.get(name, []):
+                if figure not in everywhere:
+                    inputs.refuse(f"{spec}/{name}", f"prints no {figure} ({run})")
+
+    # Hold values.csv to the logs, so that both come from one run
+    values = read_values(inputs, f"{spec}/values.csv", run) or {}
+    check_fresh(inputs, f"{spec}/values.csv", run)
+    judged = {}
+    for row in rows:
+        bench, _, figure = row["figure"].partition(".")
+        if bench not in benches:
+            if bench != MODEL_BENCH:
+                inputs.refuse(CONFIG, f"row {row['name']} names the bench {bench}, which is not configured")
+            continue
+        found = values.get(row["name"])
+        if not found:
+            inputs.refuse(f"{spec}/values.csv", f"holds no value of the row {row['name']} ({run})")
+            continue
+        log = "run.log" if "deck" in benches[bench] else "command.log"
+        judged[row["name"]] = {}
+        for where, numbers in found.items():
+            relative = f"{spec}/{bench}/{run_folder(where)}/{log}"
+            printed = read_figures(inputs, relative, run)
+            if printed is None:
+                continue
+            if figure not in printed:
+                inputs.refuse(relative, f"prints no {figure} for the row {row['name']}")
+            elif not any(close(printed[figure], value) for value in numbers):
+                inputs.refuse(f"{spec}/values.csv", f"row {row['name']} at {where} differs from {figure} = "
+                              f"{printed[figure]:g} in {relative}, so the two come from different runs")
+            else:
+                judged[row["name"]][where] = printed[figure]
+
+    # Read the verdict
+    verdict = None
+    report = f"build/signoff/{Path(CONFIG).stem}/report.json"
+    text = inputs.text(report, run)
+    if text is not None:
+        try:
+            verdict = json.loads(text)["verdict"]
+        except (ValueError, KeyError, TypeError):
+            inputs.refuse(report, "holds no verdict")
+
+    # Read the transistor two-tone
+    two_tone = two_tone_source = None
+    two_tone_config = load_config(inputs, TWO_TONE_CONFIG, "make two-tone")
+    if two_tone_config is not None:
+        bench = {bench["name"]: bench for bench in two_tone_config.get("bench", [])}.get(TWO_TONE_BENCH)
+        if bench is None:
+            inputs.refuse(TWO_TONE_CONFIG, f"has no bench {TWO_TONE_BENCH}")
+        else:
+            two_tone_source = source_of(two_tone_config, bench, inputs)
+    folder = f"build/signoff/{Path(TWO_TONE_CONFIG).stem}.sim.{TWO_TONE_BENCH}/spec/{TWO_TONE_BENCH}/tt"
+    two_tone = read_figures(inputs, f"{folder}/command.log", "make two-tone")
+    for figure in NEEDED[TWO_TONE_BENCH]:
+        if two_tone is not None and figure not in two_tone:
+            inputs.refuse(f"{folder}/command.log", f"prints no {figure} (make two-tone)")
+
+    # Check the pictures that are only embedded
+    for picture, command in SWEEP_PLOTS.items():
+        check_png(inputs, picture, command)
+    check_png(inputs, *LAYOUT_PICTURE)
+
+    # Group the corners by their coil parameters
+    try:
+        geometries = load(str(root / "coils/coils.toml"))
+    except GeometryError as error:
+        for message in error.messages:
+            inputs.refuse("coils/coils.toml", message)
+        geometries = []
+    groups = {}
+    for corner in config.get("corner", []):
+        params = corner.get("params", {})
+        if not {"tm2_rsheet", "sub_rho"} <= set(params) or "temp" not in corner:
+            inputs.refuse(CONFIG, f"corner {corner['name']} lacks tm2_rsheet, sub_rho or temp")
+            continue
+        key = (params["tm2_rsheet"], params["sub_rho"], corner["temp"])
+        groups.setdefault(key, []).append(corner["name"])
+
+    # Read the ports, pins, bond wires and supply ramp
+    ports = read_ports(inputs, "netlist/lna.spice", "lna")
+    core_ports = cells["lna_core"].get("ports", "").split() if "lna_core" in cells else []
+    pins, size = read_pins(inputs, "layout/lna_core.py", core_ports)
+    wires = read_wires(inputs, "benches/board.spice")
+    ramp = read_ramp(inputs, benches["supply"]["deck"]) if "deck" in benches.get("supply", {}) else None
+    for port in ports or []:
+        if port not in PORTS:
+            inputs.refuse("netlist/lna.spice", f"port {port} has no description in scripts/datasheet.py")
+    for pin in pins or []:
+        if pin_use(pin) is None:
+            inputs.refuse("layout/lna_core.py", f"pin {pin['pin']} has no description in scripts/datasheet.py")
+    if not any(row["figure"] == "supply.ibias_compliance_v" and "min" in row for row in rows):
+        inputs.refuse(CONFIG, "has no row with a lower bound on supply.ibias_compliance_v")
+    inputs.check()
+
+    return {
+        "config": config, "run": run, "corners": corners, "benches": benches, "rows": rows,
+        "sources": sources, "figures": figures, "curves": curves, "judged": judged, "verdict": verdict,
+        "transistor_sources": {MODEL_BENCH: source_of(config, benches[MODEL_BENCH], inputs, transistors=True)},
+        "two_tone": two_tone, "two_tone_source": two_tone_source, "geometries": geometries,
+        "groups": [(", ".join(names), key) for key, names in groups.items()], "ports": ports, "pins": pins,
+        "size": size, "wires": wires, "ramp": ramp,
+    }
+
+
+def row_corners(judged, corners):
+    """Values of a row by corner; samples and conditions fold into their corner."""
+    by_corner = {}
+    for where, value in judged.items():
+        by_corner.setdefault(where.split()[0], {})[where] = value
+    return {corner: by_corner[corner] for corner in corners if corner in by_corner}
+
+
+def render(data):
+    config, run, corners = data["config"], data["run"], data["corners"]
+    rows, judged, sources, figures = data["rows"], data["judged"], data["sources"], data["figures"]
+    units = {row["figure"]: row.get("unit", "") for row in rows}
+    corner_conditions = {corner["name"]: corner for corner in config["corner"]}
+
+    # Ports and pins
+    port_table = table(["Port", "Use"], [[port, PORTS[port]] for port in data["ports"]])
+    pin_table = table(["Pin", "Edge", "Position (um)", "Width (um)", "Layer", "Use"],
+                      [[pin["pin"], pin["edge"], f"{pin['centre']:.1f}", f"{pin['width']:.1f}", pin["metal"],
+                        pin_use(pin)] for pin in data["pins"]])
+    core_size = f"{data['size'][0]:g} by {data['size'][1]:g} um"
+
+    # Bias
+    supply = figures["supply"]
+    compliance_row = next(row for row in rows if row["figure"] == "supply.ibias_compliance_v")
+    compliance = {corner: supply[corner]["ibias_compliance_v"] for corner in corners}
+    compliance_corner, compliance_worst = worst(compliance, lower_is_worse=True)
+    bias_rows = []
+    for corner in corners:
+        condition = corner_conditions[corner]
+        bias_rows.append([corner, f"{condition['vdd']:g}", f"{condition['temp']:g}",
+                          number(supply[corner]["idd_ma"]), number(supply[corner]["i_follower_ma"]),
+                          number(supply[corner]["ibias_compliance_v"])])
+    bias_table = table(["Corner", "VDD (V)", "Temperature (C)", "Supply current (mA)", "VDDO alone (mA)",
+                        "VDD - V(IBIAS) (V)"], bias_rows)
+    bias_table += f"\n\nThe table comes from the supply bench ({sources['supply']}, `{run}`)."
+    ramp, window_start, window_stop = data["ramp"]
+
+    # Range and wires
+    vdds = [corner_conditions[corner]["vdd"] for corner in corners]
+    temps = [corner_conditions[corner]["temp"] for corner in corners]
+    wire_table = table(["Pin", "Bond wire inductance, at most", "Series resistance, at most"],
+                       [[pin, f"{inductance * 1e9:g} nH", f"{resistance:g} ohm"]
+                        for pin, inductance, resistance in data["wires"]])
+    single = [row for row in rows if row.get("at", {}).get("vss_inductance")]
+    single_wire = " ".join(
+        f"The row {row['name']} also judges the amplifier with one {row['at']['vss_inductance'] * 1e9:g} nH, "
+        f"{row['at'].get('vss_resistance', 0):g} ohm wire on VSS, on top of the carried pad and lead "
+        f"({row['figure']} {limit_text(row)})." for row in single)
+
+    # Corners
+    corner_rows = []
+    for corner in corners:
+        condition = corner_conditions[corner]
+        params = condition.get("params", {})
+        corner_rows.append([corner, condition["process"], f"{condition['vdd']:g}", f"{condition['temp']:g}",
+                            condition.get("res", "typical"), condition.get("cap", "typical"),
+                            f"{params.get('tm2_rsheet', ''):g}", f"{params.get('sub_rho', ''):g}"])
+    corner_table = table(["Corner", "Transistors", "VDD (V)", "Temperature (C)", "Resistors", "Capacitors",
+                          "TopMetal2 sheet (ohm/sq)", "Substrate (ohm m)"], corner_rows)
+
+    # Rows
+    row_lines = []
+    for row in rows:
+        bench = row["figure"].split(".")[0]
+        by_corner = row_corners(judged[row["name"]], corners)
+        cells = []
+        for corner in corners:
+            found = by_corner.get(corner)
+            if not found:
+                cells.append("")
+            elif len(found) == 1:
+                cells.append(number(next(iter(found.values()))))
+            else:
+                cells.append(f"{number(min(found.values()))} to {number(max(found.values()))}")
+        flat = judged[row["name"]]
+        if "min" in row and "max" in row:
+            middle = (row["min"] + row["max"]) / 2
+            where, _ = worst({key: abs(value - middle) for key, value in flat.items()}, lower_is_worse=False)
+        else:
+            where, _ = worst(flat, lower_is_worse="min" in row)
+        applies = []
+        if row.get("at"):
+            applies.append(", ".join(f"{key}={value:g}" for key, value in row["at"].items()))
+        if row.get("samples"):
+            applies.append(f"{row['samples']} samples")
+        about = row.get("about", row["name"]) + (f" ({'; '.join(applies)})" if applies else "")
+        place = " ".join(word for word in where.split() if "=" not in word)
+        source = figure_source(row["figure"].split(".", 1)[1], sources[bench], data["transistor_sources"].get(bench))
+        row_lines.append([about, limit_text(row), *cells, f"{number(flat[where])} at {place}", source,
+                          f"`{run}`"])
+    row_table = table(["Row", "Limit", *corners, "Worst", "Source", "Run"], row_lines)
+
+    # Figures of each bench
+    parts = []
+    for bench in data["benches"]:
+        names = list(figures[bench][corners[0]])
+        described = DESCRIPTIONS.get(bench, {})
+        lines = []
+        for name in names:
+            unit = unit_of(f"{bench}.{name}", units) or unit_of(name, {})
+            lines.append([f"{described.get(name, name)} (`{name}`)", unit,
+                          *(number(figures[bench][corner][name]) for corner in corners),
+                          figure_source(name, sources[bench], data["transistor_sources"].get(bench)),
+                          f"`{run}`"])
+        parts.append(f"### Bench {bench}\n\n" + table(["Figure", "Unit", *corners, "Source", "Run"], lines))
+    figure_tables = "\n\n".join(parts)
+
+    two_tone = data["two_tone"]
+    described = DESCRIPTIONS[TWO_TONE_BENCH]
+    levels = ", ".join(f"{level:g}" for level in LEVELS_DBM)
+    two_tone_table = (
+        f"A two-tone transient of the whole amplifier at tt, apart from the model, gives the figures below: tones at "
+        f"{TONES_HZ[0] / 1e9:g} and {TONES_HZ[1] / 1e9:g} GHz from a 50 ohm source, at {levels} dBm per tone. "
+        f"IIP3 is taken from {WEAK_LEVELS_DBM[0]:g} and {WEAK_LEVELS_DBM[1]:g} dBm, whose intercepts must agree "
+        f"within {INTERCEPT_AGREEMENT_DB:g} dB, from the mean of the two fundamentals and the larger IM3 product. The compression point is "
+        "the power per tone at which the gain of either tone, interpolated between levels, has first fallen 1 dB below "
+        "its gain at the lowest level. The model's figures at the same "
+        "corner stand beside them.\n\n" + table(
+        ["Figure", "Unit", "tt", "Source", "Run"],
+        [[f"{described.get(name, name)} (`{name}`)", unit_of(name, {}), number(value),
+          figure_source(name, "model" if name.startswith("model_") else data["two_tone_source"],
+                        data["two_tone_source"]),
+          "`make two-tone`"] for name, value in two_tone.items()]))
+
+    fields = {
+        "command": COMMAND, "run": run, "verdict_text": verdict_text(data["verdict"], run), "core_size": core_size,
+        "port_table": port_table, "pin_table": pin_table,
+        "compliance_limit": f"{compliance_row['min']:g}", "compliance_worst": number(compliance_worst),
+        "compliance_corner": compliance_corner, "bias_table": bias_table,
+        "ramp": spice_time(ramp), "window_start": spice_time(window_start), "window_stop": spice_time(window_stop),
+        "vdd_range": f"{min(vdds):g} to {max(vdds):g}", "temp_range": f"{min(temps):g} to {max(temps):g}",
+        "wire_table": wire_table, "single_wire": single_wire, "corner_table": corner_table,
+        "configs": " and ".join(config["_files"]), "row_table": row_table, "figure_tables": figure_tables,
+        "two_tone_table": two_tone_table, "sparam_source": sources["sparam"], "noise_source": sources["noise"],
+    }
+    return string.Template(TEMPLATE).substitute(fields)
+
+
+def figure_source(name, source, transistor_source):
+    """A figure's source: the model's comparisons name both sides, and the
+    model bench's transistor figures name its transistor runs."""
+    if transistor_source is None:
+        return source
+    if name.endswith("_error_db"):
+        return f"model against {transistor_source}"
+    if name.startswith("transistor_"):
+        return transistor_source
+    return source
+
+
+def verdict_text(verdict, run):
+    if verdict == "PASS":
+        return f"`{run}` ends with SIGNOFF PASS, so the IP is signed off."
+    return (f"`{run}` ends with SIGNOFF {verdict}, so the IP is not signed off. The open items are listed in "
+            "signoff/pending.")
+
+
+def spice_time(text):
+    seconds = spice_value(text)
+    for scale, unit in ((1e-3, "ms"), (1e-6, "us"), (1e-9, "ns")):
+        if seconds >= scale:
+            return f"{seconds / scale:g} {unit}"
+    return f"{seconds:g} s"
+
+
+def plots(data):
+    corners, run = data["corners"], data["run"]
+    sparam = data["curves"]["sparam"]
+    nf_row = next((row for row in data["rows"] if row["figure"] == "noise.nf_max_db"), {})
+    coils = [Coil(geometry) for geometry in data["geometries"]]
+    return {
+        "datasheet_s21.png": plot_sparameter(sparam, corners, "s21db", "S21", run),
+        "datasheet_s11.png": plot_sparameter(sparam, corners, "s11db", "S11", run),
+        "datasheet_s22.png": plot_sparameter(sparam, corners, "s22db", "S22", run),
+        "datasheet_nf.png": plot_noise(data["curves"]["noise"], corners, nf_row.get("max"), run),
+        "datasheet_stability.png": plot_stability(sparam, corners, run),
+        "datasheet_coils.png": plot_coils(coils, data["groups"]),
+    }
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Write doc/datasheet.md and its plots from the sign-off results")
+    parser.add_argument("--root", type=Path, default=ROOT, help="project folder to read (default: this checkout)")
+    arguments = parser.parse_args(argv)
+    root = arguments.root.resolve()
+
+    print(f"datasheet: reading the results under {root}")
+    try:
+        data = gather(root)
+    except Refused as refusal:
+        for line in str(refusal).splitlines():
+            print(f"refused: {line}", file=sys.stderr)
+        print("refused: no datasheet written", file=sys.stderr)
+        return 1
+
+    print("datasheet: drawing the plots")
+    text = render(data)
+    pictures = plots(data)
+
+    # Write only once everything has been read and drawn
+    folder = root / "doc"
+    for name, content in pictures.items():
+        (folder / name).write_bytes(content)
+        print(f"wrote doc/{name}")
+    (folder / "datasheet.md").write_text(text)
+    print("wrote doc/datasheet.md")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,268 @@
+"""Datasheet generator tests"""
+
+import json
+import os
+import re
+import shutil
+import sys
+import time
+import tomllib
+from pathlib import Path
+
+import matplotlib
+import numpy as np
+import pytest
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "scripts"))
+
+import datasheet  # noqa: E402
+
+SPEC = "build/signoff/lna/spec"
+TWO_TONE_LOG = "build/signoff/two_tone.sim.two_tone/spec/two_tone/tt/command.log"
+COPIED = ["signoff/lna.toml", "signoff/lna.limits.toml", "benches", "netlist", "layout/lna_core.py",
+          "coils/coils.toml", "doc/lna_core_layout.png"]
+
+FIGURES = {
+    "sparam": {"s21_db": 14.5, "s11_max_db": -13.8, "s21_min_band_db": 14.4, "s11_min_freq_ghz": 2.43,
+               "s21_peak_freq_ghz": 2.425, "k_min": 2.38, "mu_min": 1.017, "s22_db": -4.37},
+    "noise": {"nf_max_db": 2.55, "nf_center_db": 2.51},
+    "supply": {"idd_ma": 11.89, "i_m1_ma": 5.1, "i_follower_ma": 6.2, "i_vss_ma": 7.0, "m1_margin_v": 0.4,
+               "m2_margin_v": 0.39, "m6_margin_v": 0.35, "ibias_compliance_v": 0.52},
+    "model": {"s21_db": 14.6, "s21_error_db": 0.1, "nf_db": 2.4, "iip3_dbm": -5.0, "iip3_input_dbm": 2.0,
+              "iip3_follower_dbm": -3.0, "iip3_error_db": 0.4, "sfdr_db": 60.0, "transistor_s21_db": 14.5,
+              "transistor_iip3_dbm": -5.4, "transistor_iip3_spread_db": 0.05, "s11_max_db": -13.5},
+}
+
+MODEL_BENCH = """
+[[bench]]
+name = "model"
+command = "python3 -m lnamodel"
+cell = "lna_core"
+"""
+
+TWO_TONE_CONFIG = """kind = "analog"
+kit = "ihp-sg13g2"
+
+[[cell]]
+name = "lna_core"
+schematic = "netlist/lna_*.spice"
+
+[[corner]]
+name = "tt"
+process = "tt"
+vdd = 1.2
+temp = 27
+
+[[bench]]
+name = "two_tone"
+command = "python3 -m lnamodel.two_tone"
+cell = "lna_core"
+"""
+
+
+def write(path, text):
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(text)
+
+
+def picture(path):
+    path.parent.mkdir(parents=True, exist_ok=True)
+    plt.imsave(path, np.zeros((4, 4)))
+
+
+def log(figures, scale=1.0):
+    lines = ["Note: No compatibility mode selected!", "Doing analysis at TEMP = 27.000000 and TNOM = 27.000000"]
+    lines += [f"{name} = {value * scale:g}" for name, value in figures.items()]
+    return "\n".join(lines) + "\n"
+
+
+def curves(folder, bench):
+    if bench == "sparam":
+        frequency = np.geomspace(1e8, 1e10, 401)
+        columns = [frequency, -10 + 0 * frequency, 14 + 0 * frequency, -4 + 0 * frequency,
+                   2 + 1e9 / frequency, 1.02 + 0 * frequency]
+        name, header = "sparam_curves.dat", "frequency s11db s21db s22db k mu"
+    elif bench == "noise":
+        frequency = np.linspace(1e9, 4e9, 301)
+        columns = [frequency, 2 + ((frequency - 2.44e9) / 1e9) ** 2]
+        name, header = "noise_curve.dat", "frequency nf"
+    else:
+        return
+    np.savetxt(folder / name, np.column_stack(columns), header=header, comments=" ")
+
+
+def fake_project(root, model=True, two_tone=True, sweeps=True):
+    """A project tree with made-up results at every corner."""
+    for relative in COPIED:
+        source, target = ROOT / relative, root / relative
+        target.parent.mkdir(parents=True, exist_ok=True)
+        if source.is_dir():
+            shutil.copytree(source, target)
+        else:
+            shutil.copy(source, target)
+    # Take the model bench out of the copied configuration, and put it back if asked
+    config_path = root / "signoff/lna.toml"
+    text = re.sub(r'\[\[bench\]\]\nname = "model"\n(?:[^\[\n][^\n]*\n)*', "", config_path.read_text())
+    config_path.write_text(text + (MODEL_BENCH if model else ""))
+
+    config = datasheet.load_config(datasheet.Inputs(root), "signoff/lna.toml")
+    corners = [corner["name"] for corner in config["corner"]]
+    benches = [bench["name"] for bench in config["bench"]]
+
+    # Write the nominal run of every bench at every corner
+    values = ["row,where,value,unit,netlist"]
+    for bench in benches:
+        log_name = "command.log" if bench == "model" else "run.log"
+        for index, corner in enumerate(corners):
+            folder = root / SPEC / bench / corner
+            write(folder / log_name, log(FIGURES[bench], 1 + 0.01 * index))
+            curves(folder, bench)
+
+    # Write each row's runs and values
+    for row in config["spec"]:
+        bench, _, figure = row["figure"].partition(".")
+        if bench not in benches:
+            continue
+        places = row.get("corners", corners)
+        if row.get("samples"):
+            places = [f"tt sample {sample}" for sample in range(1, row["samples"] + 1)]
+        elif row.get("at"):
+            places = [corner + "".join(f" {key}={value:g}" for key, value in row["at"].items()) for corner in places]
+        for place in places:
+            folder = root / SPEC / bench / datasheet.run_folder(place)
+            log_name = "command.log" if bench == "model" else "run.log"
+            if not (folder / log_name).exists():
+                write(folder / log_name, log(FIGURES[bench], 0.99))
+            printed = datasheet.read_figures(datasheet.Inputs(root), folder.relative_to(root) / log_name, "")
+            values.append(f"{row['name']},{place},{printed[figure]:g},{row.get('unit', '')},schematic")
+    write(root / SPEC / "values.csv", "\n".join(values) + "\n")
+    write(root / "build/signoff/lna/report.json", json.dumps({"verdict": "OPEN"}))
+
+    # Write the runs that the model brings
+    if two_tone:
+        write(root / "benches/two_tone.toml", TWO_TONE_CONFIG)
+        write(root / TWO_TONE_LOG, "iip3_dbm = -5.3\np1db_in_dbm = -16.2\n")
+    if sweeps:
+        picture(root / "doc/sweeps_two_tone.png")
+        picture(root / "doc/sweeps_sfdr.png")
+    return corners
+
+
+def generate(root, capsys):
+    status = datasheet.main(["--root", str(root)])
+    captured = capsys.readouterr()
+    print(captured.out + captured.err)
+    return status, captured.err
+
+
+def written(root):
+    return sorted(path.name for path in (root / "doc").glob("datasheet*"))
+
+
+def test_writes_datasheet(tmp_path, capsys):
+    corners = fake_project(tmp_path)
+    status, _ = generate(tmp_path, capsys)
+    assert status == 0
+
+    text = (tmp_path / "doc/datasheet.md").read_text()
+    assert text.startswith("# mazecoil-lna datasheet\n\nThis file is generated by `make datasheet`")
+    assert "extracted core, coil models" in text
+    assert "| model |" in text and "`make two-tone`" in text
+    for corner in corners:
+        assert f"| {corner} |" in text
+    for pin in ("IN", "DEGEN", "IBIAS", "OUT", "TANK", "VDD", "VDDO", "VSS"):
+        assert f"| {pin} |" in text
+    assert "$" not in text.replace("$ROOT", "")
+
+    for name in ("s21", "s11", "s22", "nf", "stability", "coils"):
+        image = plt.imread(tmp_path / f"doc/datasheet_{name}.png")
+        assert image.shape[:2] == (420, 640)
+
+
+def test_refuses_without_model(tmp_path, capsys):
+    fake_project(tmp_path, model=False, two_tone=False, sweeps=False)
+    status, errors = generate(tmp_path, capsys)
+    assert status == 1
+    assert "has no bench model" in errors
+    assert "two_tone/tt/command.log: missing (make two-tone)" in errors
+    assert "doc/sweeps_sfdr.png: missing (make sweeps)" in errors
+    assert written(tmp_path) == []
+
+
+def test_refuses_missing_log(tmp_path, capsys):
+    fake_project(tmp_path)
+    (tmp_path / SPEC / "noise/ss_hot/run.log").unlink()
+    status, errors = generate(tmp_path, capsys)
+    assert status == 1
+    assert f"{SPEC}/noise/ss_hot/run.log: missing (signoff run signoff/lna.toml)" in errors
+    assert written(tmp_path) == []
+
+
+def test_refuses_missing_curve(tmp_path, capsys):
+    fake_project(tmp_path)
+    (tmp_path / SPEC / "sparam/ff_cold/sparam_curves.dat").unlink()
+    status, errors = generate(tmp_path, capsys)
+    assert status == 1
+    assert f"{SPEC}/sparam/ff_cold/sparam_curves.dat: missing" in errors
+    assert written(tmp_path) == []
+
+
+def test_refuses_values_from_another_run(tmp_path, capsys):
+    fake_project(tmp_path)
+    values = tmp_path / SPEC / "values.csv"
+    values.write_text(values.read_text().replace("nf,ss_hot,", "nf,ss_hot,9"))
+    status, errors = generate(tmp_path, capsys)
+    assert status == 1
+    assert "row nf at ss_hot differs" in errors
+
+
+def test_refuses_figure_left_out_at_one_corner(tmp_path, capsys):
+    fake_project(tmp_path)
+    path = tmp_path / SPEC / "model/tt/command.log"
+    path.write_text(path.read_text().replace("sfdr_db", "# sfdr_db"))
+    status, errors = generate(tmp_path, capsys)
+    assert status == 1
+    assert "prints sfdr_db, which another corner does not" in errors
+
+
+def test_refuses_two_tone_without_p1db(tmp_path, capsys):
+    fake_project(tmp_path)
+    (tmp_path / TWO_TONE_LOG).write_text("iip3_dbm = -5.3\n")
+    status, errors = generate(tmp_path, capsys)
+    assert status == 1
+    assert "prints no p1db_in_dbm (make two-tone)" in errors
+
+
+def test_refuses_stale_results(tmp_path, capsys):
+    fake_project(tmp_path)
+    later = time.time() + 10
+    os.utime(tmp_path / "netlist/lna_tank.spice", (later, later))
+    status, errors = generate(tmp_path, capsys)
+    assert status == 1
+    assert "older than netlist/lna_tank.spice" in errors
+
+
+@pytest.mark.parametrize("relative", ["doc/lna_core_layout.png", "layout/lna_core.py", "benches/board.spice"])
+def test_refuses_missing_input(tmp_path, capsys, relative):
+    fake_project(tmp_path)
+    (tmp_path / relative).unlink()
+    status, errors = generate(tmp_path, capsys)
+    assert status == 1
+    assert f"{relative}: missing" in errors
+    assert written(tmp_path) == []
+
+
+def test_pins_follow_the_layout():
+    inputs = datasheet.Inputs(ROOT)
+    cells = {cell["name"]: cell for cell in tomllib.loads((ROOT / "signoff/lna.toml").read_text())["cell"]}
+    pins, size = datasheet.read_pins(inputs, "layout/lna_core.py", cells["lna_core"]["ports"].split())
+    assert inputs.problems == []
+    assert size == (396.0, 146.0)
+    assert [(pin["edge"], pin["pin"]) for pin in pins] == [
+        ("left", "IN"), ("left", "VSS"), ("left", "DEGEN"),
+        ("bottom", "IBIAS"), ("bottom", "OUT"), ("bottom", "VSS"),
+        ("top", "TANK"), ("top", "VDD"), ("top", "VDDO")]

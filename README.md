@@ -51,7 +51,24 @@ Every figure in this table comes from `signoff run signoff/lna.toml`, which simu
 
 At tt the S11 minimum lies at 2.43 GHz and the S21 peak at 2.425 GHz, and S22 is -4.4 dB. Over ten mismatch samples of the bias at tt, S21 stays between 14.22 and 14.76 dB and the supply current between 11.34 and 12.52 mA. K with one VSS wire crosses 1 near 1.37 nH at ff_cold and above 1.5 nH at ss_fast_passives_cold, and the design notes give K against the wire's inductance. The crossings of the specification's ranges are in doc/crossings.md (`make crossings`).
 
-IIP3 and the model's agreement with the transistors come from the Python model, which is not built yet. Both rows are listed in `signoff/pending`, and the verdict is SIGNOFF OPEN.
+The datasheet (doc/datasheet.md) gives every figure at every corner with the run that made it, the curves, the pins and the bias.
+
+IIP3 comes from the Python model (`lnamodel`), which the command bench `model` of signoff/lna.toml runs at every corner on the same extracted core. The bench also runs the whole amplifier once in an AC analysis and twice in a two-tone transient (2.44 and 2.46 GHz, -35 and -30 dBm per tone), and the model is held to both.
+
+| Figure | Limit | tt | ss_hot | ss_cold | ff_cold | ss_fast_passives_cold |
+|---|---|---|---|---|---|---|
+| IIP3, model, stages cascaded at the source | at least -10 dBm | -4.52 dBm | -3.71 dBm | -6.85 dBm | -5.56 dBm | -8.30 dBm |
+| IIP3 of the input stage at the source, model | | +5.94 dBm | +3.36 dBm | +1.74 dBm | +5.50 dBm | +0.86 dBm |
+| IIP3 of the follower at the source, model | | -4.11 dBm | -2.76 dBm | -6.20 dBm | -5.20 dBm | -7.74 dBm |
+| IIP3, transistor two-tone | | -4.09 dBm | -3.35 dBm | -6.58 dBm | -5.28 dBm | -8.12 dBm |
+| Model IIP3 less the transistors' | within 3 dB | -0.43 dB | -0.36 dB | -0.27 dB | -0.27 dB | -0.19 dB |
+| Model S21 less the transistors' at 2.44 GHz | within 0.5 dB | 0.029 dB | 0.025 dB | 0.029 dB | 0.034 dB | 0.032 dB |
+| NF at worst in the band, model | | 2.57 dB | 3.78 dB | 2.25 dB | 1.65 dB | 1.70 dB |
+| SFDR in 20 MHz, model (stretch) | at least 58 dB | 62.6 dB | 62.3 dB | 61.3 dB | 62.5 dB | 60.7 dB |
+
+The follower sets the intercept at every corner. The model's noise breakdown at tt puts 23 % of the added noise in the follower's gate resistor R_g, 23 % in coil_lg and 19 % in M1. The planted fault rt_left_off (R_t left out of the tank) raises the gain by about 7 dB and takes IIP3 to between -10.6 and -18.1 dBm, so the iip3 row catches it at every corner.
+
+Outside CI, `make two-tone` runs the transistor two-tone at tt from -35 to -16 dBm per tone: IIP3 -4.09 dBm and input 1 dB compression -19.05 dBm per tone, against -4.52 dBm and -18.80 dBm from the model. `make sweeps` draws the model's two-tone sweep with these points and its SFDR against bandwidth (doc/sweeps_two_tone.png, doc/sweeps_sfdr.png); SFDR in 20 MHz is at least 60.7 dB, at ss_fast_passives_cold.
 
 ## Layout
 
@@ -86,13 +103,27 @@ Each coil is an octagonal spiral on TopMetal2. Its series branch is Rs0 + jwLs0 
 
 `python3 -m mazecoil straps coils/straps.toml` writes coils/vss_return.spice, the TopMetal2 pieces from the core's VSS landing to the bond wire. Each piece is a resistor with TopMetal2's sheet and temperature coefficient in series with the partial self inductance of a straight bar.
 
+## Model
+
+`lnamodel` is a small-signal and distortion model of the amplifier that sits beside the coil calculator and takes the coils' elements from it. At each corner it first runs block simulations on the extracted core: the operating point from a transient of the whole amplifier, a DC grid and an AC run of a replica of every transistor (its fingers as the extracted netlist holds them, biased at the operating point), .noise of each replica, and an AC run of every kit resistor and capacitor at its bias. From these it builds the circuit of the sparam bench node for node, with the board's wires, the pads, the coils, the VSS return and every extracted wiring capacitance, and solves it by modified nodal analysis.
+
+| Figure | How the model gets it |
+|---|---|
+| S21, S11 | S-parameters of the network between 50 ohm ports |
+| NF | every resistor's thermal noise at the corner's temperature and each replica's drain noise, against a 290 K source |
+| IIP3 of each stage | the drain current of each device is a Taylor series to third order in v_gs, v_ds and v_bs; its second-order currents at DC, 20 MHz and the second harmonics flow through the network and mix again with the fundamentals (nonlinear currents, one 50 ns period sampled 1024 times) |
+| IIP3 | the input stage (M1, M2) and the follower (M5, M6) cascaded at the source, 1/A^2 = 1/A_input^2 + 1/A_follower^2 |
+| SFDR | 2/3 (IIP3 - (-174 dBm/Hz + NF + 10 log10 B)) with B = 20 MHz |
+
+The model leaves out the devices' nonlinear capacitances, induced gate noise and the correlation between noise sources. A failed block simulation or an unreadable output stops the bench with the block named.
+
 ## Sign-off
 
-The project needs `signoff`, the sign-off command installed on the machine (`signoff help`). It runs the benches at every corner and over mismatch, holds each figure to the specification's locked limits, and plants the faults listed in the configurations. Only a last line of SIGNOFF PASS is signed off. While `signoff/pending` lists open items, the verdict of signoff/lna.toml is SIGNOFF OPEN.
+The project needs `signoff`, the sign-off command installed on the machine (`signoff help`). It runs the benches at every corner and over mismatch, holds each figure to the specification's locked limits, and plants the faults listed in the configurations. Only a last line of SIGNOFF PASS is signed off. Both configurations end SIGNOFF PASS. `signoff/pending` still lists the patterned ground shield under coil_lg, a part of the plan that is not built yet. Its row has a key of the project's own, so it does not bear on signoff's verdict.
 
 | Configuration | What it judges |
 |---|---|
-| signoff/lna.toml | every locked row and the project's own rows on the extracted core with the coil models, at tt, ss_hot, ss_cold, ff_cold and ss_fast_passives_cold; the planted fault cex_left_off |
+| signoff/lna.toml | every locked row and the project's own rows on the extracted core with the coil models, at tt, ss_hot, ss_cold, ff_cold and ss_fast_passives_cold, the model's rows among them; the planted faults cex_left_off (C_ex left out, caught by s11) and rt_left_off (R_t left out, caught by iip3) |
 | signoff/lna_core.toml | the drawn core on its own: the kit's KLayout DRC, Magic and netgen LVS, C-only extraction, its supply current at tt, ss_hot and ff_cold, and the planted layout fault m2_gates_unjoined |
 
 Every run of a bench simulates the core as Magic extracts it (lna_core) with the three coils and the VSS return (vss_return) as the calculator's subcircuits. These have no layout, so they stay models, and signoff counts them as schematics. `make` therefore closes each bench with a line such as
@@ -137,7 +168,10 @@ On a fresh clone on an 8-core machine, with an empty HOME, the two commands took
 | `make klayout-lvs` | runs the kit's own KLayout LVS (run_lvs.py, deep mode) on the drawn core |
 | `make picture` | writes doc/lna_core_layout.png from the drawn core |
 | `make crossings` | runs every bench once at each corner crossing (doc/crossings.md), outside CI |
-| `make test` | runs the calculator's and the layout measures' tests, the layout measures, the kit's LVS, prints `signoff/pending`, then `signoff run` on each configuration in signoff/, and ends with both configurations' results tables |
+| `make two-tone` | runs the transistor two-tone of the whole amplifier at tt from -35 to -16 dBm per tone and prints its IIP3 and 1 dB compression beside the model's, outside CI |
+| `make sweeps` | writes the model's two-tone sweep at tt and its SFDR against bandwidth at every corner (doc/sweeps_two_tone.png, doc/sweeps_sfdr.png), from the model runs of `signoff run signoff/lna.toml` and the points of `make two-tone` |
+| `make datasheet` | writes doc/datasheet.md and its plots from the results already in build/ |
+| `make test` | runs the tests of the calculator, the model, the two-tone, the datasheet's generator and the layout measures, the layout measures, the kit's LVS, prints `signoff/pending`, then `signoff run` on each configuration in signoff/, and ends with both configurations' results tables |
 
 `make gmid` writes the gm/ID table of sg13_lv_nmos (netlist/gmid_sg13_lv_nmos_tt.txt) that the device comments cite. CI (`.ci/run`) installs what it uses and calls `make test`.
 
@@ -149,7 +183,9 @@ On a fresh clone on an 8-core machine, with an empty HOME, the two commands took
 | layout/ | the core's layout script, its picture script, the rule measure, and the path measure with its path file |
 | coils/ | coil and strap geometries and the generated subcircuits |
 | mazecoil/ | the coil and strap calculator |
-| benches/ | ngspice decks: sparam, noise, supply, the core on its own, and the board they share; the crossings' corners |
+| lnamodel/ | the amplifier's model, its block simulations, and the transistor two-tone |
+| benches/ | ngspice decks: sparam, noise, supply, the core on its own, and the board they share; the crossings' corners and the two-tone's configuration |
 | signoff/ | the locked limits, the two configurations and the pending list |
-| tests/ | calculator, rule-measure and path-measure tests, refusal cases and planted faults |
-| doc/ | design review table, design notes, the crossings and the layout picture |
+| scripts/ | the gm/ID table and the datasheet's generator |
+| tests/ | calculator, model, two-tone, datasheet, rule-measure and path-measure tests, refusal cases and planted faults |
+| doc/ | the datasheet and its plots, design review table, design notes, the crossings, the sweeps and the layout picture |

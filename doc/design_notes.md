@@ -114,6 +114,20 @@ The change costs noise and output match. With R_t at 135 ohm instead of 240 ohm,
 - The TopVia1 row that takes SOURCE from Metal5 to C_out's top plate was 1.25 um tall, under the 1.26 um that two enclosures and a cut need (TV1.d). It is 1.3 um.
 - The DEGEN bus on TopMetal1 ended 1.58 um from C_ex's top plate (TM1.b, 1.64 um). It ends 0.2 um sooner.
 
+## Building the model
+
+The model's first full run agreed with the transistors at every corner, so no figure of it had to be mended. Its S21 stands 0.025 to 0.034 dB above the AC run of the extracted amplifier, its NF within 0.03 dB of the noise bench, and its IIP3 0.19 to 0.43 dB below the transistor two-tone (`signoff run signoff/lna.toml`). These failures were met while it was built:
+
+- The replica noise run read nothing. ngspice's .noise needs an AC value on its input source, which the offset source lacked, and the one-point sweep leaves a scalar that cannot be indexed. The offset source is now given an AC value for that run, and the density is read as a whole vector.
+- The third-order products failed for a device with no second-order term, because the empty sum was a number, not a sampled signal. The closed-form test of a pure cubic found it, and the sum now starts from a zero signal.
+- The first closed-form test of S21 expected half the answer. The open gate of a transconductor takes the source's whole EMF, not half of it, so the test was wrong and the model right.
+
+The model's noise breakdown shows where the noise goes at tt (model bench, 2.44 GHz): R_g 23 %, coil_lg 23 %, M1 19 %, R_t 9 %, M5 and M6 7 % each. R_g's 120 ohm sits in series with the follower's gate, after the tank, and its share grows as the tank's gain falls. It was chosen for K (Re Z_in of the follower above 80 ohm to 10 GHz) and is left as it is, since NF holds its row with 0.75 dB to spare at ss_hot.
+
+`make two-tone` runs the transistor two-tone at tt from -35 to -16 dBm per tone. It gives IIP3 -4.09 dBm and a 1 dB compression point of -19.05 dBm per tone, against -4.52 dBm and -18.80 dBm from the model at the same corner. Every level ran, and the intercepts from -35 and -30 dBm agree within 0.02 dB. From -20 dBm up the transistors' IM3 products stand 2 to 3 dB above the model's third-order line (doc/sweeps_two_tone.png, `make sweeps`), where higher orders take over as the follower compresses. `make sweeps` first failed because it read column names that the two-tone's table does not have; it now reads the table's own columns and refuses one that is missing.
+
+The cascade rule adds the two stages' intercepts in power, as if their IM3 products were in phase. Solving both stages' nonlinear currents together gives -4.57 dBm at tt against -4.52 dBm from the cascade, so the phases are close and the rule costs little.
+
 ## Thin margins to watch
 
 Figures are from `signoff run signoff/lna.toml` on the extracted core unless named otherwise.
@@ -121,6 +135,7 @@ Figures are from `signoff run signoff/lna.toml` on the extracted core unless nam
 - VDD - V(IBIAS) is 0.32 V at ss_cold and ss_fast_passives_cold against the 0.3 V bound, set by M_b's V_GS at the mirror's current density.
 - S21 is 12.00 dB at ss_hot against the 11 dB limit, and NF 3.75 dB there against 4.5 dB.
 - K with one 1.1 nH VSS wire is 1.11 at ff_cold, and it crosses 1 near 1.37 nH there (see the note on the follower's supply).
-- On the schematic before drawing, M6 carried 5.5 mA at ss_cold and 7.3 mA at ff_cold instead of 6.5 mA, because its V_DS differs from the VB6 diode's. In the buffer's block fixture the follower's OIP3 into 50 ohm was +10.2 dBm at ss_cold (two-tone transient), short of the +12 dBm that the linearity budget gives it. The IIP3 row will judge the whole amplifier once the model exists.
-- Over ten mismatch samples at tt the supply current spreads from 11.49 to 12.67 mA. The extracted netlist draws each finger's mismatch on its own, so this spread is narrower than the schematic's, where each half of a device had one draw.
+- On the schematic before drawing, M6 carried 5.5 mA at ss_cold and 7.3 mA at ff_cold instead of 6.5 mA, because its V_DS differs from the VB6 diode's. In the buffer's block fixture the follower's OIP3 into 50 ohm was +10.2 dBm at ss_cold (two-tone transient), short of the +12 dBm that the linearity budget gives it.
+- IIP3 is -8.30 dBm at ss_fast_passives_cold against the -10 dBm limit (model; -8.12 dBm from the transistor two-tone), where the gain is 15.6 dB and the follower's intercept at the source is -7.74 dBm.
+- Over ten mismatch samples at tt the supply current spreads from 11.34 to 12.52 mA. The extracted netlist draws each finger's mismatch on its own, so this spread is narrower than the schematic's, where each half of a device had one draw.
 - The rppd model prints "voltage is greater than specified by vmax" at the operating point of the resistors with their body at VSS and both ends near VDD. Every run converges.
