@@ -81,7 +81,8 @@ def print_devices(amplifier):
 def print_noise(amplifier):
     shares = amplifier.noise_contributions()
     added = sum(shares.values())
-    print(f"noise at 2.44 GHz, noise factor {1 + added:.3f} ({10 * math.log10(1 + added):.2f} dB), and each source's part of F - 1")
+    print(f"noise at 2.44 GHz, noise factor {1 + added:.3f} ({10 * math.log10(1 + added):.2f} dB), "
+          "and each source's part of F - 1")
     for label, share in sorted(shares.items(), key=lambda item: -item[1]):
         if share >= 0.005 * added:
             print(f"  {label:<40}{share:>8.4f}{100 * share / added:>7.1f} %")

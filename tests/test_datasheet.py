@@ -193,21 +193,16 @@ def test_refuses_without_model(tmp_path, capsys):
     assert written(tmp_path) == []
 
 
-def test_refuses_missing_log(tmp_path, capsys):
+@pytest.mark.parametrize("relative, message", [
+    ("noise/ss_hot/run.log", "noise/ss_hot/run.log: missing (signoff run signoff/lna.toml)"),
+    ("sparam/ff_cold/sparam_curves.dat", "sparam/ff_cold/sparam_curves.dat: missing"),
+], ids=["log", "curve"])
+def test_refuses_a_missing_run_file(tmp_path, capsys, relative, message):
     fake_project(tmp_path)
-    (tmp_path / SPEC / "noise/ss_hot/run.log").unlink()
+    (tmp_path / SPEC / relative).unlink()
     status, errors = generate(tmp_path, capsys)
     assert status == 1
-    assert f"{SPEC}/noise/ss_hot/run.log: missing (signoff run signoff/lna.toml)" in errors
-    assert written(tmp_path) == []
-
-
-def test_refuses_missing_curve(tmp_path, capsys):
-    fake_project(tmp_path)
-    (tmp_path / SPEC / "sparam/ff_cold/sparam_curves.dat").unlink()
-    status, errors = generate(tmp_path, capsys)
-    assert status == 1
-    assert f"{SPEC}/sparam/ff_cold/sparam_curves.dat: missing" in errors
+    assert f"{SPEC}/{message}" in errors
     assert written(tmp_path) == []
 
 

@@ -154,29 +154,17 @@ def test_failed_block_names_itself(tmp_path):
     assert "replicas" in str(error.value)
 
 
-def test_garbled_block_output_names_itself(tmp_path, monkeypatch):
-    print("test: an operating point whose log is garbled fails and names its block")
+@pytest.mark.parametrize("log_text", ["node0 = 1.2\nnode1 = nan-ish\n", "node0 = 1.2\n"],
+                         ids=["garbled", "short"])
+def test_unreadable_block_output_names_itself(tmp_path, monkeypatch, log_text):
+    print("test: an operating point whose log is garbled or lacks a node fails and names its block")
 
-    def garbled(block, folder, deck):
+    def unreadable(block, folder, deck):
         log = tmp_path / "deck.log"
-        log.write_text("node0 = 1.2\nnode1 = nan-ish\n")
+        log.write_text(log_text)
         return log
 
-    monkeypatch.setattr(spice, "run", garbled)
-    with pytest.raises(spice.BlockError) as error:
-        blocks.operating_point(tmp_path, "header", "netlist", tmp_path, {"a", "b"})
-    assert "operating point" in str(error.value)
-
-
-def test_missing_figure_names_its_block(tmp_path, monkeypatch):
-    print("test: an operating point whose log lacks a node fails and names its block")
-
-    def short(block, folder, deck):
-        log = tmp_path / "deck.log"
-        log.write_text("node0 = 1.2\n")
-        return log
-
-    monkeypatch.setattr(spice, "run", short)
+    monkeypatch.setattr(spice, "run", unreadable)
     with pytest.raises(spice.BlockError) as error:
         blocks.operating_point(tmp_path, "header", "netlist", tmp_path, {"a", "b"})
     assert "operating point" in str(error.value)
