@@ -144,19 +144,14 @@ You need the following on the machine:
 | KLayout (`klayout`), on PATH | drawing the core, the kit's DRC and LVS |
 | Magic (`magic`) and netgen (`netgen`), on PATH | extraction and LVS in the sign-off |
 | `signoff`, on PATH | the sign-off command |
-| Python 3.11 or later (`python3`) | the calculator, which reads coils/coils.toml with tomllib, the rule measure and the tests |
+| Python 3.11 or later (`python3`) | the calculator, which reads coils/coils.toml with tomllib, the model, the rule measure, the datasheet's generator and the tests |
 | PDK_ROOT | the folder that holds ihp-sg13g2 |
 
 From a fresh clone, `make` runs the main job and `make test` runs the checks, and both work with an empty HOME. Before anything else, make checks the tools, the Python version and PDK_ROOT, and it stops with a line that names what is missing (for example `setup: not found on PATH: ngspice` or `setup: PDK_ROOT=/nonexistent does not hold ihp-sg13g2`). It then installs the Python packages of requirements.txt with `python3 -m pip install -r requirements.txt` and leaves build/requirements.stamp, so they are installed again only when requirements.txt changes or after `make clean`.
 
 `make test` prints one line as each long stage starts (`test: pytest`, `test: rules`, `test: klayout-lvs`, `test: signoff run signoff/lna.toml` and `test: signoff run signoff/lna_core.toml`). It ends with the results table of each configuration (build/signoff/lna/spec/table.md and build/signoff/lna_core/spec/table.md), which gives the worst value of every row and the corner where it occurs. A missing table fails the run.
 
-On a fresh clone on an 8-core machine, with an empty HOME, the two commands took the times below. `make test` ran through `.ci/run` (which first installs make, patch and rsync with apt-get) after `make` in the same clone, so it found the Python packages, the coils and the drawn core in place.
-
-| Command | Time |
-|---|---|
-| `make` | 30 s |
-| `bash .ci/run` (`make test`) | 2 min 21 s |
+On a fresh clone on an 8-core machine, with an empty HOME and no earlier `make`, `bash .ci/run` (which first installs make, patch and rsync with apt-get, then runs `make test`) took 12 min 23 s. Of that, `signoff run signoff/lna.toml` took about 10 minutes: its rows 255 s, and its two planted faults 347 s, since each fault reruns its row at every corner and rt_left_off's row is the model bench. `make` alone on another fresh clone, with the Python packages to install, took 47 s.
 
 ## Commands
 
