@@ -5,7 +5,7 @@ from dataclasses import dataclass
 import numpy as np
 
 from lnamodel import blocks, circuit, nodal
-from mazecoil import process, strap
+from mazecoil import process, spiral, strap
 from mazecoil.coilfile import load as load_coils
 from mazecoil.spiral import Coil
 
@@ -85,37 +85,36 @@ def nets(element):
     return "/".join(node.rsplit(".", 1)[-1] for node in element.nodes[:2])
 
 
+def add_element(network, kind, first, second, value, corner, label):
+    """One R, L or C of a coil or strap subcircuit, by its SPICE letter."""
+    if kind == "r":
+        network.resistor(first, second, value, corner.kelvin, label)
+    elif kind == "l":
+        network.inductor(first, second, value)
+    else:
+        network.capacitor(first, second, value)
+
+
 def add_coil(network, element, coil, corner):
-    """The calculator's pi model, as the coil's subcircuit holds it."""
-    values = coil.elements(corner.tm2_rsheet, corner.sub_rho, corner.kelvin - KELVIN)
-    p1, p2, sub = element.nodes
-    node = lambda name: f"{element.name}.{name}"
-    temperature = corner.kelvin
-    label = element.kind
-    network.resistor(p1, node("l1"), values["rlead"] / 2, temperature, label)
-    network.inductor(node("l1"), node("a"), values["llead"] / 2)
-    network.resistor(node("a"), node("s1"), values["rs0"], temperature, label)
-    network.inductor(node("s1"), node("s2"), values["ls0"])
-    network.resistor(node("s2"), node("b"), values["rs1"], temperature, label)
-    network.inductor(node("s2"), node("b"), values["ls1"])
-    for end, shunt in (("a", "x1"), ("b", "x2")):
-        network.capacitor(node(end), node(shunt), values["cox"])
-        network.resistor(node(shunt), sub, values["rsi"], temperature, label)
-        network.capacitor(node(shunt), sub, values["csi"])
-    network.inductor(node("b"), node("l2"), values["llead"] / 2)
-    network.resistor(node("l2"), p2, values["rlead"] / 2, temperature, label)
+    """The calculator's equivalent circuit of the coil at the corner, as its subcircuit holds it."""
+    values = coil.elements(corner.tm2_rsheet, corner.sub_rho, corner.temperature)
+    ports = dict(zip(("P1", "P2", "SUB"), element.nodes))
+    node = lambda name: ports.get(name, f"{element.name}.{name}")
+    for _, branches in spiral.CIRCUIT:
+        for name, first, second, key, share in branches:
+            add_element(network, name[0].lower(), node(first), node(second), values[key] * share, corner,
+                        element.kind)
 
 
 def add_strap(network, element, pieces, corner):
     """TopMetal2 bars in series, each its resistance and partial self inductance."""
     heat = 1 + process.TM2_TC1 * (corner.temperature - process.TNOM)
-    node = element.nodes[0]
-    for index, (piece, length, width) in enumerate(pieces):
-        middle = f"{element.name}.n{index}"
-        end = element.nodes[1] if index == len(pieces) - 1 else f"{element.name}.m{index}"
-        network.resistor(node, middle, corner.tm2_rsheet * length / width * heat, corner.kelvin, element.kind)
-        network.inductor(middle, end, strap.inductance(length, width))
-        node = end
+    ports = dict(zip(("P1", "P2"), element.nodes))
+    node = lambda name: ports.get(name, f"{element.name}.{name}")
+    for _, _, _, (_, first, middle, squares), (_, _, end, inductance) in strap.elements(pieces):
+        add_element(network, "r", node(first), node(middle), corner.tm2_rsheet * squares * heat, corner,
+                    element.kind)
+        add_element(network, "l", node(middle), node(end), inductance, corner, element.kind)
 
 
 def build(elements, transistors, passives, corner, root):

@@ -3,6 +3,7 @@
 import os
 
 from mazecoil import process
+from mazecoil.spiral import CIRCUIT, METAL_VALUES, SUBSTRATE_VALUES
 
 
 def _value(number):
@@ -13,10 +14,10 @@ def subcircuit(coil, command):
     """Text of the ngspice subcircuit for one coil."""
     geometry = coil.geometry
     name = geometry.name
-    values = coil.elements()
+    # At the nominal temperature and unit sheet resistance and resistivity, the
+    # metal and substrate values are the coefficients of their parameters
+    unit = coil.elements(tm2_rsheet=1.0, sub_rho=1.0)
     tc1 = f"tc1={process.TM2_TC1:g}"
-    half_lead = coil.lead_squares / 2
-    lead_inductance = coil.lead_inductance / 2
     cap_note = " (capped)" if coil.depth_capped else ""
 
     lines = [
@@ -31,28 +32,19 @@ def subcircuit(coil, command):
         f"from the {process.SUBSTRATE_THICKNESS_SOURCE}",
         "* needs the global parameters tm2_rsheet (ohm/sq) and sub_rho (ohm m)",
         f".subckt {name} P1 P2 SUB",
-        "* lead at P1",
-        f"RL1 P1 l1 r={{tm2_rsheet*{_value(half_lead)}}} {tc1}",
-        f"LL1 l1 a {_value(lead_inductance)}",
-        "* spiral series branch",
-        f"RS0 a s1 r={{tm2_rsheet*{_value(coil.squares)}}} {tc1}",
-        f"LS0 s1 s2 {_value(values['ls0'])}",
-        f"RS1 s2 b r={{tm2_rsheet*{_value(coil.rs1_ratio * coil.squares)}}} {tc1}",
-        f"LS1 s2 b {_value(values['ls1'])}",
     ]
-    for port, node in (("1", "a"), ("2", "b")):
-        lines += [
-            f"* oxide and substrate at {node}",
-            f"COX{port} {node} x{port} {_value(values['cox'])}",
-            f"RSI{port} x{port} SUB r={{sub_rho*{_value(coil.rsi_per_rho)}}}",
-            f"CSI{port} x{port} SUB {_value(values['csi'])}",
-        ]
-    lines += [
-        "* lead at P2",
-        f"LL2 b l2 {_value(lead_inductance)}",
-        f"RL2 l2 P2 r={{tm2_rsheet*{_value(half_lead)}}} {tc1}",
-        f".ends {name}",
-    ]
+    for section, elements in CIRCUIT:
+        lines.append(f"* {section}")
+        for element, first, second, key, share in elements:
+            value = unit[key] * share
+            if key in METAL_VALUES:
+                text = f"r={{tm2_rsheet*{_value(value)}}} {tc1}"
+            elif key in SUBSTRATE_VALUES:
+                text = f"r={{sub_rho*{_value(value)}}}"
+            else:
+                text = _value(value)
+            lines.append(f"{element} {first} {second} {text}")
+    lines.append(f".ends {name}")
     return "\n".join(lines) + "\n"
 
 

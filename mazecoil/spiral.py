@@ -13,6 +13,25 @@ THESIS_RS0 = 1.33
 THESIS_RS1 = 3.55
 THESIS_LS1 = 1.19
 
+# The equivalent circuit between the ports P1, P2 and SUB, by section: each
+# element's name, its two nodes, the element value it takes from
+# Coil.elements() and the share of that value. The SPICE subcircuit and the
+# amplifier's model are both written from this one list.
+CIRCUIT = (
+    ("lead at P1", (("RL1", "P1", "l1", "rlead", 0.5), ("LL1", "l1", "a", "llead", 0.5))),
+    ("spiral series branch", (("RS0", "a", "s1", "rs0", 1.0), ("LS0", "s1", "s2", "ls0", 1.0),
+                              ("RS1", "s2", "b", "rs1", 1.0), ("LS1", "s2", "b", "ls1", 1.0))),
+    ("oxide and substrate at a", (("COX1", "a", "x1", "cox", 1.0), ("RSI1", "x1", "SUB", "rsi", 1.0),
+                                  ("CSI1", "x1", "SUB", "csi", 1.0))),
+    ("oxide and substrate at b", (("COX2", "b", "x2", "cox", 1.0), ("RSI2", "x2", "SUB", "rsi", 1.0),
+                                  ("CSI2", "x2", "SUB", "csi", 1.0))),
+    ("lead at P2", (("LL2", "b", "l2", "llead", 0.5), ("RL2", "l2", "P2", "rlead", 0.5))),
+)
+# Element values in TopMetal2 (in proportion to its sheet resistance, with its
+# temperature coefficient) and in the substrate (in proportion to its resistivity)
+METAL_VALUES = ("rlead", "rs0", "rs1")
+SUBSTRATE_VALUES = ("rsi",)
+
 # Gauss-Legendre points along each side for the mutual terms
 QUADRATURE = 32
 
