@@ -34,8 +34,9 @@ def number(text, params=None):
     return float(match.group(1)) * SUFFIXES.get(match.group(2), 1.0)
 
 
-def logical_lines(text):
-    """Lines with continuations joined, comments removed, lower case as ngspice reads them."""
+def logical_lines(text, lower=True):
+    """Lines with continuations joined and comments removed, in lower case as
+    ngspice reads them unless lower is False (a path or a port's spelling)."""
     lines = []
     for raw in text.splitlines():
         line = raw.split(";")[0].rstrip()
@@ -45,7 +46,7 @@ def logical_lines(text):
             lines[-1] += " " + line.lstrip()[1:]
         else:
             lines.append(line.strip())
-    return [line.lower() for line in lines]
+    return [line.lower() for line in lines] if lower else lines
 
 
 def read(text, subcircuits, params, deck=False):

@@ -23,6 +23,7 @@ import matplotlib  # noqa: E402
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
+from lnamodel import circuit  # noqa: E402
 from lnamodel.corners import worst  # noqa: E402
 from lnamodel.twotone import INTERCEPT_AGREEMENT_DB, LEVELS_DBM, TONES_HZ, WEAK_LEVELS_DBM  # noqa: E402
 from mazecoil.coilfile import GeometryError, load  # noqa: E402
@@ -66,8 +67,6 @@ CORNER_COLOURS = ["black", "tab:red", "tab:blue", "tab:green", "tab:purple", "ta
 COIL_FREQUENCIES = np.geomspace(1e8, 1e10, 241)
 
 FIGURE_LINE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(?=\s|$)")
-SPICE_NUMBER = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(meg|[fpnumkg])?", re.IGNORECASE)
-SPICE_SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
 
 UNITS = [("_dbm", "dBm"), ("_db", "dB"), ("_ghz", "GHz"), ("_ma", "mA"), ("_v", "V"), ("_freq", "Hz")]
 PREFIX_UNITS = [("v_", "V"), ("i_", "A"), ("idd", "A")]
@@ -341,31 +340,6 @@ def load_config(inputs, relative, run="the configuration", seen=()):
     return merged
 
 
-def spice_value(text, params=None):
-    text = text.strip()
-    if text.startswith("{") and text.endswith("}"):
-        name = text[1:-1].strip().lower()
-        if params is None or name not in params:
-            raise ValueError(f"unknown parameter {name}")
-        return spice_value(params[name])
-    found = SPICE_NUMBER.match(text)
-    if not found:
-        raise ValueError(f"not a number: {text}")
-    scale = SPICE_SCALE[found.group(2).lower()] if found.group(2) else 1.0
-    return float(found.group(1)) * scale
-
-
-def spice_lines(text):
-    lines = []
-    for line in text.splitlines():
-        line = line.split(";", 1)[0].rstrip()
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:]
-        elif line.strip() and not line.lstrip().startswith("*"):
-            lines.append(line.strip())
-    return lines
-
-
 def cells_used(inputs, deck, cell_names):
     """Configured cells that a deck instantiates, through its included subcircuits."""
     definitions, top, pending = {}, [], [deck]
@@ -380,7 +354,7 @@ def cells_used(inputs, deck, cell_names):
             return None
         current = None
         # Skip the deck's title line, which may be any text
-        for index, line in enumerate(spice_lines(text)):
+        for index, line in enumerate(circuit.logical_lines(text, lower=False)):
             if index == 0 and relative == deck:
                 continue
             words = line.split()
@@ -589,7 +563,7 @@ def read_ports(inputs, relative, cell):
     text = inputs.text(relative, "the top-level netlist")
     if text is None:
         return None
-    for line in spice_lines(text):
+    for line in circuit.logical_lines(text, lower=False):
         words = line.split()
         if words[0].lower() == ".subckt" and words[1].lower() == cell:
             return words[2:]
@@ -598,41 +572,34 @@ def read_ports(inputs, relative, cell):
 
 
 def read_wires(inputs, relative):
+    """Each port of the board's subcircuit that a series R and L reach: (port, L, R)."""
     text = inputs.text(relative, "the bench board")
     if text is None:
         return None
-    lines = spice_lines(text)
-    params, elements, ports = {}, [], []
-    for line in lines:
-        words = line.split()
-        keyword = words[0].lower()
-        if keyword == ".param":
-            for word in words[1:]:
-                name, _, value = word.partition("=")
-                params[name.lower()] = value
-        elif keyword == ".subckt" and words[1].lower() == "board":
-            ports = [word.lower() for word in words[2:]]
-        elif keyword[0] in "lr":
-            elements.append(words)
-
-    wires = []
+    subcircuits, params = {}, {}
     try:
-        for port in ports:
-            resistor = [words for words in elements if words[0][0].lower() == "r"
-                        and port in (words[1].lower(), words[2].lower())]
-            if not resistor:
-                continue
-            words = resistor[0]
-            middle = words[2].lower() if words[1].lower() == port else words[1].lower()
-            inductor = [other for other in elements if other[0][0].lower() == "l"
-                        and middle in (other[1].lower(), other[2].lower())]
-            if not inductor:
-                inputs.refuse(relative, f"the wire of {port.upper()} has no inductor")
-                continue
-            wires.append((port.upper(), spice_value(inductor[0][3], params), spice_value(words[3], params)))
-    except (ValueError, IndexError) as error:
+        circuit.read(text, subcircuits, params)
+        if "board" not in subcircuits:
+            inputs.refuse(relative, "defines no subcircuit board")
+            return None
+        ports, body = subcircuits["board"]
+        elements = circuit.flatten(body, subcircuits, params, mapping={port: port for port in ports})
+    except circuit.NetlistError as error:
         inputs.refuse(relative, f"unreadable element value ({error})")
         return None
+
+    wires = []
+    for port in ports:
+        resistors = [element for element in elements if element.kind == "r" and port in element.nodes]
+        if not resistors:
+            continue
+        resistor = resistors[0]
+        middle = resistor.nodes[1] if resistor.nodes[0] == port else resistor.nodes[0]
+        inductors = [element for element in elements if element.kind == "l" and middle in element.nodes]
+        if not inductors:
+            inputs.refuse(relative, f"the wire of {port.upper()} has no inductor")
+            continue
+        wires.append((port.upper(), inductors[0].value, resistor.value))
     if not wires:
         inputs.refuse(relative, "holds no bond wire (series L and R to a port of board)")
     return wires
@@ -1124,7 +1091,7 @@ def verdict_text(verdict, run):
 
 
 def spice_time(text):
-    seconds = spice_value(text)
+    seconds = circuit.number(text)
     for scale, unit in ((1e-3, "ms"), (1e-6, "us"), (1e-9, "ns")):
         if seconds >= scale:
             return f"{seconds / scale:g} {unit}"
