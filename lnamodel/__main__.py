@@ -53,13 +53,12 @@ def bench():
     print("model: transistor AC run and two-tone transients of the amplifier", flush=True)
     transistor_s21 = twotone.transistor_s21(folder / "transistor_ac", header, netlist, ROOT)
     levels = twotone.two_tone(folder / "transistor_two_tone", header, netlist, ROOT, twotone.WEAK_LEVELS_DBM)
-    intercepts = [float(twotone.intercept(row["p_in_dbm"], row["fundamental_dbm"], row["im3_dbm"])) for row in levels]
-    transistor_iip3 = sum(intercepts) / len(intercepts)
+    transistor_iip3, spread = twotone.weak_intercept(levels)
     figures.update({
         "transistor_s21_db": transistor_s21,
         "s21_error_db": s21 - transistor_s21,
         "transistor_iip3_dbm": transistor_iip3,
-        "transistor_iip3_spread_db": max(intercepts) - min(intercepts),
+        "transistor_iip3_spread_db": spread,
         "iip3_error_db": iip3 - transistor_iip3,
     })
     for name, value in figures.items():

@@ -113,13 +113,23 @@ def output_power(phasor):
     return abs(phasor) ** 2 / (2 * REFERENCE)
 
 
+def intercept(p_in_dbm, p_fund_dbm, p_im3_dbm):
+    """IIP3 in dBm from the input power per tone, the mean of the two
+    fundamentals and the worse (larger) IM3 product, all per tone in dBm.
+    The last axis holds the two tones; the model and the transistor two-tone
+    both take their intercept from here."""
+    fundamental = np.mean(np.asarray(p_fund_dbm, dtype=float), axis=-1)
+    product = np.max(np.asarray(p_im3_dbm, dtype=float), axis=-1)
+    return np.asarray(p_in_dbm, dtype=float) + (fundamental - product) / 2
+
+
 def input_intercept(network, devices, source="rfin", load="rfout", amplitude=1e-3):
     """IIP3 in dBm, per tone of available power, from the larger IM3 product."""
     result = intermodulation(network, devices, source, load, amplitude)
     p_in = dbm(available_power(amplitude))
-    p_fundamental = dbm(np.mean([output_power(v) for v in result["fundamental"].values()]))
-    p_im3 = dbm(max(output_power(v) for v in result["im3"].values()))
-    return p_in + (p_fundamental - p_im3) / 2, result
+    fundamentals = [dbm(output_power(v)) for v in result["fundamental"].values()]
+    products = [dbm(output_power(v)) for v in result["im3"].values()]
+    return float(intercept(p_in, fundamentals, products)), result
 
 
 def compression_point(result, amplitude):

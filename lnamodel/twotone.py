@@ -9,6 +9,7 @@ from pathlib import Path
 import numpy as np
 
 from lnamodel.blocks import LOAD_OHMS, SOURCE_OHMS, amplifier
+from lnamodel.distortion import intercept
 from lnamodel.spice import BlockError, read_figures, read_table, run
 
 CENTRE_HZ = 2.44e9
@@ -120,13 +121,6 @@ def two_tone(folder, header, netlist, root, levels_dbm, step_s=STEP_S):
     return results
 
 
-def intercept(p_in_dbm, p_fund_dbm, p_im3_dbm):
-    """Input-referred IIP3 in dBm from the mean of the two fundamentals and the worse (larger) IM3 product."""
-    fundamental = np.mean(np.asarray(p_fund_dbm, dtype=float), axis=-1)
-    product = np.max(np.asarray(p_im3_dbm, dtype=float), axis=-1)
-    return np.asarray(p_in_dbm, dtype=float) + (fundamental - product) / 2
-
-
 def compression_point(p_in_dbm, p_fund_dbm):
     """Input power per tone where the gain of either tone first falls 1 dB below its value at the lowest level."""
     p_in = np.asarray(p_in_dbm, dtype=float)
@@ -159,17 +153,12 @@ def write_csv(path, results):
 
 
 def weak_intercept(results):
-    """IIP3 from the two weakly nonlinear levels, which must agree."""
+    """IIP3 from the two weakly nonlinear levels: the mean of their intercepts, and their spread."""
     rows = {row["p_in_dbm"]: row for row in results}
     intercepts = [float(intercept(p, rows[p]["fundamental_dbm"], rows[p]["im3_dbm"])) for p in WEAK_LEVELS_DBM]
     for p, value in zip(WEAK_LEVELS_DBM, intercepts):
         print(f"two-tone: intercept from {p:g} dBm is {value:.2f} dBm", flush=True)
-    spread = max(intercepts) - min(intercepts)
-    if spread > INTERCEPT_AGREEMENT_DB:
-        raise ValueError(f"the intercepts from {WEAK_LEVELS_DBM[0]:g} and {WEAK_LEVELS_DBM[1]:g} dBm differ by "
-                         f"{spread:.2f} dB, more than {INTERCEPT_AGREEMENT_DB} dB, so these levels are not "
-                         "weakly nonlinear here")
-    return sum(intercepts) / len(intercepts)
+    return sum(intercepts) / len(intercepts), max(intercepts) - min(intercepts)
 
 
 def main():
@@ -195,8 +184,12 @@ def main():
     # extract the intercept and the compression point
     p_in = [row["p_in_dbm"] for row in results]
     fundamentals = [row["fundamental_dbm"] for row in results]
+    iip3, spread = weak_intercept(results)
+    if spread > INTERCEPT_AGREEMENT_DB:
+        sys.exit(f"two-tone: the intercepts from {WEAK_LEVELS_DBM[0]:g} and {WEAK_LEVELS_DBM[1]:g} dBm differ by "
+                 f"{spread:.2f} dB, more than {INTERCEPT_AGREEMENT_DB} dB, so these levels are not weakly "
+                 "nonlinear here")
     try:
-        iip3 = weak_intercept(results)
         p1db = compression_point(p_in, fundamentals)
     except ValueError as error:
         sys.exit(f"two-tone: {error}")
