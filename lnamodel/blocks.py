@@ -158,7 +158,6 @@ def replicas(folder, header, devices, voltages):
     # Capacitance matrix, C_ij = Im(Y_ij)/w with Y_ij the current into terminal i per volt on j
     omega = 2 * np.pi * ANALYSIS_FREQUENCY
     capacitances = [np.zeros((4, 4)) for _ in devices]
-    conductances = [np.zeros((4, 4)) for _ in devices]
     for j, terminal in enumerate("dgsb"):
         table = spice.read_table(block, Path(folder) / f"ac{terminal}.txt", 3 * 4 * len(devices))[0]
         for k in range(len(devices)):
@@ -166,8 +165,7 @@ def replicas(folder, header, devices, voltages):
                 column = 3 * (4 * k + i)
                 current = -(table[column + 1] + 1j * table[column + 2])
                 capacitances[k][i, j] = current.imag / omega
-                conductances[k][i, j] = current.real
-    return fits, capacitances, conductances
+    return fits, capacitances
 
 
 def monomials(order):

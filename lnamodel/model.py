@@ -39,7 +39,7 @@ def simulate_blocks(folder, header, netlist, root, corner):
     voltages = blocks.operating_point(folder / "operating_point", header, netlist, root, nodes)
     for device in devices:
         blocks.orient(device, voltages)
-    fits, capacitances, _ = blocks.replicas(folder / "replicas", header, devices, voltages)
+    fits, capacitances = blocks.replicas(folder / "replicas", header, devices, voltages)
     noise = blocks.channel_noise(folder / "replica_noise", header, devices, voltages)
     passives = blocks.passives(folder / "passives", header, elements, voltages)
     return {
