@@ -68,7 +68,7 @@ IIP3 comes from the Python model (`lnamodel`), which the command bench `model` o
 
 The follower sets the intercept at every corner. The model's noise breakdown at tt puts 23 % of the added noise in the follower's gate resistor R_g, 23 % in coil_lg and 19 % in M1. The planted fault rt_left_off (R_t left out of the tank) raises the gain by about 7 dB and takes IIP3 to between -10.6 and -18.1 dBm, so the iip3 row catches it at every corner.
 
-Outside CI, `make two-tone` runs the transistor two-tone at tt from -35 to -16 dBm per tone: IIP3 -4.09 dBm and input 1 dB compression -19.05 dBm per tone, against -4.52 dBm and -18.80 dBm from the model. `make sweeps` draws the model's two-tone sweep with these points and its SFDR against bandwidth (doc/sweeps_two_tone.png, doc/sweeps_sfdr.png); SFDR in 20 MHz is at least 60.7 dB, at ss_fast_passives_cold.
+Outside CI, `make two-tone` runs the transistor two-tone of the extracted core with the coil models at tt from -35 to -16 dBm per tone: IIP3 -4.09 dBm and input 1 dB compression -19.05 dBm per tone, against -4.52 dBm and -18.80 dBm from the model at the same corner. `make sweeps` draws the model's two-tone sweep with these points and its SFDR against bandwidth (doc/sweeps_two_tone.png, doc/sweeps_sfdr.png); the model's SFDR in 20 MHz is at least 60.7 dB, at ss_fast_passives_cold (`signoff run signoff/lna.toml`).
 
 ## Layout
 

@@ -124,7 +124,7 @@ The model's first full run agreed with the transistors at every corner, so no fi
 
 The model's noise breakdown shows where the noise goes at tt (model bench, 2.44 GHz): R_g 23 %, coil_lg 23 %, M1 19 %, R_t 9 %, M5 and M6 7 % each. R_g's 120 ohm sits in series with the follower's gate, after the tank, and its share grows as the tank's gain falls. It was chosen for K (Re Z_in of the follower above 80 ohm to 10 GHz) and is left as it is, since NF holds its row with 0.75 dB to spare at ss_hot.
 
-`make two-tone` runs the transistor two-tone at tt from -35 to -16 dBm per tone. It gives IIP3 -4.09 dBm and a 1 dB compression point of -19.05 dBm per tone, against -4.52 dBm and -18.80 dBm from the model at the same corner. Every level ran, and the intercepts from -35 and -30 dBm agree within 0.02 dB. From -20 dBm up the transistors' IM3 products stand 2 to 3 dB above the model's third-order line (doc/sweeps_two_tone.png, `make sweeps`), where higher orders take over as the follower compresses. `make sweeps` first failed because it read column names that the two-tone's table does not have; it now reads the table's own columns and refuses one that is missing.
+`make two-tone` runs the transistor two-tone of the extracted core with the coil models at tt from -35 to -16 dBm per tone. It gives IIP3 -4.09 dBm and a 1 dB compression point of -19.05 dBm per tone, against -4.52 dBm and -18.80 dBm from the model at the same corner. Every level ran, and the intercepts from -35 and -30 dBm agree within 0.02 dB. From -20 dBm up the transistors' IM3 products stand 2 to 3 dB above the model's third-order line (doc/sweeps_two_tone.png, `make sweeps`), where higher orders take over as the follower compresses. `make sweeps` first failed because it read column names that the two-tone's table does not have; it now reads the table's own columns and refuses one that is missing. The datasheet's first cut named every figure of the model bench and of the two-tone by the bench's one source, so the transistor figures read "model" and the model's figures in the two-tone "extracted core"; each figure now names its own source, and a comparison names both.
 
 The cascade rule adds the two stages' intercepts in power, as if their IM3 products were in phase. Solving both stages' nonlinear currents together gives -4.57 dBm at tt against -4.52 dBm from the cascade, so the phases are close and the rule costs little.
 
