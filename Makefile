@@ -12,7 +12,7 @@ KIT_KLAYOUT := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 TOOLS := ngspice klayout magic netgen signoff
 STAMP := build/requirements.stamp
 
-.PHONY: all setup check coils sims layout rules klayout-lvs picture test pytest signoff gmid crossings two-tone sweeps datasheet clean
+.PHONY: all setup check coils sims layout rules klayout-lvs picture coil-layout coil-picture coil-check test pytest signoff gmid crossings two-tone sweeps datasheet clean
 
 all: coils sims
 
@@ -90,6 +90,32 @@ klayout-lvs: $(GDS)
 picture: $(GDS)
 	KLAYOUT_PATH=$(KIT_KLAYOUT) klayout -zz -rd gds=$(GDS) -rd png=doc/lna_core_layout.png -r layout/picture.py
 
+# Draw coil_lg on its shield from coils/shielded/coils.toml, once with the
+# shield and once bare. A failed or empty drawing is removed, so that the next
+# run draws it again.
+SHIELDED := coils/shielded/coils.toml
+COIL_GDS := build/gds/coil_lg.gds build/gds/coil_lg_bare.gds
+
+coil-layout: $(COIL_GDS) coils/shielded/coil_lg.spice
+
+coils/shielded/coil_lg.spice: $(SHIELDED) $(wildcard mazecoil/*.py) | $(STAMP)
+	$(PYTHON) -m mazecoil coils $(SHIELDED)
+
+$(COIL_GDS): build/gds/%.gds: $(SHIELDED) layout/coil.py $(wildcard mazecoil/*.py) | $(STAMP)
+	@mkdir -p $(dir $@) && rm -f $@
+	$(PYTHON) layout/coil.py $(SHIELDED) coil_lg $@ $(if $(filter %_bare,$*),--bare) || { rm -f $@; exit 1; }
+	@[ -s $@ ] || { rm -f $@; echo "coil-layout: $@ was not written"; exit 1; }
+
+# Picture of the drawn coil_lg for the documents
+coil-picture: build/gds/coil_lg.gds
+	KLAYOUT_PATH=$(KIT_KLAYOUT) klayout -zz -rd gds=$< -rd png=doc/coil_lg_layout.png -rd size=900x900 -r layout/picture.py
+
+# Check the drawn coil_lg against the calculator. Magic extracts the bare
+# and the shielded coil one after the other.
+coil-check: $(COIL_GDS) | $(STAMP)
+	$(call announce,coil-check)
+	$(PYTHON) layout/coil_check.py $(SHIELDED) coil_lg $(word 1,$(COIL_GDS)) --bare $(word 2,$(COIL_GDS))
+
 # Run each bench once at the typical corner, without mismatch samples
 sims: coils $(GDS)
 	@for bench in $(BENCHES); do \
@@ -103,10 +129,10 @@ sims: coils $(GDS)
 
 pytest: $(STAMP)
 	$(call announce,pytest)
-	$(PYTHON) -m pytest -s tests
+	$(PYTHON) -m pytest -s -rxX tests
 
 # Sign off every configuration in signoff/
-signoff: coils $(GDS)
+signoff: coils $(GDS) coil-layout
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
 	@for config in $(CONFIGS); do \
@@ -116,7 +142,7 @@ signoff: coils $(GDS)
 
 # Close with each configuration's table, the worst value of every row and its
 # corner. The run folder takes the configuration's file name.
-test: pytest rules klayout-lvs signoff
+test: pytest rules klayout-lvs coil-check signoff
 	@for config in $(CONFIGS); do \
 		table=build/signoff/$$(basename $$config .toml)/spec/table.md; \
 		[ -s $$table ] || { echo "test: signoff run $$config left no $$table"; exit 1; }; \

@@ -9,7 +9,7 @@ core's layout plan and the corner crossings once the schematic met every row
 (rows L1 to L4 and C1). The drawn core was then reviewed with cut lines on the
 GDS and from the README as a new user would (rows G1 to G5 and N1 to N3), and
 the plan's ground, model, datasheet and shield sections were reviewed (rows P1
-to P4 and P7 here; P5 and P6 come with the ground shield). The
+to P7). The
 table keeps each failing case, its severity, the fix, and the test or run that
 covers it. A row whose part is not built yet names the part and stands in
 ``signoff/pending``.
@@ -301,6 +301,30 @@ covers it. A row whose part is not built yet names the part and stands in
        netlist holds them, one ng=1 instance a finger with its diffusion
        areas, with drain and source swapped where the finger has them swapped.
      - Locked row model_agreement at every corner.
+   * - P5
+     - signoff refuses to extract a coil whose two ports are one net of metal,
+       and on a one-net copy the specification's area formula reads 24.5 %
+       below Magic for the bare coil_lg and 24 % for the shielded one, so a
+       15 % bound against C_ox would judge the fringe, not the shield.
+     - medium
+     - Held. layout/coil_check.py extracts the spiral alone (leads and
+       underpass removed) with Magic, bare and on its shield, and holds the
+       shielded coil's difference to the bare coil's within 10 points.
+     - ``make coil-check`` (in ``make test``): -22.4 % bare, -21.9 % shielded,
+       0.5 points; tests/test_coil_check.py; pending row coil_lg:pex gives
+       why signoff cannot make this extraction.
+   * - P6
+     - The shield model left out the open ring's resistance, which collects
+       C_ox's current along its length. A 2 um Metal1 ring gains nothing over
+       the bare coil, and a salicided GatPoly ring lowers Q to about 7.
+     - medium
+     - Held. R_shield is the strips' share, the ring's two arms (tapped
+       opposite the gap, each a third of its resistance, in parallel) and the
+       tap to the tie ring, in series with C_shield. The drawn ring is Metal1
+       of 20 um.
+     - tests/test_shield.py (R_shield by hand, Q against ngspice); calculator
+       on coil_lg: Q at 2.44 GHz 16.5 with a 20 um ring, 16.1 with 10 um,
+       13.5 with 2 um, 8.2 on GatPoly, 14.6 bare.
    * - P7
      - signoff's values.csv calls every run "schematic" while the coils have no
        layout, and holds one number a row and corner, so it can neither label

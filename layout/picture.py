@@ -1,7 +1,8 @@
 # Layout picture
 #
-# Writes the PNG of the drawn core that the documents show:
+# Writes the PNG of a drawn cell that the documents show, by default the core:
 #   klayout -zz -rd gds=build/gds/lna_core.gds -rd png=doc/lna_core_layout.png -r layout/picture.py
+#   klayout -zz -rd gds=build/gds/coil_lg.gds -rd png=doc/coil_lg_layout.png -rd size=900x900 -r layout/picture.py
 
 import os
 
@@ -9,6 +10,7 @@ import pya
 
 GDS = globals().get("gds", "build/gds/lna_core.gds")
 PNG = globals().get("png", "doc/lna_core_layout.png")
+WIDTH, HEIGHT = (int(value) for value in globals().get("size", "1400x560").split("x"))
 PROPERTIES = os.path.join(os.environ.get("KLAYOUT_PATH", ""), "tech", "sg13g2.lyp")
 
 # Hide the layers that only clutter a picture at this scale
@@ -26,5 +28,5 @@ view.set_config("grid-visible", "false")
 view.set_config("text-visible", "true")
 view.max_hier()
 view.zoom_fit()
-view.save_image(PNG, 1400, 560)
+view.save_image(PNG, WIDTH, HEIGHT)
 print(f"picture: wrote {PNG}")

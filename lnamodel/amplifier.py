@@ -5,7 +5,7 @@ from dataclasses import dataclass
 import numpy as np
 
 from lnamodel import blocks, circuit, nodal
-from mazecoil import process, spiral, strap
+from mazecoil import process, strap
 from mazecoil.coilfile import load as load_coils
 from mazecoil.spiral import Coil
 
@@ -100,7 +100,7 @@ def add_coil(network, element, coil, corner):
     values = coil.elements(corner.tm2_rsheet, corner.sub_rho, corner.temperature)
     ports = dict(zip(("P1", "P2", "SUB"), element.nodes))
     node = lambda name: ports.get(name, f"{element.name}.{name}")
-    for _, branches in spiral.CIRCUIT:
+    for _, branches in coil.circuit:
         for name, first, second, key, share in branches:
             add_element(network, name[0].lower(), node(first), node(second), values[key] * share, corner,
                         element.kind)

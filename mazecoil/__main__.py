@@ -7,10 +7,20 @@ import sys
 from mazecoil import process
 from mazecoil.coilfile import GeometryError, load
 from mazecoil.emit import subcircuit, write_all
-from mazecoil.spiral import Coil, skin_depth
+from mazecoil.spiral import Coil, Geometry, skin_depth
 from mazecoil import strap
 
 FREQUENCY = 2.44e9
+
+
+def row(coil, label):
+    inductance = float(coil.inductance(FREQUENCY)) * 1e9
+    q_peak, f_peak = coil.peak_q()
+    q_band = float(coil.quality_factor(FREQUENCY))
+    resonance = coil.self_resonance()
+    self_text = "-" if resonance is None else f"{resonance / 1e9:.2f}"
+    return (f"{label:<14}{inductance:>10.3f}{coil.ls0 * 1e9:>9.3f}{coil.dc_resistance():>10.3f}"
+            f"{q_peak:>8.2f}{f_peak / 1e9:>10.2f}{q_band:>9.2f}{self_text:>9}")
 
 
 def run_coils(path):
@@ -34,15 +44,24 @@ def run_coils(path):
     print(f"substrate depth cap {process.SUBSTRATE_THICKNESS * 1e6:g} um, the {process.SUBSTRATE_THICKNESS_SOURCE}")
     silicon = skin_depth(10e9, 1 / corner["sub_rho"]) * 1e3
     print(f"silicon skin depth at 10 GHz {silicon:.2f} mm, deeper than the substrate, so Rsi is quasi-static")
-    header = f"{'coil':<9}{'L 2.44G':>10}{'Ls0':>9}{'R_dc':>10}{'peak Q':>8}{'f_peak':>10}{'Q 2.44G':>9}"
+    header = (f"{'coil':<14}{'L 2.44G':>10}{'Ls0':>9}{'R_dc':>10}{'peak Q':>8}{'f_peak':>10}{'Q 2.44G':>9}"
+              f"{'f_self':>9}")
     print(header)
-    print(f"{'':<9}{'nH':>10}{'nH':>9}{'ohm':>10}{'':>8}{'GHz':>10}{'':>9}")
+    print(f"{'':<14}{'nH':>10}{'nH':>9}{'ohm':>10}{'':>8}{'GHz':>10}{'':>9}{'GHz':>9}")
     for coil in coils:
-        inductance = float(coil.inductance(FREQUENCY)) * 1e9
-        q_peak, f_peak = coil.peak_q()
-        q_band = float(coil.quality_factor(FREQUENCY))
-        print(f"{coil.geometry.name:<9}{inductance:>10.3f}{coil.ls0 * 1e9:>9.3f}{coil.dc_resistance():>10.3f}"
-              f"{q_peak:>8.2f}{f_peak / 1e9:>10.2f}{q_band:>9.2f}")
+        print(row(coil, coil.geometry.name))
+
+        # Show a shielded coil beside the same coil bare
+        if coil.geometry.shield is not None:
+            bare = Coil(Geometry(**{**coil.geometry.__dict__, "shield": None}))
+            print(row(bare, f"{coil.geometry.name} bare"))
+    for coil in coils:
+        shield = coil.geometry.shield
+        if shield is not None:
+            parts = ", ".join(f"{part} {value:.3f}" for part, value in coil.shield_parts.items())
+            print(f"{coil.geometry.name} shield on {shield.layer}: C_shield {coil.shield_capacitance * 1e15:.1f} fF, "
+                  f"R_shield {coil.shield_resistance:.3f} ohm ({parts}), C to SUB "
+                  f"{coil.capacitance_to_sub() * 1e15:.1f} fF")
 
     write_all(texts)
     for file in texts:

@@ -4,8 +4,8 @@ import math
 import re
 import tomllib
 
-from mazecoil import process
-from mazecoil.spiral import FIELDS, Geometry
+from mazecoil import process, shield
+from mazecoil.spiral import FIELDS, Geometry, step_height
 
 COIL_NAMES = ("coil_lg", "coil_ls", "coil_ld")
 
@@ -42,18 +42,23 @@ def _locate(text, line_number, unclosed=False):
             return "(no coil)", "(unknown field)"
         line_number = earlier[-1]
 
+    # A sub-table such as [coil_lg.shield] names its fields shield.*
     line = lines[line_number - 1]
     if line.lstrip().startswith("["):
-        return _header(line), "(header)"
+        coil, _, table = _header(line).partition(".")
+        return coil, table or "(header)"
 
     coil = "(no coil)"
     for earlier in lines[: line_number - 1]:
         if earlier.lstrip().startswith("["):
             coil = _header(earlier)
+    coil, _, table = coil.partition(".")
     statement = line.split("#", 1)[0]
     words = statement.split("=", 1)[0].split() if "=" in statement else statement.split()[:1]
     key = " ".join(words).strip("\"'")
-    return coil, key or "(unknown field)"
+    if not key:
+        return coil, "(unknown field)"
+    return coil, f"{table}.{key}" if table else key
 
 
 def _parse(path):
@@ -86,21 +91,22 @@ def _parse(path):
         raise GeometryError([f"{path}: {coil}: {field}: unreadable, {error}"]) from None
 
 
-def _number(table, name, field, problems):
+def _number(table, name, field, problems, prefix=""):
     value = table.get(field)
+    label = prefix + field
     if field not in table:
-        problems.append(f"{name}: {field}: missing")
+        problems.append(f"{name}: {label}: missing")
         return None
     if isinstance(value, bool) or not isinstance(value, (int, float)):
-        problems.append(f"{name}: {field}: not a number ({value!r})")
+        problems.append(f"{name}: {label}: not a number ({value!r})")
         return None
     try:
         number = float(value)
     except OverflowError:
-        problems.append(f"{name}: {field}: out of range, an integer too large for a floating-point number")
+        problems.append(f"{name}: {label}: out of range, an integer too large for a floating-point number")
         return None
     if not math.isfinite(number):
-        problems.append(f"{name}: {field}: not a finite number ({value!r})")
+        problems.append(f"{name}: {label}: not a finite number ({value!r})")
         return None
     return number
 
@@ -167,6 +173,9 @@ def _check(geometry, problems):
     if len(problems) == count and geometry.outer_diameter > process.MAX_OUTER_DIAMETER:
         problems.append(f"{name}: turns: {geometry.turns:g} turns do not fit, D_out is "
                         f"{geometry.outer_diameter:g} um and at most {process.MAX_OUTER_DIAMETER:g} um is allowed")
+    if len(problems) == count and step_height(geometry) is None:
+        problems.append(f"{name}: spacing: {geometry.spacing:g} um is too wide for the inner flats, so the "
+                        "45-degree step that closes each turn does not fit on its flat")
 
     # Ground distance and leads
     if geometry.lead_length <= 0:
@@ -177,6 +186,78 @@ def _check(geometry, problems):
         problems.append(f"{name}: ground_distance: {geometry.ground_distance:g} um exceeds lead_length "
                         f"{geometry.lead_length:g} um. Floorplan rule: the core's own substrate ties sit at the "
                         "leads' far end, so D_ground can be at most the lead length")
+
+
+def _read_shield(table, name, problems):
+    # Read the shield's fields and check what needs no coil geometry
+    if not isinstance(table, dict):
+        problems.append(f"{name}: shield: must be a table of fields, not {table!r}")
+        return None
+    count = len(problems)
+    for field in table:
+        if field not in shield.FIELDS:
+            problems.append(f"{name}: shield.{field}: unknown field")
+
+    layer = table.get("layer")
+    if "layer" not in table:
+        problems.append(f"{name}: shield.layer: missing")
+    elif not isinstance(layer, str) or layer not in shield.LAYERS:
+        problems.append(f"{name}: shield.layer: unknown layer {layer!r}, expected one of "
+                        f"{', '.join(shield.LAYERS)}")
+    values = {field: _number(table, name, field, problems, "shield.") for field in shield.FIELDS[1:]}
+    if len(problems) > count:
+        return None
+
+    # Upper bounds
+    limits = (
+        ("strip_width", shield.MAX_STRIP_WIDTH, "um, the apothem of the shield under the largest D_out"),
+        ("slot_width", shield.MAX_SLOT_WIDTH, "um, the apothem of the shield under the largest D_out"),
+        ("ring_width", shield.MAX_RING_WIDTH, "um, the farthest tie ring, which the ring must fit inside"),
+    )
+    for field, limit, reason in limits:
+        if values[field] > limit:
+            problems.append(f"{name}: shield.{field}: {values[field]:g} is over {limit:g} {reason}")
+    if len(problems) > count:
+        return None
+
+    # Width and space of the shield layer
+    rules = shield.LAYERS[layer]
+    for field in ("strip_width", "ring_width"):
+        if values[field] < rules.min_width:
+            problems.append(f"{name}: shield.{field}: {values[field]:g} um is under {layer} minimum width "
+                            f"{rules.min_width:g} um ({rules.width_rule})")
+        elif values[field] < rules.bent_width:
+            problems.append(f"{name}: shield.{field}: {values[field]:g} um is under {rules.bent_width:g} um, the "
+                            f"{layer} width of 45-degree shapes ({rules.bent_rule})")
+    space, rule = rules.slot_rule(values["strip_width"])
+    if values["slot_width"] < space:
+        problems.append(f"{name}: shield.slot_width: {values['slot_width']:g} um is under {space:g} um, the {layer} "
+                        f"space beside these strips ({rule})")
+    if len(problems) > count:
+        return None
+    return shield.Shield(layer=layer, **values)
+
+
+def _check_shield(geometry, problems):
+    name = geometry.name
+
+    # Tie ring outside the shield ring
+    room = geometry.ground_distance - shield.tap_length(geometry) + shield.TAP_MIN_LENGTH
+    if shield.tap_length(geometry) < shield.TAP_MIN_LENGTH:
+        problems.append(f"{name}: ground_distance: {geometry.ground_distance:g} um leaves no room for the shield's "
+                        f"tap, at least {room:g} um is needed (overhang {shield.OVERHANG:g} um past the outer "
+                        f"turn, ring {geometry.shield.ring_width:g} um, tap {shield.TAP_MIN_LENGTH:g} um)")
+
+    # Tap on the ring's outer flat
+    outer = shield.apothem(geometry) + geometry.shield.ring_width
+    if geometry.shield.ring_width > 2 * outer * math.tan(math.pi / 8):
+        problems.append(f"{name}: shield.ring_width: {geometry.shield.ring_width:g} um is wider than the ring's "
+                        "outer flat, so the tap as wide as the ring cannot be drawn")
+
+    # At least one strip
+    if not shield.strip_spans(geometry):
+        problems.append(f"{name}: shield.strip_width: no strip of {geometry.shield.strip_width:g} um with slots of "
+                        f"{geometry.shield.slot_width:g} um fits in the shield's sectors")
 
 
 def load(path):
@@ -196,14 +277,20 @@ def load(path):
             problems.append(f"{name}: (table): must be a table of fields, not {table!r}")
             continue
         for field in table:
-            if field not in FIELDS:
+            if field not in FIELDS and field != "shield":
                 problems.append(f"{name}: {field}: unknown field")
 
         values = {field: _number(table, name, field, problems) for field in FIELDS}
+        drawn = _read_shield(table["shield"], name, problems) if "shield" in table else None
         if any(value is None for value in values.values()) or not _bounds(values, name, problems):
             continue
-        geometry = Geometry(name=name, **values)
+        if "shield" in table and drawn is None:
+            continue
+        geometry = Geometry(name=name, **values, shield=drawn)
+        count = len(problems)
         _check(geometry, problems)
+        if drawn is not None and len(problems) == count:
+            _check_shield(geometry, problems)
         geometries.append(geometry)
 
     if problems:

@@ -3,7 +3,7 @@
 import os
 
 from mazecoil import process
-from mazecoil.spiral import CIRCUIT, METAL_VALUES, SUBSTRATE_VALUES
+from mazecoil.spiral import METAL_VALUES, SHIELD_VALUES, SUBSTRATE_VALUES
 
 
 def _value(number):
@@ -30,10 +30,22 @@ def subcircuit(coil, command):
         f"wire length {coil.length * 1e6:.1f} um",
         f"* substrate depth {coil.depth * 1e6:.1f} um{cap_note}, cap {process.SUBSTRATE_THICKNESS * 1e6:g} um "
         f"from the {process.SUBSTRATE_THICKNESS_SOURCE}",
+    ]
+    shield = geometry.shield
+    if shield is not None:
+        parts = ", ".join(f"{part} {value:.3g}" for part, value in coil.shield_parts.items())
+        lines += [
+            f"* patterned ground shield on {shield.layer}: strips {shield.strip_width:g} um, slots "
+            f"{shield.slot_width:g} um, ring {shield.ring_width:g} um, oxide "
+            f"{shield.material.oxide_thickness * 1e6:.3g} um",
+            f"* R_shield {coil.shield_resistance:.4g} ohm at {process.TNOM:g} C ({parts}), "
+            f"C_shield {coil.shield_capacitance * 1e15:.4g} fF",
+        ]
+    lines += [
         "* needs the global parameters tm2_rsheet (ohm/sq) and sub_rho (ohm m)",
         f".subckt {name} P1 P2 SUB",
     ]
-    for section, elements in CIRCUIT:
+    for section, elements in coil.circuit:
         lines.append(f"* {section}")
         for element, first, second, key, share in elements:
             value = unit[key] * share
@@ -41,6 +53,8 @@ def subcircuit(coil, command):
                 text = f"r={{tm2_rsheet*{_value(value)}}} {tc1}"
             elif key in SUBSTRATE_VALUES:
                 text = f"r={{sub_rho*{_value(value)}}}"
+            elif key in SHIELD_VALUES:
+                text = f"r={_value(value)} tc1={shield.material.tc1:g}"
             else:
                 text = _value(value)
             lines.append(f"{element} {first} {second} {text}")

@@ -5,7 +5,7 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from mazecoil import process
+from mazecoil import process, shield as shield_model
 
 # Metal network fit of "Study of the Equivalent Circuit of CMOS Spiral Inductor"
 # (the thesis below), section 3.2.2, times (1 + D_in/D_out) R_dc or times Ls0
@@ -16,7 +16,8 @@ THESIS_LS1 = 1.19
 # The equivalent circuit between the ports P1, P2 and SUB, by section: each
 # element's name, its two nodes, the element value it takes from
 # Coil.elements() and the share of that value. The SPICE subcircuit and the
-# amplifier's model are both written from this one list.
+# amplifier's model are both written from Coil.circuit, which is this list for
+# a bare coil.
 CIRCUIT = (
     ("lead at P1", (("RL1", "P1", "l1", "rlead", 0.5), ("LL1", "l1", "a", "llead", 0.5))),
     ("spiral series branch", (("RS0", "a", "s1", "rs0", 1.0), ("LS0", "s1", "s2", "ls0", 1.0),
@@ -27,10 +28,24 @@ CIRCUIT = (
                                   ("CSI2", "x2", "SUB", "csi", 1.0))),
     ("lead at P2", (("LL2", "b", "l2", "llead", 0.5), ("RL2", "l2", "P2", "rlead", 0.5))),
 )
+
+# With a shield, each port's shunt splits into the shield's oxide in series
+# with twice R_shield, and the slots' oxide over the substrate under them
+SHIELDED_CIRCUIT = CIRCUIT[:2] + (
+    ("shield and slots at a", (("CSH1", "a", "h1", "cshield", 1.0), ("RSH1", "h1", "SUB", "rshield", 2.0),
+                               ("COX1", "a", "x1", "cox", 1.0), ("RSI1", "x1", "SUB", "rsi", 1.0),
+                               ("CSI1", "x1", "SUB", "csi", 1.0))),
+    ("shield and slots at b", (("CSH2", "b", "h2", "cshield", 1.0), ("RSH2", "h2", "SUB", "rshield", 2.0),
+                               ("COX2", "b", "x2", "cox", 1.0), ("RSI2", "x2", "SUB", "rsi", 1.0),
+                               ("CSI2", "x2", "SUB", "csi", 1.0))),
+) + CIRCUIT[4:]
+
 # Element values in TopMetal2 (in proportion to its sheet resistance, with its
-# temperature coefficient) and in the substrate (in proportion to its resistivity)
+# temperature coefficient), in the substrate (in proportion to its resistivity)
+# and in the shield (fixed, with the shield layer's temperature coefficient)
 METAL_VALUES = ("rlead", "rs0", "rs1")
 SUBSTRATE_VALUES = ("rsi",)
+SHIELD_VALUES = ("rshield",)
 
 # Gauss-Legendre points along each side for the mutual terms
 QUADRATURE = 32
@@ -58,6 +73,7 @@ class Geometry:
     ground_distance: float
     lead_length: float
     lead_width: float
+    shield: shield_model.Shield | None = None
 
     @property
     def pitch(self):
@@ -77,19 +93,52 @@ def skin_depth(frequency, conductivity, permeability=process.MU0):
     return 1.0 / np.sqrt(np.pi * np.asarray(frequency) * permeability * conductivity)
 
 
+def step_height(geometry):
+    """Height in um at which the first turn-closing step leaves its flat.
+
+    Each step drops half a pitch below the one before, so that neighbouring
+    45-degree jogs stay a pitch apart. The height is the middle of the range
+    in which every step fits on its flats, or None where no height fits.
+    """
+    tangent = math.tan(math.pi / 8)
+    steps = math.ceil(geometry.turns) - 1
+    first = geometry.inner_diameter / 2 + geometry.width / 2
+    low = -first * tangent + max(steps - 1, 0) * geometry.pitch * (0.5 - tangent)
+    high = (first + geometry.pitch) * tangent - geometry.pitch
+    if steps == 0:
+        return 0.0
+    return (low + high) / 2 if low <= high else None
+
+
 def outline(geometry):
     """Centre-line vertices of the drawn spiral in um, from the inner end outward.
 
     Every turn is a regular octagon whose flats sit one pitch outside the turn
-    before. The side that closes a turn steps out to the next turn, and the last
-    turn stays on its own octagon, so the outer flats span D_out.
+    before, and the last turn stays on its own octagon, so the outer flats span
+    D_out. A turn closes on its 0-degree flat with a 45-degree jog of one pitch
+    between two vertical runs, since the kit allows no other angle on
+    TopMetal2 (rule TM2 angle, 0, 45 and 90 degrees only).
     """
-    index = np.arange(geometry.sides + 1)
     last_turn = math.ceil(geometry.turns) - 1
-    apothem = geometry.inner_diameter / 2 + geometry.width / 2 + geometry.pitch * np.minimum(index // 8, last_turn)
-    angle = np.pi / 8 + index * np.pi / 4
-    radius = apothem / np.cos(np.pi / 8)
-    return np.column_stack((radius * np.cos(angle), radius * np.sin(angle)))
+    first = geometry.inner_diameter / 2 + geometry.width / 2
+    height = step_height(geometry)
+    points = []
+    for index in range(geometry.sides + 1):
+        turn = min(index // 8, last_turn)
+        apothem = first + geometry.pitch * turn
+        if index and turn > min((index - 1) // 8, last_turn):
+            # Step out from the turn before
+            low = height - (turn - 1) * geometry.pitch / 2
+            points += [(apothem - geometry.pitch, low), (apothem, low + geometry.pitch)]
+        angle = math.pi / 8 + index * math.pi / 4
+        radius = apothem / math.cos(math.pi / 8)
+        points.append((radius * math.cos(angle), radius * math.sin(angle)))
+
+    # End a whole last turn below the step that opened it, half a width under
+    # the jog's start, so that it keeps one spacing clear of the jog
+    if geometry.sides % 8 == 0 and last_turn > 0:
+        points[-1] = (points[-1][0], height - (last_turn - 1) * geometry.pitch / 2 - geometry.width / 2)
+    return np.array(points)
 
 
 def wire_length(geometry):
@@ -199,6 +248,11 @@ class Coil:
     so that its DC value is R_dc, gives Rs0 = R_dc, Rs1 = (A/B) R_dc = 0.375 R_dc
     and Ls1 = C A R_dc/(B (A+B)) = 0.0914 Ls0/k.
 
+    With a patterned ground shield, the strips take their share of the area
+    through the thinner oxide to the shield layer, C_shield in series with
+    R_shield (half and twice that at each port), and only the slots keep Cox,
+    Rsi and Csi, each over the slots' share at the same depth.
+
     The underpass to the inner end and the oxide capacitance of the leads are
     not modelled.
     """
@@ -220,21 +274,34 @@ class Coil:
         self.lead_squares = 2 * geometry.lead_length / geometry.lead_width
         self.lead_inductance = lead_inductance(geometry)
 
-        # Oxide and substrate, per port
+        # Oxide and substrate, per port, under the slots only when shielded
+        shield = geometry.shield
         self.area = outer**2 - inner**2
-        self.cox = process.EPS0 * process.OXIDE_EPS_R * self.area / process.OXIDE_THICKNESS / 2
+        self.slot_share = 1.0 if shield is None else 1 - shield.strip_share
+        open_area = self.area * self.slot_share
+        self.cox = process.EPS0 * process.OXIDE_EPS_R * open_area / process.OXIDE_THICKNESS / 2
         unlimited = (geometry.ground_distance * 1e-6) + (outer - inner) / 2
         self.depth = min(unlimited, process.SUBSTRATE_THICKNESS)
         self.depth_capped = unlimited > process.SUBSTRATE_THICKNESS
-        self.rsi_per_rho = 2 * self.depth / self.area
-        self.csi = process.EPS0 * process.SILICON_EPS_R * self.area / (2 * self.depth)
+        self.rsi_per_rho = 2 * self.depth / open_area
+        self.csi = process.EPS0 * process.SILICON_EPS_R * open_area / (2 * self.depth)
+
+        # Shield, whole C_shield and the parts of R_shield at 27 C
+        self.shield_capacitance = 0.0 if shield is None else shield_model.capacitance(geometry)
+        self.shield_parts = {} if shield is None else shield_model.resistance(geometry)
+        self.shield_resistance = sum(self.shield_parts.values())
+
+    @property
+    def circuit(self):
+        """Sections of the equivalent circuit, as CIRCUIT lists them."""
+        return CIRCUIT if self.geometry.shield is None else SHIELDED_CIRCUIT
 
     # Element values at a corner
     def elements(self, tm2_rsheet=process.TM2_RSHEET_TYPICAL, sub_rho=process.SUB_RHO_TYPICAL,
                  temperature=process.TNOM):
         heat = 1 + process.TM2_TC1 * (temperature - process.TNOM)
         rdc = tm2_rsheet * self.squares * heat
-        return {
+        values = {
             "rs0": rdc,
             "ls0": self.ls0,
             "rs1": self.rs1_ratio * rdc,
@@ -245,6 +312,15 @@ class Coil:
             "rsi": sub_rho * self.rsi_per_rho,
             "csi": self.csi,
         }
+        if self.geometry.shield is not None:
+            shield_heat = 1 + self.geometry.shield.material.tc1 * (temperature - process.TNOM)
+            values["cshield"] = self.shield_capacitance / 2
+            values["rshield"] = self.shield_resistance * shield_heat
+        return values
+
+    def capacitance_to_sub(self):
+        """Whole capacitance from the winding to SUB at low frequency, in F."""
+        return 2 * self.cox + self.shield_capacitance
 
     def dc_resistance(self, tm2_rsheet=process.TM2_RSHEET_TYPICAL, temperature=process.TNOM, leads=True):
         values = self.elements(tm2_rsheet, temperature=temperature)
@@ -268,6 +344,8 @@ class Coil:
         lead = (values["rlead"] + jw * values["llead"]) / 2
         substrate = 1 / values["rsi"] + jw * values["csi"]
         shunt = 1 / (1 / (jw * values["cox"]) + 1 / substrate)
+        if "cshield" in values:
+            shunt = shunt + 1 / (1 / (jw * values["cshield"]) + 2 * values["rshield"])
 
         def series_matrix(impedance):
             matrix = np.zeros(np.shape(frequency) + (2, 2), dtype=complex)
@@ -336,3 +414,25 @@ class Coil:
                 right = inner_right
         frequency = math.exp((left + right) / 2)
         return float(self.quality_factor(frequency, tm2_rsheet, sub_rho, temperature)), frequency
+
+    def self_resonance(self, tm2_rsheet=process.TM2_RSHEET_TYPICAL, sub_rho=process.SUB_RHO_TYPICAL,
+                       temperature=process.TNOM, low=1e8, high=1e12):
+        """Lowest frequency in Hz where Q crosses zero, or None below high."""
+        grid = np.geomspace(low, high, 801)
+        q = self.quality_factor(grid, tm2_rsheet, sub_rho, temperature)
+        below = np.flatnonzero(q <= 0)
+        if len(below) == 0:
+            return None
+        crossing = int(below[0])
+        if crossing == 0:
+            return float(grid[0])
+        left, right = math.log(grid[crossing - 1]), math.log(grid[crossing])
+
+        # Bisect in log frequency, fixed count
+        for _ in range(60):
+            middle = (left + right) / 2
+            if self.quality_factor(math.exp(middle), tm2_rsheet, sub_rho, temperature) > 0:
+                left = middle
+            else:
+                right = middle
+        return math.exp((left + right) / 2)

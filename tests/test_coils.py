@@ -12,7 +12,7 @@ import pytest
 
 from mazecoil import process
 from mazecoil.coilfile import GeometryError, load
-from mazecoil.spiral import FIELDS, Coil, Geometry, skin_depth, wire_length
+from mazecoil.spiral import FIELDS, Coil, Geometry, outline, skin_depth, wire_length
 
 ROOT = Path(__file__).resolve().parents[1]
 COILS = ROOT / "coils" / "coils.toml"
@@ -60,9 +60,9 @@ def run_ngspice(deck, folder):
     return scalars
 
 
-def coil_deck(name, analysis, temperature=27):
+def coil_deck(name, analysis, temperature=27, spice=None):
     # Drive P1 with 1 A, so V(p1) is the input impedance with P2 and SUB grounded
-    spice = ROOT / "coils" / f"{name}.spice"
+    spice = spice or ROOT / "coils" / f"{name}.spice"
     return "\n".join([
         f"{name} testbench",
         f".include {spice}",
@@ -257,7 +257,17 @@ def current_sheet_octagon(geometry):
     inner = geometry.inner_diameter * 1e-6
     average = (outer + inner) / 2
     fill = (outer - inner) / (outer + inner)
-    return MU0 * geometry.turns**2 * average * c1 / 2 * (math.log(c2 / fill) + c3 * fill + c4 * fill**2)
+    return MU0 * drawn_turns(geometry)**2 * average * c1 / 2 * (math.log(c2 / fill) + c3 * fill + c4 * fill**2)
+
+
+def drawn_turns(geometry):
+    """Turns as drawn: a whole last turn stops short of the step that opened it."""
+    if geometry.sides % 8 or geometry.turns < 2:
+        return geometry.turns
+    vertices = outline(geometry)
+    apothem = vertices[-2][0]
+    drawn = np.hypot(*(vertices[-1] - vertices[-2]))
+    return geometry.turns - (1 - drawn / (2 * apothem * math.tan(math.pi / 8))) / 8
 
 
 SHEET_CASES = {

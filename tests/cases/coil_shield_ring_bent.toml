@@ -1,0 +1,27 @@
+# GatPoly ring under the 45-degree width (Gat.g)
+# expect: coil_lg shield.ring_width
+# says: (Gat.g)
+
+[coil_lg]
+turns = 5.5
+width = 12.0
+spacing = 5.0
+inner_diameter = 117.0
+ground_distance = 200.0
+lead_length = 200.0
+lead_width = 20.0
+
+[coil_lg.shield]
+layer = "GatPoly"
+strip_width = 6.0
+slot_width = 1.5
+ring_width = 0.15
+
+[coil_ls]
+turns = 2.0
+width = 15.0
+spacing = 5.0
+inner_diameter = 52.0
+ground_distance = 40.0
+lead_length = 40.0
+lead_width = 15.0

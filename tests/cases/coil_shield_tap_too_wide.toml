@@ -1,0 +1,27 @@
+# Ring wider than its own outer flat, so its tap cannot be drawn
+# expect: coil_ls shield.ring_width
+# says: tap as wide as the ring
+
+[coil_lg]
+turns = 5.5
+width = 12.0
+spacing = 5.0
+inner_diameter = 117.0
+ground_distance = 200.0
+lead_length = 200.0
+lead_width = 20.0
+
+[coil_ls]
+turns = 2.0
+width = 15.0
+spacing = 5.0
+inner_diameter = 52.0
+ground_distance = 420.0
+lead_length = 420.0
+lead_width = 15.0
+
+[coil_ls.shield]
+layer = "Metal1"
+strip_width = 6.0
+slot_width = 1.5
+ring_width = 400.0

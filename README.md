@@ -38,18 +38,18 @@ Every figure in this table comes from `signoff run signoff/lna.toml`, which simu
 
 | Figure | Limit | tt | ss_hot | ss_cold | ff_cold | ss_fast_passives_cold |
 |---|---|---|---|---|---|---|
-| S21 at 2.44 GHz | at least 11 dB | 14.50 dB | 12.00 dB | 14.29 dB | 16.60 dB | 15.65 dB |
-| NF, worst over the band, 290 K source | at most 4.5 dB | 2.55 dB | 3.75 dB | 2.23 dB | 1.64 dB | 1.69 dB |
-| S11, worst over the band | at most -8 dB | -13.8 dB | -13.2 dB | -12.7 dB | -11.5 dB | -10.6 dB |
-| Rollett K, least over 0.1 to 10 GHz | above 1 | 2.38 | 2.40 | 2.31 | 1.72 | 2.09 |
-| K with one 1.1 nH VSS wire | above 1 | 1.68 | 2.24 | 1.73 | 1.11 | 1.28 |
+| S21 at 2.44 GHz | at least 11 dB | 14.50 dB | 11.99 dB | 14.28 dB | 16.61 dB | 15.65 dB |
+| NF, worst over the band, 290 K source | at most 4.5 dB | 2.56 dB | 3.76 dB | 2.23 dB | 1.64 dB | 1.69 dB |
+| S11, worst over the band | at most -8 dB | -13.8 dB | -13.2 dB | -12.7 dB | -11.6 dB | -10.7 dB |
+| Rollett K, least over 0.1 to 10 GHz | above 1 | 2.38 | 2.40 | 2.31 | 1.73 | 2.10 |
+| K with one 1.1 nH VSS wire | above 1 | 1.69 | 2.24 | 1.73 | 1.12 | 1.29 |
 | Supply current with IBIAS | at most 16 mA at tt | 11.89 mA | | | | |
 | V_DS - V_DSAT of M1 | at least 0.1 V | 0.40 V | 0.27 V | 0.24 V | 0.54 V | 0.24 V |
 | V_DS - V_DSAT of M2 | at least 0.1 V | 0.39 V | 0.38 V | 0.48 V | 0.41 V | 0.49 V |
 | V_DS - V_DSAT of M6 | at least 0.1 V | 0.35 V | 0.22 V | 0.21 V | 0.48 V | 0.22 V |
 | VDD - V(IBIAS) | at least 0.3 V | 0.52 V | 0.37 V | 0.32 V | 0.67 V | 0.32 V |
 
-At tt the S11 minimum lies at 2.43 GHz and the S21 peak at 2.425 GHz, and S22 is -4.4 dB. Over ten mismatch samples of the bias at tt, S21 stays between 14.22 and 14.76 dB and the supply current between 11.34 and 12.52 mA. K with one VSS wire crosses 1 near 1.37 nH at ff_cold and above 1.5 nH at ss_fast_passives_cold, and the design notes give K against the wire's inductance. The crossings of the specification's ranges are in doc/crossings.md (`make crossings`).
+At tt the S11 minimum lies at 2.43 GHz and the S21 peak at 2.42 GHz, and S22 is -4.4 dB. Over ten mismatch samples of the bias at tt, S21 stays between 14.21 and 14.75 dB and the supply current between 11.34 and 12.52 mA. K with one VSS wire crosses 1 near 1.37 nH at ff_cold and above 1.5 nH at ss_fast_passives_cold, and the design notes give K against the wire's inductance. The crossings of the specification's ranges are in doc/crossings.md (`make crossings`).
 
 The datasheet (doc/datasheet.md) gives every figure at every corner with the run that made it, the curves, the pins and the bias.
 
@@ -57,18 +57,18 @@ IIP3 comes from the Python model (`lnamodel`), which the command bench `model` o
 
 | Figure | Limit | tt | ss_hot | ss_cold | ff_cold | ss_fast_passives_cold |
 |---|---|---|---|---|---|---|
-| IIP3, model, stages cascaded at the source | at least -10 dBm | -4.52 dBm | -3.71 dBm | -6.85 dBm | -5.56 dBm | -8.30 dBm |
-| IIP3 of the input stage at the source, model | | +5.94 dBm | +3.36 dBm | +1.74 dBm | +5.50 dBm | +0.86 dBm |
-| IIP3 of the follower at the source, model | | -4.11 dBm | -2.76 dBm | -6.20 dBm | -5.20 dBm | -7.74 dBm |
-| IIP3, transistor two-tone | | -4.09 dBm | -3.35 dBm | -6.58 dBm | -5.28 dBm | -8.12 dBm |
+| IIP3, model, stages cascaded at the source | at least -10 dBm | -4.51 dBm | -3.69 dBm | -6.84 dBm | -5.56 dBm | -8.31 dBm |
+| IIP3 of the input stage at the source, model | | +5.94 dBm | +3.37 dBm | +1.74 dBm | +5.48 dBm | +0.85 dBm |
+| IIP3 of the follower at the source, model | | -4.10 dBm | -2.74 dBm | -6.19 dBm | -5.20 dBm | -7.75 dBm |
+| IIP3, transistor two-tone | | -4.08 dBm | -3.33 dBm | -6.58 dBm | -5.29 dBm | -8.12 dBm |
 | Model IIP3 less the transistors' | within 3 dB | -0.43 dB | -0.36 dB | -0.27 dB | -0.27 dB | -0.19 dB |
 | Model S21 less the transistors' at 2.44 GHz | within 0.5 dB | 0.029 dB | 0.025 dB | 0.029 dB | 0.034 dB | 0.032 dB |
-| NF at worst in the band, model | | 2.57 dB | 3.78 dB | 2.25 dB | 1.65 dB | 1.70 dB |
+| NF at worst in the band, model | | 2.58 dB | 3.79 dB | 2.26 dB | 1.66 dB | 1.70 dB |
 | SFDR in 20 MHz, model (stretch) | at least 58 dB | 62.6 dB | 62.3 dB | 61.3 dB | 62.5 dB | 60.7 dB |
 
-The follower sets the intercept at every corner. The model's noise breakdown at tt puts 23 % of the added noise in the follower's gate resistor R_g, 23 % in coil_lg and 19 % in M1. The planted fault rt_left_off (R_t left out of the tank) raises the gain by about 7 dB and takes IIP3 to between -10.6 and -18.1 dBm, so the iip3 row catches it at every corner.
+The follower sets the intercept at every corner. The model's noise breakdown at tt puts 23 % of the added noise in the follower's gate resistor R_g, 23 % in coil_lg and 19 % in M1. The planted fault rt_left_off (R_t left out of the tank) raises the gain by about 7 dB and takes IIP3 to between -10.6 and -18.2 dBm, so the iip3 row catches it at every corner.
 
-Outside CI, `make two-tone` runs the transistor two-tone of the extracted core with the coil models at tt from -35 to -16 dBm per tone: IIP3 -4.09 dBm and input 1 dB compression -19.05 dBm per tone, against -4.52 dBm and -18.80 dBm from the model at the same corner. `make sweeps` draws the model's two-tone sweep with these points and its SFDR against bandwidth (doc/sweeps_two_tone.png, doc/sweeps_sfdr.png); the model's SFDR in 20 MHz is at least 60.7 dB, at ss_fast_passives_cold (`signoff run signoff/lna.toml`).
+Outside CI, `make two-tone` runs the transistor two-tone of the extracted core with the coil models at tt from -35 to -16 dBm per tone: IIP3 -4.08 dBm and input 1 dB compression -19.05 dBm per tone, against -4.51 dBm and -18.79 dBm from the model at the same corner. `make sweeps` draws the model's two-tone sweep with these points and its SFDR against bandwidth (doc/sweeps_two_tone.png, doc/sweeps_sfdr.png); the model's SFDR in 20 MHz is at least 60.7 dB, at ss_fast_passives_cold (`signoff run signoff/lna.toml`).
 
 ## Layout
 
@@ -93,15 +93,44 @@ The other wide-line rules find either no line wide enough to apply or no pair wi
 
 `python3 -m mazecoil coils coils/coils.toml` writes coils/coil_lg.spice, coil_ls.spice and coil_ld.spice from coils/coils.toml and prints the table below (tt, 27 C, leads included).
 
-| Coil | Turns | Width / spacing | D_in / D_out | D_ground | L at 2.44 GHz | R at DC | Peak Q at | Q at 2.44 GHz |
-|---|---|---|---|---|---|---|---|---|
-| coil_lg | 5.5 | 12 / 5 um | 117 / 294 um | 200 um | 7.24 nH | 3.71 ohm | 15.2 at 3.19 GHz | 14.6 |
-| coil_ls | 2 | 15 / 5 um | 52 / 122 um | 40 um | 0.45 nH | 0.49 ohm | 64 at 27.7 GHz | 10.8 |
-| coil_ld | 5.5 | 5 / 2 um | 52 / 125 um | 40 um | 3.14 nH | 4.04 ohm | 21.2 at 10.7 GHz | 9.0 |
+| Coil | Turns | Width / spacing | D_in / D_out | D_ground | L at 2.44 GHz | R at DC | Peak Q at | Q at 2.44 GHz | Self-resonance |
+|---|---|---|---|---|---|---|---|---|---|
+| coil_lg | 5.5 | 12 / 5 um | 117 / 294 um | 200 um | 7.26 nH | 3.73 ohm | 15.1 at 3.19 GHz | 14.6 | 17.1 GHz |
+| coil_ls | 2 | 15 / 5 um | 59 / 129 um | 40 um | 0.45 nH | 0.50 ohm | 61 at 26.8 GHz | 10.6 | 94 GHz |
+| coil_ld | 5.5 | 5 / 2 um | 52 / 125 um | 40 um | 3.14 nH | 4.07 ohm | 21.1 at 10.7 GHz | 8.9 | 36 GHz |
 
-Each coil is an octagonal spiral on TopMetal2. Its series branch is Rs0 + jwLs0 + (Rs1 || jwLs1), with Ls0 summed side by side over the drawn octagon (self terms and the M+ and M- mutual terms). The oxide capacitance covers D_out^2 - D_in^2, and the substrate branch reaches a depth of D_ground + (D_out - D_in)/2, capped at the 750 um substrate. Element values are expressions of the corner parameters tm2_rsheet and sub_rho, and the metal resistances carry TopMetal2's 3800 ppm/K. The leads to the core are part of each model, and D_ground may not exceed the lead length, because the core's own substrate ties sit at the leads' far end. Magic extracts no inductance from the drawn core, so coil_ld's lead also holds the core's 60 um TANK strap. A geometry that is missing, unreadable or cannot be drawn is refused with the coil and field named, and nothing is written.
+Each coil is an octagonal spiral on TopMetal2. Its series branch is Rs0 + jwLs0 + (Rs1 || jwLs1), with Ls0 summed side by side over the drawn outline (self terms and the M+ and M- mutual terms). A turn closes on its 0-degree flat with a 45-degree jog of one pitch between two vertical runs, since the kit allows TopMetal2 edges at 0, 45 and 90 degrees only, and a whole last turn stops short of the jog that opened it. The oxide capacitance covers D_out^2 - D_in^2, and the substrate branch reaches a depth of D_ground + (D_out - D_in)/2, capped at the 750 um substrate. Element values are expressions of the corner parameters tm2_rsheet and sub_rho, and the metal resistances carry TopMetal2's 3800 ppm/K. The leads to the core are part of each model, and D_ground may not exceed the lead length, because the core's own substrate ties sit at the leads' far end. Magic extracts no inductance from the drawn core, so coil_ld's lead also holds the core's 60 um TANK strap. A geometry that is missing, unreadable or cannot be drawn is refused with the coil and field named, and nothing is written.
+
+A coil can sit on a patterned ground shield, given as a sub-table such as `[coil_lg.shield]` with its layer (Metal1 or GatPoly), strip width, slot width and ring width. The strips run across the windings in eight sectors and join an octagonal ring 10 um outside the outermost turn. The ring is open opposite a tap that grounds it on the substrate-tie ring, so no closed loop carries image current. With a shield, each end of the coil sees the oxide capacitance to the shield over the strips' share of the area, in series with the shield's resistance (strips, the ring's two arms and the tap), and the substrate branch only under the slots. The calculator then prints the coil bare beside it.
+
+coils/shielded/coils.toml holds coil_lg on a Metal1 shield (6 um strips, 0.6 um slots, 20 um ring), and `python3 -m mazecoil coils coils/shielded/coils.toml` writes coils/shielded/coil_lg.spice.
+
+| coil_lg | L at 2.44 GHz | Peak Q at | Q at 2.44 GHz | Self-resonance | Capacitance to SUB |
+|---|---|---|---|---|---|
+| bare | 7.26 nH | 15.1 at 3.19 GHz | 14.6 | 17.1 GHz | 245 fF |
+| on its shield | 7.23 nH | 16.8 at 2.77 GHz | 16.5 | 5.3 GHz | 269 fF |
+
+The amplifier uses the bare coil_lg. The shield raises Q, but its capacitance at IN lowers the match's real part and returns the input's current to the VSS landing, and once the match is re-centred the bare coil gives the same noise figure (doc/design_notes.md, "Ground shield under coil_lg").
 
 `python3 -m mazecoil straps coils/straps.toml` writes coils/vss_return.spice, the TopMetal2 pieces from the core's VSS landing to the bond wire. Each piece is a resistor with TopMetal2's sheet and temperature coefficient in series with the partial self inductance of a straight bar.
+
+## Drawn coil_lg
+
+![coil_lg on its shield](doc/coil_lg_layout.png)
+
+layout/coil.py draws coil_lg from coils/shielded/coils.toml with the calculator's own vertices and shield polygons, into build/gds/coil_lg.gds and, without the shield, build/gds/coil_lg_bare.gds (`make coil-layout`). The two leads leave toward the core side by side, one spacing apart, the inner end reaches its lead through a TopMetal1 underpass, and a ptap ring at D_ground, open on the far side, carries the SUB label. An IND marker covers the spiral and the shield. The drawing is 696 by 696 um with its tie ring.
+
+`make coil-check` holds the drawing to the calculator, and `make test` runs it.
+
+| Check | Result | Bound |
+|---|---|---|
+| Wire length, drawn TopMetal2 area over the width | 3829.94 um against 3829.82 um | 1 % |
+| D_out and D_in, least of the four flat-to-flat widths | 294.00 and 117.00 um, as calculated | 1 % |
+| Closed loops on Metal1, GatPoly and Activ | none, shielded and bare | none |
+| Capacitance to SUB, calculator less Magic, spiral alone | -22.4 % bare, -21.9 % shielded | 10 points apart |
+| The kit's KLayout DRC deck | 0 errors | `signoff run signoff/coil_lg.toml` |
+
+signoff cannot judge the rest of a drawn coil. Its LVS refuses the coil model's R, L and C as ideal elements, and it refuses to extract a cell whose two ports are one net of metal, which every spiral's are. These items stand in signoff/pending with reasons that start with "tool:", and `make coil-check` is the check that stands in for them.
 
 ## Model
 
@@ -119,12 +148,13 @@ The model leaves out the devices' nonlinear capacitances, induced gate noise and
 
 ## Sign-off
 
-The project needs `signoff`, the sign-off command installed on the machine (`signoff help`). It runs the benches at every corner and over mismatch, holds each figure to the specification's locked limits, and plants the faults listed in the configurations. Only a last line of SIGNOFF PASS is signed off. Both configurations end SIGNOFF PASS. `signoff/pending` still lists the patterned ground shield under coil_lg, a part of the plan that is not built yet. Its row has a key of the project's own, so it does not bear on signoff's verdict.
+The project needs `signoff`, the sign-off command installed on the machine (`signoff help`). It runs the benches at every corner and over mismatch, holds each figure to the specification's locked limits, and plants the faults listed in the configurations. Only a last line of SIGNOFF PASS is signed off. signoff/lna.toml and signoff/lna_core.toml end SIGNOFF PASS. signoff/coil_lg.toml ends SIGNOFF OPEN, so the drawn coil_lg is not signed off: its DRC and its area row pass, and its LVS, its extraction and its Q row stand in `signoff/pending` with reasons that start with "tool:", because signoff cannot judge a drawn spiral (see "Drawn coil_lg").
 
 | Configuration | What it judges |
 |---|---|
 | signoff/lna.toml | every locked row and the project's own rows on the extracted core with the coil models, at tt, ss_hot, ss_cold, ff_cold and ss_fast_passives_cold, the model's rows among them; the planted faults cex_left_off (C_ex left out, caught by s11) and rt_left_off (R_t left out, caught by iip3) |
 | signoff/lna_core.toml | the drawn core on its own: the kit's KLayout DRC, Magic and netgen LVS, C-only extraction, its supply current at tt, ss_hot and ff_cold, and the planted layout fault m2_gates_unjoined |
+| signoff/coil_lg.toml | the drawn coil_lg on its shield: the kit's KLayout DRC, its area with the tie ring (at most 490,000 um^2), and its Q at 2.44 GHz (benches/coil_q.sp, at least 10) at tt, ss_hot and ff_cold |
 
 Every run of a bench simulates the core as Magic extracts it (lna_core) with the three coils and the VSS return (vss_return) as the calculator's subcircuits. These have no layout, so they stay models, and signoff counts them as schematics. `make` therefore closes each bench with a line such as
 
@@ -149,7 +179,7 @@ You need the following on the machine:
 
 From a fresh clone, `make` runs the main job and `make test` runs the checks, and both work with an empty HOME. Before anything else, make checks the tools, the Python version and PDK_ROOT, and it stops with a line that names what is missing (for example `setup: not found on PATH: ngspice` or `setup: PDK_ROOT=/nonexistent does not hold ihp-sg13g2`). It then installs the Python packages of requirements.txt with `python3 -m pip install -r requirements.txt` and leaves build/requirements.stamp, so they are installed again only when requirements.txt changes or after `make clean`.
 
-`make test` prints one line as each long stage starts (`test: pytest`, `test: rules`, `test: klayout-lvs`, `test: signoff run signoff/lna.toml` and `test: signoff run signoff/lna_core.toml`). It ends with the results table of each configuration (build/signoff/lna/spec/table.md and build/signoff/lna_core/spec/table.md), which gives the worst value of every row and the corner where it occurs. A missing table fails the run.
+`make test` prints one line as each long stage starts (`test: pytest`, `test: rules`, `test: klayout-lvs`, `test: coil-check` and `test: signoff run` for each configuration). It ends with the results table of each configuration (for example build/signoff/lna/spec/table.md), which gives the worst value of every row and the corner where it occurs. A missing table fails the run.
 
 On a fresh clone on an 8-core machine, with an empty HOME and no earlier `make`, `bash .ci/run` (which first installs make, patch and rsync with apt-get, then runs `make test`) took 13 min 55 s. Of that, `signoff run signoff/lna.toml` took about 12 minutes: its rows 273 s, and its two planted faults 423 s, since each fault reruns its row at every corner and rt_left_off's row is the model bench. `make` alone on another fresh clone, with the Python packages to install, took 47 s.
 
@@ -162,11 +192,14 @@ On a fresh clone on an 8-core machine, with an empty HOME and no earlier `make`,
 | `make rules` | measures LU.b and the wide-line spacing rules on the drawn core and prints the worst case of each, then measures the DC paths at the supply bench's currents at ff_cold |
 | `make klayout-lvs` | runs the kit's own KLayout LVS (run_lvs.py, deep mode) on the drawn core |
 | `make picture` | writes doc/lna_core_layout.png from the drawn core |
+| `make coil-layout` | draws coil_lg from coils/shielded/coils.toml into build/gds/coil_lg.gds (shielded) and build/gds/coil_lg_bare.gds, and writes coils/shielded/coil_lg.spice |
+| `make coil-check` | holds the drawn coil_lg to the calculator: wire length, diameters, closed loops and, with Magic, the capacitance to SUB bare and shielded |
+| `make coil-picture` | writes doc/coil_lg_layout.png from the drawn coil |
 | `make crossings` | runs every bench once at each corner crossing (doc/crossings.md), outside CI |
 | `make two-tone` | runs the transistor two-tone of the whole amplifier at tt from -35 to -16 dBm per tone and prints its IIP3 and 1 dB compression beside the model's, outside CI |
 | `make sweeps` | writes the model's two-tone sweep at tt and its SFDR against bandwidth at every corner (doc/sweeps_two_tone.png, doc/sweeps_sfdr.png), from the model runs of `signoff run signoff/lna.toml` and the points of `make two-tone` |
 | `make datasheet` | writes doc/datasheet.md and its plots from the results already in build/ |
-| `make test` | runs the tests of the calculator, the model, the two-tone, the datasheet's generator and the layout measures, the layout measures, the kit's LVS, prints `signoff/pending`, then `signoff run` on each configuration in signoff/, and ends with both configurations' results tables |
+| `make test` | runs the tests of the calculator, the shield, the model, the two-tone, the datasheet's generator, the layout measures and the coil check, the layout measures, the kit's LVS, the coil check, prints `signoff/pending`, then `signoff run` on each configuration in signoff/, and ends with every configuration's results table |
 
 `make gmid` writes the gm/ID table of sg13_lv_nmos (netlist/gmid_sg13_lv_nmos_tt.txt) that the device comments cite. CI (`.ci/run`) installs what it uses and calls `make test`.
 
@@ -175,12 +208,12 @@ On a fresh clone on an 8-core machine, with an empty HOME and no earlier `make`,
 | Folder | Contents |
 |---|---|
 | netlist/ | one block a file: lna_input, lna_bias, lna_tank, lna_buffer, the core lna_core and the top lna |
-| layout/ | the core's layout script, its picture script, the rule measure, and the path measure with its path file |
-| coils/ | coil and strap geometries and the generated subcircuits |
+| layout/ | the core's layout script, the coil's layout script and its check against the calculator, the picture script, the rule measure, and the path measure with its path file |
+| coils/ | coil and strap geometries and the generated subcircuits; coils/shielded/ holds coil_lg on its shield |
 | mazecoil/ | the coil and strap calculator |
 | lnamodel/ | the amplifier's model, its block simulations, and the transistor two-tone |
-| benches/ | ngspice decks: sparam, noise, supply, the core on its own, and the board they share; the crossings' corners and the two-tone's configuration |
-| signoff/ | the locked limits, the two configurations and the pending list |
+| benches/ | ngspice decks: sparam, noise, supply, the core on its own, the board they share, and a coil's Q; the crossings' corners and the two-tone's configuration |
+| signoff/ | the locked limits, the three configurations and the pending list |
 | scripts/ | the gm/ID table and the datasheet's generator |
-| tests/ | calculator, model, two-tone, datasheet, rule-measure and path-measure tests, refusal cases and planted faults |
-| doc/ | the datasheet and its plots, design review table, design notes, the crossings, the sweeps and the layout picture |
+| tests/ | calculator, shield, model, two-tone, datasheet, rule-measure, path-measure and coil-check tests, refusal cases and planted faults |
+| doc/ | the datasheet and its plots, design review table, design notes, the crossings, the sweeps and the layout pictures |

@@ -46,9 +46,9 @@ IBIAS takes a reference current of 200 uA, which your bias generator pushes in f
 |---|---|---|---|---|---|
 | tt | 1.2 | 27 | 11.89 | 6.254 | 0.5226 |
 | ss_hot | 1.08 | 85 | 10.44 | 5.203 | 0.3692 |
-| ss_cold | 1.08 | -40 | 9.894 | 4.790 | 0.3242 |
+| ss_cold | 1.08 | -40 | 9.892 | 4.790 | 0.3242 |
 | ff_cold | 1.32 | -40 | 13.31 | 7.312 | 0.6690 |
-| ss_fast_passives_cold | 1.08 | -40 | 9.967 | 4.811 | 0.3245 |
+| ss_fast_passives_cold | 1.08 | -40 | 9.966 | 4.811 | 0.3245 |
 
 The table comes from the supply bench (extracted core, coil models, `signoff run signoff/lna.toml`).
 
@@ -97,24 +97,24 @@ The limits are the rows of signoff/lna.limits.toml and signoff/lna.toml. Worst i
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | ss_fast_passives_cold | Worst | Source | Run |
 |---|---|---|---|---|---|---|---|---|---|
 | S21 at 2.44 GHz, typical corner alone | at least 11 dB | 14.50 |  |  |  |  | 14.50 at tt | extracted core, coil models | `signoff run signoff/lna.toml` |
-| S21 at 2.44 GHz, extracted core | at least 11 dB | 14.50 | 12.00 | 14.29 | 16.60 | 15.64 | 12.00 at ss_hot | extracted core, coil models | `signoff run signoff/lna.toml` |
-| S21 at 2.44 GHz over ten mismatch samples of the bias (10 samples) | at least 11 dB | 14.22 to 14.76 |  |  |  |  | 14.22 at tt sample 8 | extracted core, coil models | `signoff run signoff/lna.toml` |
-| Noise figure from .noise, worst over 2.40 to 2.48 GHz, 290 K source | at most 4.5 dB | 2.552 | 3.750 | 2.228 | 1.641 | 1.685 | 3.750 at ss_hot | extracted core, coil models | `signoff run signoff/lna.toml` |
-| S11, worst over 2.40 to 2.48 GHz | at most -8 dB | -13.83 | -13.21 | -12.70 | -11.53 | -10.63 | -10.63 at ss_fast_passives_cold | extracted core, coil models | `signoff run signoff/lna.toml` |
-| Rollett stability factor K, least over 0.1 to 10 GHz | at least 1 | 2.379 | 2.400 | 2.314 | 1.724 | 2.091 | 1.724 at ff_cold | extracted core, coil models | `signoff run signoff/lna.toml` |
+| S21 at 2.44 GHz, extracted core | at least 11 dB | 14.50 | 11.99 | 14.28 | 16.61 | 15.65 | 11.99 at ss_hot | extracted core, coil models | `signoff run signoff/lna.toml` |
+| S21 at 2.44 GHz over ten mismatch samples of the bias (10 samples) | at least 11 dB | 14.21 to 14.75 |  |  |  |  | 14.21 at tt sample 8 | extracted core, coil models | `signoff run signoff/lna.toml` |
+| Noise figure from .noise, worst over 2.40 to 2.48 GHz, 290 K source | at most 4.5 dB | 2.557 | 3.759 | 2.233 | 1.643 | 1.687 | 3.759 at ss_hot | extracted core, coil models | `signoff run signoff/lna.toml` |
+| S11, worst over 2.40 to 2.48 GHz | at most -8 dB | -13.83 | -13.17 | -12.67 | -11.60 | -10.68 | -10.68 at ss_fast_passives_cold | extracted core, coil models | `signoff run signoff/lna.toml` |
+| Rollett stability factor K, least over 0.1 to 10 GHz | at least 1 | 2.377 | 2.399 | 2.313 | 1.731 | 2.098 | 1.731 at ff_cold | extracted core, coil models | `signoff run signoff/lna.toml` |
 | Supply current with the reference current, typical corner | at most 16 mA | 11.89 |  |  |  |  | 11.89 at tt | extracted core, coil models | `signoff run signoff/lna.toml` |
 | Supply current over ten mismatch samples of the bias (10 samples) | at most 16 mA | 11.34 to 12.52 |  |  |  |  | 12.52 at tt sample 4 | extracted core, coil models | `signoff run signoff/lna.toml` |
-| Input third-order intercept, from the model | at least -10 dBm | -4.521 | -3.708 | -6.848 | -5.555 | -8.303 | -8.303 at ss_fast_passives_cold | model | `signoff run signoff/lna.toml` |
-| Model S21 less transistor S21 at 2.44 GHz | at least -0.5 dB, at most 0.5 dB | 0.02940 | 0.02530 | 0.02890 | 0.03430 | 0.03180 | 0.03430 at ff_cold | model against extracted core, coil models | `signoff run signoff/lna.toml` |
+| Input third-order intercept, from the model | at least -10 dBm | -4.513 | -3.693 | -6.841 | -5.560 | -8.308 | -8.308 at ss_fast_passives_cold | model | `signoff run signoff/lna.toml` |
+| Model S21 less transistor S21 at 2.44 GHz | at least -0.5 dB, at most 0.5 dB | 0.02940 | 0.02500 | 0.02880 | 0.03440 | 0.03200 | 0.03440 at ff_cold | model against extracted core, coil models | `signoff run signoff/lna.toml` |
 | S11, worst over 2.40 to 2.48 GHz, typical corner | at most -12 dB (stretch) | -13.83 |  |  |  |  | -13.83 at tt | extracted core, coil models | `signoff run signoff/lna.toml` |
-| Spurious-free dynamic range in 20 MHz, from the model | at least 58 dB (stretch) | 62.59 | 62.33 | 61.26 | 62.52 | 60.66 | 60.66 at ss_fast_passives_cold | model | `signoff run signoff/lna.toml` |
+| Spurious-free dynamic range in 20 MHz, from the model | at least 58 dB (stretch) | 62.60 | 62.34 | 61.26 | 62.51 | 60.65 | 60.65 at ss_fast_passives_cold | model | `signoff run signoff/lna.toml` |
 | V_DS - V_DSAT of the input device M1 | at least 0.1 V | 0.4040 | 0.2694 | 0.2398 | 0.5356 | 0.2402 | 0.2398 at ss_cold | extracted core, coil models | `signoff run signoff/lna.toml` |
-| V_DS - V_DSAT of the cascode M2 | at least 0.1 V | 0.3908 | 0.3810 | 0.4836 | 0.4098 | 0.4923 | 0.3810 at ss_hot | extracted core, coil models | `signoff run signoff/lna.toml` |
-| V_DS - V_DSAT of the follower's sink M6 | at least 0.1 V | 0.3488 | 0.2217 | 0.2117 | 0.4751 | 0.2191 | 0.2117 at ss_cold | extracted core, coil models | `signoff run signoff/lna.toml` |
+| V_DS - V_DSAT of the cascode M2 | at least 0.1 V | 0.3907 | 0.3808 | 0.4835 | 0.4097 | 0.4922 | 0.3808 at ss_hot | extracted core, coil models | `signoff run signoff/lna.toml` |
+| V_DS - V_DSAT of the follower's sink M6 | at least 0.1 V | 0.3487 | 0.2216 | 0.2116 | 0.4751 | 0.2191 | 0.2116 at ss_cold | extracted core, coil models | `signoff run signoff/lna.toml` |
 | VDD - V(IBIAS), left to the chip's bias current source | at least 0.3 V | 0.5226 | 0.3692 | 0.3242 | 0.6690 | 0.3245 | 0.3242 at ss_cold | extracted core, coil models | `signoff run signoff/lna.toml` |
-| Rollett K, least over 0.1 to 10 GHz, with VSS through one 1.1 nH bond wire (vss_inductance=1.1e-09, vss_resistance=0.2) | at least 1 | 1.681 | 2.237 | 1.727 | 1.111 | 1.284 | 1.111 at ff_cold | extracted core, coil models | `signoff run signoff/lna.toml` |
-| Model IIP3 less the transistor two-tone's, at 2.44 and 2.46 GHz | at least -3 dB, at most 3 dB | -0.4329 | -0.3616 | -0.2660 | -0.2719 | -0.1858 | -0.4329 at tt | model against extracted core, coil models | `signoff run signoff/lna.toml` |
-| Spread of the transistor two-tone's intercepts from -35 and -30 dBm per tone | at most 0.3 dB | 0.01830 | 0.04030 | 0.07210 | 0.07140 | 0.1069 | 0.1069 at ss_fast_passives_cold | extracted core, coil models | `signoff run signoff/lna.toml` |
+| Rollett K, least over 0.1 to 10 GHz, with VSS through one 1.1 nH bond wire (vss_inductance=1.1e-09, vss_resistance=0.2) | at least 1 | 1.688 | 2.236 | 1.734 | 1.115 | 1.288 | 1.115 at ff_cold | extracted core, coil models | `signoff run signoff/lna.toml` |
+| Model IIP3 less the transistor two-tone's, at 2.44 and 2.46 GHz | at least -3 dB, at most 3 dB | -0.4323 | -0.3609 | -0.2660 | -0.2721 | -0.1857 | -0.4323 at tt | model against extracted core, coil models | `signoff run signoff/lna.toml` |
+| Spread of the transistor two-tone's intercepts from -35 and -30 dBm per tone | at most 0.3 dB | 0.01850 | 0.03990 | 0.07190 | 0.07140 | 0.1069 | 0.1069 at ss_fast_passives_cold | extracted core, coil models | `signoff run signoff/lna.toml` |
 
 ## Figures at every corner
 
@@ -124,66 +124,66 @@ Every figure that a bench prints in its nominal run is listed here, at every cor
 
 | Figure | Unit | tt | ss_hot | ss_cold | ff_cold | ss_fast_passives_cold | Source | Run |
 |---|---|---|---|---|---|---|---|---|
-| S21 at 2.44 GHz (`s21_db`) | dB | 14.50 | 12.00 | 14.29 | 16.60 | 15.64 | extracted core, coil models | `signoff run signoff/lna.toml` |
-| S11, worst over 2.40 to 2.48 GHz (`s11_max_db`) | dB | -13.83 | -13.21 | -12.70 | -11.53 | -10.63 | extracted core, coil models | `signoff run signoff/lna.toml` |
-| S21, least over 2.40 to 2.48 GHz (`s21_min_band_db`) | dB | 14.46 | 11.88 | 14.21 | 16.51 | 15.54 | extracted core, coil models | `signoff run signoff/lna.toml` |
-| Frequency of the S11 minimum (`s11_min_freq`) | Hz | 2.430e+09 | 2.350e+09 | 2.370e+09 | 2.515e+09 | 2.505e+09 | extracted core, coil models | `signoff run signoff/lna.toml` |
-| Frequency of the S21 peak (`s21_peak_freq`) | Hz | 2.425e+09 | 2.350e+09 | 2.400e+09 | 2.490e+09 | 2.495e+09 | extracted core, coil models | `signoff run signoff/lna.toml` |
-| Frequency of the S11 minimum (`s11_min_freq_ghz`) | GHz | 2.430 | 2.350 | 2.370 | 2.515 | 2.505 | extracted core, coil models | `signoff run signoff/lna.toml` |
-| Frequency of the S21 peak (`s21_peak_freq_ghz`) | GHz | 2.425 | 2.350 | 2.400 | 2.490 | 2.495 | extracted core, coil models | `signoff run signoff/lna.toml` |
-| Rollett K, least over 0.1 to 10 GHz (`k_min`) |  | 2.379 | 2.400 | 2.314 | 1.724 | 2.091 | extracted core, coil models | `signoff run signoff/lna.toml` |
+| S21 at 2.44 GHz (`s21_db`) | dB | 14.50 | 11.99 | 14.28 | 16.61 | 15.65 | extracted core, coil models | `signoff run signoff/lna.toml` |
+| S11, worst over 2.40 to 2.48 GHz (`s11_max_db`) | dB | -13.83 | -13.17 | -12.67 | -11.60 | -10.68 | extracted core, coil models | `signoff run signoff/lna.toml` |
+| S21, least over 2.40 to 2.48 GHz (`s21_min_band_db`) | dB | 14.45 | 11.86 | 14.20 | 16.51 | 15.55 | extracted core, coil models | `signoff run signoff/lna.toml` |
+| Frequency of the S11 minimum (`s11_min_freq`) | Hz | 2.430e+09 | 2.350e+09 | 2.365e+09 | 2.510e+09 | 2.505e+09 | extracted core, coil models | `signoff run signoff/lna.toml` |
+| Frequency of the S21 peak (`s21_peak_freq`) | Hz | 2.420e+09 | 2.345e+09 | 2.400e+09 | 2.485e+09 | 2.495e+09 | extracted core, coil models | `signoff run signoff/lna.toml` |
+| Frequency of the S11 minimum (`s11_min_freq_ghz`) | GHz | 2.430 | 2.350 | 2.365 | 2.510 | 2.505 | extracted core, coil models | `signoff run signoff/lna.toml` |
+| Frequency of the S21 peak (`s21_peak_freq_ghz`) | GHz | 2.420 | 2.345 | 2.400 | 2.485 | 2.495 | extracted core, coil models | `signoff run signoff/lna.toml` |
+| Rollett K, least over 0.1 to 10 GHz (`k_min`) |  | 2.377 | 2.399 | 2.313 | 1.731 | 2.098 | extracted core, coil models | `signoff run signoff/lna.toml` |
 | mu, least over 0.1 to 10 GHz (`mu_min`) |  | 1.017 | 1.024 | 1.022 | 1.012 | 1.015 | extracted core, coil models | `signoff run signoff/lna.toml` |
-| S22 at 2.44 GHz (`s22_db`) | dB | -4.367 | -6.263 | -5.590 | -2.741 | -4.447 | extracted core, coil models | `signoff run signoff/lna.toml` |
+| S22 at 2.44 GHz (`s22_db`) | dB | -4.382 | -6.276 | -5.607 | -2.754 | -4.463 | extracted core, coil models | `signoff run signoff/lna.toml` |
 
 ### Bench noise
 
 | Figure | Unit | tt | ss_hot | ss_cold | ff_cold | ss_fast_passives_cold | Source | Run |
 |---|---|---|---|---|---|---|---|---|
-| NF, worst over 2.40 to 2.48 GHz, 290 K source (`nf_max_db`) | dB | 2.552 | 3.750 | 2.228 | 1.641 | 1.685 | extracted core, coil models | `signoff run signoff/lna.toml` |
-| NF at 2.44 GHz, 290 K source (`nf_center_db`) | dB | 2.510 | 3.687 | 2.185 | 1.614 | 1.661 | extracted core, coil models | `signoff run signoff/lna.toml` |
+| NF, worst over 2.40 to 2.48 GHz, 290 K source (`nf_max_db`) | dB | 2.557 | 3.759 | 2.233 | 1.643 | 1.687 | extracted core, coil models | `signoff run signoff/lna.toml` |
+| NF at 2.44 GHz, 290 K source (`nf_center_db`) | dB | 2.514 | 3.695 | 2.189 | 1.616 | 1.663 | extracted core, coil models | `signoff run signoff/lna.toml` |
 
 ### Bench supply
 
 | Figure | Unit | tt | ss_hot | ss_cold | ff_cold | ss_fast_passives_cold | Source | Run |
 |---|---|---|---|---|---|---|---|---|
-| Current of the supply source (negative while it supplies) (`idd`) | A | -0.01189 | -0.01044 | -0.009894 | -0.01331 | -0.009967 | extracted core, coil models | `signoff run signoff/lna.toml` |
+| Current of the supply source (negative while it supplies) (`idd`) | A | -0.01189 | -0.01044 | -0.009892 | -0.01331 | -0.009966 | extracted core, coil models | `signoff run signoff/lna.toml` |
 | V(VDD) at the pin (`v_vdd`) | V | 1.199 | 1.079 | 1.079 | 1.319 | 1.079 | extracted core, coil models | `signoff run signoff/lna.toml` |
-| V(VSS) at the core's landing (`v_vss`) | V | 0.002012 | 0.002206 | 0.001662 | 0.001799 | 0.001347 | extracted core, coil models | `signoff run signoff/lna.toml` |
-| Current of M1, through DEGEN (`i_m1`) | A | 0.005229 | 0.004847 | 0.004722 | 0.005576 | 0.004774 | extracted core, coil models | `signoff run signoff/lna.toml` |
+| V(VSS) at the core's landing (`v_vss`) | V | 0.002012 | 0.002205 | 0.001662 | 0.001799 | 0.001347 | extracted core, coil models | `signoff run signoff/lna.toml` |
+| Current of M1, through DEGEN (`i_m1`) | A | 0.005227 | 0.004844 | 0.004720 | 0.005575 | 0.004773 | extracted core, coil models | `signoff run signoff/lna.toml` |
 | Current of the follower, from VDDO (`i_follower`) | A | 0.006254 | 0.005203 | 0.004790 | 0.007312 | 0.004811 | extracted core, coil models | `signoff run signoff/lna.toml` |
-| Current at the core's VSS pin (`i_vss`) | A | 0.006661 | 0.005592 | 0.005171 | 0.007737 | 0.005193 | extracted core, coil models | `signoff run signoff/lna.toml` |
+| Current at the core's VSS pin (`i_vss`) | A | 0.006661 | 0.005591 | 0.005171 | 0.007736 | 0.005193 | extracted core, coil models | `signoff run signoff/lna.toml` |
 | V(IBIAS) (`v_ibias`) | V | 0.6763 | 0.7098 | 0.7548 | 0.6499 | 0.7545 | extracted core, coil models | `signoff run signoff/lna.toml` |
 | V(GATE), M1's gate (`v_gate`) | V | 0.6763 | 0.7098 | 0.7548 | 0.6499 | 0.7545 | extracted core, coil models | `signoff run signoff/lna.toml` |
-| V(CASCODE), M1's drain (`v_cascode`) | V | 0.6350 | 0.5088 | 0.4512 | 0.7568 | 0.4510 | extracted core, coil models | `signoff run signoff/lna.toml` |
-| V(DEGEN) (`v_degen`) | V | 0.007510 | 0.008751 | 0.006587 | 0.006314 | 0.005213 | extracted core, coil models | `signoff run signoff/lna.toml` |
-| V(TANK) (`v_tank`) | V | 1.176 | 1.046 | 1.058 | 1.304 | 1.067 | extracted core, coil models | `signoff run signoff/lna.toml` |
+| V(CASCODE), M1's drain (`v_cascode`) | V | 0.6351 | 0.5089 | 0.4513 | 0.7568 | 0.4510 | extracted core, coil models | `signoff run signoff/lna.toml` |
+| V(DEGEN) (`v_degen`) | V | 0.007555 | 0.008818 | 0.006627 | 0.006339 | 0.005234 | extracted core, coil models | `signoff run signoff/lna.toml` |
+| V(TANK) (`v_tank`) | V | 1.175 | 1.046 | 1.058 | 1.304 | 1.067 | extracted core, coil models | `signoff run signoff/lna.toml` |
 | V(VB6), M6's gate (`v_vb6`) | V | 0.6487 | 0.6670 | 0.7113 | 0.6346 | 0.7110 | extracted core, coil models | `signoff run signoff/lna.toml` |
-| V(SOURCE), the follower's output (`v_source`) | V | 0.5694 | 0.4437 | 0.4037 | 0.6924 | 0.4109 | extracted core, coil models | `signoff run signoff/lna.toml` |
-| Supply current, VDD, VDDO and IBIAS together (`idd_ma`) | mA | 11.89 | 10.44 | 9.894 | 13.31 | 9.967 | extracted core, coil models | `signoff run signoff/lna.toml` |
-| Current of M1, through DEGEN (`i_m1_ma`) | mA | 5.229 | 4.847 | 4.722 | 5.576 | 4.774 | extracted core, coil models | `signoff run signoff/lna.toml` |
+| V(SOURCE), the follower's output (`v_source`) | V | 0.5693 | 0.4436 | 0.4036 | 0.6924 | 0.4108 | extracted core, coil models | `signoff run signoff/lna.toml` |
+| Supply current, VDD, VDDO and IBIAS together (`idd_ma`) | mA | 11.89 | 10.44 | 9.892 | 13.31 | 9.966 | extracted core, coil models | `signoff run signoff/lna.toml` |
+| Current of M1, through DEGEN (`i_m1_ma`) | mA | 5.227 | 4.844 | 4.720 | 5.575 | 4.773 | extracted core, coil models | `signoff run signoff/lna.toml` |
 | Current of the follower, from VDDO (`i_follower_ma`) | mA | 6.254 | 5.203 | 4.790 | 7.312 | 4.811 | extracted core, coil models | `signoff run signoff/lna.toml` |
-| Current at the core's VSS pin (`i_vss_ma`) | mA | 6.661 | 5.592 | 5.171 | 7.737 | 5.193 | extracted core, coil models | `signoff run signoff/lna.toml` |
+| Current at the core's VSS pin (`i_vss_ma`) | mA | 6.661 | 5.591 | 5.171 | 7.736 | 5.193 | extracted core, coil models | `signoff run signoff/lna.toml` |
 | V_DS - V_DSAT of M1 (`m1_margin_v`) | V | 0.4040 | 0.2694 | 0.2398 | 0.5356 | 0.2402 | extracted core, coil models | `signoff run signoff/lna.toml` |
-| V_DS - V_DSAT of M2 (`m2_margin_v`) | V | 0.3908 | 0.3810 | 0.4836 | 0.4098 | 0.4923 | extracted core, coil models | `signoff run signoff/lna.toml` |
-| V_DS - V_DSAT of M6 (`m6_margin_v`) | V | 0.3488 | 0.2217 | 0.2117 | 0.4751 | 0.2191 | extracted core, coil models | `signoff run signoff/lna.toml` |
+| V_DS - V_DSAT of M2 (`m2_margin_v`) | V | 0.3907 | 0.3808 | 0.4835 | 0.4097 | 0.4922 | extracted core, coil models | `signoff run signoff/lna.toml` |
+| V_DS - V_DSAT of M6 (`m6_margin_v`) | V | 0.3487 | 0.2216 | 0.2116 | 0.4751 | 0.2191 | extracted core, coil models | `signoff run signoff/lna.toml` |
 | VDD - V(IBIAS) (`ibias_compliance_v`) | V | 0.5226 | 0.3692 | 0.3242 | 0.6690 | 0.3245 | extracted core, coil models | `signoff run signoff/lna.toml` |
 
 ### Bench model
 
 | Figure | Unit | tt | ss_hot | ss_cold | ff_cold | ss_fast_passives_cold | Source | Run |
 |---|---|---|---|---|---|---|---|---|
-| S21 at 2.44 GHz, model (`s21_db`) | dB | 14.53 | 12.02 | 14.32 | 16.64 | 15.68 | model | `signoff run signoff/lna.toml` |
-| S11, worst in the band, model (`s11_max_db`) | dB | -13.77 | -13.17 | -12.65 | -11.48 | -10.57 | model | `signoff run signoff/lna.toml` |
-| NF, model (`nf_db`) | dB | 2.576 | 3.781 | 2.253 | 1.657 | 1.702 | model | `signoff run signoff/lna.toml` |
-| IIP3 of the input stage, model (`iip3_input_dbm`) | dBm | 5.935 | 3.361 | 1.738 | 5.499 | 0.8559 | model | `signoff run signoff/lna.toml` |
-| IIP3 of the follower, model (`iip3_follower_dbm`) | dBm | -4.111 | -2.758 | -6.201 | -5.200 | -7.741 | model | `signoff run signoff/lna.toml` |
-| IIP3 of the amplifier, model (`iip3_dbm`) | dBm | -4.521 | -3.708 | -6.848 | -5.555 | -8.303 | model | `signoff run signoff/lna.toml` |
-| SFDR in 20 MHz, model (`sfdr_db`) | dB | 62.59 | 62.33 | 61.26 | 62.52 | 60.66 | model | `signoff run signoff/lna.toml` |
-| S21 at 2.44 GHz, transistors (`transistor_s21_db`) | dB | 14.50 | 12.00 | 14.29 | 16.60 | 15.64 | extracted core, coil models | `signoff run signoff/lna.toml` |
-| Model S21 less transistor S21 (`s21_error_db`) | dB | 0.02940 | 0.02530 | 0.02890 | 0.03430 | 0.03180 | model against extracted core, coil models | `signoff run signoff/lna.toml` |
-| IIP3, transistors (`transistor_iip3_dbm`) | dBm | -4.088 | -3.346 | -6.582 | -5.283 | -8.117 | extracted core, coil models | `signoff run signoff/lna.toml` |
-| Spread of the transistor intercepts at -35 and -30 dBm (`transistor_iip3_spread_db`) | dB | 0.01830 | 0.04030 | 0.07210 | 0.07140 | 0.1069 | extracted core, coil models | `signoff run signoff/lna.toml` |
-| IIP3 error of the model against the transistors (`iip3_error_db`) | dB | -0.4329 | -0.3616 | -0.2660 | -0.2719 | -0.1858 | model against extracted core, coil models | `signoff run signoff/lna.toml` |
+| S21 at 2.44 GHz, model (`s21_db`) | dB | 14.53 | 12.01 | 14.31 | 16.64 | 15.68 | model | `signoff run signoff/lna.toml` |
+| S11, worst in the band, model (`s11_max_db`) | dB | -13.77 | -13.13 | -12.61 | -11.54 | -10.63 | model | `signoff run signoff/lna.toml` |
+| NF, model (`nf_db`) | dB | 2.581 | 3.790 | 2.258 | 1.659 | 1.704 | model | `signoff run signoff/lna.toml` |
+| IIP3 of the input stage, model (`iip3_input_dbm`) | dBm | 5.941 | 3.366 | 1.737 | 5.483 | 0.8464 | model | `signoff run signoff/lna.toml` |
+| IIP3 of the follower, model (`iip3_follower_dbm`) | dBm | -4.104 | -2.741 | -6.192 | -5.205 | -7.746 | model | `signoff run signoff/lna.toml` |
+| IIP3 of the amplifier, model (`iip3_dbm`) | dBm | -4.513 | -3.693 | -6.841 | -5.560 | -8.308 | model | `signoff run signoff/lna.toml` |
+| SFDR in 20 MHz, model (`sfdr_db`) | dB | 62.60 | 62.34 | 61.26 | 62.51 | 60.65 | model | `signoff run signoff/lna.toml` |
+| S21 at 2.44 GHz, transistors (`transistor_s21_db`) | dB | 14.50 | 11.99 | 14.28 | 16.61 | 15.65 | extracted core, coil models | `signoff run signoff/lna.toml` |
+| Model S21 less transistor S21 (`s21_error_db`) | dB | 0.02940 | 0.02500 | 0.02880 | 0.03440 | 0.03200 | model against extracted core, coil models | `signoff run signoff/lna.toml` |
+| IIP3, transistors (`transistor_iip3_dbm`) | dBm | -4.081 | -3.332 | -6.575 | -5.288 | -8.123 | extracted core, coil models | `signoff run signoff/lna.toml` |
+| Spread of the transistor intercepts at -35 and -30 dBm (`transistor_iip3_spread_db`) | dB | 0.01850 | 0.03990 | 0.07190 | 0.07140 | 0.1069 | extracted core, coil models | `signoff run signoff/lna.toml` |
+| IIP3 error of the model against the transistors (`iip3_error_db`) | dB | -0.4323 | -0.3609 | -0.2660 | -0.2721 | -0.1857 | model against extracted core, coil models | `signoff run signoff/lna.toml` |
 
 ## Transistor two-tone
 
@@ -191,11 +191,11 @@ A two-tone transient of the whole amplifier at tt, apart from the model, gives t
 
 | Figure | Unit | tt | Source | Run |
 |---|---|---|---|---|
-| IIP3, two-tone transient (`iip3_dbm`) | dBm | -4.088 | extracted core, coil models | `make two-tone` |
+| IIP3, two-tone transient (`iip3_dbm`) | dBm | -4.081 | extracted core, coil models | `make two-tone` |
 | Input 1 dB compression point (`p1db_in_dbm`) | dBm | -19.05 | extracted core, coil models | `make two-tone` |
-| IIP3, model at the same corner (`model_iip3_dbm`) | dBm | -4.521 | model | `make two-tone` |
-| Input 1 dB compression point, model (`model_p1db_in_dbm`) | dBm | -18.80 | model | `make two-tone` |
-| Model IIP3 less the two-tone's (`iip3_error_db`) | dB | -0.4330 | model against extracted core, coil models | `make two-tone` |
+| IIP3, model at the same corner (`model_iip3_dbm`) | dBm | -4.514 | model | `make two-tone` |
+| Input 1 dB compression point, model (`model_p1db_in_dbm`) | dBm | -18.79 | model | `make two-tone` |
+| Model IIP3 less the two-tone's (`iip3_error_db`) | dB | -0.4320 | model against extracted core, coil models | `make two-tone` |
 | Model compression point less the two-tone's (`p1db_error_db`) | dB | 0.2590 | model against extracted core, coil models | `make two-tone` |
 
 ## Plots

@@ -128,14 +128,47 @@ The model's noise breakdown shows where the noise goes at tt (model bench, 2.44 
 
 The cascade rule adds the two stages' intercepts in power, as if their IM3 products were in phase. Solving both stages' nonlinear currents together gives -4.57 dBm at tt against -4.52 dBm from the cascade, so the phases are close and the rule costs little.
 
+## Turn-closing step
+
+The first drawing of coil_lg failed the kit's DRC deck with 10 errors, all on rule 3.2 (TopMetal2 edges at 0, 45 or 90 degrees only). The calculator's outline closed each turn with one slanted side from the old turn's vertex at -22.5 degrees to the new turn's vertex at +22.5 degrees, about 74 degrees, and the drawing used the calculator's vertices. Those sides also brought the turns to 2.84 um of each other at the 22.5-degree corners. Each turn now closes on its 0-degree flat with a vertical run, a 45-degree jog of one pitch and a second vertical run. Each jog sits half a pitch below the one before, so neighbouring jogs stay a pitch apart, and the calculator refuses a spacing so wide against the inner flats that no step fits. The drawn coil_lg has no DRC error and keeps every space at 5 um or more (`signoff run signoff/coil_lg.toml`). coil_lg's wire grows from 3803.1 to 3829.8 um, its L at 2.44 GHz from 7.240 to 7.255 nH and its R_dc from 3.706 to 3.731 ohm.
+
+A whole number of turns exposed a second fault. coil_ls (2 turns) ended its last turn on the point where that turn began, so its last side ran over the step that opened the turn, and its summed Ls0 counted that overlap. A whole last turn now stops half a width below the jog's start. coil_ls lost 10 % of its inductance by that (0.403 nH at D_in 52 um), and its D_in went from 52 to 59 um, which restores 0.449 nH. The amplifier is then within 0.01 dB of its earlier S21, S11 and NF at tt (sparam and noise benches). The calculator's Ls0 test against the current-sheet expression now takes the turns as drawn. The 5.0-turn example reads -2.4 % and coil_ls +0.6 % with that.
+
+## Ground shield under coil_lg
+
+coil_lg's shielded form is coils/shielded/coils.toml: the amplifier's coil_lg on a Metal1 shield with 6 um strips, 0.6 um slots and a 20 um ring. The calculator gives it Q 16.5 at 2.44 GHz against 14.6 bare, and its self-resonance falls from 17.1 to 5.3 GHz. The shield adds about 123 fF of nearly lossless capacitance from each end of the coil to the VSS landing, where the bare coil has C_ox in series with about 4 kohm of substrate. With the narrow slots the substrate branch under them is small, and the 20 um ring leaves R_shield at 1.43 ohm (ring 0.53, tap 0.89, strips 0.01). A 10 um ring gives 2.9 ohm and Q 16.1, and a 2 um ring 14.9 ohm and Q 13.5, below the bare coil's 14.6, as the review expected. A GatPoly shield (7 ohm/sq) with a 20 um ring takes Q to 8.2 (calculator at tt).
+
+The amplifier keeps the bare coil_lg. Three attempts to adopt the shield were made on a copy of the project with `[coil_lg.shield]` added to coils/coils.toml, each simulated with `signoff sim signoff/lna.toml sparam` and `noise` at every corner. C_ex (18 um wide) and coil_lg's D_in were changed in the copy's layout script, netlist and coil file. K is the least over 0.1 to 10 GHz with the bench's 0.5 nH VSS wire and with one 1.1 nH wire.
+
+| Case | S11 at tt | NF at tt | NF at ss_hot | K at ff_cold | K, 1.1 nH, ff_cold |
+|---|---|---|---|---|---|
+| bare, as built (C_ex 14.5 um, D_in 117 um) | -13.8 dB | 2.56 dB | 3.76 dB | 1.73 | 1.12 |
+| 1: shield as it is | -8.9 dB | 2.64 dB | 3.88 dB | 0.72 | 0.71 |
+| 2: match re-centred, C_ex 12 um, D_in 110 um | -10.5 dB | 2.32 dB | 3.40 dB | 0.92 | 0.91 |
+| 3: as 2, with coil_ls at D_in 79 um (0.59 nH) | -11.9 dB | 2.41 dB | 3.50 dB | 1.39 | 1.07 |
+| bare, re-centred the same way (C_ex 12 um, D_in 121 um) | -13.2 dB | 2.39 dB | 3.50 dB | 1.69 | 1.09 |
+
+The shield's capacitance at IN sits in parallel with the gate branch and lowers the match's real part from 34 to 28 ohm at tt, and it moves the match down to 2.28 GHz. The same capacitance returns the input's current to the VSS landing that M1's loop shares, so K at ff_cold fell below 1 in attempts 1 and 2. Attempt 3 holds every locked row, but the stretch row s11_typical (-12 dB at tt) is missed. More to the point, most of the NF that attempt 2 gains comes from the smaller C_ex, not from the shield. The bare coil re-centred in the same way gives the same NF (2.39 against 2.41 dB at tt, 3.50 dB at ss_hot in both) with its match and stability intact. So the noise figure does not fall with the shield, and the plan's condition for adopting it is not met. The model bench on attempt 3 at tt (`signoff sim signoff/lna.toml model --corner tt` in the copy) gives S21 within 0.029 dB of the transistors and IIP3 -4.52 dBm, so the model takes the shielded coil as it is.
+
+Two findings remain for the macro. With the tie ring at 40 um, the bare coil_lg's Q falls to 11.5 and the amplifier's NF rises to 2.78 dB at tt, against 2.34 dB for the shielded coil re-centred as in attempt 2 (same copy). A compact coil_lg therefore needs the shield together with a match designed for its capacitance. Also, the smaller C_ex with a larger coil_lg lowers NF by 0.16 dB at tt and 0.26 dB at ss_hot on the bare coil, at 0.5 dB more gain. That change is not taken here, because it leaves less IIP3 margin at ss_fast_passives_cold and takes S11 to -9.5 dB there.
+
+## Drawing and checking coil_lg
+
+layout/coil.py draws coil_lg from the calculator's vertices and shield polygons, and layout/coil_check.py holds the drawing to the calculator (`make coil-check`). These failures were met on the way:
+
+- A TopMetal2 path through the outline put every 45-degree edge width/sqrt(2) off the centre line, which can never fall on the 5 nm grid, so the deck reported 88 off-grid vertices. The spiral is now the path's outline as one polygon, with each edge snapped to the grid. Its area over the width still gives the calculator's wire length within 0.01 %.
+- In the shield's 0-degree sector the middle strip was wider than the ring's 5 um gap, so it joined both ends of the ring and closed it. Strips that overlap the gap are left out, which leaves a 9 um unshielded lane on +x.
+- The shield octagon first took its apothem from D_out/2, but the outer half turn reaches 8.5 um farther on four flats, where the strips then overhung the winding by only 1.5 um. The apothem now comes from the outermost turn.
+- The first capacitance comparison extracted the winding with its two 200 um leads and the underpass, which the calculator's C_ox leaves out, and read 37 % below Magic for both forms. That hid part of a shield-model error in the leads' share. The check now extracts the spiral alone and reads -22.4 % bare and -21.9 % shielded, 0.5 points apart (bound 10 points).
+
 ## Thin margins to watch
 
 Figures are from `signoff run signoff/lna.toml` on the extracted core unless named otherwise.
 
 - VDD - V(IBIAS) is 0.32 V at ss_cold and ss_fast_passives_cold against the 0.3 V bound, set by M_b's V_GS at the mirror's current density.
-- S21 is 12.00 dB at ss_hot against the 11 dB limit, and NF 3.75 dB there against 4.5 dB.
-- K with one 1.1 nH VSS wire is 1.11 at ff_cold, and it crosses 1 near 1.37 nH there (see the note on the follower's supply).
+- S21 is 11.99 dB at ss_hot against the 11 dB limit, and NF 3.76 dB there against 4.5 dB.
+- K with one 1.1 nH VSS wire is 1.12 at ff_cold, and it crosses 1 near 1.37 nH there (see the note on the follower's supply).
 - On the schematic before drawing, M6 carried 5.5 mA at ss_cold and 7.3 mA at ff_cold instead of 6.5 mA, because its V_DS differs from the VB6 diode's. In the buffer's block fixture the follower's OIP3 into 50 ohm was +10.2 dBm at ss_cold (two-tone transient), short of the +12 dBm that the linearity budget gives it.
-- IIP3 is -8.30 dBm at ss_fast_passives_cold against the -10 dBm limit (model; -8.12 dBm from the transistor two-tone), where the gain is 15.6 dB and the follower's intercept at the source is -7.74 dBm.
+- IIP3 is -8.31 dBm at ss_fast_passives_cold against the -10 dBm limit (model; -8.12 dBm from the transistor two-tone), where the gain is 15.6 dB and the follower's intercept at the source is -7.74 dBm.
 - Over ten mismatch samples at tt the supply current spreads from 11.34 to 12.52 mA. The extracted netlist draws each finger's mismatch on its own, so this spread is narrower than the schematic's, where each half of a device had one draw.
 - The rppd model prints "voltage is greater than specified by vmax" at the operating point of the resistors with their body at VSS and both ends near VDD. Every run converges.
