@@ -68,7 +68,7 @@ rules: coils $(GDS)
 	$(call announce,rules)
 	$(PYTHON) layout/rules.py $(GDS)
 	$(PATHS_RUN) > build/paths-currents.txt 2>&1 || { echo "rules: $(PATHS_RUN) failed, last lines:"; tail -n 30 build/paths-currents.txt; exit 1; }
-	$(PYTHON) layout/paths.py $(GDS) layout/paths.toml --currents $(PATHS_LOG) --corner ff_cold --run "$(PATHS_RUN)"
+	$(PYTHON) layout/paths.py $(GDS) layout/paths.toml --currents $(PATHS_LOG) --corner ff_cold --run "$(PATHS_RUN)" --netlist netlist/lna.spice
 
 # The kit's own KLayout LVS. Its reader takes CDL element letters, so the
 # netlists' x lines of devices become M, C and R lines first.
@@ -150,7 +150,8 @@ test: pytest rules klayout-lvs coil-check signoff
 		cat $$table; \
 	done
 
-# Run the benches once at each corner crossing, outside sign-off
+# Run the benches once at each corner crossing, and the modes bench at the
+# leakage corner, outside sign-off
 CROSSINGS := ss_cold ff_hot_low ss_fast_passives_cold ss_fast_passives_hot ff_slow_passives_cold ff_slow_passives_hot
 CROSSINGS_FAILED = { echo "crossings: failed, last lines of $$log:"; tail -n 30 $$log; exit 1; }
 
@@ -168,6 +169,10 @@ crossings: coils $(GDS)
 	@log=build/crossings/supply.ss_cold.mismatch.txt; \
 	signoff sim benches/crossings.toml supply --corner ss_cold --samples 10 > $$log 2>&1 || $(CROSSINGS_FAILED); \
 	grep -E "^(row|supply )" $$log
+	@echo "signoff sim benches/crossings.toml modes --corner leakage --samples 0"
+	@log=build/crossings/modes.leakage.txt; \
+	signoff sim benches/crossings.toml modes --corner leakage --samples 0 > $$log 2>&1 || $(CROSSINGS_FAILED); \
+	grep -E "^(row|modes )" $$log
 
 # Transistor two-tone of the whole amplifier at tt over input levels up past
 # 1 dB compression, with the model's intercept and compression beside it

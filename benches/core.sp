@@ -4,7 +4,9 @@ LNA core alone, supply current
 * ideal supply and reference, coil_ls and coil_ld as their DC resistances at 27 C (calculator table)
 vsupply vdd 0 pwl(0 0 1u {vdd})
 ibias vdd ibias dc 200u
-xcore vdd vdd 0 ibias in degen tank out lna_core
+xcore vdd vdd 0 ibias in degen tank out en lowgain lna_core
+ren vdd en 1k
+rlowgain lowgain 0 1k
 rls degen 0 0.49
 rld vdd tank 4.04
 rin in 0 1g

@@ -4,8 +4,8 @@ LNA noise figure, 2.40 to 2.48 GHz
 .include $ROOT/benches/board.spice
 
 vsupply supply 0 {vdd}
-xboard supply vdd vddo vss vsso ibias board
-xdut rfin rfout ibias vdd vddo vss vsso lna
+xboard supply vdd vddo vss vsso ibias en lowgain board
+xdut rfin rfout ibias vdd vddo vss vsso en lowgain lna
 
 * Source and load resistors are noiseless: the source's noise is added back at
 * 290 K below, whatever the corner's temperature, and the load's belongs to the

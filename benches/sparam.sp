@@ -4,8 +4,8 @@ LNA S-parameters, 0.1 to 10 GHz
 .include $ROOT/benches/board.spice
 
 vsupply supply 0 {vdd}
-xboard supply vdd vddo vss vsso ibias board
-xdut rfin rfout ibias vdd vddo vss vsso lna
+xboard supply vdd vddo vss vsso ibias en lowgain board
+xdut rfin rfout ibias vdd vddo vss vsso en lowgain lna
 
 * 50 ohm ports referred to the board ground
 vport1 rfin 0 dc 0 ac 1 portnum 1 z0 50
@@ -56,5 +56,14 @@ let s21db = db(s_2_1)
 set wr_singlescale
 set wr_vecnames
 wrdata sparam_curves.dat s11db s21db s22db k mu
+
+* gain step, S21 at 2.44 GHz less S21 there with LOWGAIN high
+alterparam lowgain = 1
+reset
+sp lin 3 2.43e9 2.45e9
+let s21db_low = db(s_2_1)
+meas sp s21_low_gain_db find s21db_low at=2.44e9
+let gain_step_db = sp1.s21_db - s21_low_gain_db
+echo "gain_step_db = $&gain_step_db"
 .endc
 .end

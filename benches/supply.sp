@@ -5,11 +5,11 @@ LNA supply current and headroom
 
 * supply ramps up through the bond wire
 vsupply supply 0 pwl(0 0 1u {vdd})
-xboard supply vdd vddo vss vsso ibias board
+xboard supply vdd vddo vss vsso ibias en lowgain board
 * The amplifier's two halves at the top level, not the lna subcircuit, so that
 * the core's inner nets can still be probed once the core is extracted.
 xring rfin rfout in degen tank vdd vss vsso landing lna_pads_coils
-xcore vdd vddo_core landing_core ibias in degen_core tank rfout lna_core
+xcore vdd vddo_core landing_core ibias in degen_core tank rfout en lowgain lna_core
 
 * branch currents: M1 through DEGEN, the follower from VDDO, the core's VSS pin
 vdegen degen_core degen 0

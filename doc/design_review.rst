@@ -9,7 +9,8 @@ core's layout plan and the corner crossings once the schematic met every row
 (rows L1 to L4 and C1). The drawn core was then reviewed with cut lines on the
 GDS and from the README as a new user would (rows G1 to G5 and N1 to N3), and
 the plan's ground, model, datasheet and shield sections were reviewed (rows P1
-to P7). The
+to P7). The modes and macro sections were reviewed before they were built
+(rows M1 to M4). The
 table keeps each failing case, its severity, the fix, and the test or run that
 covers it. A row whose part is not built yet names the part and stands in
 ``signoff/pending``.
@@ -336,4 +337,46 @@ covers it. A row whose part is not built yet names the part and stands in
        key, is the extracted core with the coil models, and the bench model is
        the model.
      - tests/test_datasheet.py; ``make datasheet``.
-
+   * - M1
+     - The wake-up estimate left out most of the bias chain. VB6 starts only
+       once VB has risen through the turn-around, then charges through R_f6
+       and the diode's 1/g_m (about 11.5 kohm) into 14.3 pF, and 2 mV of the
+       settled value takes about six time constants: 1.25 us at tt and 1.5 us
+       at the slow corners against the 1 us goal.
+     - medium
+     - R_f6 is 4.1 kohm. GATE then set the wake-up (0.99 us at tt), because
+       R_f sits in series with R_b1, so R_f went from 10.4 to 2.7 kohm as
+       well. The NF moved by less than 0.001 dB at every corner for the two.
+     - Project row wake_up (modes bench, every corner), 0.54 to 0.82 us;
+       locked row nf, up by at most 0.018 dB (``signoff run
+       signoff/lna.toml``; design notes, "Power-down and low gain").
+   * - M2
+     - ngspice refuses a K card inside the subcircuit that holds the coils
+       ("coupling to non-existent inductor"), and a top-level card would need
+       each bench's instance path.
+     - medium
+     - The calculator is to write the three coils and their K elements as one
+       coupled-coil subcircuit.
+     - Covered by later work, the drawn coils and the macro; not built yet, and
+       listed in signoff/pending.
+   * - M3
+     - The plan gave two figures for the input stage's intercept and no corner
+       for either, and left out the low-gain switch's own distortion.
+     - low
+     - The figures are stated per corner from the model (+5.91 dBm at tt, +0.82
+       dBm at ss_fast_passives_cold, ``signoff run signoff/lna.toml``). The
+       switch's replica in the model and a low-gain transistor two-tone are to
+       follow.
+     - Covered by later work, the model in low gain; not built yet, and listed
+       in signoff/pending.
+   * - M4
+     - With EN low and IBIAS left on, current flows through R_f into the VB
+       switch, which the plan did not state.
+     - low
+     - Stated in the datasheet. The off-current rows assume IBIAS off, and the
+       modes bench switches IBIAS with EN. With R_f at 2.7 kohm the whole
+       200 uA then flows to VSS through M_b and the VB switch, from the bias
+       generator's own supply.
+     - Project rows off_current_typical and off_current (modes bench), 0.014
+       to 0.032 uA over the corners and 0.69 uA at the leakage corner
+       (``make crossings``, doc/crossings.md).

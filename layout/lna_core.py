@@ -266,8 +266,8 @@ box("Metal3", 24.9, tracks["VB"], 344.0, tracks["VB"] + 0.4)
 box("Metal3", mn["d"][0], tracks["TURN"], 143.0, tracks["TURN"] + 0.4)
 
 # Place R_f and R_f6 beside R_b1
-rf_ibias, rf_vb = (pad(head, 0.5) for head in rppd(83, 78, 0.5, 20))
-rf6_diode, rf6_vb6 = (pad(head, 0.5) for head in rppd(87, 78, 0.5, 20))
+rf_ibias, rf_vb = (pad(head, 0.5) for head in rppd(83, 78, 0.5, 5))
+rf6_diode, rf6_vb6 = (pad(head, 0.5) for head in rppd(87, 78, 0.5, 7.7))
 via(rf_ibias[0], tracks["IBIAS"], rf_ibias[2], tracks["IBIAS"] + 0.4, "Metal3", "Metal4")
 box("Metal4", rf_ibias[0], tracks["IBIAS"], rf_ibias[2], rf_ibias[3])
 via(*rf_ibias, "Metal1", "Metal4")
@@ -364,6 +364,58 @@ box("Metal3", 87.0, tracks["DIODE6"], 143.0, tracks["DIODE6"] + 0.4)
 box("Metal3", rf6_diode[0], tracks["DIODE6"], rf6_diode[2], rf6_diode[3])
 via(*rf6_diode, "Metal1", "Metal3")
 
+# Place the VB and VB6 pull-downs beside R_f6, their gate bars level with the inverters' NMOS
+moff6 = mos(91.8, 76.0, 2, 1)
+moffb = mos(93.4, 77.0, 1, 1)
+via(*moff6["d"], "Metal2", "Metal4")
+box("Metal4", moff6["d"][0], moff6["d"][1], moff6["d"][2], 83.2)
+via(*moffb["d"], "Metal2", "Metal4")
+box("Metal4", moffb["d"][0], tracks["VB"], moffb["d"][2], moffb["d"][3])
+via(moffb["d"][0], tracks["VB"], moffb["d"][2], tracks["VB"] + 0.4, "Metal3", "Metal4")
+
+# Place the EN and LOWGAIN inverters, NMOS in the pull-downs' row and PMOS under the VDD bar
+menn = mos(89.3, 77.0, 1, 1)
+menp = mos(89.3, 92.0, 2, 1, kind="pmos")
+mlgn = mos(98.5, 77.0, 1, 1)
+mlgp = mos(98.5, 92.0, 2, 1, kind="pmos")
+
+# Tie the NMOS sources to the follower's substrate row
+box("Metal1", 88.4, 74.1, 100.5, 74.9)
+for device in (menn, moffb, mlgn):
+    box("Metal1", device["s"][0], 74.5, device["s"][2], device["s"][1] + 0.1)
+
+# Tie the PMOS well and sources to the VDD bar
+box("NWell", 88.1, 91.69, 99.62, 96.5)
+tap(88.7, 95.4, 98.4, 96.2)
+via(88.7, 95.4, 98.4, 96.2, "Metal1", "Metal3")
+via(92.5, 95.4, 95.0, 98.5, "Metal3", "TopMetal2")
+for device, x in ((menp, 90.45), (mlgp, 96.7)):
+    box("Metal2", min(x, device["s"][0]), device["s"][1], max(x + 0.45, device["s"][2]), device["s"][3])
+    via(x, device["s"][1], x + 0.45, device["s"][3], "Metal2", "Metal3")
+    box("Metal3", x, device["s"][1], x + 0.45, 96.0)
+
+# Join each inverter's gates at its left and bring its input up from the bottom edge
+for nmos, pmos, x in ((menn, menp, 88.4), (mlgn, mlgp, 97.6)):
+    for device in (nmos, pmos):
+        box("Metal2", x, device["g"][1], device["g"][2], device["g"][3])
+    via(x, nmos["g"][1], x + 0.4, nmos["g"][3] + 0.1, "Metal2", "Metal4")
+    via(x, pmos["g"][1], x + 0.4, pmos["g"][3] + 0.1, "Metal2", "Metal3")
+    box("Metal3", x, nmos["g"][1], x + 0.4, pmos["g"][3] + 0.1)
+    box("Metal4", x - 0.3, 0, x + 0.7, nmos["g"][3] + 0.1)
+
+# Label the two inputs on the bottom edge
+label("Metal4", 88.1, 0, 89.1, 2, "EN")
+label("Metal4", 97.3, 0, 98.3, 2, "LOWGAIN")
+
+# Join each inverter's drains, and run ENB on to the pull-downs' gates
+for nmos, pmos in ((menn, menp), (mlgn, mlgp)):
+    via(*nmos["d"], "Metal2", "Metal3")
+    via(*pmos["d"], "Metal2", "Metal3")
+    box("Metal3", nmos["d"][0], nmos["d"][1], nmos["d"][2], pmos["d"][3])
+box("Metal3", menn["d"][0], menn["g"][1], moffb["g"][2], menn["g"][3] + 0.1)
+for device in (moff6, moffb):
+    via(device["g"][0], device["g"][1], device["g"][2], device["g"][3] + 0.1, "Metal2", "Metal3")
+
 # Feed the follower's gate through R_g
 rg_gate, rg_tank = rppd(101, 98.5, 3, 1.15)
 box("Metal2", 101.1, m5a["g"][1], 103.9, 98.5)
@@ -406,12 +458,13 @@ via(130.0, rdamp_damp[1], 135.0, 109.9, "Metal1", "TopMetal1")
 box("TopMetal1", 130.0, rdamp_damp[1], 155.0, 109.9)
 
 # Join TANK: M2's drains, C_t's bottom plate, R_t, R_g and the top edge
+ct_side = 9.5
 for x in (8.0, 16.0, 24.0, 32.0, 44.0, 52.0, 60.0, 68.0):
     via(x, m2a["d"][1] + 0.1, x + 1.5, m2a["d"][3] - 0.1, "Metal2", "Metal3")
     box("Metal3", x, m2a["d"][1] + 0.1, x + 1.5, 103.8)
     via(x, 101.2, x + 1.5, 103.8, "Metal3", "Metal5")
 box("Metal5", 6.0, 101.0, 104.0, 104.0)
-ct, ct_plate = mim(56, 108, 13.5)
+ct, ct_plate = mim(56, 108, ct_side)
 box("Metal5", ct[0], 101.0, ct[2], ct_plate[1] + 1)
 rt_tank, rt_vdd = rppd(44, 110, 5, 2.3)
 via(*rt_tank, "Metal1", "Metal5")
@@ -422,6 +475,34 @@ via(24.0, 101.0, 36.0, 104.0, "Metal5", "TopMetal1")
 box("TopMetal1", 28.0, 101.0, 32.0, HEIGHT)
 via(27.5, 120.0, 32.5, HEIGHT, "TopMetal1", "TopMetal2")
 label("TopMetal2", 27.5, HEIGHT - 2, 32.5, HEIGHT, "TANK")
+
+# Place R_lg under TANK's bus, where TANK gains only the stack on its head, and M_lg above the bus
+rlg_tank, rlg_drain = rppd(82.2, 102.2, 16, 0.75)
+via(rlg_tank[0], 100.2, rlg_tank[2], rlg_tank[3], "Metal1", "Metal5")
+via(rlg_drain[0], rlg_drain[1], rlg_drain[2], 104.9, "Metal1", "Metal3")
+mlg = mos(79.85, 109.4, 200, 40, kind="pmos")
+
+# Strap LOWGAIN_DRAIN from R_lg's head over M_lg's source bar to its drains
+for x in (82.3, 86.7, 91.1, 95.5):
+    box("Metal3", x, rlg_drain[1], x + 2.0, mlg["d"][3])
+    via(x, mlg["d"][1], x + 2.0, mlg["d"][3], "Metal2", "Metal3")
+
+# Tie M_lg's well and sources to VDD: stacks between the drain straps, a plate over the
+# source bar and TopMetal2 over the device to the VDD strap. Keep Metal4 and Metal5 off
+# the drains, since LOWGAIN_DRAIN loads the tank through R_lg when M_lg is off.
+box("NWell", 79.54, 106.45, 100.86, 110.0)
+tap(80.0, 106.7, 100.4, 107.4)
+box("Metal1", mlg["s"][0], 105.2, mlg["s"][2], mlg["s"][1])
+via(mlg["s"][0], 105.2, mlg["s"][2], 107.45, "Metal1", "Metal2")
+for x1, x2 in ((80.0, 82.0), (84.6, 86.4), (89.0, 90.8), (93.4, 95.2), (97.8, 98.7)):
+    via(x1, 105.2, x2, mlg["s"][3], "Metal2", "Metal4")
+via(79.9, 105.2, 100.5, mlg["s"][3], "Metal4", "TopMetal1")
+via(79.9, 105.2, 100.5, mlg["d"][3], "TopMetal1", "TopMetal2")
+box("TopMetal2", 62.0, 105.2, 79.9, mlg["d"][3])
+
+# Run LGB from its inverter up beside the drain straps to M_lg's gate bar
+box("Metal3", mlgn["d"][0], mlgp["d"][3], mlgn["d"][2], mlg["g"][3] + 0.1)
+via(mlgn["d"][0], mlg["g"][1], mlgn["d"][2], mlg["g"][3] + 0.1, "Metal2", "Metal3")
 
 # Keep VDD on short TopMetal2 straps from the top edge to M2's gates, C_t, R_t,
 # the PMOS mirror and R_damp. Every um of VDD adds capacitance to the substrate,
@@ -454,4 +535,4 @@ via(130.0, 101.6, 135.0, rdamp_vdd[3], "Metal1", "TopMetal2")
 box("TopMetal2", 130.0, 96.3, 135.0, rdamp_vdd[3])
 
 layout.write(GDS)
-print(f"layout: wrote {GDS}, {WIDTH:g} x {HEIGHT:g} um")
+print(f"layout: wrote {GDS}, {WIDTH - LEFT:g} x {HEIGHT:g} um")

@@ -7,6 +7,7 @@
 #   name = "m1"
 #   current = "i_m1_ma"           # figure in the currents file, in mA
 #   share = 1.0                   # optional, fraction of the figure in this path
+#   carried = "rdegen"            # optional, netlist resistor that stands for the path
 #
 #     [[path.strap]]
 #     name = "degen bus"
@@ -26,10 +27,17 @@
 # the cuts wholly inside it. The currents file is an ngspice log with lines
 # `name = number`, matched without case and taken as a magnitude, because
 # ngspice lowercases names and gives a source's current a sign.
+#
+# A carried path's resistor is read from the --netlist file as a plain line
+# `name node node value`, the value a number with an optional SPICE scale
+# (f, p, n, u, m, k, meg, g, t) and nothing after it, so that a parameter, an
+# expression or a multiplier is refused rather than misread. The typed value
+# must lie within 10 % of the measured series resistance.
 
 import argparse
 import functools
 import math
+import re
 import sys
 import tomllib
 from dataclasses import dataclass, field
@@ -48,6 +56,11 @@ METALS.update({"TopMetal1": ((126, 0), 0.018, 15.0), "TopMetal2": ((134, 0), 0.0
 CUTS = {"Cont": ((6, 0), 17.0, 0.3)}
 CUTS.update({f"Via{number}": ((layer, 0), 9.0, 0.4) for number, layer in zip(range(1, 5), (19, 29, 49, 66))})
 CUTS.update({"TopVia1": ((125, 0), 2.2, 1.4), "TopVia2": ((133, 0), 1.1, 10.0)})
+
+# Carried resistors: SPICE scale factors and the allowed offset from the drawing
+SCALES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9, "t": 1e12}
+VALUE = re.compile(r"([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)(meg|[fpnumkgt])?", re.I)
+TOLERANCE = 0.10
 
 
 @dataclass
@@ -80,11 +93,14 @@ class Path:
     name: str
     figure: str
     share: float
+    carried: str = None
     elements: list = field(default_factory=list)
     value: float = 0.0
     current: float = 0.0
     resistance: float = 0.0
     worst: Element = None
+    typed: float = 0.0
+    offset: float = 0.0
 
 
 def checked(table, where, required, optional):
@@ -103,7 +119,7 @@ def checked(table, where, required, optional):
             raise RulesError(f"{where}: share must be a number above 0 and at most 1, not {value!r}")
         if key == "box" and not (isinstance(value, list) and len(value) == 4 and all(map(number, value))):
             raise RulesError(f"{where}: box must be four numbers x1, y1, x2, y2")
-        if key in ("name", "current", "layer") and not (isinstance(value, str) and value.strip()):
+        if key in ("name", "current", "layer", "carried") and not (isinstance(value, str) and value.strip()):
             raise RulesError(f"{where}: {key} must be a non-empty string")
         if key == "box" and not (value[0] < value[2] and value[1] < value[3]):
             raise RulesError(f"{where}: box must have x1 < x2 and y1 < y2")
@@ -127,8 +143,10 @@ def read_paths(file):
     paths = []
     for number, table in enumerate(tables, 1):
         where = f"path {table.get('name', number) if isinstance(table, dict) else number}"
-        values = checked(table, where, ("name", "current"), ("share", "strap", "vias"))
-        path = Path(values["name"], values["current"], float(values["share"]))
+        values = checked(table, where, ("name", "current"), ("share", "carried", "strap", "vias"))
+        if not values.get("carried", "r").lower().startswith("r"):
+            raise RulesError(f"{where}: carried must name a resistor, not {values['carried']!r}")
+        path = Path(values["name"], values["current"], float(values["share"]), values.get("carried"))
 
         # Read straps, then via boxes
         for kind, layers, extra in (("strap", METALS, ("along",)), ("vias", CUTS, ())):
@@ -147,12 +165,16 @@ def read_paths(file):
     return paths
 
 
-def read_currents(file, paths):
+def read_lines(file, what):
     try:
         with open(file, errors="replace") as stream:
-            lines = stream.read().splitlines()
+            return stream.read().splitlines()
     except OSError as error:
-        raise RulesError(f"cannot read currents file {file}: {error.strerror}") from None
+        raise RulesError(f"cannot read {what} {file}: {error.strerror}") from None
+
+
+def read_currents(file, paths):
+    lines = read_lines(file, "currents file")
     wanted = {path.figure.lower() for path in paths}
     values = {}
     for line in lines:
@@ -175,6 +197,42 @@ def read_currents(file, paths):
             raise RulesError(f"path {path.name}: current {path.figure} is not in currents file {file}")
         path.value = values[path.figure.lower()]
         path.current = abs(path.value) * path.share
+
+
+def read_netlist(file, paths):
+    lines = read_lines(file, "netlist")
+
+    # Join continuation lines and drop comments
+    statements = []
+    for line in lines:
+        line = re.split(r";|\s\$", line)[0].strip()
+        if line.startswith("+") and statements:
+            statements[-1] += " " + line[1:]
+        elif line and not line.startswith("*"):
+            statements.append(line)
+
+    wanted = {path.carried.lower() for path in paths if path.carried}
+    values = {}
+    for statement in statements:
+        words = statement.split()
+        name = words[0].lower()
+        if name not in wanted:
+            continue
+        if name in values:
+            raise RulesError(f"netlist {file}: {name} is given twice")
+        if len(words) != 4:
+            raise RulesError(f"netlist {file}: {name} is not `name node node value` in line {statement!r}")
+        found = VALUE.fullmatch(words[3])
+        if not found:
+            raise RulesError(f"netlist {file}: {name} value {words[3]!r} is not a number with an optional SPICE scale")
+        number, scale = found.groups()
+        values[name] = float(number) * SCALES.get((scale or "").lower(), 1.0)
+        if not math.isfinite(values[name]):
+            raise RulesError(f"netlist {file}: {name} is not a finite value in line {statement!r}")
+    for path in paths:
+        if path.carried and path.carried.lower() not in values:
+            raise RulesError(f"path {path.name}: carried resistor {path.carried} is not in netlist {file}")
+        path.typed = values.get(path.carried.lower()) if path.carried else 0.0
 
 
 def measure_strap(flat, element, metal, window):
@@ -201,14 +259,21 @@ def measure_strap(flat, element, metal, window):
     return narrowest * flat.dbu, squares
 
 
-def measure(gds, paths_file, currents_file, cell=None, progress=None):
-    """Read the three inputs and measure every element of every path."""
+def measure(gds, paths_file, currents_file, cell=None, progress=None, netlist=None):
+    """Read the inputs and measure every element of every path."""
     report = progress or (lambda text: None)
     report(f"reading path file {paths_file}")
     paths = read_paths(paths_file)
     report(f"{len(paths)} paths, {sum(len(path.elements) for path in paths)} elements")
     report(f"reading currents file {currents_file}")
     read_currents(currents_file, paths)
+    if netlist is not None:
+        report(f"reading netlist {netlist}")
+        read_netlist(netlist, paths)
+    else:
+        for path in paths:
+            if path.carried:
+                raise RulesError(f"path {path.name}: carried resistor {path.carried} needs --netlist")
     report(f"reading {gds}")
     flat = Flat(gds, cell)
     report(f"measuring cell {flat.cell.name}")
@@ -240,6 +305,8 @@ def measure(gds, paths_file, currents_file, cell=None, progress=None):
         # Weight each element by its share, so the sum is the path's IR drop over its current
         path.resistance = sum(element.resistance * element.share for element in path.elements)
         path.worst = max(path.elements, key=lambda element: (element.ratio, element.kind, element.name))
+        if path.carried:
+            path.offset = (path.typed - path.resistance) / path.resistance
         report(f"path {path.name} measured")
     return paths
 
@@ -252,13 +319,14 @@ def main(argv=None):
     parser.add_argument("--corner", help="corner of the currents, printed only")
     parser.add_argument("--run", help="command that wrote the currents, printed only")
     parser.add_argument("--cell")
+    parser.add_argument("--netlist", help="netlist that holds the resistors of the carried paths")
     arguments = parser.parse_args(argv)
 
     try:
         paths = measure(arguments.gds, arguments.paths, arguments.currents, arguments.cell,
-                        lambda text: print(f"paths: {text}", flush=True))
+                        lambda text: print(f"paths: {text}", flush=True), arguments.netlist)
     except Exception as error:
-        # Exit 2 on a crash too, because exit 1 means a path over its limit
+        # Exit 2 on a crash too, because exit 1 means a path over its limit or a carried value off
         print(f"paths: error: {error if isinstance(error, RulesError) else repr(error)}", file=sys.stderr)
         return 2
     source = (f" at {arguments.corner}" if arguments.corner else "")
@@ -286,8 +354,19 @@ def main(argv=None):
         print(f"  {path.name:20} {worst.ratio:6.3f}  {worst.kind} {worst.name} ({worst.layer})  "
               + ("OVER" if worst.ratio > 1 else "ok"))
     over = [path for path in paths if path.worst.ratio > 1]
+
+    # Compare each carried resistor with the drawing
+    carried = [path for path in paths if path.carried]
+    off = [path for path in carried if abs(path.offset) > TOLERANCE]
+    if carried:
+        print(f"\ncarried resistance of each path, allowed offset {TOLERANCE:.0%}")
+        for path in carried:
+            print(f"  {path.name:20} {path.carried:10} typed {path.typed:8.4f} ohm  measured {path.resistance:8.4f} "
+                  f"ohm  {path.offset:+7.1%}  " + ("OFF" if path in off else "ok"))
+        names = "".join(f", {path.carried} ({path.name})" for path in off)
+        print(f"paths: {len(off)} of {len(carried)} carried resistors off by more than {TOLERANCE:.0%}{names}")
     print(f"paths: {len(over)} over their limit")
-    return 1 if over else 0
+    return 1 if over or off else 0
 
 
 if __name__ == "__main__":

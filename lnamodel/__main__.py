@@ -71,10 +71,13 @@ def print_devices(amplifier):
           f"{'g2 mA/V2':>10}{'g3 mA/V3':>10}{'gamma':>7}")
     boltzmann = 1.380649e-23
     for device in amplifier.devices:
-        gamma = device.drain_noise / (4 * boltzmann * amplifier.corner.kelvin * device.gm)
+        # Leave gamma out for a device that is off, such as a mode switch
+        gamma = "-"
+        if device.gm > 1e-6:
+            gamma = f"{device.drain_noise / (4 * boltzmann * amplifier.corner.kelvin * device.gm):.2f}"
         print(f"{device.name:<40}{device.current * 1e3:>8.3f}{device.gm * 1e3:>8.2f}{device.gds * 1e3:>8.2f}"
               f"{device.gmb * 1e3:>8.2f}{device.taylor[(2, 0, 0)] * 1e3:>10.2f}{device.taylor[(3, 0, 0)] * 1e3:>10.2f}"
-              f"{gamma:>7.2f}", flush=True)
+              f"{gamma:>7}", flush=True)
 
 
 def print_noise(amplifier):

@@ -50,8 +50,8 @@ def amplifier(header, netlist, root, supply="{vdd}"):
         f".include {root / 'netlist/lna.spice'}",
         f".include {root / 'benches/board.spice'}",
         f"vsupply supply 0 {supply}",
-        "xboard supply vdd vddo vss vsso ibias board",
-        "xdut rfin rfout ibias vdd vddo vss vsso lna",
+        "xboard supply vdd vddo vss vsso ibias en lowgain board",
+        "xdut rfin rfout ibias vdd vddo vss vsso en lowgain lna",
         f"rsource source rfin {SOURCE_OHMS:g}",
         f"rload rfout 0 {LOAD_OHMS:g}",
     ]

@@ -19,7 +19,7 @@ rtank TANK tank_coil 0.58
 xreturn LANDING VSS vss_return
 .ends lna_pads_coils
 
-.subckt lna RFIN RFOUT IBIAS VDD VDDO VSS VSSO
+.subckt lna RFIN RFOUT IBIAS VDD VDDO VSS VSSO EN LOWGAIN
 xring RFIN RFOUT IN DEGEN TANK VDD VSS VSSO LANDING lna_pads_coils
-xcore VDD VDDO LANDING IBIAS IN DEGEN TANK RFOUT lna_core
+xcore VDD VDDO LANDING IBIAS IN DEGEN TANK RFOUT EN LOWGAIN lna_core
 .ends lna

@@ -1,9 +1,10 @@
 * LNA active core
-.subckt lna_core VDD VDDO VSS IBIAS IN DEGEN TANK OUT
+.subckt lna_core VDD VDDO VSS IBIAS IN DEGEN TANK OUT EN LOWGAIN
 xinput IN DEGEN TANK VB VDD VSS lna_input
-xbias IBIAS VB VB6 VDD VSS lna_bias
-xtank TANK VDD VSS lna_tank
+xbias IBIAS VB VB6 ENB VDD VSS lna_bias
+xtank TANK LGB VDD VSS lna_tank
 xbuffer TANK VB6 OUT VDDO VSS lna_buffer
+xcontrol EN LOWGAIN ENB LGB VDD VSS lna_control
 
 * supply decoupling, damped
 * The rppd sits on the VDD side and the cmim's bottom plate on VSS. A plate on

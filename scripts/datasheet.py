@@ -34,6 +34,8 @@ CONFIG = "signoff/lna.toml"
 TWO_TONE_CONFIG = "benches/two_tone.toml"
 TWO_TONE_BENCH = "two_tone"
 MODEL_BENCH = "model"
+MODES_BENCH = "modes"
+LOW_GAIN = {"lowgain": 1}
 
 # Runs that must have been made before the datasheet, and the command of each
 SWEEP_PLOTS = {"doc/sweeps_two_tone.png": "make sweeps", "doc/sweeps_sfdr.png": "make sweeps"}
@@ -41,9 +43,12 @@ LAYOUT_PICTURE = ("doc/lna_core_layout.png", "make picture")
 
 # Figures that the text and the plots use, beyond the rows' own
 NEEDED = {
-    "sparam": ["s21_db", "s11_max_db", "s22_db", "k_min", "mu_min", "s11_min_freq_ghz", "s21_peak_freq_ghz"],
+    "sparam": ["s21_db", "s11_max_db", "s22_db", "k_min", "mu_min", "s11_min_freq_ghz", "s21_peak_freq_ghz",
+               "s21_low_gain_db", "gain_step_db"],
     "noise": ["nf_max_db", "nf_center_db"],
     "supply": ["idd_ma", "ibias_compliance_v", "i_follower_ma"],
+    MODES_BENCH: ["idd_on_ma", "off_current_ua", "turn_off_us", "wake_up_us", "current_wake_up_us",
+                  "gate_wake_up_us", "vb6_wake_up_us", "low_gain_current_change_pct"],
     MODEL_BENCH: ["s21_db", "s21_error_db", "nf_db", "iip3_dbm", "iip3_input_dbm", "iip3_follower_dbm",
                   "iip3_error_db", "sfdr_db", "transistor_s21_db", "transistor_iip3_dbm"],
     TWO_TONE_BENCH: ["iip3_dbm", "p1db_in_dbm"],
@@ -68,7 +73,8 @@ COIL_FREQUENCIES = np.geomspace(1e8, 1e10, 241)
 
 FIGURE_LINE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(?=\s|$)")
 
-UNITS = [("_dbm", "dBm"), ("_db", "dB"), ("_ghz", "GHz"), ("_ma", "mA"), ("_v", "V"), ("_freq", "Hz")]
+UNITS = [("_dbm", "dBm"), ("_db", "dB"), ("_ghz", "GHz"), ("_ma", "mA"), ("_ua", "uA"), ("_us", "us"),
+         ("_pct", "%"), ("_v", "V"), ("_freq", "Hz")]
 PREFIX_UNITS = [("v_", "V"), ("i_", "A"), ("idd", "A")]
 
 DESCRIPTIONS = {
@@ -83,6 +89,8 @@ DESCRIPTIONS = {
         "s21_peak_freq_ghz": "Frequency of the S21 peak",
         "k_min": "Rollett K, least over 0.1 to 10 GHz",
         "mu_min": "mu, least over 0.1 to 10 GHz",
+        "s21_low_gain_db": "S21 at 2.44 GHz with LOWGAIN high",
+        "gain_step_db": "Gain step, S21 less S21 with LOWGAIN high, at 2.44 GHz",
     },
     "noise": {
         "nf_max_db": "NF, worst over 2.40 to 2.48 GHz, 290 K source",
@@ -110,6 +118,29 @@ DESCRIPTIONS = {
         "m2_margin_v": "V_DS - V_DSAT of M2",
         "m6_margin_v": "V_DS - V_DSAT of M6",
         "ibias_compliance_v": "VDD - V(IBIAS)",
+    },
+    MODES_BENCH: {
+        "idd_on": "Supply current, VDD and VDDO, before EN falls",
+        "idd_off": "Supply current with EN low",
+        "idd_settled": "Supply current after EN rises again",
+        "gate_settled": "V(GATE) after EN rises again",
+        "vb6_settled": "V(VB6) after EN rises again",
+        "idd_low_gain": "Supply current with LOWGAIN high",
+        "en_high": "EN's high level",
+        "t_en_fall": "Time of EN's falling edge at the pin",
+        "t_en_rise": "Time of EN's rising edge at the pin",
+        "t_current_off": "Time from which the supply current stays below 1 % of its on value",
+        "t_current_settled": "Time from which the supply current stays within 1 %",
+        "t_gate_settled": "Time from which V(GATE) stays within 2 mV",
+        "t_vb6_settled": "Time from which V(VB6) stays within 2 mV",
+        "idd_on_ma": "Supply current, VDD and VDDO, with EN high",
+        "off_current_ua": "Supply current, VDD and VDDO, with EN low and IBIAS off",
+        "turn_off_us": "Turn-off, EN falling until the supply current is below 1 % of its on value",
+        "current_wake_up_us": "EN rising until the supply current is within 1 %",
+        "gate_wake_up_us": "EN rising until V(GATE) is within 2 mV",
+        "vb6_wake_up_us": "EN rising until V(VB6) is within 2 mV",
+        "wake_up_us": "Wake-up, the latest of the three above",
+        "low_gain_current_change_pct": "Change of the supply current when LOWGAIN rises",
     },
     MODEL_BENCH: {
         "s21_db": "S21 at 2.44 GHz, model",
@@ -143,6 +174,8 @@ PORTS = {
     "VDDO": "Supply of the output follower alone",
     "VSS": "Ground and substrate",
     "VSSO": "Ground of the RFOUT pad's ring segment, a ground pad beside RFOUT",
+    "EN": "Enable, a static CMOS level in the VDD domain: high on, low off",
+    "LOWGAIN": "Gain select, a static CMOS level in the VDD domain: high for the low-gain mode",
 }
 
 PINS = {
@@ -156,6 +189,8 @@ PINS = {
     "TANK": "coil_ld's lower end, M2's drains",
     "VDD": "supply of the input stage, the tank, the bias and the decoupling",
     "VDDO": "supply of the follower's M5",
+    "EN": "enable input, to the gates of the EN inverter",
+    "LOWGAIN": "gain select input, to the gates of the LOWGAIN inverter",
 }
 
 EDGES = ["left", "bottom", "top", "right"]
@@ -195,7 +230,27 @@ The supply bench ramps one supply from 0 V to VDD in $ramp, which feeds VDD and 
 - IBIAS arriving before or after the supplies, or being absent,
 - the bias generator's own compliance and start-up while VDD rises,
 - the settling time, and any ramp other than $ramp,
-- power-down, and an RF signal present during power-up.
+- an RF signal present during power-up or wake-up.
+
+## Modes
+
+Two static CMOS inputs in the VDD domain select the mode. Each drives the gates of a small inverter in the core and draws no DC current.
+
+| EN | LOWGAIN | Mode |
+|---|---|---|
+| low | either | off, the supply current is leakage |
+| high | low | high gain, the mode that the specification's rows judge |
+| high | high | low gain, about 10 dB less gain for strong signals |
+
+With EN low, NMOS switches pull VB and VB6 to VSS, so M1, M6 and the bias legs carry no current. Your bias generator should switch IBIAS off with EN. If it does not, its 200 uA flows to VSS through the reference diode and the VB switch. A copy of the modes bench with IBIAS held at 200 uA, run once outside the sign-off, gave 0.14 uA from VDD and VDDO with EN low at tt and 0.59 uA at ss_hot. With LOWGAIN high, a PMOS switch in series with an rppd loads the tank from TANK to VDD beside R_t. Neither end of that branch carries DC, so the bias, the supply current and the input match stay as they are.
+
+The modes bench (benches/modes.sp) ramps the supply with EN high, takes EN low at 5 us and high again at 15 us, and raises LOWGAIN at 25 us. EN and LOWGAIN come from sources with 100 ps edges through 1 kohm, and IBIAS switches with EN from a supply of its own, so the currents below are those of VDD and VDDO alone. The off current is averaged from 9 to 10 us after EN falls, while it is still falling toward the devices' DC leakage. Wake-up runs from EN rising at the pin until the supply current stays within 1 % and V(GATE) and V(VB6) stay within 2 mV of their values 9 to 10 us later. Turn-off runs from EN falling until the supply current stays below 1 % of its on value.
+
+$modes_table
+
+The low-gain figures come from the sparam and noise benches with LOWGAIN held high through 1 kohm. The gain step is taken within one run of the sparam bench, which repeats its 2.44 GHz point with LOWGAIN high.
+
+$low_gain_table
 
 ## Operating range
 
@@ -238,7 +293,7 @@ Each plot names the run that made it. Curves are drawn at every corner, and the 
 
 ![S21 against frequency](datasheet_s21.png)
 
-S21 from 0.1 to 10 GHz ($sparam_source, `$run`).
+S21 from 0.1 to 10 GHz in both modes, high gain solid and low gain dashed ($sparam_source, `$run`).
 
 ![S11 against frequency](datasheet_s11.png)
 
@@ -572,17 +627,17 @@ def read_ports(inputs, relative, cell):
 
 
 def read_wires(inputs, relative):
-    """Each port of the board's subcircuit that a series R and L reach: (port, L, R)."""
+    """Each port of the board's bond wires that a series R and L reach: (port, L, R)."""
     text = inputs.text(relative, "the bench board")
     if text is None:
         return None
     subcircuits, params = {}, {}
     try:
         circuit.read(text, subcircuits, params)
-        if "board" not in subcircuits:
-            inputs.refuse(relative, "defines no subcircuit board")
+        if "wires" not in subcircuits:
+            inputs.refuse(relative, "defines no subcircuit wires")
             return None
-        ports, body = subcircuits["board"]
+        ports, body = subcircuits["wires"]
         elements = circuit.flatten(body, subcircuits, params, mapping={port: port for port in ports})
     except circuit.NetlistError as error:
         inputs.refuse(relative, f"unreadable element value ({error})")
@@ -601,7 +656,7 @@ def read_wires(inputs, relative):
             continue
         wires.append((port.upper(), inductors[0].value, resistor.value))
     if not wires:
-        inputs.refuse(relative, "holds no bond wire (series L and R to a port of board)")
+        inputs.refuse(relative, "holds no bond wire (series L and R to a port of wires)")
     return wires
 
 
@@ -708,13 +763,19 @@ def finish(figure):
     return buffer.getvalue()
 
 
-def plot_sparameter(curves, corners, column, title, run):
+def plot_sparameter(curves, corners, column, title, run, low_gain=None):
     figure, axes = new_plot()
     axis = axes[0][0]
     shade_band(axis)
     for index, corner in enumerate(corners):
         data = curves[corner]
         axis.semilogx(data["frequency"] / 1e9, data[column], color=colour(index), lw=1, label=corner)
+        if low_gain is not None:
+            data = low_gain[corner]
+            axis.semilogx(data["frequency"] / 1e9, data[column], color=colour(index), lw=1, ls="--")
+    if low_gain is not None:
+        axis.plot([], [], color="0.4", lw=1, label="high gain")
+        axis.plot([], [], color="0.4", lw=1, ls="--", label="low gain")
     axis.set_xlabel("Frequency (GHz)")
     axis.set_ylabel(f"{title} (dB)")
     axis.set_title(f"{title}, {run}", fontsize=9)
@@ -794,7 +855,7 @@ def gather(root):
     cells = {cell["name"]: cell for cell in config.get("cell", [])}
     if not corners:
         inputs.refuse(CONFIG, "lists no corner")
-    for needed in ("sparam", "noise", "supply", MODEL_BENCH):
+    for needed in ("sparam", "noise", "supply", MODES_BENCH, MODEL_BENCH):
         if needed not in benches:
             model = " (the Python model's command bench)" if needed == MODEL_BENCH else ""
             inputs.refuse(CONFIG, f"has no bench {needed}{model}")
@@ -860,6 +921,20 @@ def gather(root):
                               f"{printed[figure]:g} in {relative}, so the two come from different runs")
             else:
                 judged[row["name"]][where] = printed[figure]
+
+    # Read the low-gain curves from the folders of the sparam row that runs at LOWGAIN high alone
+    low_gain = next((row for row in rows if row.get("at") == LOW_GAIN and row["figure"].startswith("sparam.")), None)
+    curves["sparam_low_gain"] = {}
+    if low_gain is None:
+        inputs.refuse(CONFIG, "has no sparam row at lowgain = 1 alone, whose runs give the low-gain curves")
+    else:
+        file, columns = CURVES["sparam"]
+        for where in judged.get(low_gain["name"], {}):
+            curve = read_curve(inputs, f"{spec}/sparam/{run_folder(where)}/{file}", columns, run)
+            if curve is not None:
+                curves["sparam_low_gain"][where.split()[0]] = curve
+        for corner in sorted(set(corners) - set(curves["sparam_low_gain"])):
+            inputs.refuse(f"{spec}/sparam", f"holds no low-gain curves at {corner} ({run})")
 
     # Read the verdict
     verdict = None
@@ -1023,7 +1098,15 @@ def render(data):
         source = figure_source(row["figure"].split(".", 1)[1], sources[bench], data["transistor_sources"].get(bench))
         row_lines.append([about, limit_text(row), *cells, f"{number(flat[where])} at {place}", source,
                           f"`{run}`"])
-    row_table = table(["Row", "Limit", *corners, "Worst", "Source", "Run"], row_lines)
+    header = ["Row", "Limit", *corners, "Worst", "Source", "Run"]
+    row_table = table(header, row_lines)
+
+    # Rows of the modes, again in their own section
+    modes_lines = [line for row, line in zip(rows, row_lines) if row["figure"].startswith(f"{MODES_BENCH}.")]
+    low_gain_lines = [line for row, line in zip(rows, row_lines)
+                      if row.get("at", {}).get("lowgain") == 1 or row["figure"] == "sparam.gain_step_db"]
+    modes_table = table(header, modes_lines)
+    low_gain_table = table(header, low_gain_lines)
 
     # Figures of each bench
     parts = []
@@ -1067,6 +1150,7 @@ def render(data):
         "wire_table": wire_table, "single_wire": single_wire, "corner_table": corner_table,
         "configs": " and ".join(config["_files"]), "row_table": row_table, "figure_tables": figure_tables,
         "two_tone_table": two_tone_table, "sparam_source": sources["sparam"], "noise_source": sources["noise"],
+        "modes_table": modes_table, "low_gain_table": low_gain_table,
     }
     return string.Template(TEMPLATE).substitute(fields)
 
@@ -1104,7 +1188,7 @@ def plots(data):
     nf_row = next((row for row in data["rows"] if row["figure"] == "noise.nf_max_db"), {})
     coils = [Coil(geometry) for geometry in data["geometries"]]
     return {
-        "datasheet_s21.png": plot_sparameter(sparam, corners, "s21db", "S21", run),
+        "datasheet_s21.png": plot_sparameter(sparam, corners, "s21db", "S21", run, data["curves"]["sparam_low_gain"]),
         "datasheet_s11.png": plot_sparameter(sparam, corners, "s11db", "S11", run),
         "datasheet_s22.png": plot_sparameter(sparam, corners, "s22db", "S22", run),
         "datasheet_nf.png": plot_noise(data["curves"]["noise"], corners, nf_row.get("max"), run),

@@ -28,10 +28,13 @@ COPIED = ["signoff/lna.toml", "signoff/lna.limits.toml", "benches", "netlist", "
 
 FIGURES = {
     "sparam": {"s21_db": 14.5, "s11_max_db": -13.8, "s21_min_band_db": 14.4, "s11_min_freq_ghz": 2.43,
-               "s21_peak_freq_ghz": 2.425, "k_min": 2.38, "mu_min": 1.017, "s22_db": -4.37},
+               "s21_peak_freq_ghz": 2.425, "k_min": 2.38, "mu_min": 1.017, "s22_db": -4.37, "s21_low_gain_db": 4.4,
+               "gain_step_db": 10.0},
     "noise": {"nf_max_db": 2.55, "nf_center_db": 2.51},
     "supply": {"idd_ma": 11.89, "i_m1_ma": 5.1, "i_follower_ma": 6.2, "i_vss_ma": 7.0, "m1_margin_v": 0.4,
                "m2_margin_v": 0.39, "m6_margin_v": 0.35, "ibias_compliance_v": 0.52},
+    "modes": {"idd_on_ma": 11.7, "off_current_ua": 0.027, "turn_off_us": 0.053, "current_wake_up_us": 0.66,
+              "gate_wake_up_us": 0.64, "vb6_wake_up_us": 0.6, "wake_up_us": 0.66, "low_gain_current_change_pct": 0.08},
     "model": {"s21_db": 14.6, "s21_error_db": 0.1, "nf_db": 2.4, "iip3_dbm": -5.0, "iip3_input_dbm": 2.0,
               "iip3_follower_dbm": -3.0, "iip3_error_db": 0.4, "sfdr_db": 60.0, "transistor_s21_db": 14.5,
               "transistor_iip3_dbm": -5.4, "transistor_iip3_spread_db": 0.05, "s11_max_db": -13.5},
@@ -137,6 +140,7 @@ def fake_project(root, model=True, two_tone=True, sweeps=True):
             log_name = "command.log" if bench == "model" else "run.log"
             if not (folder / log_name).exists():
                 write(folder / log_name, log(FIGURES[bench], 0.99))
+                curves(folder, bench)
             printed = datasheet.read_figures(datasheet.Inputs(root), folder.relative_to(root) / log_name, "")
             values.append(f"{row['name']},{place},{printed[figure]:g},{row.get('unit', '')},schematic")
     write(root / SPEC / "values.csv", "\n".join(values) + "\n")
@@ -174,8 +178,12 @@ def test_writes_datasheet(tmp_path, capsys):
     assert "| model |" in text and "`make two-tone`" in text
     for corner in corners:
         assert f"| {corner} |" in text
-    for pin in ("IN", "DEGEN", "IBIAS", "OUT", "TANK", "VDD", "VDDO", "VSS"):
+    for pin in ("IN", "DEGEN", "IBIAS", "OUT", "TANK", "VDD", "VDDO", "VSS", "EN", "LOWGAIN"):
         assert f"| {pin} |" in text
+    modes = text.split("## Modes")[1].split("\n## ")[0]
+    assert "| EN | LOWGAIN | Mode |" in modes
+    assert "| EN rising until the supply current is within 1 %" in modes
+    assert "| S21 at 2.44 GHz in high gain less S21 there in low gain |" in modes
     assert "$" not in text.replace("$ROOT", "")
 
     for name in ("s21", "s11", "s22", "nf", "stability", "coils"):
@@ -196,7 +204,9 @@ def test_refuses_without_model(tmp_path, capsys):
 @pytest.mark.parametrize("relative, message", [
     ("noise/ss_hot/run.log", "noise/ss_hot/run.log: missing (signoff run signoff/lna.toml)"),
     ("sparam/ff_cold/sparam_curves.dat", "sparam/ff_cold/sparam_curves.dat: missing"),
-], ids=["log", "curve"])
+    ("sparam/ss_hot_lowgain_1/sparam_curves.dat", "sparam/ss_hot_lowgain_1/sparam_curves.dat: missing"),
+    ("modes/tt/run.log", "modes/tt/run.log: missing (signoff run signoff/lna.toml)"),
+], ids=["log", "curve", "low-gain curve", "modes log"])
 def test_refuses_a_missing_run_file(tmp_path, capsys, relative, message):
     fake_project(tmp_path)
     (tmp_path / SPEC / relative).unlink()
@@ -259,5 +269,5 @@ def test_pins_follow_the_layout():
     assert size == (396.0, 146.0)
     assert [(pin["edge"], pin["pin"]) for pin in pins] == [
         ("left", "IN"), ("left", "VSS"), ("left", "DEGEN"),
-        ("bottom", "IBIAS"), ("bottom", "OUT"), ("bottom", "VSS"),
+        ("bottom", "EN"), ("bottom", "IBIAS"), ("bottom", "LOWGAIN"), ("bottom", "OUT"), ("bottom", "VSS"),
         ("top", "TANK"), ("top", "VDD"), ("top", "VDDO")]

@@ -396,3 +396,110 @@ def test_unreadable_inputs(tmp_path):
     print(process.stderr)
     assert process.returncode == 2
     assert "no cell lna_missing" in process.stderr
+
+
+# Resistors that carry a path in the netlist
+def carried(tmp_path, lines, current=1.0):
+    """Inputs for path bus, 0.88 ohm of Metal2 carried by rbus, and a netlist of the given lines."""
+    gds = draw(tmp_path, BUS)
+    file = write_paths(tmp_path, [{"name": "bus", "current": "i_bus", "carried": "rbus",
+                                   "strap": [strap("bus", "Metal2", (0, 0, 10, 1))]}])
+    currents = write_currents(tmp_path, {"i_bus": current})
+    netlist = tmp_path / "netlist.spice"
+    netlist.write_text("\n".join(["* bus metal", ".subckt pads a b", *lines, ".ends pads"]) + "\n")
+    return gds, file, currents, "--netlist", netlist
+
+
+def carried_line(stdout):
+    lines = stdout.splitlines()
+    return lines[lines.index("carried resistance of each path, allowed offset 10%") + 1]
+
+
+# (typed value, offset in percent, exit code)
+CARRIED_CASES = [
+    ("0.88", 0.0, 0), ("880m", 0.0, 0), ("0.95", 8.0, 0), ("0.80", -9.1, 0),
+    ("1.0", 13.6, 1), ("0.7", -20.5, 1), ("880", 99900.0, 1),
+]
+
+
+@pytest.mark.parametrize("value, offset, code", CARRIED_CASES, ids=[case[0] for case in CARRIED_CASES])
+def test_carried_value(tmp_path, value, offset, code):
+    process = run_command(*carried(tmp_path, [f"Rbus a b {value}"]))
+    print(process.stdout + process.stderr)
+    assert process.returncode == code
+    words = carried_line(process.stdout).split()
+    print(f"rbus = {value}: {' '.join(words)}")
+    assert words[:3] == ["bus", "rbus", "typed"]
+    assert words[6:8] == ["0.8800", "ohm"]
+    assert float(words[8].rstrip("%")) == pytest.approx(offset, abs=0.05)
+    assert words[9] == ("OFF" if code else "ok")
+    lines = process.stdout.splitlines()
+    assert lines[-2] == f"paths: {code} of 1 carried resistors off by more than 10%" + (", rbus (bus)" if code else "")
+    assert lines[-1] == "paths: 0 over their limit"
+
+
+# Netlist lines that hold the value in other forms
+NETLIST_FORMS = {
+    "continued": ["rbus a b", "+ 0.88"],
+    "inline comment": ["rbus a b 0.88 ; metal inside the core", "rother a b 1k $ other metal"],
+    "exponent": ["RBUS a b 8.8e-1"],
+    "commented twin": ["* rbus a b 2.0", "rbus a b 0.9"],
+}
+
+
+@pytest.mark.parametrize("form", NETLIST_FORMS)
+def test_carried_netlist_forms(tmp_path, form):
+    process = run_command(*carried(tmp_path, NETLIST_FORMS[form]))
+    print(process.stdout + process.stderr)
+    assert process.returncode == 0
+    print(f"{form}: {carried_line(process.stdout)}")
+    assert carried_line(process.stdout).split()[9] == "ok"
+
+
+# Exit 1 names its reason, a current over its limit or a carried value off
+# (current in mA, typed value, summary lines)
+REASON_CASES = [
+    ("over limit", 2.4, "0.88", ["paths: 0 of 1 carried resistors off by more than 10%", "paths: 1 over their limit"]),
+    ("value off", 1.0, "1.2", ["paths: 1 of 1 carried resistors off by more than 10%, rbus (bus)",
+                               "paths: 0 over their limit"]),
+    ("both", 2.4, "1.2", ["paths: 1 of 1 carried resistors off by more than 10%, rbus (bus)",
+                          "paths: 1 over their limit"]),
+]
+
+
+@pytest.mark.parametrize("case", REASON_CASES, ids=[case[0] for case in REASON_CASES])
+def test_carried_exit_reason(tmp_path, case):
+    name, current, value, summary = case
+    process = run_command(*carried(tmp_path, [f"rbus a b {value}"], current))
+    print(process.stdout + process.stderr)
+    assert process.returncode == 1
+    assert process.stdout.splitlines()[-2:] == summary
+
+
+# Refused netlists
+# (name, netlist lines or None for no file, words of the error)
+NETLIST_CASES = [
+    ("resistor missing", ["rother a b 0.88"], "path bus: carried resistor rbus is not in netlist"),
+    ("resistor commented out", ["* rbus a b 0.88"], "path bus: carried resistor rbus is not in netlist"),
+    ("given twice", ["rbus a b 0.88", "RBUS c d 0.88"], "rbus is given twice"),
+    ("decimal comma", ["rbus a b 0,88"], "rbus value '0,88' is not a number with an optional SPICE scale"),
+    ("unit after the value", ["rbus a b 0.88ohm"], "rbus value '0.88ohm' is not a number"),
+    ("parameter", ["rbus a b r={rmetal}"], "rbus value 'r={rmetal}' is not a number"),
+    ("multiplier", ["rbus a b 1.76 m=2"], "rbus is not `name node node value`"),
+    ("no value", ["rbus a b"], "rbus is not `name node node value` in line 'rbus a b'"),
+    ("overflow", ["rbus a b 1e308meg"], "rbus is not a finite value"),
+    ("no file", None, "cannot read netlist"),
+]
+
+
+@pytest.mark.parametrize("case", NETLIST_CASES, ids=[case[0] for case in NETLIST_CASES])
+def test_refused_netlist(tmp_path, case):
+    name, lines, words = case
+    inputs = carried(tmp_path, lines or [])
+    if lines is None:
+        inputs[-1].unlink()
+    process = run_command(*inputs)
+    print(f"{name}: {process.stderr}")
+    assert process.returncode == 2
+    assert words in process.stderr
+    assert process.stdout.count("\npath ") == 0

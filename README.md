@@ -29,8 +29,10 @@ The match resonates C_pad, coil_lg, C_in and M1's gate capacitance (topped up by
 | VDDO | the same supply for the output follower alone (6.2 mA at tt), through a bond wire of its own, at most 1 nH and 0.2 ohm |
 | VSS | ground and substrate, through at most 0.5 nH and 0.1 ohm of bond wire to the board ground (two bond wires or the exposed pad) |
 | VSSO | ground of the RFOUT pad's ring segment, a ground pad beside RFOUT with a bond wire of its own, at most 1 nH and 0.2 ohm |
+| EN | static CMOS level in the VDD domain: high for on, low for off |
+| LOWGAIN | static CMOS level in the VDD domain: high for the low-gain mode |
 
-The bond wire figures are the wires' alone. The VSS pad, its 100 um lead and the landing in the core are carried in the top level (coils/vss_return.spice, 69 pH and 69 mOhm). Every bench uses these bounds (benches/board.spice), with both RF ports referred to the board ground. One project row also holds K above 1 with a single 1.1 nH VSS bond wire on top of the carried pad and lead.
+Every bench that the specification's rows use holds EN high and LOWGAIN low through 1 kohm. The bond wire figures are the wires' alone. The VSS pad, its 100 um lead and the landing in the core are carried in the top level (coils/vss_return.spice, 69 pH and 69 mOhm). Every bench uses these bounds (benches/board.spice), with both RF ports referred to the board ground. One project row also holds K above 1 with a single 1.1 nH VSS bond wire on top of the carried pad and lead.
 
 ## Results
 
@@ -38,18 +40,18 @@ Every figure in this table comes from `signoff run signoff/lna.toml`, which simu
 
 | Figure | Limit | tt | ss_hot | ss_cold | ff_cold | ss_fast_passives_cold |
 |---|---|---|---|---|---|---|
-| S21 at 2.44 GHz | at least 11 dB | 14.50 dB | 11.99 dB | 14.28 dB | 16.61 dB | 15.65 dB |
-| NF, worst over the band, 290 K source | at most 4.5 dB | 2.56 dB | 3.76 dB | 2.23 dB | 1.64 dB | 1.69 dB |
-| S11, worst over the band | at most -8 dB | -13.8 dB | -13.2 dB | -12.7 dB | -11.6 dB | -10.7 dB |
-| Rollett K, least over 0.1 to 10 GHz | above 1 | 2.38 | 2.40 | 2.31 | 1.73 | 2.10 |
-| K with one 1.1 nH VSS wire | above 1 | 1.69 | 2.24 | 1.73 | 1.12 | 1.29 |
+| S21 at 2.44 GHz | at least 11 dB | 14.39 dB | 11.91 dB | 14.18 dB | 16.49 dB | 15.60 dB |
+| NF, worst over the band, 290 K source | at most 4.5 dB | 2.57 dB | 3.78 dB | 2.25 dB | 1.66 dB | 1.69 dB |
+| S11, worst over the band | at most -8 dB | -13.9 dB | -13.3 dB | -12.8 dB | -11.6 dB | -10.6 dB |
+| Rollett K, least over 0.1 to 10 GHz | above 1 | 2.42 | 2.43 | 2.34 | 1.81 | 2.16 |
+| K with one 1.1 nH VSS wire | above 1 | 1.71 | 2.26 | 1.72 | 1.17 | 1.32 |
 | Supply current with IBIAS | at most 16 mA at tt | 11.89 mA | | | | |
 | V_DS - V_DSAT of M1 | at least 0.1 V | 0.40 V | 0.27 V | 0.24 V | 0.54 V | 0.24 V |
 | V_DS - V_DSAT of M2 | at least 0.1 V | 0.39 V | 0.38 V | 0.48 V | 0.41 V | 0.49 V |
 | V_DS - V_DSAT of M6 | at least 0.1 V | 0.35 V | 0.22 V | 0.21 V | 0.48 V | 0.22 V |
 | VDD - V(IBIAS) | at least 0.3 V | 0.52 V | 0.37 V | 0.32 V | 0.67 V | 0.32 V |
 
-At tt the S11 minimum lies at 2.43 GHz and the S21 peak at 2.42 GHz, and S22 is -4.4 dB. Over ten mismatch samples of the bias at tt, S21 stays between 14.21 and 14.75 dB and the supply current between 11.34 and 12.52 mA. K with one VSS wire crosses 1 near 1.37 nH at ff_cold and above 1.5 nH at ss_fast_passives_cold, and the design notes give K against the wire's inductance. The crossings of the specification's ranges are in doc/crossings.md (`make crossings`).
+At tt the S11 minimum lies at 2.435 GHz and the S21 peak at 2.415 GHz, and S22 is -4.4 dB. Over ten mismatch samples of the bias at tt, S21 stays between 13.95 and 14.76 dB and the supply current between 11.06 and 12.95 mA. The crossings of the specification's ranges are in doc/crossings.md (`make crossings`).
 
 The datasheet (doc/datasheet.md) gives every figure at every corner with the run that made it, the curves, the pins and the bias.
 
@@ -57,37 +59,63 @@ IIP3 comes from the Python model (`lnamodel`), which the command bench `model` o
 
 | Figure | Limit | tt | ss_hot | ss_cold | ff_cold | ss_fast_passives_cold |
 |---|---|---|---|---|---|---|
-| IIP3, model, stages cascaded at the source | at least -10 dBm | -4.51 dBm | -3.69 dBm | -6.84 dBm | -5.56 dBm | -8.31 dBm |
-| IIP3 of the input stage at the source, model | | +5.94 dBm | +3.37 dBm | +1.74 dBm | +5.48 dBm | +0.85 dBm |
-| IIP3 of the follower at the source, model | | -4.10 dBm | -2.74 dBm | -6.19 dBm | -5.20 dBm | -7.75 dBm |
-| IIP3, transistor two-tone | | -4.08 dBm | -3.33 dBm | -6.58 dBm | -5.29 dBm | -8.12 dBm |
-| Model IIP3 less the transistors' | within 3 dB | -0.43 dB | -0.36 dB | -0.27 dB | -0.27 dB | -0.19 dB |
+| IIP3, model, stages cascaded at the source | at least -10 dBm | -4.40 dBm | -3.64 dBm | -6.75 dBm | -5.43 dBm | -8.25 dBm |
+| IIP3 of the input stage at the source, model | | +5.91 dBm | +3.30 dBm | +1.69 dBm | +5.45 dBm | +0.82 dBm |
+| IIP3 of the follower at the source, model | | -3.98 dBm | -2.66 dBm | -6.08 dBm | -5.06 dBm | -7.68 dBm |
+| IIP3, transistor two-tone | | -4.02 dBm | -3.32 dBm | -6.51 dBm | -5.20 dBm | -8.09 dBm |
+| Model IIP3 less the transistors' | within 3 dB | -0.39 dB | -0.32 dB | -0.24 dB | -0.23 dB | -0.16 dB |
 | Model S21 less the transistors' at 2.44 GHz | within 0.5 dB | 0.029 dB | 0.025 dB | 0.029 dB | 0.034 dB | 0.032 dB |
-| NF at worst in the band, model | | 2.58 dB | 3.79 dB | 2.26 dB | 1.66 dB | 1.70 dB |
-| SFDR in 20 MHz, model (stretch) | at least 58 dB | 62.6 dB | 62.3 dB | 61.3 dB | 62.5 dB | 60.7 dB |
+| NF at worst in the band, model | | 2.60 dB | 3.81 dB | 2.27 dB | 1.67 dB | 1.71 dB |
+| SFDR in 20 MHz, model (stretch) | at least 58 dB | 62.7 dB | 62.4 dB | 61.3 dB | 62.6 dB | 60.7 dB |
 
-The follower sets the intercept at every corner. The model's noise breakdown at tt puts 23 % of the added noise in the follower's gate resistor R_g, 23 % in coil_lg and 19 % in M1. The planted fault rt_left_off (R_t left out of the tank) raises the gain by about 7 dB and takes IIP3 to between -10.6 and -18.2 dBm, so the iip3 row catches it at every corner.
+The follower sets the intercept at every corner. The model's noise breakdown at tt puts 23 % of the added noise in the follower's gate resistor R_g, 23 % in coil_lg and 19 % in M1. The planted fault rt_left_off (R_t left out of the tank) raises the gain by about 7 dB and takes IIP3 to between -10.3 and -18.6 dBm, so the iip3 row catches it at every corner.
 
-Outside CI, `make two-tone` runs the transistor two-tone of the extracted core with the coil models at tt from -35 to -16 dBm per tone: IIP3 -4.08 dBm and input 1 dB compression -19.05 dBm per tone, against -4.51 dBm and -18.79 dBm from the model at the same corner. `make sweeps` draws the model's two-tone sweep with these points and its SFDR against bandwidth (doc/sweeps_two_tone.png, doc/sweeps_sfdr.png); the model's SFDR in 20 MHz is at least 60.7 dB, at ss_fast_passives_cold (`signoff run signoff/lna.toml`).
+Outside CI, `make two-tone` runs the transistor two-tone of the extracted core with the coil models at tt from -35 to -16 dBm per tone: IIP3 -4.02 dBm and input 1 dB compression -19.03 dBm per tone, against -4.40 dBm and -18.71 dBm from the model at the same corner. `make sweeps` draws the model's two-tone sweep with these points and its SFDR against bandwidth (doc/sweeps_two_tone.png, doc/sweeps_sfdr.png); the model's SFDR in 20 MHz is at least 60.7 dB, at ss_fast_passives_cold (`signoff run signoff/lna.toml`).
+
+## Modes
+
+EN and LOWGAIN are static CMOS inputs in the VDD domain, and each drives a small inverter in the core.
+
+| EN | LOWGAIN | Mode |
+|---|---|---|
+| low | either | off: the supply current is leakage |
+| high | low | high gain, the mode of the specification's rows |
+| high | high | low gain, about 10 dB less gain for strong signals |
+
+EN low pulls VB and VB6 to VSS through NMOS switches, so M1, M6 and the bias legs carry no current. The chip's bias generator is expected to switch IBIAS off with EN. LOWGAIN high closes a PMOS switch (200 um, about 10 ohm at tt) in series with a 17 ohm rppd from TANK to VDD beside R_t, which lowers the tank's loaded resistance. Neither end of the branch carries DC, so the bias and the match stay put. The modes bench (benches/modes.sp) ramps the supply with EN high, takes EN low at 5 us and high at 15 us and raises LOWGAIN at 25 us, with 100 ps edges through 1 kohm, and switches IBIAS with EN. The rows below are the project's own, in signoff/lna.toml (`signoff run signoff/lna.toml`).
+
+| Figure | Goal | tt | ss_hot | ss_cold | ff_cold | ss_fast_passives_cold |
+|---|---|---|---|---|---|---|
+| Supply current with EN low, VDD and VDDO | at most 1 uA at tt, 5 uA at every corner | 0.027 uA | 0.032 uA | 0.017 uA | 0.018 uA | 0.014 uA |
+| Wake-up, EN rising until the current is within 1 % and GATE and VB6 within 2 mV | at most 1 us | 0.66 us | 0.80 us | 0.82 us | 0.54 us | 0.57 us |
+| Turn-off, EN falling until the current is below 1 % | at most 0.2 us | 53 ns | 67 ns | 50 ns | 40 ns | 35 ns |
+| Supply current change with LOWGAIN high | at most 1 % | 0.08 % | 0.15 % | 0.07 % | 0.03 % | 0.03 % |
+| Gain step, S21 high less S21 low at 2.44 GHz | 8 to 12 dB | 10.04 dB | 8.79 dB | 9.68 dB | 11.22 dB | 10.20 dB |
+| S11 in low gain, worst over the band | at most -8 dB | -21.7 dB | -19.5 dB | -20.9 dB | -15.6 dB | -15.7 dB |
+| K in low gain | above 1 | 2.41 | 2.41 | 2.33 | 2.46 | 2.49 |
+| K in low gain with one 1.1 nH VSS wire | above 1 | 1.98 | 2.25 | 2.18 | 1.43 | 1.60 |
+| NF in low gain, worst over the band | at most 10 dB | 5.84 dB | 7.36 dB | 5.15 dB | 4.42 dB | 4.29 dB |
+
+The off current is averaged 9 to 10 us after EN falls, while it still falls toward the devices' leakage. At the leakage corner (ff, 85 C, 1.32 V), which `make crossings` runs once, it is 0.69 uA (doc/crossings.md). Adding the modes moved the high-gain NF by at most 0.018 dB (doc/design_notes.md, "Power-down and low gain"). The low-gain intercept is not modelled yet (signoff/pending, review_m3).
 
 ## Layout
 
 ![The drawn core](doc/lna_core_layout.png)
 
-The active core (lna_core: the four blocks and the decoupling) is 396 by 146 um, 57,849 um^2 (`signoff run signoff/lna_core.toml`). layout/lna_core.py draws it with the kit's PCells, and `make picture` writes the picture above. A 24 um column at the left edge takes the coils and the VSS pad. coil_lg lands on a 20 um TopMetal2 IN pin, and coil_ls on a 15 um TopMetal2 DEGEN pin beside a 24 by 19 um TopMetal2 VSS landing. The VSS pad's lead and M1's substrate rows join the landing, so the input loop closes there. M2 stands directly above M1, with CASCODE a Metal3 plate under its full width, and M_b and the 100 uA mirror leg sit between the two halves of M1, with a dummy at each end. The follower sits beside the input stage, with the VB6 diode between the halves of M6 and the PMOS turn-around above. TANK, VDD and VDDO leave at the top edge on TopMetal2 (5 um, like coil_ld's lead), OUT at the bottom edge directly under C_out, and IBIAS at the bottom. A 3.6 um TopMetal2 VSS bus runs from the landing past the follower, whose sources reach it on Metal4, to the decoupling and down the right edge to the bottom band's plates. The decoupling's three plates fill the top band, the VB6 bypass, C_out and the bias capacitors the bottom band, and a substrate ring of ties surrounds the core with rows of ties beside every transistor row.
+The active core (lna_core: the four blocks and the decoupling) is 396 by 146 um, 57,849 um^2 (`signoff run signoff/lna_core.toml`). layout/lna_core.py draws it with the kit's PCells, and `make picture` writes the picture above. A 24 um column at the left edge takes the coils and the VSS pad. coil_lg lands on a 20 um TopMetal2 IN pin, and coil_ls on a 15 um TopMetal2 DEGEN pin beside a 24 by 19 um TopMetal2 VSS landing. The VSS pad's lead and M1's substrate rows join the landing, so the input loop closes there. M2 stands directly above M1, with CASCODE a Metal3 plate under its full width, and M_b and the 100 uA mirror leg sit between the two halves of M1, with a dummy at each end. The follower sits beside the input stage, with the VB6 diode between the halves of M6 and the PMOS turn-around above. Between the input stage and the follower stand R_b1, R_f and R_f6, the two pull-downs and the EN and LOWGAIN inverters, whose inputs run down to the bottom edge beside IBIAS. The low-gain branch's rppd lies under TANK's Metal5 bus, so TANK gains only the stack on its head, and its 200 um PMOS switch stands above the bus in its own n-well, with a TopMetal2 strap to the VDD strap. TANK, VDD and VDDO leave at the top edge on TopMetal2 (5 um, like coil_ld's lead), OUT at the bottom edge directly under C_out, and IBIAS, EN and LOWGAIN at the bottom on Metal4. A 3.6 um TopMetal2 VSS bus runs from the landing past the follower, whose sources reach it on Metal4, to the decoupling and down the right edge to the bottom band's plates. The decoupling's three plates fill the top band, the VB6 bypass, C_out and the bias capacitors the bottom band, and a substrate ring of ties surrounds the core with rows of ties beside every transistor row.
 
 | Check | Result | Run |
 |---|---|---|
 | KLayout DRC, the kit's deck | 0 errors | `signoff run signoff/lna_core.toml` |
 | LVS, Magic and netgen | match | same run |
 | LVS, the kit's KLayout deck (run_lvs.py, deep) | match | `make klayout-lvs` |
-| LU.b, N+ area to a substrate tie | 7.0 um at worst, bound 20 um | `make rules` |
-| Wide-line spacing, Metal2 | 0.37 um at worst, bound 0.24 um | same run |
-| DC paths against the current-density limits at ff_cold | worst ratio 0.57 (follower), 0.48 (M1), 0.13 (VSS bus) | same run |
-| Drawn metal carried into the top level | DEGEN 0.56 ohm, TANK 0.58 ohm (netlist/lna.spice) | same run |
+| LU.b, N+ area to a substrate tie | 11.1 um at worst, bound 20 um | `make rules` |
+| Wide-line spacing, Metal2 and Metal3 | 0.37 and 0.28 um at worst, bound 0.24 um | same run |
+| DC paths against the current-density limits at ff_cold | worst ratio 0.57 (follower), 0.47 (M1), 0.13 (VSS bus) | same run |
+| Drawn metal carried into the top level, typed against drawn | DEGEN 0.56 against 0.561 ohm, TANK 0.58 against 0.576 ohm, bound 10 % | same run |
 | Supply current of the core alone | 12.06 mA at tt, 10.68 mA at ss_hot, 13.41 mA at ff_cold, at most 16 mA | `signoff run signoff/lna_core.toml` |
 
-The other wide-line rules find either no line wide enough to apply or no pair within twice their bound. `make rules` also runs `signoff sim signoff/lna.toml supply --corner ff_cold`, whose branch currents (M1 5.74 mA through DEGEN, the follower 7.32 mA from VDDO, 7.74 mA at the core's VSS pin) layout/paths.py holds against the process specification's limits (section 2.15) for every strap and via array of the paths named in layout/paths.toml. It prints each path's narrowest width on each layer, its vias, its density against the limit and its resistance, each element weighted by its share of the path's current. The resistances of the paths m1 degen and m1 tank stand in the top level beside the DEGEN and TANK pins. The VSS bus drops 3.4 mV. Magic extracts 50 fF between VDD and VSS, 56 fF between the follower's source and VSS and 38 fF between OUT and VSS (`signoff run signoff/lna.toml`, extracted netlist), and the 1.1 nH row above holds with them. Magic extracts no inductance, so coil_ld's lead holds the core's TANK strap, and the VSS landing, pad lead and pad are carried in coils/vss_return.spice.
+The other wide-line rules find either no line wide enough to apply or no pair within twice their bound. `make rules` also runs `signoff sim signoff/lna.toml supply --corner ff_cold`, whose branch currents (M1 5.57 mA through DEGEN, the follower 7.31 mA from VDDO, 7.74 mA at the core's VSS pin) layout/paths.py holds against the process specification's limits (section 2.15) for every strap and via array of the paths named in layout/paths.toml. It prints each path's narrowest width on each layer, its vias, its density against the limit and its resistance, each element weighted by its share of the path's current. The resistances of the paths m1 degen and m1 tank stand in the top level beside the DEGEN and TANK pins (rdegen and rtank in netlist/lna.spice), and `make rules` fails when a typed value differs from the drawn path by more than 10 %. The VSS bus drops 3.4 mV. Magic extracts 56 fF between VDD and VSS, 55 fF between the follower's source and VSS and 38 fF between OUT and VSS (`signoff run signoff/lna.toml`, extracted netlist), and the 1.1 nH row above holds with them. Magic extracts no inductance, so coil_ld's lead holds the core's TANK strap, and the VSS landing, pad lead and pad are carried in coils/vss_return.spice.
 
 ## Coils
 
@@ -152,9 +180,11 @@ The project needs `signoff`, the sign-off command installed on the machine (`sig
 
 | Configuration | What it judges |
 |---|---|
-| signoff/lna.toml | every locked row and the project's own rows on the extracted core with the coil models, at tt, ss_hot, ss_cold, ff_cold and ss_fast_passives_cold, the model's rows among them; the planted faults cex_left_off (C_ex left out, caught by s11) and rt_left_off (R_t left out, caught by iip3) |
+| signoff/lna.toml | every locked row and the project's own rows on the extracted core with the coil models, at tt, ss_hot, ss_cold, ff_cold and ss_fast_passives_cold, the model's rows and the modes' rows among them; the planted faults cex_left_off (C_ex left out, caught by s11), rt_left_off (R_t left out, caught by iip3) and vb6_pulldown_left_out (the VB6 pull-down left out, caught by turn_off at every corner) |
 | signoff/lna_core.toml | the drawn core on its own: the kit's KLayout DRC, Magic and netgen LVS, C-only extraction, its supply current at tt, ss_hot and ff_cold, and the planted layout fault m2_gates_unjoined |
 | signoff/coil_lg.toml | the drawn coil_lg on its shield: the kit's KLayout DRC, its area with the tie ring (at most 490,000 um^2), and its Q at 2.44 GHz (benches/coil_q.sp, at least 10) at tt, ss_hot and ff_cold |
+
+signoff/lna.toml gives ngspice the option noopiter, so every operating point starts from gmin stepping. ngspice's first plain Newton iteration once settled on a non-physical operating point without a warning (doc/design_notes.md, "Power-down and low gain").
 
 Every run of a bench simulates the core as Magic extracts it (lna_core) with the three coils and the VSS return (vss_return) as the calculator's subcircuits. These have no layout, so they stay models, and signoff counts them as schematics. `make` therefore closes each bench with a line such as
 
@@ -189,13 +219,13 @@ On a fresh clone on an 8-core machine, with an empty HOME, shared/ beside it and
 |---|---|
 | `make` | writes the coils, draws the core and runs the sparam, noise and supply benches at tt, then prints a table of results |
 | `make layout` | draws the core into build/gds/lna_core.gds (KLayout with the kit's PCells) |
-| `make rules` | measures LU.b and the wide-line spacing rules on the drawn core and prints the worst case of each, then measures the DC paths at the supply bench's currents at ff_cold |
+| `make rules` | measures LU.b and the wide-line spacing rules on the drawn core and prints the worst case of each, then measures the DC paths at the supply bench's currents at ff_cold and holds rdegen and rtank in netlist/lna.spice to the drawn paths within 10 % |
 | `make klayout-lvs` | runs the kit's own KLayout LVS (run_lvs.py, deep mode) on the drawn core |
 | `make picture` | writes doc/lna_core_layout.png from the drawn core |
 | `make coil-layout` | draws coil_lg from coils/shielded/coils.toml into build/gds/coil_lg.gds (shielded) and build/gds/coil_lg_bare.gds, and writes coils/shielded/coil_lg.spice |
 | `make coil-check` | holds the drawn coil_lg to the calculator: wire length, diameters, closed loops and, with Magic, the capacitance to SUB bare and shielded |
 | `make coil-picture` | writes doc/coil_lg_layout.png from the drawn coil |
-| `make crossings` | runs every bench once at each corner crossing (doc/crossings.md), outside CI |
+| `make crossings` | runs the sparam, noise and supply benches once at each corner crossing and the modes bench at the leakage corner (doc/crossings.md), outside CI |
 | `make two-tone` | runs the transistor two-tone of the whole amplifier at tt from -35 to -16 dBm per tone and prints its IIP3 and 1 dB compression beside the model's, outside CI |
 | `make sweeps` | writes the model's two-tone sweep at tt and its SFDR against bandwidth at every corner (doc/sweeps_two_tone.png, doc/sweeps_sfdr.png), from the model runs of `signoff run signoff/lna.toml` and the points of `make two-tone` |
 | `make datasheet` | writes doc/datasheet.md and its plots from the results already in build/ |
@@ -207,12 +237,12 @@ On a fresh clone on an 8-core machine, with an empty HOME, shared/ beside it and
 
 | Folder | Contents |
 |---|---|
-| netlist/ | one block a file: lna_input, lna_bias, lna_tank, lna_buffer, the core lna_core and the top lna |
+| netlist/ | one block a file: lna_input, lna_bias, lna_tank, lna_buffer, lna_control (the EN and LOWGAIN inverters), the core lna_core and the top lna |
 | layout/ | the core's layout script, the coil's layout script and its check against the calculator, the picture script, the rule measure, and the path measure with its path file |
 | coils/ | coil and strap geometries and the generated subcircuits; coils/shielded/ holds coil_lg on its shield |
 | mazecoil/ | the coil and strap calculator |
 | lnamodel/ | the amplifier's model, its block simulations, and the transistor two-tone |
-| benches/ | ngspice decks: sparam, noise, supply, the core on its own, the board they share, and a coil's Q; the crossings' corners and the two-tone's configuration |
+| benches/ | ngspice decks: sparam, noise, supply, modes, the core on its own, the board they share, and a coil's Q; the crossings' corners and the two-tone's configuration |
 | signoff/ | the locked limits, the three configurations and the pending list |
 | scripts/ | the gm/ID table and the datasheet's generator |
 | tests/ | calculator, shield, model, two-tone, datasheet, rule-measure, path-measure and coil-check tests, refusal cases and planted faults |

@@ -19,6 +19,8 @@ You connect the amplifier at the ports below, listed in the order of the subcirc
 | VDDO | Supply of the output follower alone |
 | VSS | Ground and substrate |
 | VSSO | Ground of the RFOUT pad's ring segment, a ground pad beside RFOUT |
+| EN | Enable, a static CMOS level in the VDD domain: high on, low off |
+| LOWGAIN | Gain select, a static CMOS level in the VDD domain: high for the low-gain mode |
 
 coil_lg runs from RFIN to IN, coil_ls from DEGEN to the VSS landing, and coil_ld from VDD to TANK. The VSS pad, its lead and the landing are part of the top level (vss_return), so the bond wire bounds below are the wires' alone.
 
@@ -31,7 +33,9 @@ The core's pins are labelled on its edges in layout/lna_core.py. The table lists
 | IN | left | 35.0 | 20.0 | TopMetal2 | coil_lg's core end, to M1's gate through C_in |
 | VSS | left | 57.5 | 19.0 | TopMetal2 | VSS landing of coil_ls's lower end and the VSS pad's lead |
 | DEGEN | left | 79.5 | 15.0 | TopMetal2 | coil_ls's upper end, M1's sources |
+| EN | bottom | 112.6 | 1.0 | Metal4 | enable input, to the gates of the EN inverter |
 | IBIAS | bottom | 119.5 | 1.0 | Metal4 | reference current input |
+| LOWGAIN | bottom | 121.8 | 1.0 | Metal4 | gain select input, to the gates of the LOWGAIN inverter |
 | OUT | bottom | 154.0 | 10.0 | TopMetal2 | output, C_out's bottom plate, to the RFOUT pad |
 | VSS | bottom | 390.8 | 5.5 | TopMetal2 | end of the VSS bus at the bottom band's capacitor plates, joined to the landing in the core |
 | TANK | top | 54.0 | 5.0 | TopMetal2 | coil_ld's lower end, M2's drains |
@@ -58,7 +62,39 @@ The supply bench ramps one supply from 0 V to VDD in 1 us, which feeds VDD and V
 - IBIAS arriving before or after the supplies, or being absent,
 - the bias generator's own compliance and start-up while VDD rises,
 - the settling time, and any ramp other than 1 us,
-- power-down, and an RF signal present during power-up.
+- an RF signal present during power-up or wake-up.
+
+## Modes
+
+Two static CMOS inputs in the VDD domain select the mode. Each drives the gates of a small inverter in the core and draws no DC current.
+
+| EN | LOWGAIN | Mode |
+|---|---|---|
+| low | either | off, the supply current is leakage |
+| high | low | high gain, the mode that the specification's rows judge |
+| high | high | low gain, about 10 dB less gain for strong signals |
+
+With EN low, NMOS switches pull VB and VB6 to VSS, so M1, M6 and the bias legs carry no current. Your bias generator should switch IBIAS off with EN. If it does not, its 200 uA flows to VSS through the reference diode and the VB switch. A copy of the modes bench with IBIAS held at 200 uA, run once outside the sign-off, gave 0.14 uA from VDD and VDDO with EN low at tt and 0.59 uA at ss_hot. With LOWGAIN high, a PMOS switch in series with an rppd loads the tank from TANK to VDD beside R_t. Neither end of that branch carries DC, so the bias, the supply current and the input match stay as they are.
+
+The modes bench (benches/modes.sp) ramps the supply with EN high, takes EN low at 5 us and high again at 15 us, and raises LOWGAIN at 25 us. EN and LOWGAIN come from sources with 100 ps edges through 1 kohm, and IBIAS switches with EN from a supply of its own, so the currents below are those of VDD and VDDO alone. The off current is averaged from 9 to 10 us after EN falls, while it is still falling toward the devices' DC leakage. Wake-up runs from EN rising at the pin until the supply current stays within 1 % and V(GATE) and V(VB6) stay within 2 mV of their values 9 to 10 us later. Turn-off runs from EN falling until the supply current stays below 1 % of its on value.
+
+| Row | Limit | tt | ss_hot | ss_cold | ff_cold | ss_fast_passives_cold | Worst | Source | Run |
+|---|---|---|---|---|---|---|---|---|---|
+| Supply current (VDD and VDDO) with EN low and IBIAS off | at most 1 uA | 0.02709 |  |  |  |  | 0.02709 at tt | extracted core, coil models | `signoff run signoff/lna.toml` |
+| Supply current (VDD and VDDO) with EN low and IBIAS off | at most 5 uA | 0.02709 | 0.03212 | 0.01691 | 0.01776 | 0.01413 | 0.03212 at ss_hot | extracted core, coil models | `signoff run signoff/lna.toml` |
+| EN rising until the supply current is within 1 % and GATE and VB6 within 2 mV of their settled values | at most 1 us | 0.6621 | 0.8033 | 0.8161 | 0.5381 | 0.5658 | 0.8161 at ss_cold | extracted core, coil models | `signoff run signoff/lna.toml` |
+| EN falling until the supply current is below 1 % of its on value | at most 0.2 us | 0.05283 | 0.06745 | 0.04969 | 0.04023 | 0.03481 | 0.06745 at ss_hot | extracted core, coil models | `signoff run signoff/lna.toml` |
+| Change of the supply current when LOWGAIN rises | at most 1 % | 0.07666 | 0.1505 | 0.06560 | 0.02868 | 0.02545 | 0.1505 at ss_hot | extracted core, coil models | `signoff run signoff/lna.toml` |
+
+The low-gain figures come from the sparam and noise benches with LOWGAIN held high through 1 kohm. The gain step is taken within one run of the sparam bench, which repeats its 2.44 GHz point with LOWGAIN high.
+
+| Row | Limit | tt | ss_hot | ss_cold | ff_cold | ss_fast_passives_cold | Worst | Source | Run |
+|---|---|---|---|---|---|---|---|---|---|
+| S21 at 2.44 GHz in high gain less S21 there in low gain | at least 8 dB, at most 12 dB | 10.04 | 8.792 | 9.675 | 11.22 | 10.20 | 11.22 at ff_cold | extracted core, coil models | `signoff run signoff/lna.toml` |
+| S11 in low gain, worst over 2.40 to 2.48 GHz (lowgain=1) | at most -8 dB | -21.67 | -19.47 | -20.89 | -15.63 | -15.73 | -15.63 at ff_cold | extracted core, coil models | `signoff run signoff/lna.toml` |
+| Rollett K in low gain, least over 0.1 to 10 GHz (lowgain=1) | at least 1 | 2.413 | 2.413 | 2.334 | 2.462 | 2.485 | 2.334 at ss_cold | extracted core, coil models | `signoff run signoff/lna.toml` |
+| Rollett K in low gain, least over 0.1 to 10 GHz, with VSS through one 1.1 nH bond wire (lowgain=1, vss_inductance=1.1e-09, vss_resistance=0.2) | at least 1 | 1.976 | 2.252 | 2.184 | 1.426 | 1.604 | 1.426 at ff_cold | extracted core, coil models | `signoff run signoff/lna.toml` |
+| Noise figure in low gain, worst over 2.40 to 2.48 GHz, 290 K source (lowgain=1) | at most 10 dB | 5.835 | 7.363 | 5.154 | 4.418 | 4.286 | 7.363 at ss_hot | extracted core, coil models | `signoff run signoff/lna.toml` |
 
 ## Operating range
 
@@ -78,7 +114,7 @@ Every bench places the bond wires below between the board and the pins (benches/
 | VSS | 0.5 nH | 0.1 ohm |
 | VSSO | 1 nH | 0.2 ohm |
 
-The row rollett_k_single_vss_wire also judges the amplifier with one 1.1 nH, 0.2 ohm wire on VSS, on top of the carried pad and lead (sparam.k_min at least 1).
+The row rollett_k_single_vss_wire also judges the amplifier with one 1.1 nH, 0.2 ohm wire on VSS, on top of the carried pad and lead (sparam.k_min at least 1). The row rollett_k_low_gain_single_vss_wire also judges the amplifier with one 1.1 nH, 0.2 ohm wire on VSS, on top of the carried pad and lead (sparam.k_min at least 1).
 
 ## Corners
 
@@ -96,25 +132,35 @@ The limits are the rows of signoff/lna.limits.toml and signoff/lna.toml. Worst i
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | ss_fast_passives_cold | Worst | Source | Run |
 |---|---|---|---|---|---|---|---|---|---|
-| S21 at 2.44 GHz, typical corner alone | at least 11 dB | 14.50 |  |  |  |  | 14.50 at tt | extracted core, coil models | `signoff run signoff/lna.toml` |
-| S21 at 2.44 GHz, extracted core | at least 11 dB | 14.50 | 11.99 | 14.28 | 16.61 | 15.65 | 11.99 at ss_hot | extracted core, coil models | `signoff run signoff/lna.toml` |
-| S21 at 2.44 GHz over ten mismatch samples of the bias (10 samples) | at least 11 dB | 14.21 to 14.75 |  |  |  |  | 14.21 at tt sample 8 | extracted core, coil models | `signoff run signoff/lna.toml` |
-| Noise figure from .noise, worst over 2.40 to 2.48 GHz, 290 K source | at most 4.5 dB | 2.557 | 3.759 | 2.233 | 1.643 | 1.687 | 3.759 at ss_hot | extracted core, coil models | `signoff run signoff/lna.toml` |
-| S11, worst over 2.40 to 2.48 GHz | at most -8 dB | -13.83 | -13.17 | -12.67 | -11.60 | -10.68 | -10.68 at ss_fast_passives_cold | extracted core, coil models | `signoff run signoff/lna.toml` |
-| Rollett stability factor K, least over 0.1 to 10 GHz | at least 1 | 2.377 | 2.399 | 2.313 | 1.731 | 2.098 | 1.731 at ff_cold | extracted core, coil models | `signoff run signoff/lna.toml` |
+| S21 at 2.44 GHz, typical corner alone | at least 11 dB | 14.39 |  |  |  |  | 14.39 at tt | extracted core, coil models | `signoff run signoff/lna.toml` |
+| S21 at 2.44 GHz, extracted core | at least 11 dB | 14.39 | 11.91 | 14.18 | 16.49 | 15.60 | 11.91 at ss_hot | extracted core, coil models | `signoff run signoff/lna.toml` |
+| S21 at 2.44 GHz over ten mismatch samples of the bias (10 samples) | at least 11 dB | 13.95 to 14.76 |  |  |  |  | 13.95 at tt sample 6 | extracted core, coil models | `signoff run signoff/lna.toml` |
+| Noise figure from .noise, worst over 2.40 to 2.48 GHz, 290 K source | at most 4.5 dB | 2.574 | 3.777 | 2.248 | 1.656 | 1.694 | 3.777 at ss_hot | extracted core, coil models | `signoff run signoff/lna.toml` |
+| S11, worst over 2.40 to 2.48 GHz | at most -8 dB | -13.90 | -13.29 | -12.79 | -11.63 | -10.63 | -10.63 at ss_fast_passives_cold | extracted core, coil models | `signoff run signoff/lna.toml` |
+| Rollett stability factor K, least over 0.1 to 10 GHz | at least 1 | 2.421 | 2.426 | 2.343 | 1.812 | 2.155 | 1.812 at ff_cold | extracted core, coil models | `signoff run signoff/lna.toml` |
 | Supply current with the reference current, typical corner | at most 16 mA | 11.89 |  |  |  |  | 11.89 at tt | extracted core, coil models | `signoff run signoff/lna.toml` |
-| Supply current over ten mismatch samples of the bias (10 samples) | at most 16 mA | 11.34 to 12.52 |  |  |  |  | 12.52 at tt sample 4 | extracted core, coil models | `signoff run signoff/lna.toml` |
-| Input third-order intercept, from the model | at least -10 dBm | -4.513 | -3.693 | -6.841 | -5.560 | -8.308 | -8.308 at ss_fast_passives_cold | model | `signoff run signoff/lna.toml` |
-| Model S21 less transistor S21 at 2.44 GHz | at least -0.5 dB, at most 0.5 dB | 0.02940 | 0.02500 | 0.02880 | 0.03440 | 0.03200 | 0.03440 at ff_cold | model against extracted core, coil models | `signoff run signoff/lna.toml` |
-| S11, worst over 2.40 to 2.48 GHz, typical corner | at most -12 dB (stretch) | -13.83 |  |  |  |  | -13.83 at tt | extracted core, coil models | `signoff run signoff/lna.toml` |
-| Spurious-free dynamic range in 20 MHz, from the model | at least 58 dB (stretch) | 62.60 | 62.34 | 61.26 | 62.51 | 60.65 | 60.65 at ss_fast_passives_cold | model | `signoff run signoff/lna.toml` |
+| Supply current over ten mismatch samples of the bias (10 samples) | at most 16 mA | 11.06 to 12.95 |  |  |  |  | 12.95 at tt sample 9 | extracted core, coil models | `signoff run signoff/lna.toml` |
+| Input third-order intercept, from the model | at least -10 dBm | -4.404 | -3.641 | -6.750 | -5.428 | -8.251 | -8.251 at ss_fast_passives_cold | model | `signoff run signoff/lna.toml` |
+| Model S21 less transistor S21 at 2.44 GHz | at least -0.5 dB, at most 0.5 dB | 0.02910 | 0.02490 | 0.02870 | 0.03400 | 0.03170 | 0.03400 at ff_cold | model against extracted core, coil models | `signoff run signoff/lna.toml` |
+| S11, worst over 2.40 to 2.48 GHz, typical corner | at most -12 dB (stretch) | -13.90 |  |  |  |  | -13.90 at tt | extracted core, coil models | `signoff run signoff/lna.toml` |
+| Spurious-free dynamic range in 20 MHz, from the model | at least 58 dB (stretch) | 62.66 | 62.36 | 61.31 | 62.59 | 60.69 | 60.69 at ss_fast_passives_cold | model | `signoff run signoff/lna.toml` |
 | V_DS - V_DSAT of the input device M1 | at least 0.1 V | 0.4040 | 0.2694 | 0.2398 | 0.5356 | 0.2402 | 0.2398 at ss_cold | extracted core, coil models | `signoff run signoff/lna.toml` |
 | V_DS - V_DSAT of the cascode M2 | at least 0.1 V | 0.3907 | 0.3808 | 0.4835 | 0.4097 | 0.4922 | 0.3808 at ss_hot | extracted core, coil models | `signoff run signoff/lna.toml` |
 | V_DS - V_DSAT of the follower's sink M6 | at least 0.1 V | 0.3487 | 0.2216 | 0.2116 | 0.4751 | 0.2191 | 0.2116 at ss_cold | extracted core, coil models | `signoff run signoff/lna.toml` |
 | VDD - V(IBIAS), left to the chip's bias current source | at least 0.3 V | 0.5226 | 0.3692 | 0.3242 | 0.6690 | 0.3245 | 0.3242 at ss_cold | extracted core, coil models | `signoff run signoff/lna.toml` |
-| Rollett K, least over 0.1 to 10 GHz, with VSS through one 1.1 nH bond wire (vss_inductance=1.1e-09, vss_resistance=0.2) | at least 1 | 1.688 | 2.236 | 1.734 | 1.115 | 1.288 | 1.115 at ff_cold | extracted core, coil models | `signoff run signoff/lna.toml` |
-| Model IIP3 less the transistor two-tone's, at 2.44 and 2.46 GHz | at least -3 dB, at most 3 dB | -0.4323 | -0.3609 | -0.2660 | -0.2721 | -0.1857 | -0.4323 at tt | model against extracted core, coil models | `signoff run signoff/lna.toml` |
-| Spread of the transistor two-tone's intercepts from -35 and -30 dBm per tone | at most 0.3 dB | 0.01850 | 0.03990 | 0.07190 | 0.07140 | 0.1069 | 0.1069 at ss_fast_passives_cold | extracted core, coil models | `signoff run signoff/lna.toml` |
+| Rollett K, least over 0.1 to 10 GHz, with VSS through one 1.1 nH bond wire (vss_inductance=1.1e-09, vss_resistance=0.2) | at least 1 | 1.705 | 2.256 | 1.722 | 1.165 | 1.315 | 1.165 at ff_cold | extracted core, coil models | `signoff run signoff/lna.toml` |
+| Model IIP3 less the transistor two-tone's, at 2.44 and 2.46 GHz | at least -3 dB, at most 3 dB | -0.3886 | -0.3226 | -0.2418 | -0.2320 | -0.1627 | -0.3886 at tt | model against extracted core, coil models | `signoff run signoff/lna.toml` |
+| Spread of the transistor two-tone's intercepts from -35 and -30 dBm per tone | at most 0.3 dB | 0.02000 | 0.03210 | 0.07310 | 0.07390 | 0.1078 | 0.1078 at ss_fast_passives_cold | extracted core, coil models | `signoff run signoff/lna.toml` |
+| Supply current (VDD and VDDO) with EN low and IBIAS off | at most 1 uA | 0.02709 |  |  |  |  | 0.02709 at tt | extracted core, coil models | `signoff run signoff/lna.toml` |
+| Supply current (VDD and VDDO) with EN low and IBIAS off | at most 5 uA | 0.02709 | 0.03212 | 0.01691 | 0.01776 | 0.01413 | 0.03212 at ss_hot | extracted core, coil models | `signoff run signoff/lna.toml` |
+| EN rising until the supply current is within 1 % and GATE and VB6 within 2 mV of their settled values | at most 1 us | 0.6621 | 0.8033 | 0.8161 | 0.5381 | 0.5658 | 0.8161 at ss_cold | extracted core, coil models | `signoff run signoff/lna.toml` |
+| EN falling until the supply current is below 1 % of its on value | at most 0.2 us | 0.05283 | 0.06745 | 0.04969 | 0.04023 | 0.03481 | 0.06745 at ss_hot | extracted core, coil models | `signoff run signoff/lna.toml` |
+| Change of the supply current when LOWGAIN rises | at most 1 % | 0.07666 | 0.1505 | 0.06560 | 0.02868 | 0.02545 | 0.1505 at ss_hot | extracted core, coil models | `signoff run signoff/lna.toml` |
+| S21 at 2.44 GHz in high gain less S21 there in low gain | at least 8 dB, at most 12 dB | 10.04 | 8.792 | 9.675 | 11.22 | 10.20 | 11.22 at ff_cold | extracted core, coil models | `signoff run signoff/lna.toml` |
+| S11 in low gain, worst over 2.40 to 2.48 GHz (lowgain=1) | at most -8 dB | -21.67 | -19.47 | -20.89 | -15.63 | -15.73 | -15.63 at ff_cold | extracted core, coil models | `signoff run signoff/lna.toml` |
+| Rollett K in low gain, least over 0.1 to 10 GHz (lowgain=1) | at least 1 | 2.413 | 2.413 | 2.334 | 2.462 | 2.485 | 2.334 at ss_cold | extracted core, coil models | `signoff run signoff/lna.toml` |
+| Rollett K in low gain, least over 0.1 to 10 GHz, with VSS through one 1.1 nH bond wire (lowgain=1, vss_inductance=1.1e-09, vss_resistance=0.2) | at least 1 | 1.976 | 2.252 | 2.184 | 1.426 | 1.604 | 1.426 at ff_cold | extracted core, coil models | `signoff run signoff/lna.toml` |
+| Noise figure in low gain, worst over 2.40 to 2.48 GHz, 290 K source (lowgain=1) | at most 10 dB | 5.835 | 7.363 | 5.154 | 4.418 | 4.286 | 7.363 at ss_hot | extracted core, coil models | `signoff run signoff/lna.toml` |
 
 ## Figures at every corner
 
@@ -124,23 +170,25 @@ Every figure that a bench prints in its nominal run is listed here, at every cor
 
 | Figure | Unit | tt | ss_hot | ss_cold | ff_cold | ss_fast_passives_cold | Source | Run |
 |---|---|---|---|---|---|---|---|---|
-| S21 at 2.44 GHz (`s21_db`) | dB | 14.50 | 11.99 | 14.28 | 16.61 | 15.65 | extracted core, coil models | `signoff run signoff/lna.toml` |
-| S11, worst over 2.40 to 2.48 GHz (`s11_max_db`) | dB | -13.83 | -13.17 | -12.67 | -11.60 | -10.68 | extracted core, coil models | `signoff run signoff/lna.toml` |
-| S21, least over 2.40 to 2.48 GHz (`s21_min_band_db`) | dB | 14.45 | 11.86 | 14.20 | 16.51 | 15.55 | extracted core, coil models | `signoff run signoff/lna.toml` |
-| Frequency of the S11 minimum (`s11_min_freq`) | Hz | 2.430e+09 | 2.350e+09 | 2.365e+09 | 2.510e+09 | 2.505e+09 | extracted core, coil models | `signoff run signoff/lna.toml` |
-| Frequency of the S21 peak (`s21_peak_freq`) | Hz | 2.420e+09 | 2.345e+09 | 2.400e+09 | 2.485e+09 | 2.495e+09 | extracted core, coil models | `signoff run signoff/lna.toml` |
-| Frequency of the S11 minimum (`s11_min_freq_ghz`) | GHz | 2.430 | 2.350 | 2.365 | 2.510 | 2.505 | extracted core, coil models | `signoff run signoff/lna.toml` |
-| Frequency of the S21 peak (`s21_peak_freq_ghz`) | GHz | 2.420 | 2.345 | 2.400 | 2.485 | 2.495 | extracted core, coil models | `signoff run signoff/lna.toml` |
-| Rollett K, least over 0.1 to 10 GHz (`k_min`) |  | 2.377 | 2.399 | 2.313 | 1.731 | 2.098 | extracted core, coil models | `signoff run signoff/lna.toml` |
+| S21 at 2.44 GHz (`s21_db`) | dB | 14.39 | 11.91 | 14.18 | 16.49 | 15.60 | extracted core, coil models | `signoff run signoff/lna.toml` |
+| S11, worst over 2.40 to 2.48 GHz (`s11_max_db`) | dB | -13.90 | -13.29 | -12.79 | -11.63 | -10.63 | extracted core, coil models | `signoff run signoff/lna.toml` |
+| S21, least over 2.40 to 2.48 GHz (`s21_min_band_db`) | dB | 14.34 | 11.79 | 14.10 | 16.42 | 15.51 | extracted core, coil models | `signoff run signoff/lna.toml` |
+| Frequency of the S11 minimum (`s11_min_freq`) | Hz | 2.435e+09 | 2.355e+09 | 2.370e+09 | 2.515e+09 | 2.505e+09 | extracted core, coil models | `signoff run signoff/lna.toml` |
+| Frequency of the S21 peak (`s21_peak_freq`) | Hz | 2.415e+09 | 2.345e+09 | 2.400e+09 | 2.475e+09 | 2.480e+09 | extracted core, coil models | `signoff run signoff/lna.toml` |
+| Frequency of the S11 minimum (`s11_min_freq_ghz`) | GHz | 2.435 | 2.355 | 2.370 | 2.515 | 2.505 | extracted core, coil models | `signoff run signoff/lna.toml` |
+| Frequency of the S21 peak (`s21_peak_freq_ghz`) | GHz | 2.415 | 2.345 | 2.400 | 2.475 | 2.480 | extracted core, coil models | `signoff run signoff/lna.toml` |
+| Rollett K, least over 0.1 to 10 GHz (`k_min`) |  | 2.421 | 2.426 | 2.343 | 1.812 | 2.155 | extracted core, coil models | `signoff run signoff/lna.toml` |
 | mu, least over 0.1 to 10 GHz (`mu_min`) |  | 1.017 | 1.024 | 1.022 | 1.012 | 1.015 | extracted core, coil models | `signoff run signoff/lna.toml` |
-| S22 at 2.44 GHz (`s22_db`) | dB | -4.382 | -6.276 | -5.607 | -2.754 | -4.463 | extracted core, coil models | `signoff run signoff/lna.toml` |
+| S22 at 2.44 GHz (`s22_db`) | dB | -4.415 | -6.258 | -5.584 | -2.850 | -4.568 | extracted core, coil models | `signoff run signoff/lna.toml` |
+| S21 at 2.44 GHz with LOWGAIN high (`s21_low_gain_db`) | dB | 4.358 | 3.117 | 4.505 | 5.274 | 5.395 | extracted core, coil models | `signoff run signoff/lna.toml` |
+| Gain step, S21 less S21 with LOWGAIN high, at 2.44 GHz (`gain_step_db`) | dB | 10.04 | 8.792 | 9.675 | 11.22 | 10.20 | extracted core, coil models | `signoff run signoff/lna.toml` |
 
 ### Bench noise
 
 | Figure | Unit | tt | ss_hot | ss_cold | ff_cold | ss_fast_passives_cold | Source | Run |
 |---|---|---|---|---|---|---|---|---|
-| NF, worst over 2.40 to 2.48 GHz, 290 K source (`nf_max_db`) | dB | 2.557 | 3.759 | 2.233 | 1.643 | 1.687 | extracted core, coil models | `signoff run signoff/lna.toml` |
-| NF at 2.44 GHz, 290 K source (`nf_center_db`) | dB | 2.514 | 3.695 | 2.189 | 1.616 | 1.663 | extracted core, coil models | `signoff run signoff/lna.toml` |
+| NF, worst over 2.40 to 2.48 GHz, 290 K source (`nf_max_db`) | dB | 2.574 | 3.777 | 2.248 | 1.656 | 1.694 | extracted core, coil models | `signoff run signoff/lna.toml` |
+| NF at 2.44 GHz, 290 K source (`nf_center_db`) | dB | 2.530 | 3.713 | 2.205 | 1.628 | 1.669 | extracted core, coil models | `signoff run signoff/lna.toml` |
 
 ### Bench supply
 
@@ -151,7 +199,7 @@ Every figure that a bench prints in its nominal run is listed here, at every cor
 | V(VSS) at the core's landing (`v_vss`) | V | 0.002012 | 0.002205 | 0.001662 | 0.001799 | 0.001347 | extracted core, coil models | `signoff run signoff/lna.toml` |
 | Current of M1, through DEGEN (`i_m1`) | A | 0.005227 | 0.004844 | 0.004720 | 0.005575 | 0.004773 | extracted core, coil models | `signoff run signoff/lna.toml` |
 | Current of the follower, from VDDO (`i_follower`) | A | 0.006254 | 0.005203 | 0.004790 | 0.007312 | 0.004811 | extracted core, coil models | `signoff run signoff/lna.toml` |
-| Current at the core's VSS pin (`i_vss`) | A | 0.006661 | 0.005591 | 0.005171 | 0.007736 | 0.005193 | extracted core, coil models | `signoff run signoff/lna.toml` |
+| Current at the core's VSS pin (`i_vss`) | A | 0.006661 | 0.005591 | 0.005171 | 0.007737 | 0.005193 | extracted core, coil models | `signoff run signoff/lna.toml` |
 | V(IBIAS) (`v_ibias`) | V | 0.6763 | 0.7098 | 0.7548 | 0.6499 | 0.7545 | extracted core, coil models | `signoff run signoff/lna.toml` |
 | V(GATE), M1's gate (`v_gate`) | V | 0.6763 | 0.7098 | 0.7548 | 0.6499 | 0.7545 | extracted core, coil models | `signoff run signoff/lna.toml` |
 | V(CASCODE), M1's drain (`v_cascode`) | V | 0.6351 | 0.5089 | 0.4513 | 0.7568 | 0.4510 | extracted core, coil models | `signoff run signoff/lna.toml` |
@@ -162,28 +210,54 @@ Every figure that a bench prints in its nominal run is listed here, at every cor
 | Supply current, VDD, VDDO and IBIAS together (`idd_ma`) | mA | 11.89 | 10.44 | 9.892 | 13.31 | 9.966 | extracted core, coil models | `signoff run signoff/lna.toml` |
 | Current of M1, through DEGEN (`i_m1_ma`) | mA | 5.227 | 4.844 | 4.720 | 5.575 | 4.773 | extracted core, coil models | `signoff run signoff/lna.toml` |
 | Current of the follower, from VDDO (`i_follower_ma`) | mA | 6.254 | 5.203 | 4.790 | 7.312 | 4.811 | extracted core, coil models | `signoff run signoff/lna.toml` |
-| Current at the core's VSS pin (`i_vss_ma`) | mA | 6.661 | 5.591 | 5.171 | 7.736 | 5.193 | extracted core, coil models | `signoff run signoff/lna.toml` |
+| Current at the core's VSS pin (`i_vss_ma`) | mA | 6.661 | 5.591 | 5.171 | 7.737 | 5.193 | extracted core, coil models | `signoff run signoff/lna.toml` |
 | V_DS - V_DSAT of M1 (`m1_margin_v`) | V | 0.4040 | 0.2694 | 0.2398 | 0.5356 | 0.2402 | extracted core, coil models | `signoff run signoff/lna.toml` |
 | V_DS - V_DSAT of M2 (`m2_margin_v`) | V | 0.3907 | 0.3808 | 0.4835 | 0.4097 | 0.4922 | extracted core, coil models | `signoff run signoff/lna.toml` |
 | V_DS - V_DSAT of M6 (`m6_margin_v`) | V | 0.3487 | 0.2216 | 0.2116 | 0.4751 | 0.2191 | extracted core, coil models | `signoff run signoff/lna.toml` |
 | VDD - V(IBIAS) (`ibias_compliance_v`) | V | 0.5226 | 0.3692 | 0.3242 | 0.6690 | 0.3245 | extracted core, coil models | `signoff run signoff/lna.toml` |
 
+### Bench modes
+
+| Figure | Unit | tt | ss_hot | ss_cold | ff_cold | ss_fast_passives_cold | Source | Run |
+|---|---|---|---|---|---|---|---|---|
+| Supply current, VDD and VDDO, before EN falls (`idd_on`) | A | 0.01169 | 0.01024 | 0.009692 | 0.01311 | 0.009766 | extracted core, coil models | `signoff run signoff/lna.toml` |
+| Supply current with EN low (`idd_off`) | A | 2.709e-08 | 3.212e-08 | 1.691e-08 | 1.776e-08 | 1.413e-08 | extracted core, coil models | `signoff run signoff/lna.toml` |
+| Supply current after EN rises again (`idd_settled`) | A | 0.01169 | 0.01024 | 0.009692 | 0.01311 | 0.009766 | extracted core, coil models | `signoff run signoff/lna.toml` |
+| V(GATE) after EN rises again (`gate_settled`) |  | 0.6763 | 0.7098 | 0.7548 | 0.6499 | 0.7545 | extracted core, coil models | `signoff run signoff/lna.toml` |
+| V(VB6) after EN rises again (`vb6_settled`) |  | 0.6487 | 0.6670 | 0.7113 | 0.6346 | 0.7110 | extracted core, coil models | `signoff run signoff/lna.toml` |
+| Supply current with LOWGAIN high (`idd_low_gain`) | A | 0.01170 | 0.01025 | 0.009698 | 0.01311 | 0.009768 | extracted core, coil models | `signoff run signoff/lna.toml` |
+| EN's high level (`en_high`) |  | 1.200 | 1.080 | 1.080 | 1.320 | 1.080 | extracted core, coil models | `signoff run signoff/lna.toml` |
+| Time of EN's falling edge at the pin (`t_en_fall`) |  | 5.000e-06 | 5.000e-06 | 5.000e-06 | 5.000e-06 | 5.000e-06 | extracted core, coil models | `signoff run signoff/lna.toml` |
+| Time of EN's rising edge at the pin (`t_en_rise`) |  | 1.500e-05 | 1.500e-05 | 1.500e-05 | 1.500e-05 | 1.500e-05 | extracted core, coil models | `signoff run signoff/lna.toml` |
+| Time from which the supply current stays below 1 % of its on value (`t_current_off`) |  | 5.053e-06 | 5.068e-06 | 5.050e-06 | 5.040e-06 | 5.035e-06 | extracted core, coil models | `signoff run signoff/lna.toml` |
+| Time from which the supply current stays within 1 % (`t_current_settled`) |  | 1.566e-05 | 1.580e-05 | 1.582e-05 | 1.554e-05 | 1.557e-05 | extracted core, coil models | `signoff run signoff/lna.toml` |
+| Time from which V(GATE) stays within 2 mV (`t_gate_settled`) |  | 1.564e-05 | 1.579e-05 | 1.578e-05 | 1.552e-05 | 1.553e-05 | extracted core, coil models | `signoff run signoff/lna.toml` |
+| Time from which V(VB6) stays within 2 mV (`t_vb6_settled`) |  | 1.560e-05 | 1.573e-05 | 1.572e-05 | 1.548e-05 | 1.551e-05 | extracted core, coil models | `signoff run signoff/lna.toml` |
+| Supply current, VDD and VDDO, with EN high (`idd_on_ma`) | mA | 11.69 | 10.24 | 9.692 | 13.11 | 9.766 | extracted core, coil models | `signoff run signoff/lna.toml` |
+| Supply current, VDD and VDDO, with EN low and IBIAS off (`off_current_ua`) | uA | 0.02709 | 0.03212 | 0.01691 | 0.01776 | 0.01413 | extracted core, coil models | `signoff run signoff/lna.toml` |
+| Turn-off, EN falling until the supply current is below 1 % of its on value (`turn_off_us`) | us | 0.05283 | 0.06745 | 0.04969 | 0.04023 | 0.03481 | extracted core, coil models | `signoff run signoff/lna.toml` |
+| EN rising until the supply current is within 1 % (`current_wake_up_us`) | us | 0.6621 | 0.8033 | 0.8161 | 0.5381 | 0.5658 | extracted core, coil models | `signoff run signoff/lna.toml` |
+| EN rising until V(GATE) is within 2 mV (`gate_wake_up_us`) | us | 0.6421 | 0.7859 | 0.7754 | 0.5173 | 0.5302 | extracted core, coil models | `signoff run signoff/lna.toml` |
+| EN rising until V(VB6) is within 2 mV (`vb6_wake_up_us`) | us | 0.5967 | 0.7278 | 0.7231 | 0.4827 | 0.5100 | extracted core, coil models | `signoff run signoff/lna.toml` |
+| Wake-up, the latest of the three above (`wake_up_us`) | us | 0.6621 | 0.8033 | 0.8161 | 0.5381 | 0.5658 | extracted core, coil models | `signoff run signoff/lna.toml` |
+| Change of the supply current when LOWGAIN rises (`low_gain_current_change_pct`) | % | 0.07666 | 0.1505 | 0.06560 | 0.02868 | 0.02545 | extracted core, coil models | `signoff run signoff/lna.toml` |
+
 ### Bench model
 
 | Figure | Unit | tt | ss_hot | ss_cold | ff_cold | ss_fast_passives_cold | Source | Run |
 |---|---|---|---|---|---|---|---|---|
-| S21 at 2.44 GHz, model (`s21_db`) | dB | 14.53 | 12.01 | 14.31 | 16.64 | 15.68 | model | `signoff run signoff/lna.toml` |
-| S11, worst in the band, model (`s11_max_db`) | dB | -13.77 | -13.13 | -12.61 | -11.54 | -10.63 | model | `signoff run signoff/lna.toml` |
-| NF, model (`nf_db`) | dB | 2.581 | 3.790 | 2.258 | 1.659 | 1.704 | model | `signoff run signoff/lna.toml` |
-| IIP3 of the input stage, model (`iip3_input_dbm`) | dBm | 5.941 | 3.366 | 1.737 | 5.483 | 0.8464 | model | `signoff run signoff/lna.toml` |
-| IIP3 of the follower, model (`iip3_follower_dbm`) | dBm | -4.104 | -2.741 | -6.192 | -5.205 | -7.746 | model | `signoff run signoff/lna.toml` |
-| IIP3 of the amplifier, model (`iip3_dbm`) | dBm | -4.513 | -3.693 | -6.841 | -5.560 | -8.308 | model | `signoff run signoff/lna.toml` |
-| SFDR in 20 MHz, model (`sfdr_db`) | dB | 62.60 | 62.34 | 61.26 | 62.51 | 60.65 | model | `signoff run signoff/lna.toml` |
-| S21 at 2.44 GHz, transistors (`transistor_s21_db`) | dB | 14.50 | 11.99 | 14.28 | 16.61 | 15.65 | extracted core, coil models | `signoff run signoff/lna.toml` |
-| Model S21 less transistor S21 (`s21_error_db`) | dB | 0.02940 | 0.02500 | 0.02880 | 0.03440 | 0.03200 | model against extracted core, coil models | `signoff run signoff/lna.toml` |
-| IIP3, transistors (`transistor_iip3_dbm`) | dBm | -4.081 | -3.332 | -6.575 | -5.288 | -8.123 | extracted core, coil models | `signoff run signoff/lna.toml` |
-| Spread of the transistor intercepts at -35 and -30 dBm (`transistor_iip3_spread_db`) | dB | 0.01850 | 0.03990 | 0.07190 | 0.07140 | 0.1069 | extracted core, coil models | `signoff run signoff/lna.toml` |
-| IIP3 error of the model against the transistors (`iip3_error_db`) | dB | -0.4323 | -0.3609 | -0.2660 | -0.2721 | -0.1857 | model against extracted core, coil models | `signoff run signoff/lna.toml` |
+| S21 at 2.44 GHz, model (`s21_db`) | dB | 14.42 | 11.93 | 14.21 | 16.52 | 15.63 | model | `signoff run signoff/lna.toml` |
+| S11, worst in the band, model (`s11_max_db`) | dB | -13.84 | -13.25 | -12.74 | -11.57 | -10.58 | model | `signoff run signoff/lna.toml` |
+| NF, model (`nf_db`) | dB | 2.598 | 3.808 | 2.274 | 1.673 | 1.711 | model | `signoff run signoff/lna.toml` |
+| IIP3 of the input stage, model (`iip3_input_dbm`) | dBm | 5.906 | 3.303 | 1.694 | 5.449 | 0.8153 | model | `signoff run signoff/lna.toml` |
+| IIP3 of the follower, model (`iip3_follower_dbm`) | dBm | -3.980 | -2.660 | -6.079 | -5.058 | -7.676 | model | `signoff run signoff/lna.toml` |
+| IIP3 of the amplifier, model (`iip3_dbm`) | dBm | -4.404 | -3.641 | -6.750 | -5.428 | -8.251 | model | `signoff run signoff/lna.toml` |
+| SFDR in 20 MHz, model (`sfdr_db`) | dB | 62.66 | 62.36 | 61.31 | 62.59 | 60.69 | model | `signoff run signoff/lna.toml` |
+| S21 at 2.44 GHz, transistors (`transistor_s21_db`) | dB | 14.39 | 11.91 | 14.18 | 16.49 | 15.60 | extracted core, coil models | `signoff run signoff/lna.toml` |
+| Model S21 less transistor S21 (`s21_error_db`) | dB | 0.02910 | 0.02490 | 0.02870 | 0.03400 | 0.03170 | model against extracted core, coil models | `signoff run signoff/lna.toml` |
+| IIP3, transistors (`transistor_iip3_dbm`) | dBm | -4.015 | -3.318 | -6.508 | -5.196 | -8.088 | extracted core, coil models | `signoff run signoff/lna.toml` |
+| Spread of the transistor intercepts at -35 and -30 dBm (`transistor_iip3_spread_db`) | dB | 0.02000 | 0.03210 | 0.07310 | 0.07390 | 0.1078 | extracted core, coil models | `signoff run signoff/lna.toml` |
+| IIP3 error of the model against the transistors (`iip3_error_db`) | dB | -0.3886 | -0.3226 | -0.2418 | -0.2320 | -0.1627 | model against extracted core, coil models | `signoff run signoff/lna.toml` |
 
 ## Transistor two-tone
 
@@ -191,12 +265,12 @@ A two-tone transient of the whole amplifier at tt, apart from the model, gives t
 
 | Figure | Unit | tt | Source | Run |
 |---|---|---|---|---|
-| IIP3, two-tone transient (`iip3_dbm`) | dBm | -4.081 | extracted core, coil models | `make two-tone` |
-| Input 1 dB compression point (`p1db_in_dbm`) | dBm | -19.05 | extracted core, coil models | `make two-tone` |
-| IIP3, model at the same corner (`model_iip3_dbm`) | dBm | -4.514 | model | `make two-tone` |
-| Input 1 dB compression point, model (`model_p1db_in_dbm`) | dBm | -18.79 | model | `make two-tone` |
-| Model IIP3 less the two-tone's (`iip3_error_db`) | dB | -0.4320 | model against extracted core, coil models | `make two-tone` |
-| Model compression point less the two-tone's (`p1db_error_db`) | dB | 0.2590 | model against extracted core, coil models | `make two-tone` |
+| IIP3, two-tone transient (`iip3_dbm`) | dBm | -4.015 | extracted core, coil models | `make two-tone` |
+| Input 1 dB compression point (`p1db_in_dbm`) | dBm | -19.03 | extracted core, coil models | `make two-tone` |
+| IIP3, model at the same corner (`model_iip3_dbm`) | dBm | -4.404 | model | `make two-tone` |
+| Input 1 dB compression point, model (`model_p1db_in_dbm`) | dBm | -18.71 | model | `make two-tone` |
+| Model IIP3 less the two-tone's (`iip3_error_db`) | dB | -0.3890 | model against extracted core, coil models | `make two-tone` |
+| Model compression point less the two-tone's (`p1db_error_db`) | dB | 0.3220 | model against extracted core, coil models | `make two-tone` |
 
 ## Plots
 
@@ -204,7 +278,7 @@ Each plot names the run that made it. Curves are drawn at every corner, and the 
 
 ![S21 against frequency](datasheet_s21.png)
 
-S21 from 0.1 to 10 GHz (extracted core, coil models, `signoff run signoff/lna.toml`).
+S21 from 0.1 to 10 GHz in both modes, high gain solid and low gain dashed (extracted core, coil models, `signoff run signoff/lna.toml`).
 
 ![S11 against frequency](datasheet_s11.png)
 

@@ -161,14 +161,40 @@ layout/coil.py draws coil_lg from the calculator's vertices and shield polygons,
 - The shield octagon first took its apothem from D_out/2, but the outer half turn reaches 8.5 um farther on four flats, where the strips then overhung the winding by only 1.5 um. The apothem now comes from the outermost turn.
 - The first capacitance comparison extracted the winding with its two 200 um leads and the underpass, which the calculator's C_ox leaves out, and read 37 % below Magic for both forms. That hid part of a shield-model error in the leads' share. The check now extracts the spiral alone and reads -22.4 % bare and -21.9 % shielded, 0.5 points apart (bound 10 points).
 
+## Power-down and low gain
+
+EN and LOWGAIN were added as the plan's section on the modes gives them: NMOS pull-downs on VB and VB6 driven from an inverter on EN, and a PMOS switch with an rppd from TANK to VDD for the low gain. Figures are from `signoff sim signoff/lna.toml modes` (and sparam) on the schematic while sizing, and from `signoff run signoff/lna.toml` on the extracted core once the core was drawn.
+
+With R_f6 at 4 kohm alone, the modes bench gave a wake-up of 1.04 us at tt on the schematic, and GATE, not VB6, was the last node to settle (0.99 us). The plan's estimate charged GATE through R_b1 from a held VB. In the circuit VB is not held, because R_f (10.4 kohm) sits in series with R_b1 on the way from the reference diode, so about 23 kohm charges C_in, C_ex and M1's gate (about 6.7 pF) and the time constant is nearer 170 ns than 85 ns. R_f went to 2.7 kohm (l 5 um). Its corner with C_b moves from 8 MHz to 30 MHz, where C_b still holds VB at RF. R_f6 is 4.1 kohm (l 7.7 um). The wake-up is then 0.54 to 0.82 us on the extracted core, and the NF at every corner moved by less than 0.001 dB on the schematic for the two resistor changes together.
+
+The plan's planted fault, R_f6 left at 10.4 kohm, is not caught at every corner once R_f is 2.7 kohm. The wake-up is then 1.01 us at tt, 1.24 us at ss_hot and 1.23 us at ss_cold, but 0.82 us at ff_cold and 0.85 us at ss_fast_passives_cold (schematic). The planted fault is instead the VB6 pull-down left out (tests/faults/vb6_pulldown_left_out.patch), a slip that relies on the mirror shutting down to empty VB6. Through its diode alone the 26 pF on VB6 holds M6 on, and the turn-off takes 0.51 to 0.89 us at every corner against 0.2 us, with 3.4 to 7.9 uA left after 10 us (fault run of `signoff run signoff/lna.toml`).
+
+The low-gain switch sits on the tank when it is off. On the first drawing (C_t 11.5 um, the branch's rppd 16 by 0.9 um) the extracted S21 peak fell from 2.42 to 2.385 GHz at tt, and the gain step was 8.44 dB at ss_hot and 10.8 dB at ff_cold, close to the lower bound. C_t went to 9.5 um a side (0.14 pF), which puts the peak back at 2.415 GHz, and the rppd to 0.75 um long (17 ohm), which centres the step at 8.79 to 11.22 dB.
+
+The DC operating point of the sparam bench at ff, 85 C and 1.08 V (the crossing ff_hot_low) with LOWGAIN high came out with M1's gate at -1.8e13 V and VB at -12 V, and ngspice reported no failure. S21 read -17 dB and S11 -2.7 dB, and `make crossings` stopped there. ngspice's first plain Newton iteration had settled on the wrong solution. Gmin stepping finds the right one (GATE 0.597 V), so signoff/lna.toml now gives ngspice `noopiter`, which starts the operating point from gmin stepping. At the five corners of the sign-off every row gave the same figure with and without it, the modes bench's times within 0.03 % (`signoff run signoff/lna.toml` before and after).
+
+Figures of the high-gain rows before and after the modes, both from `signoff run signoff/lna.toml` on the extracted core:
+
+| Figure | tt | ss_hot | ss_cold | ff_cold | ss_fast_passives_cold |
+|---|---|---|---|---|---|
+| S21 before, after (dB) | 14.50, 14.39 | 11.99, 11.91 | 14.28, 14.18 | 16.61, 16.49 | 15.65, 15.60 |
+| NF before, after (dB) | 2.557, 2.574 | 3.759, 3.777 | 2.233, 2.248 | 1.643, 1.656 | 1.687, 1.694 |
+| S11 before, after (dB) | -13.8, -13.9 | -13.2, -13.3 | -12.7, -12.8 | -11.6, -11.6 | -10.7, -10.6 |
+| K before, after | 2.38, 2.42 | 2.40, 2.43 | 2.31, 2.34 | 1.73, 1.81 | 2.10, 2.16 |
+| K with one 1.1 nH VSS wire before, after | 1.69, 1.71 | 2.24, 2.26 | 1.73, 1.72 | 1.12, 1.17 | 1.29, 1.32 |
+| IIP3, model, before, after (dBm) | -4.51, -4.40 | -3.69, -3.64 | -6.84, -6.75 | -5.56, -5.43 | -8.31, -8.25 |
+
+The NF rises by at most 0.018 dB, at ss_hot, against the 0.1 dB allowed. The off switch's drain and its 60 fF of wiring load the tank a little, so S21 falls by 0.06 to 0.12 dB and IIP3, which the follower sets, rises with it. The supply current at tt is 11.888 mA in both.
+
 ## Thin margins to watch
 
 Figures are from `signoff run signoff/lna.toml` on the extracted core unless named otherwise.
 
 - VDD - V(IBIAS) is 0.32 V at ss_cold and ss_fast_passives_cold against the 0.3 V bound, set by M_b's V_GS at the mirror's current density.
-- S21 is 11.99 dB at ss_hot against the 11 dB limit, and NF 3.76 dB there against 4.5 dB.
-- K with one 1.1 nH VSS wire is 1.12 at ff_cold, and it crosses 1 near 1.37 nH there (see the note on the follower's supply).
+- S21 is 11.91 dB at ss_hot against the 11 dB limit, and NF 3.78 dB there against 4.5 dB.
+- K with one 1.1 nH VSS wire is 1.17 at ff_cold. Before the modes it was 1.12 there and crossed 1 near 1.37 nH (see the note on the follower's supply).
 - On the schematic before drawing, M6 carried 5.5 mA at ss_cold and 7.3 mA at ff_cold instead of 6.5 mA, because its V_DS differs from the VB6 diode's. In the buffer's block fixture the follower's OIP3 into 50 ohm was +10.2 dBm at ss_cold (two-tone transient), short of the +12 dBm that the linearity budget gives it.
-- IIP3 is -8.31 dBm at ss_fast_passives_cold against the -10 dBm limit (model; -8.12 dBm from the transistor two-tone), where the gain is 15.6 dB and the follower's intercept at the source is -7.74 dBm.
-- Over ten mismatch samples at tt the supply current spreads from 11.34 to 12.52 mA. The extracted netlist draws each finger's mismatch on its own, so this spread is narrower than the schematic's, where each half of a device had one draw.
-- The rppd model prints "voltage is greater than specified by vmax" at the operating point of the resistors with their body at VSS and both ends near VDD. Every run converges.
+- IIP3 is -8.25 dBm at ss_fast_passives_cold against the -10 dBm limit (model; -8.09 dBm from the transistor two-tone), where the gain is 15.6 dB and the follower's intercept at the source is -7.68 dBm.
+- Over ten mismatch samples at tt the supply current spreads from 11.06 to 12.95 mA. The extracted netlist draws each finger's mismatch on its own, so this spread is narrower than the schematic's, where each half of a device had one draw.
+- The rppd model prints "voltage is greater than specified by vmax" at the operating point of the resistors with their body at VSS and both ends near VDD. Every run converges, but at ff_hot_low one operating point converged to a wrong solution (see "Power-down and low gain").
+- The gain step is 8.79 dB at ss_hot against its 8 dB bound and 11.22 dB at ff_cold against 12 dB, and the wake-up 0.82 us at ss_cold against 1 us.
