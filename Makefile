@@ -54,7 +54,7 @@ $(STRAPS): coils/straps.toml $(wildcard mazecoil/*.py) | $(STAMP)
 # removed, so that the next run draws it again.
 layout: $(GDS)
 
-$(GDS): layout/lna_core.py | $(STAMP)
+$(GDS): layout/lna_core.py layout/layers.py | $(STAMP)
 	@mkdir -p $(dir $@) && rm -f $@
 	KLAYOUT_PATH=$(KIT_KLAYOUT) klayout -zz -rd gds=$@ -r layout/lna_core.py || { rm -f $@; exit 1; }
 	@[ -s $@ ] || { rm -f $@; echo "layout: klayout ran, but $@ was not written"; exit 1; }
@@ -101,7 +101,7 @@ coil-layout: $(COIL_GDS) coils/shielded/coil_lg.spice
 coils/shielded/coil_lg.spice: $(SHIELDED) $(wildcard mazecoil/*.py) | $(STAMP)
 	$(PYTHON) -m mazecoil coils $(SHIELDED)
 
-$(COIL_GDS): build/gds/%.gds: $(SHIELDED) layout/coil.py $(wildcard mazecoil/*.py) | $(STAMP)
+$(COIL_GDS): build/gds/%.gds: $(SHIELDED) layout/coil.py layout/layers.py $(wildcard mazecoil/*.py) | $(STAMP)
 	@mkdir -p $(dir $@) && rm -f $@
 	$(PYTHON) layout/coil.py $(SHIELDED) coil_lg $@ $(if $(filter %_bare,$*),--bare) || { rm -f $@; exit 1; }
 	@[ -s $@ ] || { rm -f $@; echo "coil-layout: $@ was not written"; exit 1; }

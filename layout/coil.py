@@ -13,12 +13,9 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from mazecoil import shield as shield_model  # noqa: E402
 from mazecoil import spiral  # noqa: E402
 from mazecoil.coilfile import GeometryError, load  # noqa: E402
+from layers import GDS, text  # noqa: E402
 
-LAYERS = {
-    "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "Metal1": (8, 0), "Metal1.text": (8, 25),
-    "pSD": (14, 0), "IND": (27, 0), "TopMetal1": (126, 0), "TopVia2": (133, 0), "TopMetal2": (134, 0),
-    "TopMetal2.text": (134, 25),
-}
+LAYERS = {**GDS, "Metal1.text": text("Metal1"), "TopMetal2.text": text("TopMetal2")}
 
 # Drawing grid in nm. A diagonal edge keeps x + y or x - y on twice the grid,
 # so that a corner where two diagonals meet lands on the grid as well.

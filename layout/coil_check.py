@@ -20,11 +20,12 @@ sys.path.insert(0, str(ROOT))
 
 from mazecoil.coilfile import GeometryError, load  # noqa: E402
 from mazecoil.spiral import Coil, wire_length  # noqa: E402
+from layers import GDS, text  # noqa: E402
 
-TOPMETAL2 = (134, 0)
-TOPMETAL2_TEXT = (134, 25)
-LEAD_LAYERS = ((134, 0), (133, 0), (126, 0))
-LOOP_LAYERS = {"Metal1": (8, 0), "GatPoly": (5, 0), "Activ": (1, 0)}
+TOPMETAL2 = GDS["TopMetal2"]
+TOPMETAL2_TEXT = text("TopMetal2")
+LEAD_LAYERS = tuple(GDS[name] for name in ("TopMetal2", "TopVia2", "TopMetal1"))
+LOOP_LAYERS = {name: GDS[name] for name in ("Metal1", "GatPoly", "Activ")}
 
 # Flat directions of the octagon in degrees
 FLATS = (0, 45, 90, 135)

@@ -4,9 +4,13 @@
 #   klayout -zz -rd gds=build/gds/lna_core.gds -r layout/lna_core.py
 # Lengths are in um. Every device is a kit PCell (library SG13_dev).
 
+import os
 import sys
 
 import pya
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from layers import GDS as LAYERS, PIN, TEXT  # noqa: E402
 
 GDS = globals().get("gds", "build/gds/lna_core.gds")
 
@@ -24,12 +28,6 @@ library = pya.Library.library_by_name("SG13_dev")
 if library is None:
     fail("the kit's PCell library SG13_dev is not loaded (KLAYOUT_PATH)")
 
-LAYERS = {
-    "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "pSD": (14, 0), "NWell": (31, 0),
-    "Metal1": (8, 0), "Via1": (19, 0), "Metal2": (10, 0), "Via2": (29, 0), "Metal3": (30, 0),
-    "Via3": (49, 0), "Metal4": (50, 0), "Via4": (66, 0), "Metal5": (67, 0), "TopVia1": (125, 0),
-    "TopMetal1": (126, 0), "TopVia2": (133, 0), "TopMetal2": (134, 0),
-}
 METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2"]
 # cut between METALS[i] and METALS[i + 1]: name, size, space, enclosure by both metals
 CUTS = [("Via1", 0.19, 0.29, 0.05), ("Via2", 0.19, 0.29, 0.05), ("Via3", 0.19, 0.29, 0.05),
@@ -78,9 +76,9 @@ def label(metal, x1, y1, x2, y2, text):
     layer, _ = LAYERS[metal]
     centre = pya.DTrans(pya.DVector((x1 + x2) / 2, (y1 + y2) / 2))
     top.shapes(index(metal)).insert(pya.DBox(x1, y1, x2, y2))
-    top.shapes(layout.layer(layer, 2)).insert(pya.DBox(x1, y1, x2, y2))
-    top.shapes(layout.layer(layer, 2)).insert(pya.DText(text, centre))
-    top.shapes(layout.layer(layer, 25)).insert(pya.DText(text, centre))
+    top.shapes(layout.layer(layer, PIN)).insert(pya.DBox(x1, y1, x2, y2))
+    top.shapes(layout.layer(layer, PIN)).insert(pya.DText(text, centre))
+    top.shapes(layout.layer(layer, TEXT)).insert(pya.DText(text, centre))
 
 
 def pcell(name, x, y, **parameters):

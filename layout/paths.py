@@ -44,18 +44,19 @@ from dataclasses import dataclass, field
 
 import klayout.db as db
 
+from layers import GDS
 from rules import Flat, RulesError
 
 # Metals: GDS layer, sheet resistance (ohm/sq), current density (mA/um), from the SG13G2
 # process specification, section 2.13 (resistance) and section 2.15 (11 years at 105 C)
-METALS = {"Metal1": ((8, 0), 0.110, 1.0)}
-METALS.update({f"Metal{number}": ((layer, 0), 0.088, 2.0) for number, layer in zip(range(2, 6), (10, 30, 50, 67))})
-METALS.update({"TopMetal1": ((126, 0), 0.018, 15.0), "TopMetal2": ((134, 0), 0.011, 16.0)})
+METALS = {"Metal1": (GDS["Metal1"], 0.110, 1.0)}
+METALS.update({f"Metal{number}": (GDS[f"Metal{number}"], 0.088, 2.0) for number in range(2, 6)})
+METALS.update({"TopMetal1": (GDS["TopMetal1"], 0.018, 15.0), "TopMetal2": (GDS["TopMetal2"], 0.011, 16.0)})
 
 # Cuts: GDS layer, resistance per cut (ohm), current per cut (mA), same sections
-CUTS = {"Cont": ((6, 0), 17.0, 0.3)}
-CUTS.update({f"Via{number}": ((layer, 0), 9.0, 0.4) for number, layer in zip(range(1, 5), (19, 29, 49, 66))})
-CUTS.update({"TopVia1": ((125, 0), 2.2, 1.4), "TopVia2": ((133, 0), 1.1, 10.0)})
+CUTS = {"Cont": (GDS["Cont"], 17.0, 0.3)}
+CUTS.update({f"Via{number}": (GDS[f"Via{number}"], 9.0, 0.4) for number in range(1, 5)})
+CUTS.update({"TopVia1": (GDS["TopVia1"], 2.2, 1.4), "TopVia2": (GDS["TopVia2"], 1.1, 10.0)})
 
 # Carried resistors: SPICE scale factors and the allowed offset from the drawing
 SCALES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9, "t": 1e12}

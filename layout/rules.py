@@ -7,28 +7,22 @@ from dataclasses import dataclass
 
 import klayout.db as db
 
-ACTIV = (1, 0)
-NSD_BLOCK = (7, 21)
-PSD = (14, 0)
-NWELL = (31, 0)
-PWELL_BLOCK = (46, 21)
-DIGISUB = (60, 0)
-IND = (27, 0)
+from layers import GDS
 
 LATCHUP_LIMIT = 20.0
 
 # Wide-line spacing rules
 # (name, metal layer, least space, wider than, parallel run above, exempt layer)
 SPACING = [
-    ("M1.e", (8, 0), 0.22, 0.3, 1.0, None),
-    ("M1.f", (8, 0), 0.6, 10.0, 10.0, None),
+    ("M1.e", GDS["Metal1"], 0.22, 0.3, 1.0, None),
+    ("M1.f", GDS["Metal1"], 0.6, 10.0, 10.0, None),
 ]
-for number, layer in zip(range(2, 6), [(10, 0), (30, 0), (50, 0), (67, 0)]):
+for number in range(2, 6):
     SPACING += [
-        (f"M{number}.e", layer, 0.24, 0.39, 1.0, None),
-        (f"M{number}.f", layer, 0.6, 10.0, 10.0, None),
+        (f"M{number}.e", GDS[f"Metal{number}"], 0.24, 0.39, 1.0, None),
+        (f"M{number}.f", GDS[f"Metal{number}"], 0.6, 10.0, 10.0, None),
     ]
-SPACING.append(("TM2.bR", (134, 0), 5.0, 5.0, 50.0, IND))
+SPACING.append(("TM2.bR", GDS["TopMetal2"], 5.0, 5.0, 50.0, GDS["IND"]))
 
 
 class RulesError(Exception):
@@ -101,8 +95,8 @@ def dilated(region, radius):
 
 def latchup(flat):
     finding = Finding("LU.b", LATCHUP_LIMIT)
-    activ = flat.region(ACTIV)
-    psd = flat.region(PSD)
+    activ = flat.region(GDS["Activ"])
+    psd = flat.region(GDS["pSD"])
     if activ.is_empty():
         finding.passed, finding.note = False, "Activ layer absent"
         return finding
@@ -111,10 +105,10 @@ def latchup(flat):
     # Follows the common derivations (Pwell, n activ, p activ, p tap) and rule
     # LU.b of section 7.2 Latch-up in the IHP-SG13G2 KLayout DRC rule deck.
     chip = db.Region(flat.cell.bbox())
-    digisub = flat.region(DIGISUB)
+    digisub = flat.region(GDS["DigiSub"])
     digisub_gap = digisub - digisub.sized(-max(1, flat.units(0.001)))
-    pwell = chip - flat.region(PWELL_BLOCK) - flat.region(NWELL) - digisub_gap
-    nactiv = activ - (psd + flat.region(NSD_BLOCK))
+    pwell = chip - flat.region(GDS["PWell.block"]) - flat.region(GDS["NWell"]) - digisub_gap
+    nactiv = activ - (psd + flat.region(GDS["nSD.block"]))
     ptap = (activ & psd) & pwell
     nact_fet = nactiv & pwell
 

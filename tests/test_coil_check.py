@@ -16,14 +16,11 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "layout"))
 
 import coil_check  # noqa: E402
+from layers import GDS, text  # noqa: E402
 
-ACTIV = (1, 0)
-GATPOLY = (5, 0)
-CONT = (6, 0)
-METAL1 = (8, 0)
-METAL1_TEXT = (8, 25)
-PSD = (14, 0)
-TOPMETAL2 = (134, 0)
+ACTIV, GATPOLY, CONT, METAL1, PSD, TOPMETAL2 = (GDS[name] for name in
+                                                ("Activ", "GatPoly", "Cont", "Metal1", "pSD", "TopMetal2"))
+METAL1_TEXT = text("Metal1")
 
 # TopMetal2 to substrate in the kit's Magic extraction rules, style ngspice(),
 # typical variant (defaultareacap allm7), in F/um^2

@@ -12,12 +12,10 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "layout"))
 
 import rules  # noqa: E402
+from layers import GDS  # noqa: E402
 
-ACTIV = (1, 0)
-PSD = (14, 0)
-NWELL = (31, 0)
-IND = (27, 0)
-METAL = {"M1": (8, 0), "M2": (10, 0), "M3": (30, 0), "M4": (50, 0), "M5": (67, 0), "TM2": (134, 0)}
+ACTIV, PSD, NWELL, IND = (GDS[name] for name in ("Activ", "pSD", "NWell", "IND"))
+METAL = {f"M{number}": GDS[f"Metal{number}"] for number in range(1, 6)} | {"TM2": GDS["TopMetal2"]}
 
 # A clean N+ area beside its tie, far from every other test shape
 TIE_PAIR = [

@@ -238,7 +238,7 @@ On a fresh clone on an 8-core machine, with an empty HOME, shared/ beside it and
 | Folder | Contents |
 |---|---|
 | netlist/ | one block a file: lna_input, lna_bias, lna_tank, lna_buffer, lna_control (the EN and LOWGAIN inverters), the core lna_core and the top lna |
-| layout/ | the core's layout script, the coil's layout script and its check against the calculator, the picture script, the rule measure, and the path measure with its path file |
+| layout/ | the core's layout script, the coil's layout script and its check against the calculator, the picture script, the rule measure, the path measure with its path file, and the kit's GDS layer numbers that all of them share (layers.py) |
 | coils/ | coil and strap geometries and the generated subcircuits; coils/shielded/ holds coil_lg on its shield |
 | mazecoil/ | the coil and strap calculator |
 | lnamodel/ | the amplifier's model, its block simulations, and the transistor two-tone |
