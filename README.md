@@ -82,7 +82,7 @@ EN and LOWGAIN are static CMOS inputs in the VDD domain, and each drives a small
 | high | low | high gain, the mode of the specification's rows |
 | high | high | low gain, about 10 dB less gain for strong signals |
 
-EN low pulls VB and VB6 to VSS through NMOS switches, so M1, M6 and the bias legs carry no current. The chip's bias generator is expected to switch IBIAS off with EN. LOWGAIN high closes a PMOS switch (200 um, about 10 ohm at tt) in series with a 17 ohm rppd from TANK to VDD beside R_t, which lowers the tank's loaded resistance. Neither end of the branch carries DC, so the bias and the match stay put. The modes bench (benches/modes.sp) ramps the supply with EN high, takes EN low at 5 us and high at 15 us and raises LOWGAIN at 25 us, with 100 ps edges through 1 kohm, and switches IBIAS with EN. The rows below are the project's own, in signoff/lna.toml (`signoff run signoff/lna.toml`).
+EN low pulls VB and VB6 to VSS through NMOS switches, so M1, M6 and the bias legs carry no current. The chip's bias generator is expected to switch IBIAS off with EN. LOWGAIN high closes a PMOS switch (200 um, about 10 ohm at tt) in series with a 17 ohm rppd from TANK to VDD beside R_t, which lowers the tank's loaded resistance. Neither end of the branch carries DC, so the bias and the match stay put. The modes bench (benches/modes.sp) ramps the supply with EN high, takes EN low at 5 us and high at 15 us and raises LOWGAIN at 25 us, with 100 ps edges through 1 kohm, and switches IBIAS with EN. The rows below are the project's own, in signoff/lna.toml, on the extracted core with the coil models (`signoff run signoff/lna.toml`).
 
 | Figure | Goal | tt | ss_hot | ss_cold | ff_cold | ss_fast_passives_cold |
 |---|---|---|---|---|---|---|

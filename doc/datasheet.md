@@ -74,7 +74,7 @@ Two static CMOS inputs in the VDD domain select the mode. Each drives the gates 
 | high | low | high gain, the mode that the specification's rows judge |
 | high | high | low gain, about 10 dB less gain for strong signals |
 
-With EN low, NMOS switches pull VB and VB6 to VSS, so M1, M6 and the bias legs carry no current. Your bias generator should switch IBIAS off with EN. If it does not, its 200 uA flows to VSS through the reference diode and the VB switch. A copy of the modes bench with IBIAS held at 200 uA, run once outside the sign-off, gave 0.14 uA from VDD and VDDO with EN low at tt and 0.59 uA at ss_hot. With LOWGAIN high, a PMOS switch in series with an rppd loads the tank from TANK to VDD beside R_t. Neither end of that branch carries DC, so the bias, the supply current and the input match stay as they are.
+With EN low, NMOS switches pull VB and VB6 to VSS, so M1, M6 and the bias legs carry no current. Your bias generator should switch IBIAS off with EN. If it does not, its 200 uA flows to VSS through the reference diode and the VB switch. A copy of the modes bench with IBIAS held at 200 uA, run once outside the sign-off on the extracted core with the coil models, gave 0.14 uA from VDD and VDDO with EN low at tt and 0.59 uA at ss_hot. With LOWGAIN high, a PMOS switch in series with an rppd loads the tank from TANK to VDD beside R_t. Neither end of that branch carries DC, so the bias, the supply current and the input match stay as they are.
 
 The modes bench (benches/modes.sp) ramps the supply with EN high, takes EN low at 5 us and high again at 15 us, and raises LOWGAIN at 25 us. EN and LOWGAIN come from sources with 100 ps edges through 1 kohm, and IBIAS switches with EN from a supply of its own, so the currents below are those of VDD and VDDO alone. The off current is averaged from 9 to 10 us after EN falls, while it is still falling toward the devices' DC leakage. Wake-up runs from EN rising at the pin until the supply current stays within 1 % and V(GATE) and V(VB6) stay within 2 mV of their values 9 to 10 us later. Turn-off runs from EN falling until the supply current stays below 1 % of its on value.
 
