@@ -9,10 +9,15 @@ TOP_COILS = $(shell awk 'tolower($$1) ~ /^x/ && $$NF ~ /^coil_/ { print $$NF }' 
 CORE := $(wildcard netlist/lna_*.spice)
 GDS := build/gds/lna_core.gds
 KIT_KLAYOUT := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+
+# Give each KLayout run its own TMPDIR. The kit's PCell library writes its
+# preprocessed modules under a fixed name there and removes them, and the
+# sign-off's fault builds draw the core side by side.
+KIT_KLAYOUT_RUN = tmp=$$(mktemp -d) && trap 'rm -rf "$$tmp"' EXIT && TMPDIR=$$tmp KLAYOUT_PATH=$(KIT_KLAYOUT) klayout -zz
 TOOLS := ngspice klayout magic netgen signoff
 STAMP := build/requirements.stamp
 
-.PHONY: all setup check coils sims layout rules klayout-lvs picture coil-layout coil-picture coil-check test pytest signoff gmid crossings two-tone sweeps datasheet clean
+.PHONY: all setup check coils sims layout rules klayout-lvs picture coil-layout coil-picture coil-check test pytest signoff gmid crossings two-tone large-signal switch-two-tone sweeps datasheet clean
 
 all: coils sims
 
@@ -56,7 +61,7 @@ layout: $(GDS)
 
 $(GDS): layout/lna_core.py layout/layers.py | $(STAMP)
 	@mkdir -p $(dir $@) && rm -f $@
-	KLAYOUT_PATH=$(KIT_KLAYOUT) klayout -zz -rd gds=$@ -r layout/lna_core.py || { rm -f $@; exit 1; }
+	$(KIT_KLAYOUT_RUN) -rd gds=$@ -r layout/lna_core.py || { rm -f $@; exit 1; }
 	@[ -s $@ ] || { rm -f $@; echo "layout: klayout ran, but $@ was not written"; exit 1; }
 
 # Measure LU.b and the wide-line spacing rules on the drawn core, then its DC
@@ -88,7 +93,7 @@ klayout-lvs: $(GDS)
 
 # Picture of the drawn core for the documents
 picture: $(GDS)
-	KLAYOUT_PATH=$(KIT_KLAYOUT) klayout -zz -rd gds=$(GDS) -rd png=doc/lna_core_layout.png -r layout/picture.py
+	$(KIT_KLAYOUT_RUN) -rd gds=$(GDS) -rd png=doc/lna_core_layout.png -r layout/picture.py
 
 # Draw coil_lg on its shield from coils/shielded/coils.toml, once with the
 # shield and once bare. A failed or empty drawing is removed, so that the next
@@ -108,7 +113,7 @@ $(COIL_GDS): build/gds/%.gds: $(SHIELDED) layout/coil.py layout/layers.py $(wild
 
 # Picture of the drawn coil_lg for the documents
 coil-picture: build/gds/coil_lg.gds
-	KLAYOUT_PATH=$(KIT_KLAYOUT) klayout -zz -rd gds=$< -rd png=doc/coil_lg_layout.png -rd size=900x900 -r layout/picture.py
+	$(KIT_KLAYOUT_RUN) -rd gds=$< -rd png=doc/coil_lg_layout.png -rd size=900x900 -r layout/picture.py
 
 # Check the drawn coil_lg against the calculator. Magic extracts the bare
 # and the shielded coil one after the other.
@@ -186,6 +191,45 @@ two-tone: coils $(GDS)
 	@grep -E "^two_tone " $(TWO_TONE_LOG)
 	@echo "two-tone: levels and powers in build/signoff/two_tone.sim.two_tone/spec/two_tone/tt/two_tone.csv"
 
+# High-gain transistor two-tone at ff_cold as drawn and with the low-gain
+# switch left out, whose drain follows the tank above VDD
+SWITCH_RUN := signoff sim benches/two_tone.toml switch_two_tone --corner ff_cold --samples 0
+SWITCH_LOG := build/switch-two-tone.txt
+
+switch-two-tone: coils $(GDS)
+	@mkdir -p build
+	@echo "$(SWITCH_RUN)"
+	@$(SWITCH_RUN) > $(SWITCH_LOG) 2>&1 || { echo "switch-two-tone: failed, last lines of $(SWITCH_LOG):"; tail -n 30 $(SWITCH_LOG); exit 1; }
+	@grep -E "^switch_two_tone " $(SWITCH_LOG)
+	@echo "switch-two-tone: levels and powers in build/signoff/two_tone.sim.switch_two_tone/spec/switch_two_tone/ff_cold"
+
+# Large-signal runs of the whole amplifier, outside sign-off: the RF envelope
+# after EN rises at tt and ss_cold, and the largest input power that M1's gate
+# takes at tt and ff_cold. Each entry is bench:corners:figures, and the two
+# corners of a bench run side by side.
+LARGE_SIGNAL_RUNS := \
+	wake_envelope:tt,ss_cold:envelope_settle_us,output_power_dbm,current_wake_up_us \
+	max_input:tt,ff_cold:max_input_dbm_on,max_input_dbm_off
+
+large-signal: coils $(GDS)
+	@mkdir -p build/large-signal
+	@for run in $(LARGE_SIGNAL_RUNS); do \
+		bench=$${run%%:*}; rest=$${run#*:}; corners=$${rest%%:*}; figures=$${rest#*:}; \
+		log=build/large-signal/$$bench.txt; \
+		echo "signoff sim benches/large_signal.toml $$bench --corner $$corners --samples 0 -j 2"; \
+		signoff sim benches/large_signal.toml $$bench --corner $$corners --samples 0 -j 2 > $$log 2>&1 || \
+			{ echo "large-signal: $$bench failed, last lines of $$log:"; tail -n 30 $$log; exit 1; }; \
+		for corner in $$(echo $$corners | tr , ' '); do \
+			line=$$(grep -E "^$$bench $$corner: " $$log); \
+			for figure in $$(echo $$figures | tr , ' '); do \
+				echo "$$line" | grep -qE "[:,] $$figure=" || \
+					{ echo "large-signal: $$bench at $$corner printed no $$figure, see $$log"; exit 1; }; \
+			done; \
+			echo "$$line"; \
+		done; \
+	done
+	@echo "large-signal: peaks per level in build/signoff/large_signal.sim.max_input/spec/max_input/CORNER/max_input.csv"
+
 # Two-tone and dynamic-range sweeps of the model, from the model runs of
 # signoff run $(CONFIG) and the transistor points of make two-tone
 sweeps: $(STAMP)
@@ -196,6 +240,8 @@ sweeps: $(STAMP)
 DATASHEET_INPUTS := \
 	build/signoff/lna/spec/values.csv:"signoff run $(CONFIG)" \
 	build/signoff/two_tone.sim.two_tone/spec/two_tone/tt/command.log:"make two-tone" \
+	build/signoff/large_signal.sim.wake_envelope/spec/wake_envelope/tt/post.log:"make large-signal" \
+	build/signoff/large_signal.sim.max_input/spec/max_input/tt/run.log:"make large-signal" \
 	doc/sweeps_two_tone.png:"make sweeps" \
 	doc/sweeps_sfdr.png:"make sweeps" \
 	doc/lna_core_layout.png:"make picture"

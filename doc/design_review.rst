@@ -363,12 +363,19 @@ covers it. A row whose part is not built yet names the part and stands in
      - The plan gave two figures for the input stage's intercept and no corner
        for either, and left out the low-gain switch's own distortion.
      - low
-     - The figures are stated per corner from the model (+5.91 dBm at tt, +0.82
-       dBm at ss_fast_passives_cold, ``signoff run signoff/lna.toml``). The
-       switch's replica in the model and a low-gain transistor two-tone are to
-       follow.
-     - Covered by later work, the model in low gain; not built yet, and listed
-       in signoff/pending.
+     - Held. The model computes low gain from its own block simulations with
+       LOWGAIN high, and counts the switch as a third stage (its replica built
+       finger by finger from the extracted netlist, a PMOS in triode with the
+       tank's swing across it). The bench model_low_gain runs it with its own
+       transistor AC run and two-tone. In low gain the input stage sets the
+       intercept (+6.06 dBm at tt, +2.79 dBm at ss_fast_passives_cold), the
+       follower follows (+7.56 and +4.17 dBm) and the switch adds little
+       (+12.6 dBm at worst).
+     - Project rows iip3_low_gain_typical and iip3_low_gain (model, +3.51 dBm
+       at tt and +0.16 dBm at ss_fast_passives_cold, the worst),
+       model_agreement_low_gain (0.02 dB at worst), iip3_error_low_gain
+       (0.18 dB at worst) and two_tone_levels_low_gain (``signoff run
+       signoff/lna.toml``).
    * - M4
      - With EN low and IBIAS left on, current flows through R_f into the VB
        switch, which the plan did not state.

@@ -18,16 +18,17 @@ def environment(name):
     return value
 
 
-def bench():
+def bench(low_gain=False):
     """The command bench: block simulations, the model's figures, and the transistor runs it is held to."""
     folder = Path(environment("SIGNOFF_DIR"))
     header = environment("SIGNOFF_HEADER")
     netlist = environment("SIGNOFF_NETLIST")
     corner = model.corner_from_environment()
+    mode = "low gain" if low_gain else "high gain"
 
     # Block simulations
-    print(f"model: block simulations at {corner.name}", flush=True)
-    record = model.simulate_blocks(folder, header, netlist, ROOT, corner)
+    print(f"model: block simulations at {corner.name} in {mode}", flush=True)
+    record = model.simulate_blocks(folder, header, netlist, ROOT, corner, low_gain)
     model.save(record, folder / "model.json")
     amplifier = model.Model(record, netlist, ROOT, corner)
     print_devices(amplifier)
@@ -39,21 +40,17 @@ def bench():
     nf = max(amplifier.nf_db(f) for f in model.BAND)
     stages, iip3 = amplifier.intercepts()
     sfdr = model.sfdr_db(iip3, nf, model.CHANNEL)
-    figures = {
-        "s21_db": s21,
-        "s11_max_db": s11,
-        "nf_db": nf,
-        "iip3_input_dbm": stages["input"],
-        "iip3_follower_dbm": stages["follower"],
-        "iip3_dbm": iip3,
-        "sfdr_db": sfdr,
-    }
+    figures = {"s21_db": s21, "s11_max_db": s11, "nf_db": nf}
+    figures.update({f"iip3_{name}_dbm": value for name, value in stages.items()})
+    figures.update({"iip3_dbm": iip3, "sfdr_db": sfdr})
 
     # Transistor runs of the whole amplifier, held against the model only
-    print("model: transistor AC run and two-tone transients of the amplifier", flush=True)
-    transistor_s21 = twotone.transistor_s21(folder / "transistor_ac", header, netlist, ROOT)
-    levels = twotone.two_tone(folder / "transistor_two_tone", header, netlist, ROOT, twotone.WEAK_LEVELS_DBM)
-    transistor_iip3, spread = twotone.weak_intercept(levels)
+    print(f"model: transistor AC run and two-tone transients of the amplifier in {mode}", flush=True)
+    weak = twotone.LOW_GAIN_WEAK_LEVELS_DBM if low_gain else twotone.WEAK_LEVELS_DBM
+    transistor_s21 = twotone.transistor_s21(folder / "transistor_ac", header, netlist, ROOT, low_gain)
+    levels = twotone.two_tone(folder / "transistor_two_tone", header, netlist, ROOT, weak, low_gain=low_gain)
+    twotone.write_csv(folder / "transistor_two_tone.csv", levels)
+    transistor_iip3, spread = twotone.weak_intercept(levels, weak)
     figures.update({
         "transistor_s21_db": transistor_s21,
         "s21_error_db": s21 - transistor_s21,
@@ -71,9 +68,9 @@ def print_devices(amplifier):
           f"{'g2 mA/V2':>10}{'g3 mA/V3':>10}{'gamma':>7}")
     boltzmann = 1.380649e-23
     for device in amplifier.devices:
-        # Leave gamma out for a device that is off, such as a mode switch
+        # Leave gamma out for a device that is off or in triode, such as a mode switch
         gamma = "-"
-        if device.gm > 1e-6:
+        if device.gm > max(device.gds, 1e-6):
             gamma = f"{device.drain_noise / (4 * boltzmann * amplifier.corner.kelvin * device.gm):.2f}"
         print(f"{device.name:<40}{device.current * 1e3:>8.3f}{device.gm * 1e3:>8.2f}{device.gds * 1e3:>8.2f}"
               f"{device.gmb * 1e3:>8.2f}{device.taylor[(2, 0, 0)] * 1e3:>10.2f}{device.taylor[(3, 0, 0)] * 1e3:>10.2f}"
@@ -96,10 +93,11 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m lnamodel")
     parser.add_argument("command", choices=["bench", "sweeps"])
     parser.add_argument("--config", default="signoff/lna.toml", help="configuration whose corners the sweeps cover")
+    parser.add_argument("--low-gain", action="store_true", help="bench: the amplifier with LOWGAIN high")
     arguments = parser.parse_args(argv)
     try:
         if arguments.command == "bench":
-            return bench()
+            return bench(arguments.low_gain)
         return sweeps.run(arguments.config, ROOT)
     except spice.BlockError as error:
         print(f"model: block simulation failed: {error}", file=sys.stderr)

@@ -13,9 +13,12 @@ PORTS = ("rfin", "rfout")
 KELVIN = 273.15
 
 # Devices by the core's net on their gate, as the extracted netlist names it
-DEVICE_NAMES = {"xinput_gate": "m1", "xbuffer_gate": "m5", "vb6": "m6"}
+DEVICE_NAMES = {"xinput_gate": "m1", "xbuffer_gate": "m5", "vb6": "m6", "lgb": "mlg"}
 CASCODE_DRAIN = "tank"
 STAGES = {"input": ("m1", "m2"), "follower": ("m5", "m6")}
+
+# In low gain the switch conducts in triode with the tank's swing across it
+LOW_GAIN_STAGES = {**STAGES, "switch": ("mlg",)}
 
 
 @dataclass

@@ -37,11 +37,12 @@ class Transistor:
         return (self.drain, self.gate, self.source, self.bulk)
 
 
-def amplifier(header, netlist, root, supply="{vdd}"):
+def amplifier(header, netlist, root, supply="{vdd}", low_gain=False):
     """Deck lines of the amplifier on its board, fed from net source through 50 ohm into RFIN and loaded by 50 ohm.
 
     The core is the extracted netlist, and the coils and the VSS return are the
-    calculator's subcircuits, as in the sparam bench.
+    calculator's subcircuits, as in the sparam bench. In low gain the board
+    holds LOWGAIN high.
     """
     root = Path(root).resolve()
     lines = [f".include {Path(header).resolve()}", f".include {Path(netlist).resolve()}"]
@@ -49,6 +50,7 @@ def amplifier(header, netlist, root, supply="{vdd}"):
     lines += [
         f".include {root / 'netlist/lna.spice'}",
         f".include {root / 'benches/board.spice'}",
+        f".param lowgain={int(low_gain)}",
         f"vsupply supply 0 {supply}",
         "xboard supply vdd vddo vss vsso ibias en lowgain board",
         "xdut rfin rfout ibias vdd vddo vss vsso en lowgain lna",
@@ -83,10 +85,11 @@ def orient(device, voltages):
 
 
 # Operating point
-def operating_point(folder, header, netlist, root, nodes):
+def operating_point(folder, header, netlist, root, nodes, low_gain=False):
     """Node voltages from a transient: the supply ramps through its bond wire, then settles."""
     probes = sorted(nodes - {"0"})
-    lines = ["* operating point of the amplifier", *amplifier(header, netlist, root, "pwl(0 0 1u {vdd})"),
+    lines = ["* operating point of the amplifier",
+             *amplifier(header, netlist, root, "pwl(0 0 1u {vdd})", low_gain),
              "vsource source 0 dc 0",
              ".control",
              "set num_threads=1",

@@ -29,14 +29,14 @@ def corner_from_environment():
         raise SystemExit(f"model: the corner's environment is incomplete ({error})") from None
 
 
-def simulate_blocks(folder, header, netlist, root, corner):
-    """Every block simulation of the corner, as a plain record."""
+def simulate_blocks(folder, header, netlist, root, corner, low_gain=False):
+    """Every block simulation of the corner in one gain mode, as a plain record."""
     folder = Path(folder)
     elements = amplifier.read_circuit(Path(netlist), root)
     devices = blocks.transistors(elements)
     nodes = {node for element in elements
              if element.kind in blocks.TRANSISTORS + blocks.PASSIVES for node in element.nodes}
-    voltages = blocks.operating_point(folder / "operating_point", header, netlist, root, nodes)
+    voltages = blocks.operating_point(folder / "operating_point", header, netlist, root, nodes, low_gain)
     for device in devices:
         blocks.orient(device, voltages)
     fits, capacitances = blocks.replicas(folder / "replicas", header, devices, voltages)
@@ -51,6 +51,7 @@ def simulate_blocks(folder, header, netlist, root, corner):
                     for device, fit, capacitance, density in zip(devices, fits, capacitances, noise)],
         "passives": passives,
         "corner": vars(corner),
+        "low_gain": low_gain,
     }
 
 
@@ -74,12 +75,14 @@ class Model:
 
     def __init__(self, record, netlist, root, corner):
         self.corner = corner
+        self.low_gain = record.get("low_gain", False)
+        self.stages = amplifier.LOW_GAIN_STAGES if self.low_gain else amplifier.STAGES
         self.devices = transistors(record)
         elements = amplifier.read_circuit(Path(netlist), root)
         self.network = amplifier.build(elements, self.devices, record["passives"], corner, root)
 
     def stage(self, name):
-        members = amplifier.STAGES[name]
+        members = self.stages[name]
         found = [device for device in self.devices if device.name in members]
         if len(found) != len(members):
             raise SystemExit(f"model: the {name} stage needs {', '.join(members)}, found "
@@ -99,20 +102,20 @@ class Model:
         return nodal.noise_contributions(self.network, frequency, *amplifier.PORTS)
 
     def intercepts(self):
-        """IIP3 of each stage at the source, and of the two cascaded."""
-        stages = {name: distortion.input_intercept(self.network, self.stage(name))[0] for name in amplifier.STAGES}
+        """IIP3 of each stage at the source, and of the stages cascaded."""
+        stages = {name: distortion.input_intercept(self.network, self.stage(name))[0] for name in self.stages}
         return stages, distortion.cascade(*stages.values())
 
     def two_tone(self, powers_dbm, iip3_dbm):
         """Output power per tone of the fundamental and of IM3 against input power per tone.
 
         IM3 follows the cascaded intercept with a slope of 3. The fundamental
-        carries the third-order compression of both stages together, which
+        carries the third-order compression of every stage together, which
         holds up to about the 1 dB point.
         """
         amplitude = 1e-3
-        _, result = distortion.input_intercept(self.network, self.stage("input") + self.stage("follower"),
-                                               amplitude=amplitude)
+        devices = [device for name in self.stages for device in self.stage(name)]
+        _, result = distortion.input_intercept(self.network, devices, amplitude=amplitude)
         reference = distortion.dbm(distortion.available_power(amplitude))
         gain = self.s21_db()
         rows = []

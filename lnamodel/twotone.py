@@ -4,6 +4,7 @@ import math
 import os
 import sys
 import time
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -23,7 +24,13 @@ STEP_S = 5e-12
 # levels per tone, and the weakly nonlinear pair for IIP3
 LEVELS_DBM = (-35.0, -30.0, -20.0, -19.0, -18.0, -16.0)
 WEAK_LEVELS_DBM = (-35.0, -30.0)
+
+# In low gain the products fall about 10 dB further below the fundamentals
+LOW_GAIN_WEAK_LEVELS_DBM = (-30.0, -25.0)
 INTERCEPT_AGREEMENT_DB = 0.3
+
+# Gate net of the low-gain switch in the extracted core
+SWITCH_GATE = "lgb"
 
 
 class CompressionNotReached(ValueError):
@@ -35,9 +42,9 @@ def amplitude(p_dbm):
     return math.sqrt(8 * SOURCE_OHMS * 1e-3 * 10 ** (p_dbm / 10))
 
 
-def transistor_s21(folder, header, netlist, root):
+def transistor_s21(folder, header, netlist, root, low_gain=False):
     """S21 in dB at 2.44 GHz from one AC run, as 2 V(rfout) over the source's open-circuit voltage."""
-    lines = ["LNA gain at 2.44 GHz, 50 ohm ports"] + amplifier(header, netlist, root) + [
+    lines = ["LNA gain at 2.44 GHz, 50 ohm ports"] + amplifier(header, netlist, root, low_gain=low_gain) + [
         "vsource source 0 dc 0 ac 1",
         ".control",
         "set num_threads=1",
@@ -51,11 +58,11 @@ def transistor_s21(folder, header, netlist, root):
     return read_figures("transistor s21", log, ["s21"])["s21"]
 
 
-def two_tone_deck(header, netlist, root, p_dbm, step_s=STEP_S):
+def two_tone_deck(header, netlist, root, p_dbm, step_s=STEP_S, low_gain=False):
     """Deck of one two-tone transient at p_dbm available per tone."""
     volts = amplitude(p_dbm)
     stop = SETTLE_S + WINDOW_S
-    lines = [f"LNA two-tone transient, {p_dbm:g} dBm per tone"] + amplifier(header, netlist, root)
+    lines = [f"LNA two-tone transient, {p_dbm:g} dBm per tone"] + amplifier(header, netlist, root, low_gain=low_gain)
 
     # place both tones behind the source resistor, each at a fixed phase of 0
     lines += [
@@ -100,14 +107,14 @@ def tone_powers(time_s, volts, frequencies_hz, window_s=WINDOW_S, load_ohms=LOAD
     return powers
 
 
-def two_tone(folder, header, netlist, root, levels_dbm, step_s=STEP_S):
+def two_tone(folder, header, netlist, root, levels_dbm, step_s=STEP_S, low_gain=False):
     """Powers in dBm of both tones and both IM3 products at the output, one transient for each level."""
     results = []
     for p_dbm in levels_dbm:
         block = f"two-tone at {p_dbm:g} dBm"
         level_folder = Path(folder) / f"p{p_dbm:+g}dBm"
         started = time.monotonic()
-        run(block, level_folder, two_tone_deck(header, netlist, root, p_dbm, step_s))
+        run(block, level_folder, two_tone_deck(header, netlist, root, p_dbm, step_s, low_gain))
         table = read_table(block, level_folder / "rfout.txt", 2, min_rows=2)
         try:
             fundamentals = tone_powers(table[:, 0], table[:, 1], TONES_HZ)
@@ -152,18 +159,86 @@ def write_csv(path, results):
     Path(path).write_text("\n".join(lines) + "\n")
 
 
-def weak_intercept(results):
+def weak_intercept(results, levels_dbm=WEAK_LEVELS_DBM):
     """IIP3 from the two weakly nonlinear levels: the mean of their intercepts, and their spread."""
     rows = {row["p_in_dbm"]: row for row in results}
-    intercepts = [float(intercept(p, rows[p]["fundamental_dbm"], rows[p]["im3_dbm"])) for p in WEAK_LEVELS_DBM]
-    for p, value in zip(WEAK_LEVELS_DBM, intercepts):
+    intercepts = [float(intercept(p, rows[p]["fundamental_dbm"], rows[p]["im3_dbm"])) for p in levels_dbm]
+    for p, value in zip(levels_dbm, intercepts):
         print(f"two-tone: intercept from {p:g} dBm is {value:.2f} dBm", flush=True)
     return sum(intercepts) / len(intercepts), max(intercepts) - min(intercepts)
+
+
+def without_switch(netlist_text):
+    """The extracted core with the low-gain switch's fingers left out, and how many were."""
+    kept, dropped = [], 0
+    for line in netlist_text.splitlines():
+        words = line.lower().split()
+        if len(words) > 5 and words[0].startswith("x") and words[5] == "sg13_lv_pmos" and words[2] == SWITCH_GATE:
+            dropped += 1
+            continue
+        kept.append(line)
+    return "\n".join(kept) + "\n", dropped
+
+
+def switch_comparison():
+    """High-gain two-tone sweeps of the amplifier as drawn and with its low-gain switch left out."""
+    try:
+        folder = Path(os.environ["SIGNOFF_DIR"])
+        header = os.environ["SIGNOFF_HEADER"]
+        netlist = Path(os.environ["SIGNOFF_NETLIST"])
+    except KeyError as error:
+        sys.exit(f"two-tone: {error.args[0]} is not set, and the bench must be run by signoff")
+    root = Path.cwd()
+
+    # write the core without the switch
+    text, dropped = without_switch(netlist.read_text())
+    if dropped == 0:
+        sys.exit(f"two-tone: {netlist} holds no sg13_lv_pmos finger with its gate on {SWITCH_GATE}")
+    bare = folder / "core_without_switch.spice"
+    bare.write_text(text)
+    print(f"two-tone: {dropped} fingers of the switch left out in {bare}", flush=True)
+
+    # sweep both, one ngspice run for each at a time
+    cases = {"with_switch": netlist, "without_switch": bare}
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        futures = {name: pool.submit(two_tone, folder / name, header, path, root, LEVELS_DBM)
+                   for name, path in cases.items()}
+        try:
+            results = {name: future.result() for name, future in futures.items()}
+        except BlockError as error:
+            sys.exit(f"{error}")
+
+    # intercepts and compression of each
+    figures = {}
+    for name, rows in results.items():
+        write_csv(folder / f"{name}.csv", rows)
+        iip3, spread = weak_intercept(rows)
+        try:
+            p1db = compression_point([row["p_in_dbm"] for row in rows], [row["fundamental_dbm"] for row in rows])
+        except ValueError as error:
+            sys.exit(f"two-tone: {name}: {error}")
+        figures[f"iip3_{name}_dbm"] = iip3
+        figures[f"spread_{name}_db"] = spread
+        figures[f"p1db_in_{name}_dbm"] = p1db
+    for row, bare_row in zip(results["with_switch"], results["without_switch"]):
+        level = row["p_in_dbm"]
+        drawn = float(intercept(level, row["fundamental_dbm"], row["im3_dbm"]))
+        left_out = float(intercept(level, bare_row["fundamental_dbm"], bare_row["im3_dbm"]))
+        print(f"two-tone: {level:g} dBm per tone, intercept {drawn:.2f} dBm with the switch, "
+              f"{left_out:.2f} dBm without", flush=True)
+    figures["switch_iip3_change_db"] = figures["iip3_with_switch_dbm"] - figures["iip3_without_switch_dbm"]
+    figures["switch_p1db_change_db"] = figures["p1db_in_with_switch_dbm"] - figures["p1db_in_without_switch_dbm"]
+    for name, value in figures.items():
+        print(f"{name} = {value:.3f}")
 
 
 def main():
     from lnamodel import model
 
+    if sys.argv[1:] == ["switch"]:
+        return switch_comparison()
+    if sys.argv[1:]:
+        sys.exit(f"two-tone: unknown arguments {' '.join(sys.argv[1:])}; give none, or switch")
     try:
         folder = Path(os.environ["SIGNOFF_DIR"])
         header = os.environ["SIGNOFF_HEADER"]

@@ -12,7 +12,9 @@ xrt TANK VDD VSS rppd w=5u l=2.3u  ; 135 ohm typ: S21 11.9 dB at ss_hot, and K w
 
 * low-gain branch
 * LOWGAIN high loads the tank with about 30 ohm more, returned to VDD beside
-* R_t and never through VSS. Neither end carries DC, so the mode moves no bias.
+* R_t and never through VSS. Its ends sit only coil_ld's DC drop apart, so the
+* mode moves no bias, but the branch takes 0.4 to 0.85 mA of the cascode's
+* current past coil_ld.
 * The rppd sits on the TANK side, so that it limits the current of the switch's
 * drain junction when the tank swings above VDD.
 xrlg TANK LOWGAIN_DRAIN VSS rppd w=16u l=0.75u ; 17 ohm: with the switch, a gain step of 8.8 to 11.2 dB over the corners

@@ -32,8 +32,19 @@ from mazecoil.spiral import Coil  # noqa: E402
 COMMAND = "make datasheet"
 CONFIG = "signoff/lna.toml"
 TWO_TONE_CONFIG = "benches/two_tone.toml"
+LARGE_SIGNAL_CONFIG = "benches/large_signal.toml"
+LARGE_SIGNAL_COMMAND = "make large-signal"
+
+# Large-signal benches: the corners that make large-signal runs, the log that
+# prints the figures, and the figures
+LARGE_SIGNAL = {
+    "wake_envelope": (("tt", "ss_cold"), "post.log", ["envelope_settle_us", "output_power_dbm"]),
+    "max_input": (("tt", "ff_cold"), "run.log", ["max_input_dbm_on", "max_input_dbm_off"]),
+}
 TWO_TONE_BENCH = "two_tone"
 MODEL_BENCH = "model"
+MODEL_LOW_GAIN_BENCH = "model_low_gain"
+MODEL_BENCHES = (MODEL_BENCH, MODEL_LOW_GAIN_BENCH)
 MODES_BENCH = "modes"
 LOW_GAIN = {"lowgain": 1}
 
@@ -51,6 +62,9 @@ NEEDED = {
                   "gate_wake_up_us", "vb6_wake_up_us", "low_gain_current_change_pct"],
     MODEL_BENCH: ["s21_db", "s21_error_db", "nf_db", "iip3_dbm", "iip3_input_dbm", "iip3_follower_dbm",
                   "iip3_error_db", "sfdr_db", "transistor_s21_db", "transistor_iip3_dbm"],
+    MODEL_LOW_GAIN_BENCH: ["s21_db", "s21_error_db", "nf_db", "iip3_dbm", "iip3_input_dbm", "iip3_follower_dbm",
+                           "iip3_switch_dbm", "iip3_error_db", "sfdr_db", "transistor_s21_db",
+                           "transistor_iip3_dbm"],
     TWO_TONE_BENCH: ["iip3_dbm", "p1db_in_dbm"],
 }
 
@@ -156,6 +170,21 @@ DESCRIPTIONS = {
         "transistor_iip3_spread_db": "Spread of the transistor intercepts at -35 and -30 dBm",
         "sfdr_db": "SFDR in 20 MHz, model",
     },
+    MODEL_LOW_GAIN_BENCH: {
+        "s21_db": "S21 at 2.44 GHz in low gain, model",
+        "s11_max_db": "S11 in low gain, worst in the band, model",
+        "s21_error_db": "Model S21 less transistor S21, low gain",
+        "transistor_s21_db": "S21 at 2.44 GHz in low gain, transistors",
+        "nf_db": "NF in low gain, model",
+        "iip3_dbm": "IIP3 of the amplifier in low gain, model",
+        "iip3_input_dbm": "IIP3 of the input stage in low gain, model",
+        "iip3_follower_dbm": "IIP3 of the follower in low gain, model",
+        "iip3_switch_dbm": "IIP3 of the low-gain switch, model",
+        "iip3_error_db": "IIP3 error of the model against the transistors, low gain",
+        "transistor_iip3_dbm": "IIP3 in low gain, transistors",
+        "transistor_iip3_spread_db": "Spread of the transistor intercepts at -30 and -25 dBm, low gain",
+        "sfdr_db": "SFDR in 20 MHz in low gain, model",
+    },
     TWO_TONE_BENCH: {
         "iip3_dbm": "IIP3, two-tone transient",
         "p1db_in_dbm": "Input 1 dB compression point",
@@ -242,15 +271,23 @@ Two static CMOS inputs in the VDD domain select the mode. Each drives the gates 
 | high | low | high gain, the mode that the specification's rows judge |
 | high | high | low gain, about 10 dB less gain for strong signals |
 
-With EN low, NMOS switches pull VB and VB6 to VSS, so M1, M6 and the bias legs carry no current. Your bias generator should switch IBIAS off with EN. If it does not, its 200 uA flows to VSS through the reference diode and the VB switch. A copy of the modes bench with IBIAS held at 200 uA, run once outside the sign-off on the extracted core with the coil models, gave 0.14 uA from VDD and VDDO with EN low at tt and 0.59 uA at ss_hot. With LOWGAIN high, a PMOS switch in series with an rppd loads the tank from TANK to VDD beside R_t. Neither end of that branch carries DC, so the bias, the supply current and the input match stay as they are.
+With EN low, NMOS switches pull VB and VB6 to VSS, so M1, M6 and the bias legs carry no current. Your bias generator should switch IBIAS off with EN. If it does not, its 200 uA flows to VSS through the reference diode and the VB switch. A copy of the modes bench with IBIAS held at 200 uA, run once outside the sign-off on the extracted core with the coil models, gave 0.14 uA from VDD and VDDO with EN low at tt and 0.59 uA at ss_hot. With LOWGAIN high, a PMOS switch in series with an rppd loads the tank from TANK to VDD beside R_t. Its ends sit only coil_ld's DC drop apart, so the bias, the supply current and the input match stay as they are, while the branch takes 0.4 to 0.85 mA of the cascode's current past coil_ld (the operating point of the model_low_gain bench).
 
 The modes bench (benches/modes.sp) ramps the supply with EN high, takes EN low at 5 us and high again at 15 us, and raises LOWGAIN at 25 us. EN and LOWGAIN come from sources with 100 ps edges through 1 kohm, and IBIAS switches with EN from a supply of its own, so the currents below are those of VDD and VDDO alone. The off current is averaged from 9 to 10 us after EN falls, while it is still falling toward the devices' DC leakage. Wake-up runs from EN rising at the pin until the supply current stays within 1 % and V(GATE) and V(VB6) stay within 2 mV of their values 9 to 10 us later. Turn-off runs from EN falling until the supply current stays below 1 % of its on value.
 
 $modes_table
 
+The wake-up row stands for the gain as well. A -40 dBm tone at 2.44 GHz is applied to RFIN while EN is low, and the output tone's amplitude is taken in 25 ns windows after EN rises (benches/wake_envelope.sp).
+
+$envelope_table
+
 The low-gain figures come from the sparam and noise benches with LOWGAIN held high through 1 kohm. The gain step is taken within one run of the sparam bench, which repeats its 2.44 GHz point with LOWGAIN high.
 
 $low_gain_table
+
+In low gain the follower's intercept, referred to the source, rises by about the gain step, so the input stage sets the amplifier's intercept. The model counts the low-gain switch as a third stage, a PMOS in triode with the tank's swing across it, and cascades the three. It runs in a bench of its own (model_low_gain), which also runs the transistors in low gain: an AC run and a two-tone transient at -30 and -25 dBm per tone. SFDR is taken in 20 MHz from the model's IIP3 and its worst NF in the band.
+
+$low_gain_intercept_table
 
 ## Operating range
 
@@ -266,6 +303,14 @@ Every bench places the bond wires below between the board and the pins (benches/
 $wire_table
 
 $single_wire
+
+## Maximum input
+
+The largest input power is the available power of one 2.44 GHz tone at which M1's gate-source and gate-drain voltages just reach the 1.6 V that the kit's model cards allow a low-voltage MOS (VGS_MAX and VGD_MAX). The transient runs each level until the bias has settled and takes the peaks over its last 50 ns, and the limit is interpolated between levels (benches/max_input.sp). With EN low, IBIAS is off.
+
+$max_input_table
+
+$max_input_text This maximum covers M1's gate only. M2's drain-to-bulk voltage (TANK against VSS, as the tank swings above VDD) and its gate-to-bulk voltage (the core's VDD against VSS, as the supply swings through its bond wires) pass the same 1.6 V at lower inputs, the first from about -16 dBm at tt and below -20 dBm at ff_cold in high gain. The process specification gives no limit of its own for these pairs. Their levels are in doc/crossings.md, and the point stands open in signoff/pending.
 
 ## Corners
 
@@ -439,7 +484,7 @@ def cells_used(inputs, deck, cell_names):
 def source_of(config, bench, inputs, transistors=False):
     """Where a bench's figures come from. The model bench's own figures come
     from the model; with transistors=True, the source of its transistor runs."""
-    if bench["name"] == MODEL_BENCH and not transistors:
+    if bench["name"] in MODEL_BENCHES and not transistors:
         return "model"
     cells = {cell["name"].lower(): cell for cell in config.get("cell", [])}
     if "deck" in bench:
@@ -855,9 +900,9 @@ def gather(root):
     cells = {cell["name"]: cell for cell in config.get("cell", [])}
     if not corners:
         inputs.refuse(CONFIG, "lists no corner")
-    for needed in ("sparam", "noise", "supply", MODES_BENCH, MODEL_BENCH):
+    for needed in ("sparam", "noise", "supply", MODES_BENCH, *MODEL_BENCHES):
         if needed not in benches:
-            model = " (the Python model's command bench)" if needed == MODEL_BENCH else ""
+            model = " (the Python model's command bench)" if needed in MODEL_BENCHES else ""
             inputs.refuse(CONFIG, f"has no bench {needed}{model}")
     if "lna_core" not in cells:
         inputs.refuse(CONFIG, "has no cell lna_core")
@@ -900,7 +945,7 @@ def gather(root):
     for row in rows:
         bench, _, figure = row["figure"].partition(".")
         if bench not in benches:
-            if bench != MODEL_BENCH:
+            if bench not in MODEL_BENCHES:
                 inputs.refuse(CONFIG, f"row {row['name']} names the bench {bench}, which is not configured")
             continue
         found = values.get(row["name"])
@@ -961,6 +1006,27 @@ def gather(root):
         if two_tone is not None and figure not in two_tone:
             inputs.refuse(f"{folder}/command.log", f"prints no {figure} (make two-tone)")
 
+    # Read the large-signal runs
+    large_signal, large_signal_sources = {}, {}
+    large_signal_config = load_config(inputs, LARGE_SIGNAL_CONFIG, LARGE_SIGNAL_COMMAND)
+    if large_signal_config is not None:
+        configured = {bench["name"]: bench for bench in large_signal_config.get("bench", [])}
+        for name, (places, log, needed) in LARGE_SIGNAL.items():
+            if name not in configured:
+                inputs.refuse(LARGE_SIGNAL_CONFIG, f"has no bench {name}")
+                continue
+            large_signal_sources[name] = source_of(large_signal_config, configured[name], inputs)
+            large_signal[name] = {}
+            for corner in places:
+                relative = f"build/signoff/{Path(LARGE_SIGNAL_CONFIG).stem}.sim.{name}/spec/{name}/{corner}/{log}"
+                found = read_figures(inputs, relative, LARGE_SIGNAL_COMMAND)
+                if found is None:
+                    continue
+                for figure in needed:
+                    if figure not in found:
+                        inputs.refuse(relative, f"prints no {figure} ({LARGE_SIGNAL_COMMAND})")
+                large_signal[name][corner] = found
+
     # Check the pictures that are only embedded
     for picture, command in SWEEP_PLOTS.items():
         check_png(inputs, picture, command)
@@ -1001,8 +1067,10 @@ def gather(root):
     return {
         "config": config, "run": run, "corners": corners, "benches": benches, "rows": rows,
         "sources": sources, "figures": figures, "curves": curves, "judged": judged, "verdict": verdict,
-        "transistor_sources": {MODEL_BENCH: source_of(config, benches[MODEL_BENCH], inputs, transistors=True)},
+        "transistor_sources": {name: source_of(config, benches[name], inputs, transistors=True)
+                               for name in MODEL_BENCHES if name in benches},
         "two_tone": two_tone, "two_tone_source": two_tone_source, "geometries": geometries,
+        "large_signal": large_signal, "large_signal_sources": large_signal_sources,
         "groups": [(", ".join(names), key) for key, names in groups.items()], "ports": ports, "pins": pins,
         "size": size, "wires": wires, "ramp": ramp,
     }
@@ -1104,9 +1172,21 @@ def render(data):
     # Rows of the modes, again in their own section
     modes_lines = [line for row, line in zip(rows, row_lines) if row["figure"].startswith(f"{MODES_BENCH}.")]
     low_gain_lines = [line for row, line in zip(rows, row_lines)
-                      if row.get("at", {}).get("lowgain") == 1 or row["figure"] == "sparam.gain_step_db"]
+                      if row.get("at", {}).get("lowgain") == 1 or row["figure"] == "sparam.gain_step_db"
+                      or row["figure"].startswith(f"{MODEL_LOW_GAIN_BENCH}.")]
     modes_table = table(header, modes_lines)
     low_gain_table = table(header, low_gain_lines)
+
+    # Low-gain intercepts and dynamic range at every corner
+    low_gain_model = figures[MODEL_LOW_GAIN_BENCH]
+    intercept_names = ["iip3_dbm", "iip3_input_dbm", "iip3_follower_dbm", "iip3_switch_dbm", "transistor_iip3_dbm",
+                       "sfdr_db"]
+    described = DESCRIPTIONS[MODEL_LOW_GAIN_BENCH]
+    low_gain_intercept_table = table(
+        ["Figure", "Unit", *corners, "Source", "Run"],
+        [[described[name], unit_of(name, {}), *(number(low_gain_model[corner][name]) for corner in corners),
+          figure_source(name, sources[MODEL_LOW_GAIN_BENCH], data["transistor_sources"][MODEL_LOW_GAIN_BENCH]),
+          f"`{run}`"] for name in intercept_names])
 
     # Figures of each bench
     parts = []
@@ -1140,6 +1220,26 @@ def render(data):
                         data["two_tone_source"]),
           "`make two-tone`"] for name, value in two_tone.items()]))
 
+    # Large-signal runs
+    envelope = data["large_signal"]["wake_envelope"]
+    envelope_table = table(
+        ["Corner", "Output tone within 0.5 dB of its final amplitude (us)", "Wake-up row (us)",
+         "Final output power (dBm)", "Source", "Run"],
+        [[corner, number(found["envelope_settle_us"]), number(figures[MODES_BENCH][corner]["wake_up_us"]),
+          number(found["output_power_dbm"]), data["large_signal_sources"]["wake_envelope"],
+          f"`{LARGE_SIGNAL_COMMAND}`; wake-up row `{run}`"] for corner, found in envelope.items()])
+    maximum = data["large_signal"]["max_input"]
+    max_input_table = table(
+        ["Mode", *maximum, "Source", "Run"],
+        [[label, *(f"{number(found[name])} dBm" for found in maximum.values()),
+          data["large_signal_sources"]["max_input"], f"`{LARGE_SIGNAL_COMMAND}`"]
+         for label, name in (("EN high", "max_input_dbm_on"), ("EN low", "max_input_dbm_off"))])
+
+    least = min((found[name], label, corner) for corner, found in maximum.items()
+                for label, name in (("EN high", "max_input_dbm_on"), ("EN low", "max_input_dbm_off")))
+    max_input_text = (f"Keep the input below {number(least[0])} dBm, the least of these ({least[1]} at {least[2]}), "
+                      "in every mode.")
+
     fields = {
         "command": COMMAND, "run": run, "verdict_text": verdict_text(data["verdict"], run), "core_size": core_size,
         "port_table": port_table, "pin_table": pin_table,
@@ -1151,6 +1251,8 @@ def render(data):
         "configs": " and ".join(config["_files"]), "row_table": row_table, "figure_tables": figure_tables,
         "two_tone_table": two_tone_table, "sparam_source": sources["sparam"], "noise_source": sources["noise"],
         "modes_table": modes_table, "low_gain_table": low_gain_table,
+        "low_gain_intercept_table": low_gain_intercept_table,
+        "envelope_table": envelope_table, "max_input_table": max_input_table, "max_input_text": max_input_text,
     }
     return string.Template(TEMPLATE).substitute(fields)
 

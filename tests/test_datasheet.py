@@ -38,6 +38,10 @@ FIGURES = {
     "model": {"s21_db": 14.6, "s21_error_db": 0.1, "nf_db": 2.4, "iip3_dbm": -5.0, "iip3_input_dbm": 2.0,
               "iip3_follower_dbm": -3.0, "iip3_error_db": 0.4, "sfdr_db": 60.0, "transistor_s21_db": 14.5,
               "transistor_iip3_dbm": -5.4, "transistor_iip3_spread_db": 0.05, "s11_max_db": -13.5},
+    "model_low_gain": {"s21_db": 4.4, "s21_error_db": 0.02, "nf_db": 5.9, "iip3_dbm": 3.5, "iip3_input_dbm": 6.1,
+                       "iip3_follower_dbm": 7.6, "iip3_switch_dbm": 16.5, "iip3_error_db": 0.02, "sfdr_db": 65.8,
+                       "transistor_s21_db": 4.36, "transistor_iip3_dbm": 3.5, "transistor_iip3_spread_db": 0.05,
+                       "s11_max_db": -21.6},
 }
 
 MODEL_BENCH = """
@@ -98,7 +102,7 @@ def curves(folder, bench):
     np.savetxt(folder / name, np.column_stack(columns), header=header, comments=" ")
 
 
-def fake_project(root, model=True, two_tone=True, sweeps=True):
+def fake_project(root, model=True, two_tone=True, sweeps=True, large_signal=True):
     """A project tree with made-up results at every corner."""
     for relative in COPIED:
         source, target = ROOT / relative, root / relative
@@ -119,7 +123,7 @@ def fake_project(root, model=True, two_tone=True, sweeps=True):
     # Write the nominal run of every bench at every corner
     values = ["row,where,value,unit,netlist"]
     for bench in benches:
-        log_name = "command.log" if bench == "model" else "run.log"
+        log_name = "command.log" if bench.startswith("model") else "run.log"
         for index, corner in enumerate(corners):
             folder = root / SPEC / bench / corner
             write(folder / log_name, log(FIGURES[bench], 1 + 0.01 * index))
@@ -137,7 +141,7 @@ def fake_project(root, model=True, two_tone=True, sweeps=True):
             places = [corner + "".join(f" {key}={value:g}" for key, value in row["at"].items()) for corner in places]
         for place in places:
             folder = root / SPEC / bench / datasheet.run_folder(place)
-            log_name = "command.log" if bench == "model" else "run.log"
+            log_name = "command.log" if bench.startswith("model") else "run.log"
             if not (folder / log_name).exists():
                 write(folder / log_name, log(FIGURES[bench], 0.99))
                 curves(folder, bench)
@@ -150,6 +154,12 @@ def fake_project(root, model=True, two_tone=True, sweeps=True):
     if two_tone:
         write(root / "benches/two_tone.toml", TWO_TONE_CONFIG)
         write(root / TWO_TONE_LOG, "iip3_dbm = -5.3\np1db_in_dbm = -16.2\n")
+    if large_signal:
+        for bench, log_name, places, text in (
+                ("wake_envelope", "post.log", ("tt", "ss_cold"), "envelope_settle_us = 0.57\noutput_power_dbm = -25.9\n"),
+                ("max_input", "run.log", ("tt", "ff_cold"), "max_input_dbm_on = 1.8\nmax_input_dbm_off = -0.8\n")):
+            for corner in places:
+                write(root / f"build/signoff/large_signal.sim.{bench}/spec/{bench}/{corner}/{log_name}", text)
     if sweeps:
         picture(root / "doc/sweeps_two_tone.png")
         picture(root / "doc/sweeps_sfdr.png")
@@ -184,6 +194,11 @@ def test_writes_datasheet(tmp_path, capsys):
     assert "| EN | LOWGAIN | Mode |" in modes
     assert "| EN rising until the supply current is within 1 %" in modes
     assert "| S21 at 2.44 GHz in high gain less S21 there in low gain |" in modes
+    assert "| IIP3 of the low-gain switch, model |" in modes
+    assert "| ss_cold | 0.5700 |" in modes
+    maximum = text.split("## Maximum input")[1].split("\n## ")[0]
+    assert "| EN high | 1.800 dBm |" in maximum and "| EN low | -0.8000 dBm |" in maximum
+    assert "| Input third-order intercept in low gain, from the model |" in modes
     assert "$" not in text.replace("$ROOT", "")
 
     for name in ("s21", "s11", "s22", "nf", "stability", "coils"):
@@ -192,10 +207,11 @@ def test_writes_datasheet(tmp_path, capsys):
 
 
 def test_refuses_without_model(tmp_path, capsys):
-    fake_project(tmp_path, model=False, two_tone=False, sweeps=False)
+    fake_project(tmp_path, model=False, two_tone=False, sweeps=False, large_signal=False)
     status, errors = generate(tmp_path, capsys)
     assert status == 1
     assert "has no bench model" in errors
+    assert "max_input/tt/run.log: missing (make large-signal)" in errors
     assert "two_tone/tt/command.log: missing (make two-tone)" in errors
     assert "doc/sweeps_sfdr.png: missing (make sweeps)" in errors
     assert written(tmp_path) == []

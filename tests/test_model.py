@@ -105,6 +105,24 @@ def test_intercept_of_a_polynomial(g2, g3, degeneration):
         assert abs(iip3 - flipped) > 1.0
 
 
+@pytest.mark.parametrize("cubic", [-0.02, 0.05])
+def test_intercept_of_a_shunt_switch(cubic):
+    print(f"test: IIP3 of a conductance in triode across the load, cubic {cubic} A/V^3")
+    gm, load, on = 0.04, 200.0, 1 / 30.0
+    network, _ = transconductor(gm, load=load)
+
+    # the switch's drain on the output, its gate, source and body at AC ground
+    coefficients = {(0, 0, 0): 0.0, (1, 0, 0): 0.0, (0, 1, 0): on, (0, 0, 1): 0.0, (0, 3, 0): cubic}
+    switch = amplifier.Transistor("mlg", ("rfout", "0", "0", "0"), coefficients, np.zeros((4, 4)), 0.0)
+    network.terminal_matrix(switch.nodes, switch.conductance(), switch.capacitance)
+    iip3, _ = distortion.input_intercept(network, [switch])
+
+    # IM3 at the output is 3/4 k3 A^3 R with R the load, the port and the switch in parallel
+    parallel = 1 / (1 / load + 1 / Z0 + on)
+    emf_squared = 4 / (3 * abs(cubic) * parallel ** 3 * gm ** 2)
+    assert iip3 == pytest.approx(10 * math.log10(emf_squared / (8 * Z0) * 1e3), abs=0.05)
+
+
 def test_compression_point_of_a_cubic():
     print("test: two-tone compression of a compressive and an expansive cubic")
     g1, g3 = 0.04, -0.05
@@ -181,3 +199,20 @@ def test_taylor_fit_recovers_a_polynomial():
     fit = blocks.taylor(coordinates, current)
     for powers, value in fit.items():
         assert value == pytest.approx(known.get(powers, 0.0), abs=1e-9)
+
+
+@pytest.mark.parametrize("gate, drain, expected", [
+    ("xdut.xcore.lgb", "xdut.xcore.xtank_lowgain_drain", "mlg"),
+    ("xdut.xcore.xinput_gate", "xdut.xcore.xinput_cascode", "m1"),
+    ("xdut.xcore.vdd", "xdut.xcore.tank", "m2"),
+])
+def test_device_names(gate, drain, expected):
+    print(f"test: the device whose gate is {gate} is {expected}")
+    device = blocks.Transistor("", "sg13_lv_pmos", drain, gate, "xdut.xcore.vdd", "xdut.xcore.vdd")
+    assert amplifier.device_name(device) == expected
+
+
+def test_low_gain_stages():
+    print("test: the low-gain model adds the switch as a stage of its own")
+    assert amplifier.LOW_GAIN_STAGES["switch"] == ("mlg",)
+    assert {name: amplifier.LOW_GAIN_STAGES[name] for name in amplifier.STAGES} == amplifier.STAGES

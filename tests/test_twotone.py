@@ -5,10 +5,14 @@ import math
 import numpy as np
 import pytest
 
+from pathlib import Path
+
+from lnamodel import twotone
 from lnamodel.spice import BlockError, read_figures, read_table, run
 from lnamodel.twotone import (IM3_HZ, TONES_HZ, WINDOW_S, CompressionNotReached, amplitude,
                               compression_point, intercept, tone_powers)
 
+CASES = Path(__file__).resolve().parent / "cases"
 STEP_S = 5e-12
 INPUT_OHMS = 50.0
 A1 = 5.0
@@ -161,3 +165,19 @@ def test_ngspice_error_names_block(tmp_path):
     with pytest.raises(BlockError, match="^divider run: ") as caught:
         run("divider run", tmp_path / "run", deck)
     assert caught.value.block == "divider run"
+
+
+def test_core_without_switch():
+    print("test: the core without its low-gain switch keeps every other device")
+    text = (CASES / "core_with_switch.spice").read_text()
+    bare, dropped = twotone.without_switch(text)
+    assert dropped == 3
+    removed = [line for line in text.splitlines() if line not in bare.splitlines()]
+    assert [line.split()[0] for line in removed] == ["X14", "X15", "X16"]
+    assert len(bare.splitlines()) == len(text.splitlines()) - 3
+
+
+def test_core_without_switch_finds_nothing():
+    print("test: a core with no switch finger leaves nothing out")
+    text = "X1 a b c d sg13_lv_nmos w=1u l=0.13u\n"
+    assert twotone.without_switch(text) == (text, 0)

@@ -82,7 +82,7 @@ EN and LOWGAIN are static CMOS inputs in the VDD domain, and each drives a small
 | high | low | high gain, the mode of the specification's rows |
 | high | high | low gain, about 10 dB less gain for strong signals |
 
-EN low pulls VB and VB6 to VSS through NMOS switches, so M1, M6 and the bias legs carry no current. The chip's bias generator is expected to switch IBIAS off with EN. LOWGAIN high closes a PMOS switch (200 um, about 10 ohm at tt) in series with a 17 ohm rppd from TANK to VDD beside R_t, which lowers the tank's loaded resistance. Neither end of the branch carries DC, so the bias and the match stay put. The modes bench (benches/modes.sp) ramps the supply with EN high, takes EN low at 5 us and high at 15 us and raises LOWGAIN at 25 us, with 100 ps edges through 1 kohm, and switches IBIAS with EN. The rows below are the project's own, in signoff/lna.toml, on the extracted core with the coil models (`signoff run signoff/lna.toml`).
+EN low pulls VB and VB6 to VSS through NMOS switches, so M1, M6 and the bias legs carry no current. The chip's bias generator is expected to switch IBIAS off with EN. LOWGAIN high closes a PMOS switch (200 um, about 10 ohm at tt) in series with a 17 ohm rppd from TANK to VDD beside R_t, which lowers the tank's loaded resistance. Its ends sit only coil_ld's DC drop apart, so the bias and the match stay put, although the branch takes 0.4 to 0.85 mA of the cascode's current past coil_ld. The modes bench (benches/modes.sp) ramps the supply with EN high, takes EN low at 5 us and high at 15 us and raises LOWGAIN at 25 us, with 100 ps edges through 1 kohm, and switches IBIAS with EN. The rows below are the project's own, in signoff/lna.toml, on the extracted core with the coil models (`signoff run signoff/lna.toml`).
 
 | Figure | Goal | tt | ss_hot | ss_cold | ff_cold | ss_fast_passives_cold |
 |---|---|---|---|---|---|---|
@@ -96,7 +96,22 @@ EN low pulls VB and VB6 to VSS through NMOS switches, so M1, M6 and the bias leg
 | K in low gain with one 1.1 nH VSS wire | above 1 | 1.98 | 2.25 | 2.18 | 1.43 | 1.60 |
 | NF in low gain, worst over the band | at most 10 dB | 5.84 dB | 7.36 dB | 5.15 dB | 4.42 dB | 4.29 dB |
 
-The off current is averaged 9 to 10 us after EN falls, while it still falls toward the devices' leakage. At the leakage corner (ff, 85 C, 1.32 V), which `make crossings` runs once, it is 0.69 uA (doc/crossings.md). Adding the modes moved the high-gain NF by at most 0.018 dB (doc/design_notes.md, "Power-down and low gain"). The low-gain intercept is not modelled yet (signoff/pending, review_m3).
+The off current is averaged 9 to 10 us after EN falls, while it still falls toward the devices' leakage. At the leakage corner (ff, 85 C, 1.32 V), which `make crossings` runs once, it is 0.69 uA (doc/crossings.md). Adding the modes moved the high-gain NF by at most 0.018 dB (doc/design_notes.md, "Power-down and low gain").
+
+In low gain the model runs in a command bench of its own, model_low_gain, with LOWGAIN held high in every block simulation. The low-gain switch is a third stage beside the input stage and the follower, and the bench holds the model to a transistor AC run and a two-tone transient at -30 and -25 dBm per tone in low gain. These rows are the project's own (`signoff run signoff/lna.toml`).
+
+| Figure | Goal | tt | ss_hot | ss_cold | ff_cold | ss_fast_passives_cold |
+|---|---|---|---|---|---|---|
+| IIP3 in low gain, model | at least 0 dBm at tt, -3 dBm at every corner | +3.51 dBm | +2.06 dBm | +0.86 dBm | +4.16 dBm | +0.16 dBm |
+| IIP3 of the input stage, follower and switch in low gain, model | | +6.06, +7.56, +16.5 dBm | +3.86, +7.42, +15.2 dBm | +3.28, +5.11, +13.9 dBm | +6.91, +7.89, +17.6 dBm | +2.79, +4.17, +12.6 dBm |
+| IIP3 in low gain, transistor two-tone | | +3.50 dBm | +2.23 dBm | +0.93 dBm | +4.14 dBm | +0.32 dBm |
+| Model IIP3 less the transistors' in low gain | within 3 dB | 0.02 dB | -0.18 dB | -0.07 dB | 0.02 dB | -0.16 dB |
+| Model S21 less the transistors' in low gain | within 0.5 dB | 0.018 dB | 0.017 dB | 0.018 dB | 0.019 dB | 0.019 dB |
+| SFDR in 20 MHz in low gain, model | | 65.8 dB | 63.8 dB | 64.4 dB | 67.1 dB | 64.6 dB |
+
+In low gain the input stage sets the intercept, as the follower's intercept at the source rises by more than the gain step.
+
+Three large-signal runs are made outside CI and recorded in doc/crossings.md. After EN rises, the output of a -40 dBm tone is within 0.5 dB of its final amplitude after 0.46 us at tt and 0.57 us at ss_cold, before the supply current settles, so the wake-up row stands for the gain (`make large-signal`). In high gain at ff_cold the transistor two-tone gives IIP3 -5.20 dBm as drawn and -5.23 dBm with the low-gain switch left out, so the off switch, whose drain follows the tank above VDD, does not shape the intercept (`make switch-two-tone`). M1's gate-source and gate-drain voltages reach the model cards' 1.6 V at +1.79 dBm at tt and +0.90 dBm at ff_cold with EN high, and at -0.83 and -3.15 dBm with EN low, so the datasheet states -3.15 dBm as the maximum input (`make large-signal`). M2's drain-to-bulk and gate-to-bulk voltages pass 1.6 V at lower inputs, and that stands open in signoff/pending (max_input_every_device).
 
 ## Layout
 
@@ -169,7 +184,7 @@ signoff cannot judge the rest of a drawn coil. Its LVS refuses the coil model's 
 | S21, S11 | S-parameters of the network between 50 ohm ports |
 | NF | every resistor's thermal noise at the corner's temperature and each replica's drain noise, against a 290 K source |
 | IIP3 of each stage | the drain current of each device is a Taylor series to third order in v_gs, v_ds and v_bs; its second-order currents at DC, 20 MHz and the second harmonics flow through the network and mix again with the fundamentals (nonlinear currents, one 50 ns period sampled 1024 times) |
-| IIP3 | the input stage (M1, M2) and the follower (M5, M6) cascaded at the source, 1/A^2 = 1/A_input^2 + 1/A_follower^2 |
+| IIP3 | the input stage (M1, M2) and the follower (M5, M6) cascaded at the source, 1/A^2 = 1/A_input^2 + 1/A_follower^2; in low gain the switch (its PMOS in triode) is a third stage |
 | SFDR | 2/3 (IIP3 - (-174 dBm/Hz + NF + 10 log10 B)) with B = 20 MHz |
 
 The model leaves out the devices' nonlinear capacitances, induced gate noise and the correlation between noise sources. A failed block simulation or an unreadable output stops the bench with the block named.
@@ -180,7 +195,7 @@ The project needs `signoff`, the sign-off command installed on the machine (`sig
 
 | Configuration | What it judges |
 |---|---|
-| signoff/lna.toml | every locked row and the project's own rows on the extracted core with the coil models, at tt, ss_hot, ss_cold, ff_cold and ss_fast_passives_cold, the model's rows and the modes' rows among them; the planted faults cex_left_off (C_ex left out, caught by s11), rt_left_off (R_t left out, caught by iip3) and vb6_pulldown_left_out (the VB6 pull-down left out, caught by turn_off at every corner) |
+| signoff/lna.toml | every locked row and the project's own rows on the extracted core with the coil models, at tt, ss_hot, ss_cold, ff_cold and ss_fast_passives_cold, the model's rows in both gain modes and the modes' rows among them; the planted faults cex_left_off (C_ex left out, caught by s11), rt_left_off (R_t left out, caught by iip3) and vb6_pulldown_left_out (the VB6 pull-down left out, caught by turn_off at every corner) |
 | signoff/lna_core.toml | the drawn core on its own: the kit's KLayout DRC, Magic and netgen LVS, C-only extraction, its supply current at tt, ss_hot and ff_cold, and the planted layout fault m2_gates_unjoined |
 | signoff/coil_lg.toml | the drawn coil_lg on its shield: the kit's KLayout DRC, its area with the tie ring (at most 490,000 um^2), and its Q at 2.44 GHz (benches/coil_q.sp, at least 10) at tt, ss_hot and ff_cold |
 
@@ -227,7 +242,9 @@ On a fresh clone on an 8-core machine, with an empty HOME, shared/ beside it and
 | `make coil-picture` | writes doc/coil_lg_layout.png from the drawn coil |
 | `make crossings` | runs the sparam, noise and supply benches once at each corner crossing and the modes bench at the leakage corner (doc/crossings.md), outside CI |
 | `make two-tone` | runs the transistor two-tone of the whole amplifier at tt from -35 to -16 dBm per tone and prints its IIP3 and 1 dB compression beside the model's, outside CI |
-| `make sweeps` | writes the model's two-tone sweep at tt and its SFDR against bandwidth at every corner (doc/sweeps_two_tone.png, doc/sweeps_sfdr.png), from the model runs of `signoff run signoff/lna.toml` and the points of `make two-tone` |
+| `make large-signal` | runs the RF envelope of a -40 dBm tone after EN rises at tt and ss_cold, and the largest input power that M1's gate takes with EN high and low at tt and ff_cold (benches/large_signal.toml, doc/crossings.md), outside CI |
+| `make switch-two-tone` | runs the same two-tone sweep at ff_cold in high gain, once as drawn and once with the low-gain switch left out, and prints both intercepts and compression points (doc/crossings.md), outside CI |
+| `make sweeps` | writes the model's two-tone sweep at tt in both gain modes and its SFDR against bandwidth at every corner (doc/sweeps_two_tone.png, doc/sweeps_sfdr.png), from the model runs of `signoff run signoff/lna.toml`, the points of `make two-tone` and the low-gain points of the model_low_gain bench |
 | `make datasheet` | writes doc/datasheet.md and its plots from the results already in build/ |
 | `make test` | runs the tests of the calculator, the shield, the model, the two-tone, the datasheet's generator, the layout measures and the coil check, the layout measures, the kit's LVS, the coil check, prints `signoff/pending`, then `signoff run` on each configuration in signoff/, and ends with every configuration's results table |
 
@@ -242,7 +259,7 @@ On a fresh clone on an 8-core machine, with an empty HOME, shared/ beside it and
 | coils/ | coil and strap geometries and the generated subcircuits; coils/shielded/ holds coil_lg on its shield |
 | mazecoil/ | the coil and strap calculator |
 | lnamodel/ | the amplifier's model, its block simulations, and the transistor two-tone |
-| benches/ | ngspice decks: sparam, noise, supply, modes, the core on its own, the board they share, and a coil's Q; the crossings' corners and the two-tone's configuration |
+| benches/ | ngspice decks: sparam, noise, supply, modes, the core on its own, the board they share, a coil's Q, the RF envelope after EN rises and the largest input; the configurations of the crossings, the two-tone runs and the large-signal runs |
 | signoff/ | the locked limits, the three configurations and the pending list |
 | scripts/ | the gm/ID table and the datasheet's generator |
 | tests/ | calculator, shield, model, two-tone, datasheet, rule-measure, path-measure and coil-check tests, refusal cases and planted faults |

@@ -62,6 +62,85 @@ The leakage corner (ff, 85 C, 1.32 V) is none of the sign-off's corners. `make c
 
 The off current is averaged 9 to 10 us after EN falls. At this corner it has settled, while at tt (0.027 uA) it is still falling toward the devices' leakage.
 
+## Large-signal runs
+
+These runs are made once, outside CI, on the extracted core with the coil models.
+
+### Off switch in high gain
+
+In high gain the low-gain switch is off, but its drain follows the tank, which swings above VDD on strong signals, so the drain junction and the channel can conduct. `make switch-two-tone` runs the transistor two-tone sweep of `make two-tone` at ff_cold, where the tank swings most, twice: once on the extracted core as drawn and once on a copy with the switch's 40 fingers left out (`signoff sim benches/two_tone.toml switch_two_tone --corner ff_cold --samples 0`, log in build/switch-two-tone.txt).
+
+| Input per tone (dBm) | Intercept with the switch (dBm) | Intercept without it (dBm) |
+|---|---|---|
+| -35 | -5.16 | -5.19 |
+| -30 | -5.23 | -5.27 |
+| -20 | -7.00 | -6.88 |
+| -19 | -7.54 | -7.45 |
+| -18 | -7.85 | -7.83 |
+| -16 | -7.86 | -7.99 |
+
+IIP3 from -35 and -30 dBm is -5.20 dBm with the switch and -5.23 dBm without, 0.04 dB apart against the 0.5 dB allowed. The 1 dB compression point per tone is -19.99 dBm with the switch and -19.91 dBm without. Even above compression the intercepts stay within 0.13 dB, so the off switch does not shape the amplifier's large-signal behaviour. Without the switch the tank also loses the off switch's drain capacitance, which moves the gain by 0.02 to 0.08 dB.
+
+### RF envelope after EN rises
+
+`make large-signal` runs benches/wake_envelope.sp at tt and ss_cold, the corner with the slowest wake-up (`signoff sim benches/large_signal.toml wake_envelope --corner tt,ss_cold --samples 0 -j 2`, log in build/large-signal/wake_envelope.txt). A -40 dBm tone at 2.44 GHz drives RFIN from the start while EN is low, EN rises at 20 ns through 1 kohm with IBIAS switched on with it, and the output tone's amplitude is taken in 25 ns windows (61 periods) with a step of 40 points a period. The final amplitude is the mean of the windows from 0.9 us after EN rises to the end of the run.
+
+| Corner | Output tone within 0.5 dB of its final amplitude | Wake-up of the supply current in the same run | Wake-up row (modes bench) | Final output power |
+|---|---|---|---|---|
+| tt | 0.457 us | 0.657 us | 0.66 us | -25.6 dBm |
+| ss_cold | 0.568 us | 0.788 us | 0.82 us | -25.9 dBm |
+
+The gain is back within 0.5 dB before the supply current is within 1 %, so the wake-up row bounds the gain's recovery too.
+
+### Largest input power
+
+`make large-signal` also runs benches/max_input.sp at tt and at ff_cold, where the swing is largest (`signoff sim benches/large_signal.toml max_input --corner tt,ff_cold --samples 0 -j 2`, log in build/large-signal/max_input.txt). One 2.44 GHz tone drives RFIN, first with EN high and then with EN low and IBIAS off. Each level runs 500 ns, by which the bias has moved to its large-signal value, and the peaks are taken over the last 50 ns. The limit is the kit's model cards' 1.6 V for every terminal pair of a low-voltage MOS (VGS_MAX, VGD_MAX and the like). The process specification, section 2.1, states V_GS at most 1.65 V at 125 C. The figure is the input at which M1's peak |V_GS| or |V_GD| reaches 1.6 V, interpolated between the levels that bracket it. Between the last 50 ns and the window 100 ns earlier, the peak at the level below the limit moved by at most 0.8 mV.
+
+| Corner | EN high | EN low |
+|---|---|---|
+| tt | +1.79 dBm | -0.83 dBm |
+| ff_cold | +0.90 dBm | -3.15 dBm |
+
+With EN high, M1's gate-source voltage limits first at tt and its gate-drain voltage at ff_cold. With EN low, M1's gate sits at VSS and its drain near VDD, so its gate-drain voltage starts at about 1.2 V and reaches the limit at a lower input. The least of the four, -3.15 dBm, is the maximum input that the datasheet states. The peak voltages of M1 and of the cascode M2 at each level, in volts:
+
+| Corner | EN | Input (dBm) | M1 V_GS | M1 V_GD | M1 V_DS | M2 V_DS | M2 V_DB |
+|---|---|---|---|---|---|---|---|
+| tt | high | -20 | 0.73 | 0.22 | 0.72 | 0.72 | 1.44 |
+| tt | high | -10 | 0.86 | 0.60 | 0.90 | 1.03 | 1.85 |
+| tt | high | -5 | 1.04 | 0.90 | 1.06 | 1.14 | 2.14 |
+| tt | high | 0 | 1.40 | 1.31 | 1.21 | 1.25 | 2.37 |
+| tt | high | 1.25 | 1.53 | 1.45 | 1.28 | 1.28 | 2.42 |
+| tt | high | 2.5 | 1.69 | 1.61 | 1.34 | 1.31 | 2.47 |
+| tt | high | 5 | 2.10 | 2.07 | 1.46 | 1.38 | 2.55 |
+| tt | low | -20 | 0.11 | 1.16 | 1.09 | 0.14 | 1.21 |
+| tt | low | -10 | 0.35 | 1.16 | 0.95 | 0.34 | 1.23 |
+| tt | low | -5 | 0.59 | 1.29 | 0.90 | 0.47 | 1.22 |
+| tt | low | -2.5 | 0.75 | 1.44 | 0.90 | 0.59 | 1.34 |
+| tt | low | -1.25 | 0.84 | 1.56 | 1.00 | 0.68 | 1.46 |
+| tt | low | 0 | 0.94 | 1.69 | 1.12 | 0.78 | 1.59 |
+| ff_cold | high | -20 | 0.71 | 0.28 | 0.86 | 0.77 | 1.63 |
+| ff_cold | high | -10 | 0.83 | 0.52 | 1.04 | 1.11 | 2.08 |
+| ff_cold | high | -5 | 1.01 | 0.84 | 1.23 | 1.24 | 2.41 |
+| ff_cold | high | 0 | 1.38 | 1.45 | 1.46 | 1.36 | 2.71 |
+| ff_cold | high | 1.25 | 1.53 | 1.66 | 1.53 | 1.39 | 2.78 |
+| ff_cold | high | 2.5 | 1.70 | 1.90 | 1.61 | 1.43 | 2.84 |
+| ff_cold | high | 5 | 2.14 | 2.43 | 1.79 | 1.50 | 2.94 |
+| ff_cold | low | -20 | 0.12 | 1.28 | 1.20 | 0.15 | 1.33 |
+| ff_cold | low | -10 | 0.39 | 1.27 | 1.03 | 0.39 | 1.35 |
+| ff_cold | low | -5 | 0.65 | 1.46 | 1.01 | 0.53 | 1.38 |
+| ff_cold | low | -3.75 | 0.73 | 1.55 | 1.03 | 0.60 | 1.47 |
+| ff_cold | low | -2.5 | 0.81 | 1.66 | 1.13 | 0.69 | 1.59 |
+| ff_cold | low | 0 | 0.99 | 1.94 | 1.37 | 0.89 | 1.84 |
+
+Two of M2's terminal pairs pass 1.6 V at lower inputs than M1's limits, so the stated maximum input covers M1's gate and not every device (signoff/pending, max_input_every_device). Interpolated between levels 5 to 10 dB apart, so only roughly:
+
+| M2's pair | tt, EN high | ff_cold, EN high | tt, EN low | ff_cold, EN low |
+|---|---|---|---|---|
+| V_DB, TANK against VSS | about -16 dBm | below -20 dBm (1.63 V there) | above 0 dBm | about -2.4 dBm |
+| V_GB, the core's VDD against VSS | about -3.8 dBm | about -8.3 dBm | about -0.9 dBm | about -3.3 dBm |
+
+V_DB is the drain junction's reverse bias as the tank swings above VDD, which every inductively loaded cascode shows. At ff_cold TANK sits at 1.32 V before any swing. V_GB is the supply itself, VDD against VSS inside the core, as the RF currents swing it through the bond wires. M2's V_GS and V_GD stay below 1.21 V at every level. The process specification gives no limit of its own for these pairs (section 2.1 states V_GS, and the drain-source breakdown is at least 2.0 V). The header of the kit's model file for the low-voltage devices also names a maximum drain-source voltage of 1.5 V, below the cards' 1.6 V. M1's V_DS passes 1.5 V at ff_cold with EN high near +0.7 dBm, above the stated maximum input, and stays below it at tt.
+
 ## Results on the schematic
 
 Schematic netlists with 100 fF of VDD-VSS wire load in the core, before the core was drawn (`make crossings` with `--schematic`). Every row is met at every crossing.

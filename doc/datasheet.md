@@ -74,7 +74,7 @@ Two static CMOS inputs in the VDD domain select the mode. Each drives the gates 
 | high | low | high gain, the mode that the specification's rows judge |
 | high | high | low gain, about 10 dB less gain for strong signals |
 
-With EN low, NMOS switches pull VB and VB6 to VSS, so M1, M6 and the bias legs carry no current. Your bias generator should switch IBIAS off with EN. If it does not, its 200 uA flows to VSS through the reference diode and the VB switch. A copy of the modes bench with IBIAS held at 200 uA, run once outside the sign-off on the extracted core with the coil models, gave 0.14 uA from VDD and VDDO with EN low at tt and 0.59 uA at ss_hot. With LOWGAIN high, a PMOS switch in series with an rppd loads the tank from TANK to VDD beside R_t. Neither end of that branch carries DC, so the bias, the supply current and the input match stay as they are.
+With EN low, NMOS switches pull VB and VB6 to VSS, so M1, M6 and the bias legs carry no current. Your bias generator should switch IBIAS off with EN. If it does not, its 200 uA flows to VSS through the reference diode and the VB switch. A copy of the modes bench with IBIAS held at 200 uA, run once outside the sign-off on the extracted core with the coil models, gave 0.14 uA from VDD and VDDO with EN low at tt and 0.59 uA at ss_hot. With LOWGAIN high, a PMOS switch in series with an rppd loads the tank from TANK to VDD beside R_t. Its ends sit only coil_ld's DC drop apart, so the bias, the supply current and the input match stay as they are, while the branch takes 0.4 to 0.85 mA of the cascode's current past coil_ld (the operating point of the model_low_gain bench).
 
 The modes bench (benches/modes.sp) ramps the supply with EN high, takes EN low at 5 us and high again at 15 us, and raises LOWGAIN at 25 us. EN and LOWGAIN come from sources with 100 ps edges through 1 kohm, and IBIAS switches with EN from a supply of its own, so the currents below are those of VDD and VDDO alone. The off current is averaged from 9 to 10 us after EN falls, while it is still falling toward the devices' DC leakage. Wake-up runs from EN rising at the pin until the supply current stays within 1 % and V(GATE) and V(VB6) stay within 2 mV of their values 9 to 10 us later. Turn-off runs from EN falling until the supply current stays below 1 % of its on value.
 
@@ -86,6 +86,13 @@ The modes bench (benches/modes.sp) ramps the supply with EN high, takes EN low a
 | EN falling until the supply current is below 1 % of its on value | at most 0.2 us | 0.05283 | 0.06745 | 0.04969 | 0.04023 | 0.03481 | 0.06745 at ss_hot | extracted core, coil models | `signoff run signoff/lna.toml` |
 | Change of the supply current when LOWGAIN rises | at most 1 % | 0.07666 | 0.1505 | 0.06560 | 0.02868 | 0.02545 | 0.1505 at ss_hot | extracted core, coil models | `signoff run signoff/lna.toml` |
 
+The wake-up row stands for the gain as well. A -40 dBm tone at 2.44 GHz is applied to RFIN while EN is low, and the output tone's amplitude is taken in 25 ns windows after EN rises (benches/wake_envelope.sp).
+
+| Corner | Output tone within 0.5 dB of its final amplitude (us) | Wake-up row (us) | Final output power (dBm) | Source | Run |
+|---|---|---|---|---|---|
+| tt | 0.4574 | 0.6621 | -25.64 | extracted core, coil models | `make large-signal`; wake-up row `signoff run signoff/lna.toml` |
+| ss_cold | 0.5676 | 0.8161 | -25.87 | extracted core, coil models | `make large-signal`; wake-up row `signoff run signoff/lna.toml` |
+
 The low-gain figures come from the sparam and noise benches with LOWGAIN held high through 1 kohm. The gain step is taken within one run of the sparam bench, which repeats its 2.44 GHz point with LOWGAIN high.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | ss_fast_passives_cold | Worst | Source | Run |
@@ -95,6 +102,22 @@ The low-gain figures come from the sparam and noise benches with LOWGAIN held hi
 | Rollett K in low gain, least over 0.1 to 10 GHz (lowgain=1) | at least 1 | 2.413 | 2.413 | 2.334 | 2.462 | 2.485 | 2.334 at ss_cold | extracted core, coil models | `signoff run signoff/lna.toml` |
 | Rollett K in low gain, least over 0.1 to 10 GHz, with VSS through one 1.1 nH bond wire (lowgain=1, vss_inductance=1.1e-09, vss_resistance=0.2) | at least 1 | 1.976 | 2.252 | 2.184 | 1.426 | 1.604 | 1.426 at ff_cold | extracted core, coil models | `signoff run signoff/lna.toml` |
 | Noise figure in low gain, worst over 2.40 to 2.48 GHz, 290 K source (lowgain=1) | at most 10 dB | 5.835 | 7.363 | 5.154 | 4.418 | 4.286 | 7.363 at ss_hot | extracted core, coil models | `signoff run signoff/lna.toml` |
+| Input third-order intercept in low gain, from the model | at least 0 dBm | 3.511 |  |  |  |  | 3.511 at tt | model | `signoff run signoff/lna.toml` |
+| Input third-order intercept in low gain, from the model | at least -3 dBm | 3.511 | 2.057 | 0.8614 | 4.160 | 0.1626 | 0.1626 at ss_fast_passives_cold | model | `signoff run signoff/lna.toml` |
+| Model S21 less the transistor AC run's, at 2.44 GHz in low gain | at least -0.5 dB, at most 0.5 dB | 0.01810 | 0.01710 | 0.01810 | 0.01890 | 0.01860 | 0.01890 at ff_cold | model against extracted core, coil models | `signoff run signoff/lna.toml` |
+| Model IIP3 less the transistor two-tone's in low gain, at 2.44 and 2.46 GHz | at least -3 dB, at most 3 dB | 0.01560 | -0.1750 | -0.06790 | 0.01830 | -0.1603 | -0.1750 at ss_hot | model against extracted core, coil models | `signoff run signoff/lna.toml` |
+| Spread of the low-gain transistor two-tone's intercepts from -30 and -25 dBm per tone | at most 0.3 dB | 0.04670 | 0.07750 | 0.1187 | 0.01680 | 0.1420 | 0.1420 at ss_fast_passives_cold | extracted core, coil models | `signoff run signoff/lna.toml` |
+
+In low gain the follower's intercept, referred to the source, rises by about the gain step, so the input stage sets the amplifier's intercept. The model counts the low-gain switch as a third stage, a PMOS in triode with the tank's swing across it, and cascades the three. It runs in a bench of its own (model_low_gain), which also runs the transistors in low gain: an AC run and a two-tone transient at -30 and -25 dBm per tone. SFDR is taken in 20 MHz from the model's IIP3 and its worst NF in the band.
+
+| Figure | Unit | tt | ss_hot | ss_cold | ff_cold | ss_fast_passives_cold | Source | Run |
+|---|---|---|---|---|---|---|---|---|
+| IIP3 of the amplifier in low gain, model | dBm | 3.511 | 2.057 | 0.8614 | 4.160 | 0.1626 | model | `signoff run signoff/lna.toml` |
+| IIP3 of the input stage in low gain, model | dBm | 6.062 | 3.859 | 3.276 | 6.914 | 2.791 | model | `signoff run signoff/lna.toml` |
+| IIP3 of the follower in low gain, model | dBm | 7.556 | 7.420 | 5.106 | 7.886 | 4.171 | model | `signoff run signoff/lna.toml` |
+| IIP3 of the low-gain switch, model | dBm | 16.50 | 15.17 | 13.85 | 17.57 | 12.63 | model | `signoff run signoff/lna.toml` |
+| IIP3 in low gain, transistors | dBm | 3.495 | 2.232 | 0.9292 | 4.142 | 0.3228 | extracted core, coil models | `signoff run signoff/lna.toml` |
+| SFDR in 20 MHz in low gain, model | dB | 65.76 | 63.77 | 64.45 | 67.14 | 64.57 | model | `signoff run signoff/lna.toml` |
 
 ## Operating range
 
@@ -115,6 +138,17 @@ Every bench places the bond wires below between the board and the pins (benches/
 | VSSO | 1 nH | 0.2 ohm |
 
 The row rollett_k_single_vss_wire also judges the amplifier with one 1.1 nH, 0.2 ohm wire on VSS, on top of the carried pad and lead (sparam.k_min at least 1). The row rollett_k_low_gain_single_vss_wire also judges the amplifier with one 1.1 nH, 0.2 ohm wire on VSS, on top of the carried pad and lead (sparam.k_min at least 1).
+
+## Maximum input
+
+The largest input power is the available power of one 2.44 GHz tone at which M1's gate-source and gate-drain voltages just reach the 1.6 V that the kit's model cards allow a low-voltage MOS (VGS_MAX and VGD_MAX). The transient runs each level until the bias has settled and takes the peaks over its last 50 ns, and the limit is interpolated between levels (benches/max_input.sp). With EN low, IBIAS is off.
+
+| Mode | tt | ff_cold | Source | Run |
+|---|---|---|---|---|
+| EN high | 1.789 dBm | 0.9042 dBm | extracted core, coil models | `make large-signal` |
+| EN low | -0.8270 dBm | -3.154 dBm | extracted core, coil models | `make large-signal` |
+
+Keep the input below -3.154 dBm, the least of these (EN low at ff_cold), in every mode. This maximum covers M1's gate only. M2's drain-to-bulk voltage (TANK against VSS, as the tank swings above VDD) and its gate-to-bulk voltage (the core's VDD against VSS, as the supply swings through its bond wires) pass the same 1.6 V at lower inputs, the first from about -16 dBm at tt and below -20 dBm at ff_cold in high gain. The process specification gives no limit of its own for these pairs. Their levels are in doc/crossings.md, and the point stands open in signoff/pending.
 
 ## Corners
 
@@ -161,6 +195,11 @@ The limits are the rows of signoff/lna.limits.toml and signoff/lna.toml. Worst i
 | Rollett K in low gain, least over 0.1 to 10 GHz (lowgain=1) | at least 1 | 2.413 | 2.413 | 2.334 | 2.462 | 2.485 | 2.334 at ss_cold | extracted core, coil models | `signoff run signoff/lna.toml` |
 | Rollett K in low gain, least over 0.1 to 10 GHz, with VSS through one 1.1 nH bond wire (lowgain=1, vss_inductance=1.1e-09, vss_resistance=0.2) | at least 1 | 1.976 | 2.252 | 2.184 | 1.426 | 1.604 | 1.426 at ff_cold | extracted core, coil models | `signoff run signoff/lna.toml` |
 | Noise figure in low gain, worst over 2.40 to 2.48 GHz, 290 K source (lowgain=1) | at most 10 dB | 5.835 | 7.363 | 5.154 | 4.418 | 4.286 | 7.363 at ss_hot | extracted core, coil models | `signoff run signoff/lna.toml` |
+| Input third-order intercept in low gain, from the model | at least 0 dBm | 3.511 |  |  |  |  | 3.511 at tt | model | `signoff run signoff/lna.toml` |
+| Input third-order intercept in low gain, from the model | at least -3 dBm | 3.511 | 2.057 | 0.8614 | 4.160 | 0.1626 | 0.1626 at ss_fast_passives_cold | model | `signoff run signoff/lna.toml` |
+| Model S21 less the transistor AC run's, at 2.44 GHz in low gain | at least -0.5 dB, at most 0.5 dB | 0.01810 | 0.01710 | 0.01810 | 0.01890 | 0.01860 | 0.01890 at ff_cold | model against extracted core, coil models | `signoff run signoff/lna.toml` |
+| Model IIP3 less the transistor two-tone's in low gain, at 2.44 and 2.46 GHz | at least -3 dB, at most 3 dB | 0.01560 | -0.1750 | -0.06790 | 0.01830 | -0.1603 | -0.1750 at ss_hot | model against extracted core, coil models | `signoff run signoff/lna.toml` |
+| Spread of the low-gain transistor two-tone's intercepts from -30 and -25 dBm per tone | at most 0.3 dB | 0.04670 | 0.07750 | 0.1187 | 0.01680 | 0.1420 | 0.1420 at ss_fast_passives_cold | extracted core, coil models | `signoff run signoff/lna.toml` |
 
 ## Figures at every corner
 
@@ -258,6 +297,24 @@ Every figure that a bench prints in its nominal run is listed here, at every cor
 | IIP3, transistors (`transistor_iip3_dbm`) | dBm | -4.015 | -3.318 | -6.508 | -5.196 | -8.088 | extracted core, coil models | `signoff run signoff/lna.toml` |
 | Spread of the transistor intercepts at -35 and -30 dBm (`transistor_iip3_spread_db`) | dB | 0.02000 | 0.03210 | 0.07310 | 0.07390 | 0.1078 | extracted core, coil models | `signoff run signoff/lna.toml` |
 | IIP3 error of the model against the transistors (`iip3_error_db`) | dB | -0.3886 | -0.3226 | -0.2418 | -0.2320 | -0.1627 | model against extracted core, coil models | `signoff run signoff/lna.toml` |
+
+### Bench model_low_gain
+
+| Figure | Unit | tt | ss_hot | ss_cold | ff_cold | ss_fast_passives_cold | Source | Run |
+|---|---|---|---|---|---|---|---|---|
+| S21 at 2.44 GHz in low gain, model (`s21_db`) | dB | 4.376 | 3.134 | 4.523 | 5.293 | 5.414 | model | `signoff run signoff/lna.toml` |
+| S11 in low gain, worst in the band, model (`s11_max_db`) | dB | -21.59 | -19.45 | -20.87 | -15.60 | -15.68 | model | `signoff run signoff/lna.toml` |
+| NF in low gain, model (`nf_db`) | dB | 5.858 | 7.389 | 5.179 | 4.436 | 4.304 | model | `signoff run signoff/lna.toml` |
+| IIP3 of the input stage in low gain, model (`iip3_input_dbm`) | dBm | 6.062 | 3.859 | 3.276 | 6.914 | 2.791 | model | `signoff run signoff/lna.toml` |
+| IIP3 of the follower in low gain, model (`iip3_follower_dbm`) | dBm | 7.556 | 7.420 | 5.106 | 7.886 | 4.171 | model | `signoff run signoff/lna.toml` |
+| IIP3 of the low-gain switch, model (`iip3_switch_dbm`) | dBm | 16.50 | 15.17 | 13.85 | 17.57 | 12.63 | model | `signoff run signoff/lna.toml` |
+| IIP3 of the amplifier in low gain, model (`iip3_dbm`) | dBm | 3.511 | 2.057 | 0.8614 | 4.160 | 0.1626 | model | `signoff run signoff/lna.toml` |
+| SFDR in 20 MHz in low gain, model (`sfdr_db`) | dB | 65.76 | 63.77 | 64.45 | 67.14 | 64.57 | model | `signoff run signoff/lna.toml` |
+| S21 at 2.44 GHz in low gain, transistors (`transistor_s21_db`) | dB | 4.358 | 3.117 | 4.505 | 5.274 | 5.395 | extracted core, coil models | `signoff run signoff/lna.toml` |
+| Model S21 less transistor S21, low gain (`s21_error_db`) | dB | 0.01810 | 0.01710 | 0.01810 | 0.01890 | 0.01860 | model against extracted core, coil models | `signoff run signoff/lna.toml` |
+| IIP3 in low gain, transistors (`transistor_iip3_dbm`) | dBm | 3.495 | 2.232 | 0.9292 | 4.142 | 0.3228 | extracted core, coil models | `signoff run signoff/lna.toml` |
+| Spread of the transistor intercepts at -30 and -25 dBm, low gain (`transistor_iip3_spread_db`) | dB | 0.04670 | 0.07750 | 0.1187 | 0.01680 | 0.1420 | extracted core, coil models | `signoff run signoff/lna.toml` |
+| IIP3 error of the model against the transistors, low gain (`iip3_error_db`) | dB | 0.01560 | -0.1750 | -0.06790 | 0.01830 | -0.1603 | model against extracted core, coil models | `signoff run signoff/lna.toml` |
 
 ## Transistor two-tone
 

@@ -186,6 +186,29 @@ Figures of the high-gain rows before and after the modes, both from `signoff run
 
 The NF rises by at most 0.018 dB, at ss_hot, against the 0.1 dB allowed. The off switch's drain and its 60 fF of wiring load the tank a little, so S21 falls by 0.06 to 0.12 dB and IIP3, which the follower sets, rises with it. The supply current at tt is 11.888 mA in both.
 
+## The model in low gain
+
+The model takes the low gain from block simulations of its own with LOWGAIN held high, in the command bench model_low_gain, which also runs the transistors in low gain (an AC run and a two-tone transient). The low-gain switch is a third stage beside the input stage and the follower, with its replica built finger by finger from the extracted netlist. Figures are from `signoff sim signoff/lna.toml model_low_gain` at each corner.
+
+| Figure | tt | ss_hot | ss_cold | ff_cold | ss_fast_passives_cold |
+|---|---|---|---|---|---|
+| IIP3, model (dBm) | 3.51 | 2.06 | 0.86 | 4.16 | 0.16 |
+| input stage, follower, switch (dBm) | 6.06, 7.56, 16.5 | 3.86, 7.42, 15.2 | 3.28, 5.11, 13.9 | 6.91, 7.89, 17.6 | 2.79, 4.17, 12.6 |
+| IIP3, transistors (dBm) | 3.50 | 2.23 | 0.93 | 4.14 | 0.32 |
+| S21, model and transistors (dB) | 4.38, 4.36 | 3.13, 3.12 | 4.52, 4.50 | 5.29, 5.27 | 5.41, 5.40 |
+
+The input stage's intercept rises in low gain by 0.15 dB at tt and by 2.0 dB at ss_fast_passives_cold (+6.06 against +5.91 dBm, +2.79 against +0.82 dBm), because M2's drain swings less on the loaded tank. The follower rises by more than the gain step for the same reason.
+
+The plan said that neither end of the low-gain branch carries DC. The model's operating point has the switch carrying 0.40 to 0.84 mA. The branch lies across coil_ld, whose series resistance drops about 15 mV at the cascode's 5.2 mA, so the branch takes its share of that current. The bias does not move (the supply current changes by under 0.1 %), and the current is far inside the rppd's 19 mA and the switch's 40 fingers. The netlist, the README and the datasheet now state it. `make rules` measures the DC paths at the currents of the supply bench, which runs in high gain, so the branch's wiring is not among the measured paths.
+
+The device table printed a gamma of 253 for the switch in low gain, its triode channel's noise divided by its small g_m. The table now leaves gamma out wherever g_m is below g_ds.
+
+At -35 dBm per tone the low-gain IM3 products would sit near -100 dBm, so the low-gain two-tone takes its intercept from -30 and -25 dBm, whose intercepts agree within 0.14 dB at every corner.
+
+## Fault builds side by side
+
+One `signoff run signoff/lna.toml` failed its planted fault vb6_pulldown_left_out because the fault's `make layout` stopped with "No such file or directory: '/tmp/via_stack_code_pre.py'". signoff builds its faults side by side, and the kit's PCell library writes each preprocessed PCell module under a fixed name in the temporary folder and removes it once loaded, so one KLayout removed the file that another was loading. Every KLayout run with the kit's PCells now gets a temporary folder of its own (TMPDIR, KIT_KLAYOUT_RUN in the Makefile). The core drawn this way is identical to the one before (KLayout's LayoutDiff).
+
 ## Thin margins to watch
 
 Figures are from `signoff run signoff/lna.toml` on the extracted core unless named otherwise.
@@ -198,3 +221,5 @@ Figures are from `signoff run signoff/lna.toml` on the extracted core unless nam
 - Over ten mismatch samples at tt the supply current spreads from 11.06 to 12.95 mA. The extracted netlist draws each finger's mismatch on its own, so this spread is narrower than the schematic's, where each half of a device had one draw.
 - The rppd model prints "voltage is greater than specified by vmax" at the operating point of the resistors with their body at VSS and both ends near VDD. Every run converges, but at ff_hot_low one operating point converged to a wrong solution (see "Power-down and low gain").
 - The gain step is 8.79 dB at ss_hot against its 8 dB bound and 11.22 dB at ff_cold against 12 dB, and the wake-up 0.82 us at ss_cold against 1 us.
+- The low-gain IIP3 is +0.16 dBm at ss_fast_passives_cold against the -3 dBm goal, and +3.51 dBm at tt against 0 dBm (model_low_gain).
+- M2's drain-to-bulk voltage passes the model cards' 1.6 V from about -16 dBm of input at tt and below -20 dBm at ff_cold, and the core's VDD-to-VSS swing (M2's gate-to-bulk voltage) from about -8.3 dBm at ff_cold, below the stated maximum input of -3.15 dBm, which covers M1's gate alone (`make large-signal`, doc/crossings.md).
