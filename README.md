@@ -226,7 +226,7 @@ From a fresh clone, `make` runs the main job and `make test` runs the checks, an
 
 `make test` prints one line as each long stage starts (`test: pytest`, `test: rules`, `test: klayout-lvs`, `test: coil-check` and `test: signoff run` for each configuration). It ends with the results table of each configuration (for example build/signoff/lna/spec/table.md), which gives the worst value of every row and the corner where it occurs. A missing table fails the run.
 
-On a fresh clone on an 8-core machine, with an empty HOME, shared/ beside it and no earlier `make`, `bash .ci/run` (which first installs make, patch and rsync with apt-get, then runs `make test` and last prints its own time) took 12 min 18 s on commit 66c4240. Of that, `signoff run signoff/lna.toml` took about 11 minutes: its rows 250 s and its three planted faults 384 s, since each fault reruns its row at every corner and rt_left_off's row is the model bench.
+On a fresh clone on an 8-core machine, with an empty HOME, shared/ beside it and no earlier `make`, `bash .ci/run` (which first installs make, patch and rsync with apt-get, then runs `make test` and last prints its own time) took 14 min 54 s on commit 2432997. Of that, `signoff run signoff/lna.toml` took about 13 minutes: its rows 340 s, the model in both gain modes among them, and its three planted faults 435 s, since each fault reruns its row at every corner and rt_left_off's row is the model bench.
 
 ## Commands
 

@@ -94,7 +94,7 @@ The gain is back within 0.5 dB before the supply current is within 1 %, so the w
 
 ### Largest input power
 
-`make large-signal` also runs benches/max_input.sp at tt and at ff_cold, where the swing is largest (`signoff sim benches/large_signal.toml max_input --corner tt,ff_cold --samples 0 -j 2`, log in build/large-signal/max_input.txt). One 2.44 GHz tone drives RFIN, first with EN high and then with EN low and IBIAS off. Each level runs 500 ns, by which the bias has moved to its large-signal value, and the peaks are taken over the last 50 ns. The limit is the kit's model cards' 1.6 V for every terminal pair of a low-voltage MOS (VGS_MAX, VGD_MAX and the like). The process specification, section 2.1, states V_GS at most 1.65 V at 125 C. The figure is the input at which M1's peak |V_GS| or |V_GD| reaches 1.6 V, interpolated between the levels that bracket it. Between the last 50 ns and the window 100 ns earlier, the peak at the level below the limit moved by at most 0.8 mV.
+`make large-signal` also runs benches/max_input.sp at tt and at ff_cold, where the swing is largest (`signoff sim benches/large_signal.toml max_input --corner tt,ff_cold --samples 0 -j 2`, log in build/large-signal/max_input.txt). One 2.44 GHz tone drives RFIN, first with EN high and then with EN low and IBIAS off. Each level runs 500 ns, by which the bias has moved to its large-signal value, and the peaks are taken over the last 50 ns. The limit is the kit's model cards' 1.6 V for every terminal pair of a low-voltage MOS (VGS_MAX, VGD_MAX and the like). The process specification, section 2.1, states V_GS at most 1.65 V at 125 C. The figure is the input at which M1's peak |V_GS| or |V_GD| reaches 1.6 V, interpolated between the levels that bracket it. Between the window 100 ns earlier and the last 50 ns, the peak moved by at most 0.8 mV at the two levels that bracket each limit, and by at most 4.6 mV at any level.
 
 | Corner | EN high | EN low |
 |---|---|---|
