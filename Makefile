@@ -155,10 +155,12 @@ test: pytest rules klayout-lvs coil-check signoff
 		cat $$table; \
 	done
 
+# Run a command with its output in a log, and show the log's end if it fails
+logged = $(1) > $(2) 2>&1 || { echo "$@: failed, last lines of $(2):"; tail -n 30 $(2); exit 1; }
+
 # Run the benches once at each corner crossing, and the modes bench at the
 # leakage corner, outside sign-off
 CROSSINGS := ss_cold ff_hot_low ss_fast_passives_cold ss_fast_passives_hot ff_slow_passives_cold ff_slow_passives_hot
-CROSSINGS_FAILED = { echo "crossings: failed, last lines of $$log:"; tail -n 30 $$log; exit 1; }
 
 crossings: coils $(GDS)
 	@mkdir -p build/crossings
@@ -166,17 +168,17 @@ crossings: coils $(GDS)
 		for bench in $(BENCHES); do \
 			log=build/crossings/$$bench.$$corner.txt; \
 			echo "signoff sim benches/crossings.toml $$bench --corner $$corner --samples 0"; \
-			signoff sim benches/crossings.toml $$bench --corner $$corner --samples 0 > $$log 2>&1 || $(CROSSINGS_FAILED); \
+			$(call logged,signoff sim benches/crossings.toml $$bench --corner $$corner --samples 0,$$log); \
 			grep -E "^(row|$$bench )" $$log; \
 		done; \
 	done
 	@echo "signoff sim benches/crossings.toml supply --corner ss_cold --samples 10"
 	@log=build/crossings/supply.ss_cold.mismatch.txt; \
-	signoff sim benches/crossings.toml supply --corner ss_cold --samples 10 > $$log 2>&1 || $(CROSSINGS_FAILED); \
+	$(call logged,signoff sim benches/crossings.toml supply --corner ss_cold --samples 10,$$log); \
 	grep -E "^(row|supply )" $$log
 	@echo "signoff sim benches/crossings.toml modes --corner leakage --samples 0"
 	@log=build/crossings/modes.leakage.txt; \
-	signoff sim benches/crossings.toml modes --corner leakage --samples 0 > $$log 2>&1 || $(CROSSINGS_FAILED); \
+	$(call logged,signoff sim benches/crossings.toml modes --corner leakage --samples 0,$$log); \
 	grep -E "^(row|modes )" $$log
 
 # Transistor two-tone of the whole amplifier at tt over input levels up past
@@ -187,7 +189,7 @@ TWO_TONE_LOG := build/two-tone.txt
 two-tone: coils $(GDS)
 	@mkdir -p build
 	@echo "$(TWO_TONE_RUN)"
-	@$(TWO_TONE_RUN) > $(TWO_TONE_LOG) 2>&1 || { echo "two-tone: failed, last lines of $(TWO_TONE_LOG):"; tail -n 30 $(TWO_TONE_LOG); exit 1; }
+	@$(call logged,$(TWO_TONE_RUN),$(TWO_TONE_LOG))
 	@grep -E "^two_tone " $(TWO_TONE_LOG)
 	@echo "two-tone: levels and powers in build/signoff/two_tone.sim.two_tone/spec/two_tone/tt/two_tone.csv"
 
@@ -199,7 +201,7 @@ SWITCH_LOG := build/switch-two-tone.txt
 switch-two-tone: coils $(GDS)
 	@mkdir -p build
 	@echo "$(SWITCH_RUN)"
-	@$(SWITCH_RUN) > $(SWITCH_LOG) 2>&1 || { echo "switch-two-tone: failed, last lines of $(SWITCH_LOG):"; tail -n 30 $(SWITCH_LOG); exit 1; }
+	@$(call logged,$(SWITCH_RUN),$(SWITCH_LOG))
 	@grep -E "^switch_two_tone " $(SWITCH_LOG)
 	@echo "switch-two-tone: levels and powers in build/signoff/two_tone.sim.switch_two_tone/spec/switch_two_tone/ff_cold"
 
@@ -217,8 +219,7 @@ large-signal: coils $(GDS)
 		bench=$${run%%:*}; rest=$${run#*:}; corners=$${rest%%:*}; figures=$${rest#*:}; \
 		log=build/large-signal/$$bench.txt; \
 		echo "signoff sim benches/large_signal.toml $$bench --corner $$corners --samples 0 -j 2"; \
-		signoff sim benches/large_signal.toml $$bench --corner $$corners --samples 0 -j 2 > $$log 2>&1 || \
-			{ echo "large-signal: $$bench failed, last lines of $$log:"; tail -n 30 $$log; exit 1; }; \
+		$(call logged,signoff sim benches/large_signal.toml $$bench --corner $$corners --samples 0 -j 2,$$log); \
 		for corner in $$(echo $$corners | tr , ' '); do \
 			line=$$(grep -E "^$$bench $$corner: " $$log); \
 			for figure in $$(echo $$figures | tr , ' '); do \

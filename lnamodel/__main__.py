@@ -2,7 +2,6 @@
 
 import argparse
 import math
-import os
 import sys
 from pathlib import Path
 
@@ -11,18 +10,9 @@ from lnamodel import model, spice, sweeps, twotone
 ROOT = Path.cwd()
 
 
-def environment(name):
-    value = os.environ.get(name)
-    if not value:
-        raise SystemExit(f"model: {name} is not set; run the model as a command bench of signoff")
-    return value
-
-
 def bench(low_gain=False):
     """The command bench: block simulations, the model's figures, and the transistor runs it is held to."""
-    folder = Path(environment("SIGNOFF_DIR"))
-    header = environment("SIGNOFF_HEADER")
-    netlist = environment("SIGNOFF_NETLIST")
+    folder, header, netlist = model.signoff_run()
     corner = model.corner_from_environment()
     mode = "low gain" if low_gain else "high gain"
 

@@ -13,7 +13,8 @@ PORTS = ("rfin", "rfout")
 KELVIN = 273.15
 
 # Devices by the core's net on their gate, as the extracted netlist names it
-DEVICE_NAMES = {"xinput_gate": "m1", "xbuffer_gate": "m5", "vb6": "m6", "lgb": "mlg"}
+SWITCH_GATE = "lgb"
+DEVICE_NAMES = {"xinput_gate": "m1", "xbuffer_gate": "m5", "vb6": "m6", SWITCH_GATE: "mlg"}
 CASCODE_DRAIN = "tank"
 STAGES = {"input": ("m1", "m2"), "follower": ("m5", "m6")}
 

@@ -15,6 +15,14 @@ CHANNEL = 20e6
 THERMAL_FLOOR_DBM_HZ = -174.0
 
 
+def signoff_run():
+    """The run folder, the corner's header and the extracted netlist that signoff gives a command bench."""
+    try:
+        return Path(os.environ["SIGNOFF_DIR"]), os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+    except KeyError as error:
+        raise SystemExit(f"lnamodel: {error.args[0]} is not set; run this as a command bench of signoff") from None
+
+
 def corner_from_environment():
     """The corner that signoff sets for a command bench."""
     try:

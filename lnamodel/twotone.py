@@ -1,7 +1,6 @@
 """Two-tone runs of the whole amplifier"""
 
 import math
-import os
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
@@ -9,6 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
+from lnamodel.amplifier import SWITCH_GATE
 from lnamodel.blocks import LOAD_OHMS, SOURCE_OHMS, amplifier
 from lnamodel.distortion import intercept
 from lnamodel.spice import BlockError, read_figures, read_table, run
@@ -28,9 +28,6 @@ WEAK_LEVELS_DBM = (-35.0, -30.0)
 # In low gain the products fall about 10 dB further below the fundamentals
 LOW_GAIN_WEAK_LEVELS_DBM = (-30.0, -25.0)
 INTERCEPT_AGREEMENT_DB = 0.3
-
-# Gate net of the low-gain switch in the extracted core
-SWITCH_GATE = "lgb"
 
 
 class CompressionNotReached(ValueError):
@@ -168,6 +165,20 @@ def weak_intercept(results, levels_dbm=WEAK_LEVELS_DBM):
     return sum(intercepts) / len(intercepts), max(intercepts) - min(intercepts)
 
 
+def sweep_figures(results):
+    """IIP3, its spread and the 1 dB compression point of a sweep. Stops where the weak levels disagree."""
+    iip3, spread = weak_intercept(results)
+    if spread > INTERCEPT_AGREEMENT_DB:
+        sys.exit(f"two-tone: the intercepts from {WEAK_LEVELS_DBM[0]:g} and {WEAK_LEVELS_DBM[1]:g} dBm differ by "
+                 f"{spread:.2f} dB, more than {INTERCEPT_AGREEMENT_DB} dB, so these levels are not weakly "
+                 "nonlinear here")
+    try:
+        p1db = compression_point([row["p_in_dbm"] for row in results], [row["fundamental_dbm"] for row in results])
+    except ValueError as error:
+        sys.exit(f"two-tone: {error}")
+    return iip3, spread, p1db
+
+
 def without_switch(netlist_text):
     """The extracted core with the low-gain switch's fingers left out, and how many were."""
     kept, dropped = [], 0
@@ -182,16 +193,13 @@ def without_switch(netlist_text):
 
 def switch_comparison():
     """High-gain two-tone sweeps of the amplifier as drawn and with its low-gain switch left out."""
-    try:
-        folder = Path(os.environ["SIGNOFF_DIR"])
-        header = os.environ["SIGNOFF_HEADER"]
-        netlist = Path(os.environ["SIGNOFF_NETLIST"])
-    except KeyError as error:
-        sys.exit(f"two-tone: {error.args[0]} is not set, and the bench must be run by signoff")
+    from lnamodel import model
+
+    folder, header, netlist = model.signoff_run()
     root = Path.cwd()
 
     # write the core without the switch
-    text, dropped = without_switch(netlist.read_text())
+    text, dropped = without_switch(Path(netlist).read_text())
     if dropped == 0:
         sys.exit(f"two-tone: {netlist} holds no sg13_lv_pmos finger with its gate on {SWITCH_GATE}")
     bare = folder / "core_without_switch.spice"
@@ -212,11 +220,8 @@ def switch_comparison():
     figures = {}
     for name, rows in results.items():
         write_csv(folder / f"{name}.csv", rows)
-        iip3, spread = weak_intercept(rows)
-        try:
-            p1db = compression_point([row["p_in_dbm"] for row in rows], [row["fundamental_dbm"] for row in rows])
-        except ValueError as error:
-            sys.exit(f"two-tone: {name}: {error}")
+        print(f"two-tone: {name.replace('_', ' ')}", flush=True)
+        iip3, spread, p1db = sweep_figures(rows)
         figures[f"iip3_{name}_dbm"] = iip3
         figures[f"spread_{name}_db"] = spread
         figures[f"p1db_in_{name}_dbm"] = p1db
@@ -239,12 +244,7 @@ def main():
         return switch_comparison()
     if sys.argv[1:]:
         sys.exit(f"two-tone: unknown arguments {' '.join(sys.argv[1:])}; give none, or switch")
-    try:
-        folder = Path(os.environ["SIGNOFF_DIR"])
-        header = os.environ["SIGNOFF_HEADER"]
-        netlist = os.environ["SIGNOFF_NETLIST"]
-    except KeyError as error:
-        sys.exit(f"two-tone: {error.args[0]} is not set, and the bench must be run by signoff")
+    folder, header, netlist = model.signoff_run()
     root = Path.cwd()
     corner = model.corner_from_environment()
 
@@ -257,17 +257,7 @@ def main():
     print(f"two-tone: wrote {folder / 'two_tone.csv'}", flush=True)
 
     # extract the intercept and the compression point
-    p_in = [row["p_in_dbm"] for row in results]
-    fundamentals = [row["fundamental_dbm"] for row in results]
-    iip3, spread = weak_intercept(results)
-    if spread > INTERCEPT_AGREEMENT_DB:
-        sys.exit(f"two-tone: the intercepts from {WEAK_LEVELS_DBM[0]:g} and {WEAK_LEVELS_DBM[1]:g} dBm differ by "
-                 f"{spread:.2f} dB, more than {INTERCEPT_AGREEMENT_DB} dB, so these levels are not weakly "
-                 "nonlinear here")
-    try:
-        p1db = compression_point(p_in, fundamentals)
-    except ValueError as error:
-        sys.exit(f"two-tone: {error}")
+    iip3, _, p1db = sweep_figures(results)
 
     # the model's figures at the same corner
     print("two-tone: block simulations of the model", flush=True)

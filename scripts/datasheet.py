@@ -41,6 +41,7 @@ LARGE_SIGNAL = {
     "wake_envelope": (("tt", "ss_cold"), "post.log", ["envelope_settle_us", "output_power_dbm"]),
     "max_input": (("tt", "ff_cold"), "run.log", ["max_input_dbm_on", "max_input_dbm_off"]),
 }
+MAX_INPUT_MODES = (("EN high", "max_input_dbm_on"), ("EN low", "max_input_dbm_off"))
 TWO_TONE_BENCH = "two_tone"
 MODEL_BENCH = "model"
 MODEL_LOW_GAIN_BENCH = "model_low_gain"
@@ -506,6 +507,29 @@ def source_of(config, bench, inputs, transistors=False):
 
 
 # Logs and values
+
+def read_outside_run(inputs, config_path, command, name, places, log, needed):
+    """Source and figures by corner of a bench that a make target runs outside the sign-off."""
+    source = None
+    config = load_config(inputs, config_path, command)
+    if config is not None:
+        bench = {bench["name"]: bench for bench in config.get("bench", [])}.get(name)
+        if bench is None:
+            inputs.refuse(config_path, f"has no bench {name}")
+        else:
+            source = source_of(config, bench, inputs)
+    found = {}
+    for corner in places:
+        relative = f"build/signoff/{Path(config_path).stem}.sim.{name}/spec/{name}/{corner}/{log}"
+        figures = read_figures(inputs, relative, command)
+        if figures is None:
+            continue
+        for figure in needed:
+            if figure not in figures:
+                inputs.refuse(relative, f"prints no {figure} ({command})")
+        found[corner] = figures
+    return source, found
+
 
 def read_figures(inputs, relative, run):
     text = inputs.text(relative, run)
@@ -991,41 +1015,14 @@ def gather(root):
         except (ValueError, KeyError, TypeError):
             inputs.refuse(report, "holds no verdict")
 
-    # Read the transistor two-tone
-    two_tone = two_tone_source = None
-    two_tone_config = load_config(inputs, TWO_TONE_CONFIG, "make two-tone")
-    if two_tone_config is not None:
-        bench = {bench["name"]: bench for bench in two_tone_config.get("bench", [])}.get(TWO_TONE_BENCH)
-        if bench is None:
-            inputs.refuse(TWO_TONE_CONFIG, f"has no bench {TWO_TONE_BENCH}")
-        else:
-            two_tone_source = source_of(two_tone_config, bench, inputs)
-    folder = f"build/signoff/{Path(TWO_TONE_CONFIG).stem}.sim.{TWO_TONE_BENCH}/spec/{TWO_TONE_BENCH}/tt"
-    two_tone = read_figures(inputs, f"{folder}/command.log", "make two-tone")
-    for figure in NEEDED[TWO_TONE_BENCH]:
-        if two_tone is not None and figure not in two_tone:
-            inputs.refuse(f"{folder}/command.log", f"prints no {figure} (make two-tone)")
-
-    # Read the large-signal runs
+    # Read the transistor two-tone and the large-signal runs
+    two_tone_source, found = read_outside_run(inputs, TWO_TONE_CONFIG, "make two-tone", TWO_TONE_BENCH, ("tt",),
+                                              "command.log", NEEDED[TWO_TONE_BENCH])
+    two_tone = found.get("tt")
     large_signal, large_signal_sources = {}, {}
-    large_signal_config = load_config(inputs, LARGE_SIGNAL_CONFIG, LARGE_SIGNAL_COMMAND)
-    if large_signal_config is not None:
-        configured = {bench["name"]: bench for bench in large_signal_config.get("bench", [])}
-        for name, (places, log, needed) in LARGE_SIGNAL.items():
-            if name not in configured:
-                inputs.refuse(LARGE_SIGNAL_CONFIG, f"has no bench {name}")
-                continue
-            large_signal_sources[name] = source_of(large_signal_config, configured[name], inputs)
-            large_signal[name] = {}
-            for corner in places:
-                relative = f"build/signoff/{Path(LARGE_SIGNAL_CONFIG).stem}.sim.{name}/spec/{name}/{corner}/{log}"
-                found = read_figures(inputs, relative, LARGE_SIGNAL_COMMAND)
-                if found is None:
-                    continue
-                for figure in needed:
-                    if figure not in found:
-                        inputs.refuse(relative, f"prints no {figure} ({LARGE_SIGNAL_COMMAND})")
-                large_signal[name][corner] = found
+    for name, (places, log, needed) in LARGE_SIGNAL.items():
+        large_signal_sources[name], large_signal[name] = read_outside_run(
+            inputs, LARGE_SIGNAL_CONFIG, LARGE_SIGNAL_COMMAND, name, places, log, needed)
 
     # Check the pictures that are only embedded
     for picture, command in SWEEP_PLOTS.items():
@@ -1233,10 +1230,10 @@ def render(data):
         ["Mode", *maximum, "Source", "Run"],
         [[label, *(f"{number(found[name])} dBm" for found in maximum.values()),
           data["large_signal_sources"]["max_input"], f"`{LARGE_SIGNAL_COMMAND}`"]
-         for label, name in (("EN high", "max_input_dbm_on"), ("EN low", "max_input_dbm_off"))])
+         for label, name in MAX_INPUT_MODES])
 
     least = min((found[name], label, corner) for corner, found in maximum.items()
-                for label, name in (("EN high", "max_input_dbm_on"), ("EN low", "max_input_dbm_off")))
+                for label, name in MAX_INPUT_MODES)
     max_input_text = (f"Keep the input below {number(least[0])} dBm, the least of these ({least[1]} at {least[2]}), "
                       "in every mode.")
 

@@ -111,7 +111,7 @@ In low gain the model runs in a command bench of its own, model_low_gain, with L
 
 In low gain the input stage sets the intercept, as the follower's intercept at the source rises by more than the gain step.
 
-Three large-signal runs are made outside CI and recorded in doc/crossings.md. After EN rises, the output of a -40 dBm tone is within 0.5 dB of its final amplitude after 0.46 us at tt and 0.57 us at ss_cold, before the supply current settles, so the wake-up row stands for the gain (`make large-signal`). In high gain at ff_cold the transistor two-tone gives IIP3 -5.20 dBm as drawn and -5.23 dBm with the low-gain switch left out, so the off switch, whose drain follows the tank above VDD, does not shape the intercept (`make switch-two-tone`). M1's gate-source and gate-drain voltages reach the model cards' 1.6 V at +1.79 dBm at tt and +0.90 dBm at ff_cold with EN high, and at -0.83 and -3.15 dBm with EN low, so the datasheet states -3.15 dBm as the maximum input (`make large-signal`). M2's drain-to-bulk and gate-to-bulk voltages pass 1.6 V at lower inputs, and that stands open in signoff/pending (max_input_every_device).
+Three large-signal runs are made outside CI on the extracted core with the coil models, and recorded in doc/crossings.md. After EN rises, the output of a -40 dBm tone is within 0.5 dB of its final amplitude after 0.46 us at tt and 0.57 us at ss_cold, before the supply current settles, so the wake-up row stands for the gain (`make large-signal`). In high gain at ff_cold the transistor two-tone gives IIP3 -5.20 dBm as drawn and -5.23 dBm with the low-gain switch left out, so the off switch, whose drain follows the tank above VDD, does not shape the intercept (`make switch-two-tone`). M1's gate-source and gate-drain voltages reach the model cards' 1.6 V at +1.79 dBm at tt and +0.90 dBm at ff_cold with EN high, and at -0.83 and -3.15 dBm with EN low, so the datasheet states -3.15 dBm as the maximum input (`make large-signal`). M2's drain-to-bulk and gate-to-bulk voltages pass 1.6 V at lower inputs, and that stands open in signoff/pending (max_input_every_device).
 
 ## Layout
 

@@ -188,7 +188,7 @@ The NF rises by at most 0.018 dB, at ss_hot, against the 0.1 dB allowed. The off
 
 ## The model in low gain
 
-The model takes the low gain from block simulations of its own with LOWGAIN held high, in the command bench model_low_gain, which also runs the transistors in low gain (an AC run and a two-tone transient). The low-gain switch is a third stage beside the input stage and the follower, with its replica built finger by finger from the extracted netlist. Figures are from `signoff sim signoff/lna.toml model_low_gain` at each corner.
+The model takes the low gain from block simulations of its own with LOWGAIN held high, in the command bench model_low_gain, which also runs the transistors in low gain (an AC run and a two-tone transient). The low-gain switch is a third stage beside the input stage and the follower, with its replica built finger by finger from the extracted netlist. Figures are from `signoff sim signoff/lna.toml model_low_gain` at each corner, on the extracted core with the coil models, and the same to four digits in `signoff run signoff/lna.toml`.
 
 | Figure | tt | ss_hot | ss_cold | ff_cold | ss_fast_passives_cold |
 |---|---|---|---|---|---|
@@ -221,5 +221,5 @@ Figures are from `signoff run signoff/lna.toml` on the extracted core unless nam
 - Over ten mismatch samples at tt the supply current spreads from 11.06 to 12.95 mA. The extracted netlist draws each finger's mismatch on its own, so this spread is narrower than the schematic's, where each half of a device had one draw.
 - The rppd model prints "voltage is greater than specified by vmax" at the operating point of the resistors with their body at VSS and both ends near VDD. Every run converges, but at ff_hot_low one operating point converged to a wrong solution (see "Power-down and low gain").
 - The gain step is 8.79 dB at ss_hot against its 8 dB bound and 11.22 dB at ff_cold against 12 dB, and the wake-up 0.82 us at ss_cold against 1 us.
-- The low-gain IIP3 is +0.16 dBm at ss_fast_passives_cold against the -3 dBm goal, and +3.51 dBm at tt against 0 dBm (model_low_gain).
-- M2's drain-to-bulk voltage passes the model cards' 1.6 V from about -16 dBm of input at tt and below -20 dBm at ff_cold, and the core's VDD-to-VSS swing (M2's gate-to-bulk voltage) from about -8.3 dBm at ff_cold, below the stated maximum input of -3.15 dBm, which covers M1's gate alone (`make large-signal`, doc/crossings.md).
+- The low-gain IIP3 of the model is +0.16 dBm at ss_fast_passives_cold against the -3 dBm goal, and +3.51 dBm at tt against 0 dBm.
+- M2's drain-to-bulk voltage passes the model cards' 1.6 V from about -16 dBm of input at tt and below -20 dBm at ff_cold, and the core's VDD-to-VSS swing (M2's gate-to-bulk voltage) from about -8.3 dBm at ff_cold, below the stated maximum input of -3.15 dBm, which covers M1's gate alone (`make large-signal` on the extracted core with the coil models, doc/crossings.md).
