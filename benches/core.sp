@@ -8,7 +8,7 @@ xcore vdd vdd 0 ibias in degen tank out en lowgain lna_core
 ren vdd en 1k
 rlowgain lowgain 0 1k
 rls degen 0 0.49
-rld vdd tank 4.04
+rld vdd tank 3.76
 rin in 0 1g
 rout out 0 50
 

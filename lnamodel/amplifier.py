@@ -5,8 +5,9 @@ from dataclasses import dataclass
 import numpy as np
 
 from lnamodel import blocks, circuit, nodal
-from mazecoil import process, strap
+from mazecoil import coupling, process, strap
 from mazecoil.coilfile import load as load_coils
+from mazecoil.emit import COUPLED, coupled_ports
 from mazecoil.spiral import Coil
 
 PORTS = ("rfin", "rfout")
@@ -90,24 +91,52 @@ def nets(element):
 
 
 def add_element(network, kind, first, second, value, corner, label):
-    """One R, L or C of a coil or strap subcircuit, by its SPICE letter."""
+    """One R, L or C of a coil or strap subcircuit, by its SPICE letter; an L returns its branch."""
     if kind == "r":
         network.resistor(first, second, value, corner.kelvin, label)
     elif kind == "l":
-        network.inductor(first, second, value)
+        return network.inductor(first, second, value)
     else:
         network.capacitor(first, second, value)
+    return None
 
 
-def add_coil(network, element, coil, corner):
-    """The calculator's equivalent circuit of the coil at the corner, as its subcircuit holds it."""
+def add_coil(network, element, coil, corner, ports=None, prefix=None):
+    """The calculator's equivalent circuit of the coil at the corner, as its subcircuit holds it.
+
+    ports maps P1, P2 and SUB to nets, by default the instance's own nodes,
+    and the coil's inner nodes take the prefix, by default the instance's
+    name. Returns the branch of each inductor by its element name.
+    """
     values = coil.elements(corner.tm2_rsheet, corner.sub_rho, corner.temperature)
-    ports = dict(zip(("P1", "P2", "SUB"), element.nodes))
-    node = lambda name: ports.get(name, f"{element.name}.{name}")
+    ports = ports or dict(zip(("P1", "P2", "SUB"), element.nodes))
+    prefix = prefix or f"{element.name}."
+    node = lambda name: ports.get(name, prefix + name)
+    inductors = {}
     for _, branches in coil.circuit:
         for name, first, second, key, share in branches:
-            add_element(network, name[0].lower(), node(first), node(second), values[key] * share, corner,
-                        element.kind)
+            branch = add_element(network, name[0].lower(), node(first), node(second), values[key] * share, corner,
+                                 coil.geometry.name)
+            if branch is not None:
+                inductors[name] = branch
+    return inductors
+
+
+def add_coupled_coils(network, element, coils, corner):
+    """Every coil of the coupled subcircuit on its ports, then the mutual inductance of each pair.
+
+    M comes from the placed windings, so it is the same at every corner.
+    """
+    ports = coupled_ports(list(coils))
+    if len(element.nodes) != len(ports):
+        raise circuit.NetlistError(f"{element.name}: {len(element.nodes)} nodes for {COUPLED}'s {len(ports)} ports")
+    nodes = dict(zip(ports, element.nodes))
+    inductors = {}
+    for name, coil in coils.items():
+        own = {"P1": nodes[f"{name}_p1"], "P2": nodes[f"{name}_p2"], "SUB": nodes["SUB"]}
+        inductors[name] = add_coil(network, element, coil, corner, own, f"{element.name}.{name}_")
+    for pair in coupling.pairs(list(coils.values())):
+        network.mutual(inductors[pair.first]["LS0"], inductors[pair.second]["LS0"], pair.mutual)
 
 
 def add_strap(network, element, pieces, corner):
@@ -155,6 +184,8 @@ def build(elements, transistors, passives, corner, root):
             network.capacitor(b, body, values["c2"])
         elif kind in coils:
             add_coil(network, element, coils[kind], corner)
+        elif kind == COUPLED:
+            add_coupled_coils(network, element, coils, corner)
         elif kind in straps:
             add_strap(network, element, straps[kind], corner)
         elif kind in blocks.TRANSISTORS:

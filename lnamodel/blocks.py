@@ -18,7 +18,7 @@ POINTS = (-2, -1, 0, 1, 2)
 ANALYSIS_FREQUENCY = 2.44e9
 SOURCE_OHMS = 50.0
 LOAD_OHMS = 50.0
-COILS = ("coils/coil_lg.spice", "coils/coil_ls.spice", "coils/coil_ld.spice", "coils/vss_return.spice")
+COILS = ("coils/coils_coupled.spice", "coils/vss_return.spice")
 
 
 @dataclass

@@ -10,7 +10,8 @@ class Network:
     """A(jw) x = J with x the node voltages and the inductor and short-circuit currents.
 
     A = G + jw C. An inductor or a short adds a branch current to the unknowns,
-    so the matrix stays regular at DC.
+    so the matrix stays regular at DC. A mutual inductance couples two of
+    these branches.
     """
 
     def __init__(self):
@@ -19,6 +20,7 @@ class Network:
         self.conductance = []
         self.capacitance = []
         self.multiports = []
+        self.mutuals = []
         self.noise = []
 
     def node(self, name):
@@ -36,7 +38,13 @@ class Network:
         self.capacitance.append((self.node(a), self.node(b), capacitance))
 
     def inductor(self, a, b, inductance):
+        """Add an inductor from a to b and return its branch."""
         self.branches.append((self.node(a), self.node(b), inductance))
+        return len(self.branches) - 1
+
+    def mutual(self, first, second, inductance):
+        """Mutual inductance between two branches, positive when currents a to b in both add flux."""
+        self.mutuals.append((first, second, inductance))
 
     def short(self, a, b):
         self.inductor(a, b, 0.0)
@@ -83,6 +91,10 @@ class Network:
                 g[b, branch] -= 1
                 g[branch, b] -= 1
             c[branch, branch] -= inductance
+        for first, second, inductance in self.mutuals:
+            first, second = len(self.nodes) + first, len(self.nodes) + second
+            c[first, second] -= inductance
+            c[second, first] -= inductance
         return g, c
 
     def matrix(self, frequency):
@@ -125,6 +137,7 @@ def terminated(network, ports, reference):
     copy.conductance = list(network.conductance)
     copy.capacitance = list(network.capacitance)
     copy.multiports = list(network.multiports)
+    copy.mutuals = list(network.mutuals)
     copy.noise = list(network.noise)
     for port in ports:
         copy.resistor(port, "0", reference)

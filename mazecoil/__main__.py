@@ -4,9 +4,9 @@ import argparse
 import os
 import sys
 
-from mazecoil import process
+from mazecoil import coupling, process
 from mazecoil.coilfile import GeometryError, load
-from mazecoil.emit import subcircuit, write_all
+from mazecoil.emit import COUPLED, coupled_subcircuit, subcircuit, write_all
 from mazecoil.spiral import Coil, Geometry, skin_depth
 from mazecoil import strap
 
@@ -37,6 +37,12 @@ def run_coils(path):
     coils = [Coil(geometry) for geometry in geometries]
     texts = {os.path.join(folder, f"{coil.geometry.name}.spice"): subcircuit(coil, command) for coil in coils}
 
+    # Couple the coils when the file places them in the macro
+    placed = all(coil.geometry.centre is not None for coil in coils)
+    pairs = coupling.pairs(coils) if placed else []
+    if placed:
+        texts[os.path.join(folder, f"{COUPLED}.spice")] = coupled_subcircuit(coils, pairs, command)
+
     # Report at the typical corner
     corner = process.TYPICAL
     print(f"corner tt: tm2_rsheet {corner['tm2_rsheet']:g} ohm/sq, sub_rho {corner['sub_rho']:g} ohm m, "
@@ -62,6 +68,12 @@ def run_coils(path):
             print(f"{coil.geometry.name} shield on {shield.layer}: C_shield {coil.shield_capacitance * 1e15:.1f} fF, "
                   f"R_shield {coil.shield_resistance:.3f} ohm ({parts}), C to SUB "
                   f"{coil.capacitance_to_sub() * 1e15:.1f} fF")
+    if pairs:
+        print(f"{'pair':<20}{'M':>10}{'k':>9}{'distance':>10}")
+        print(f"{'':<20}{'nH':>10}{'%':>9}{'um':>10}")
+    for pair in pairs:
+        print(f"{pair.first + ' ' + pair.second:<20}{pair.mutual * 1e9:>10.4f}{pair.k * 100:>9.3f}"
+              f"{pair.distance:>10.1f}")
 
     write_all(texts)
     for file in texts:

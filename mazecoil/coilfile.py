@@ -4,10 +4,14 @@ import math
 import re
 import tomllib
 
-from mazecoil import process, shield
+from mazecoil import placement, process, shield
 from mazecoil.spiral import FIELDS, Geometry, step_height
 
 COIL_NAMES = ("coil_lg", "coil_ls", "coil_ld")
+
+# Where a coil sits in the macro: its centre, its orientation from the drawn
+# frame and the nets at P1 (outer end) and P2 (inner end)
+PLACEMENT_FIELDS = ("centre", "orientation", "ports")
 
 
 class GeometryError(Exception):
@@ -260,6 +264,49 @@ def _check_shield(geometry, problems):
                         f"{geometry.shield.slot_width:g} um fits in the shield's sectors")
 
 
+def _read_placement(table, name, problems):
+    # Read centre, orientation and ports, which come together or not at all
+    given = [field for field in PLACEMENT_FIELDS if field in table]
+    if not given:
+        return {}
+    count = len(problems)
+    for field in PLACEMENT_FIELDS:
+        if field not in table:
+            problems.append(f"{name}: {field}: missing, since {given[0]} places the coil in the macro")
+    if len(problems) > count:
+        return None
+
+    centre = table["centre"]
+    if not isinstance(centre, list) or len(centre) != 2:
+        problems.append(f"{name}: centre: must be [x, y] in um, not {centre!r}")
+    else:
+        coordinates = {"x": centre[0], "y": centre[1]}
+        values = [_number(coordinates, name, axis, problems, "centre.") for axis in coordinates]
+        for axis, value in zip(coordinates, values):
+            if value is not None and abs(value) > process.MAX_MACRO_COORDINATE:
+                problems.append(f"{name}: centre.{axis}: {value:g} um is farther than "
+                                f"{process.MAX_MACRO_COORDINATE:g} um from the macro's origin")
+            elif value is not None and abs(value / process.DRAWING_GRID - round(value / process.DRAWING_GRID)) > 1e-6:
+                problems.append(f"{name}: centre.{axis}: {value:g} um is off the kit's "
+                                f"{process.DRAWING_GRID * 1000:g} nm drawing grid, so every vertex of the coil would be")
+
+    orientation = table["orientation"]
+    if not isinstance(orientation, str) or orientation not in placement.ORIENTATIONS:
+        problems.append(f"{name}: orientation: unknown orientation {orientation!r}, expected one of "
+                        f"{', '.join(placement.ORIENTATIONS)}")
+
+    ports = table["ports"]
+    if (not isinstance(ports, list) or len(ports) != 2
+            or not all(isinstance(port, str) and re.fullmatch(r"[A-Za-z]\w*", port) for port in ports)):
+        problems.append(f"{name}: ports: must be the two nets at P1 and P2, such as [\"IN\", \"RFIN\"], "
+                        f"not {ports!r}")
+    elif ports[0] == ports[1]:
+        problems.append(f"{name}: ports: P1 and P2 are both {ports[0]}, so the coil would be shorted")
+    if len(problems) > count:
+        return None
+    return {"centre": (float(centre[0]), float(centre[1])), "orientation": orientation, "ports": tuple(ports)}
+
+
 def load(path):
     """Read and check every coil in a geometry file; return a list of Geometry."""
     data = _parse(path)
@@ -277,21 +324,32 @@ def load(path):
             problems.append(f"{name}: (table): must be a table of fields, not {table!r}")
             continue
         for field in table:
-            if field not in FIELDS and field != "shield":
+            if field not in FIELDS and field != "shield" and field not in PLACEMENT_FIELDS:
                 problems.append(f"{name}: {field}: unknown field")
 
         values = {field: _number(table, name, field, problems) for field in FIELDS}
         drawn = _read_shield(table["shield"], name, problems) if "shield" in table else None
+        place = _read_placement(table, name, problems)
         if any(value is None for value in values.values()) or not _bounds(values, name, problems):
             continue
-        if "shield" in table and drawn is None:
+        if ("shield" in table and drawn is None) or place is None:
             continue
-        geometry = Geometry(name=name, **values, shield=drawn)
+        geometry = Geometry(name=name, **values, shield=drawn, **place)
         count = len(problems)
         _check(geometry, problems)
         if drawn is not None and len(problems) == count:
             _check_shield(geometry, problems)
         geometries.append(geometry)
+
+    # Placement in the macro: every coil or none, and no two footprints overlapping
+    placed = [geometry.name for geometry in geometries if geometry.centre is not None]
+    if placed and not problems:
+        for geometry in geometries:
+            if geometry.centre is None:
+                problems.append(f"{geometry.name}: centre: missing, while {', '.join(placed)} "
+                                "are placed in the macro")
+        for first, second in placement.overlaps(geometries):
+            problems.append(f"{first}: centre: its footprint, tie ring included, overlaps {second}'s")
 
     if problems:
         raise GeometryError([f"{path}: {problem}" for problem in problems])

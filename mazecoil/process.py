@@ -30,6 +30,9 @@ TM2_MIN_SPACE = 2.0
 TM2_WIDE_LINE = 5.0
 TM2_WIDE_SPACE = 5.0
 
+# Width of each coil's substrate-tie ring, drawn at D_ground from its outer edge
+TIE_RING_WIDTH = 1.0
+
 # Largest outer diameter the floorplan allows, in um
 MAX_OUTER_DIAMETER = 300.0
 
@@ -50,6 +53,13 @@ MAX_LEAD_LENGTH = 1000.0
 # The substrate depth is capped at the Si bulk, so a tie ring farther away than
 # the bulk is thick changes nothing
 MAX_GROUND_DISTANCE = SUBSTRATE_THICKNESS * 1e6
+
+# A coil's centre lies within this distance of the macro's origin, in um
+MAX_MACRO_COORDINATE = 10000.0
+
+# Every drawn feature sits on a 5 nm grid (SG13G2 layout rules, rule 3.1, as
+# the kit's KLayout deck names it), so a coil's centre must too, in um
+DRAWING_GRID = 0.005
 
 # Typical corner
 TYPICAL = {"tm2_rsheet": TM2_RSHEET_TYPICAL, "sub_rho": SUB_RHO_TYPICAL, "temperature": TNOM}

@@ -74,6 +74,9 @@ class Geometry:
     lead_length: float
     lead_width: float
     shield: shield_model.Shield | None = None
+    centre: tuple[float, float] | None = None
+    orientation: str | None = None
+    ports: tuple[str, str] | None = None
 
     @property
     def pitch(self):
@@ -167,6 +170,32 @@ def _touching_mutual(first, second):
     return cosine * (l * math.atanh(m / (l + far)) + m * math.atanh(l / (m + far)))
 
 
+def quadrature_rule(pieces=1):
+    """Gauss-Legendre fractions and weights along a span of unit length cut
+    into equal pieces, QUADRATURE points on each piece."""
+    nodes, weights = np.polynomial.legendre.leggauss(QUADRATURE)
+    fraction = (nodes + 1) / 2
+    weights = weights / 2
+    offsets = np.arange(pieces)[:, None]
+    return ((offsets + fraction) / pieces).ravel(), np.tile(weights / pieces, pieces)
+
+
+def filament_mutual(first, second, first_rule, second_rule):
+    """Neumann integral of two straight filaments, each (start, direction), over mu0/2pi.
+
+    The filaments may be 2-D or 3-D but must not touch. Starts and directions
+    may also be stacks of filaments, shape (..., dimension), paired one to one,
+    which gives one integral for each pair.
+    """
+    (first_start, first_direction), (second_start, second_direction) = first, second
+    (first_fraction, first_weights), (second_fraction, second_weights) = first_rule, second_rule
+    first_points = first_start[..., None, :] + first_fraction[:, None] * first_direction[..., None, :]
+    second_points = second_start[..., None, :] + second_fraction[:, None] * second_direction[..., None, :]
+    distance = np.linalg.norm(first_points[..., :, None, :] - second_points[..., None, :, :], axis=-1)
+    integral = np.sum(first_weights[:, None] * second_weights[None, :] / distance, axis=(-2, -1))
+    return np.sum(first_direction * second_direction, axis=-1) * integral / 2
+
+
 def side_inductances(geometry):
     """Self terms and the summed M+ and M- terms of the drawn sides, in H.
 
@@ -186,20 +215,14 @@ def side_inductances(geometry):
 
     self_term = sum(_bar_self(length, width, process.TM2_THICKNESS) for length in lengths)
 
-    nodes, weights = np.polynomial.legendre.leggauss(QUADRATURE)
-    fraction = (nodes + 1) / 2
-    weights = weights / 2
-    points = starts[:, None, :] + fraction[None, :, None] * directions[:, None, :]
-
+    rule = quadrature_rule()
     plus = minus = 0.0
     for i in range(count):
         for j in range(i + 1, count):
             if j == i + 1:
                 mutual = _touching_mutual((starts[i], ends[i]), (starts[j], ends[j]))
             else:
-                distance = np.linalg.norm(points[i][:, None, :] - points[j][None, :, :], axis=2)
-                integral = np.sum(weights[:, None] * weights[None, :] / distance)
-                mutual = np.dot(directions[i], directions[j]) * integral / 2
+                mutual = filament_mutual((starts[i], directions[i]), (starts[j], directions[j]), rule, rule)
             if mutual > 0:
                 plus += 2 * mutual
             else:

@@ -277,8 +277,15 @@ SHEET_CASES = {
     "coil_ls": None,
 }
 
+# A listed miss, in signoff/pending as test_coils:ls0_against_current_sheet[coil_ls]
+SHEET_MISSES = {
+    "coil_ls": "the current-sheet expression spreads the turns evenly round the coil, and coil_ls's one and a "
+               "half turns put its outer half turn on one side only",
+}
 
-@pytest.mark.parametrize("label", list(SHEET_CASES))
+
+@pytest.mark.parametrize("label", [pytest.param(label, marks=pytest.mark.xfail(strict=False, reason=SHEET_MISSES[label]))
+                                   if label in SHEET_MISSES else label for label in SHEET_CASES])
 def test_ls0_against_current_sheet(label):
     geometry = SHEET_CASES[label] or project_coils()[label].geometry
     coil = Coil(geometry)
@@ -316,9 +323,13 @@ def test_leads_are_included(name, tmp_path):
     loop = MU0 / (2 * math.pi) * 2 * (bar - mutual)
     low = scalars["zi"] / (2 * math.pi * frequency)
     spiral_l = elements["LS0"] + elements["LS1"]
-    print(f"{name}: L at 10 MHz {low * 1e9:.4f} nH, spiral {spiral_l * 1e9:.4f} + leads {loop * 1e9:.4f} nH")
+
+    # C_ox at P1 shunts the input and takes R_dc^2 C_ox off the inductance read there
+    shunt = scalars["rdc"] ** 2 * elements["COX1"]
+    print(f"{name}: L at 10 MHz {low * 1e9:.4f} nH, spiral {spiral_l * 1e9:.4f} + leads {loop * 1e9:.4f} nH "
+          f"- R_dc^2 C_ox {shunt * 1e12:.3f} pH")
     assert loop > 0
-    assert low - spiral_l == pytest.approx(loop, rel=0.02)
+    assert low - spiral_l + shunt == pytest.approx(loop, rel=0.02, abs=0)
 
 
 def test_coil_targets():
@@ -344,7 +355,7 @@ def test_emitted_files_are_current(tmp_path):
                             capture_output=True, text=True, cwd=ROOT)
     print(result.stdout)
     assert result.returncode == 0
-    for name in ("coil_lg", "coil_ls", "coil_ld"):
+    for name in ("coil_lg", "coil_ls", "coil_ld", "coils_coupled"):
         fresh = (tmp_path / f"{name}.spice").read_text().splitlines()
         kept = (ROOT / "coils" / f"{name}.spice").read_text().splitlines()
         print(f"{name}: committed file matches a fresh run: {fresh[1:] == kept[1:]}")

@@ -13,7 +13,7 @@ from lnamodel import amplifier, circuit, nodal
 from mazecoil import shield
 from mazecoil.coilfile import GeometryError, load
 from mazecoil.emit import subcircuit
-from mazecoil.spiral import CIRCUIT, Coil, Geometry
+from mazecoil.spiral import CIRCUIT, FIELDS, Coil, Geometry
 from test_coils import COILS, EXTREMES, ROOT, coil_deck, emitted_elements, project_coils, run_ngspice
 
 EPS0 = 8.8541878128e-12
@@ -33,7 +33,8 @@ def coil_lg(drawn, ground_distance=200.0):
 @pytest.mark.parametrize("layer, depth", [("Metal1", 10.8 - 0.64 - 0.42), ("GatPoly", 10.8 - 0.16)])
 def test_oxide_against_hand_calculation(layer, depth):
     coil = coil_lg(shield.Shield(layer, 6.0, 1.5, 10.0))
-    area = (294.0**2 - 117.0**2) * 1e-12
+    geometry = coil.geometry
+    area = (geometry.outer_diameter**2 - geometry.inner_diameter**2) * 1e-12
     strips = 6.0 / 7.5
     slots = 1.5 / 7.5
     expected_shield = EPS0 * 4.1 * area * strips / (depth * 1e-6)
@@ -41,10 +42,10 @@ def test_oxide_against_hand_calculation(layer, depth):
     values = coil.elements()
     print(f"{layer}: C_shield {coil.shield_capacitance * 1e15:.3f} fF, hand {expected_shield * 1e15:.3f} fF; "
           f"slots {2 * values['cox'] * 1e15:.3f} fF, hand {expected_slots * 1e15:.3f} fF")
-    assert coil.shield_capacitance == pytest.approx(expected_shield, rel=1e-9)
-    assert values["cshield"] == pytest.approx(expected_shield / 2, rel=1e-9)
-    assert values["cox"] == pytest.approx(expected_slots / 2, rel=1e-9)
-    assert coil.capacitance_to_sub() == pytest.approx(expected_shield + expected_slots, rel=1e-9)
+    assert coil.shield_capacitance == pytest.approx(expected_shield, rel=1e-9, abs=0)
+    assert values["cshield"] == pytest.approx(expected_shield / 2, rel=1e-9, abs=0)
+    assert values["cox"] == pytest.approx(expected_slots / 2, rel=1e-9, abs=0)
+    assert coil.capacitance_to_sub() == pytest.approx(expected_shield + expected_slots, rel=1e-9, abs=0)
 
 
 @pytest.mark.parametrize("name", ["coil_lg", "coil_ls", "coil_ld"])
@@ -191,7 +192,7 @@ def test_drawn_shield_is_one_open_piece(drawn):
     assert merged.count() == 1
     assert holes == 0
     assert not close
-    assert box.left == round(-(294.0 / 2 + 40.0) * 1000)
+    assert box.left == round(-(geometry.outer_diameter / 2 + 40.0) * 1000)
 
 
 def test_shielded_file_is_written(tmp_path):
@@ -229,7 +230,11 @@ def test_drawn_form_is_the_amplifier_coil_on_a_shield():
     print(f"coils/shielded/coils.toml holds {sorted(drawn)}, shield {drawn['coil_lg'].shield}")
     assert sorted(drawn) == ["coil_lg"]
     assert drawn["coil_lg"].shield is not None
-    assert with_shield(drawn["coil_lg"], None) == bare
+
+    # The same winding, leads and ring; where the coil sits is the macro's and
+    # only coils/coils.toml gives it
+    assert drawn["coil_lg"].centre is None
+    assert [getattr(drawn["coil_lg"], field) for field in FIELDS] == [getattr(bare, field) for field in FIELDS]
 
 
 def test_shielded_file_is_current(tmp_path):

@@ -24,7 +24,7 @@ def test_bar_inductance_by_hand():
     expected = MU0 / (2 * math.pi) * length * (math.log(2 * length / (width + thickness)) + 0.5
                                                + (width + thickness) / (3 * length))
     print(f"100 x 20 um bar: {strap.inductance(100, 20) * 1e12:.2f} pH, by hand {expected * 1e12:.2f} pH")
-    assert strap.inductance(100, 20) == pytest.approx(expected, rel=1e-9)
+    assert strap.inductance(100, 20) == pytest.approx(expected, rel=1e-9, abs=0)
     assert 50e-12 < strap.inductance(100, 20) < 60e-12
 
 

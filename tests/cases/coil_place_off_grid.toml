@@ -1,0 +1,15 @@
+# A centre off the 5 nm drawing grid
+# expect: coil_lg centre.y
+# says: off the kit's 5 nm drawing grid
+
+[coil_lg]
+turns = 5.5
+width = 12.0
+spacing = 5.0
+inner_diameter = 117.0
+ground_distance = 44.0
+lead_length = 242.0
+lead_width = 20.0
+centre = [192.0, 192.002]
+orientation = "M90"
+ports = ["IN", "RFIN"]
