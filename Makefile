@@ -3,9 +3,9 @@ PYTHON ?= python3
 CONFIG := signoff/lna.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := sparam noise supply
-COILS := coils/coil_lg.spice coils/coil_ls.spice coils/coil_ld.spice
+COILS := coils/coil_lg.spice coils/coil_ls.spice coils/coil_ld.spice coils/coils_coupled.spice
 STRAPS := coils/vss_return.spice
-TOP_COILS = $(shell awk 'tolower($$1) ~ /^x/ && $$NF ~ /^coil_/ { print $$NF }' netlist/lna.spice | sort -u)
+TOP_COILS = $(shell awk 'tolower($$1) ~ /^x/ && $$NF ~ /^coils?_/ { print $$NF }' netlist/lna.spice | sort -u)
 CORE := $(wildcard netlist/lna_*.spice)
 GDS := build/gds/lna_core.gds
 KIT_KLAYOUT := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
@@ -17,7 +17,7 @@ KIT_KLAYOUT_RUN = tmp=$$(mktemp -d) && trap 'rm -rf "$$tmp"' EXIT && TMPDIR=$$tm
 TOOLS := ngspice klayout magic netgen signoff
 STAMP := build/requirements.stamp
 
-.PHONY: all setup check coils sims layout rules klayout-lvs picture coil-layout coil-picture coil-check test pytest signoff gmid crossings two-tone large-signal switch-two-tone sweeps datasheet clean
+.PHONY: all setup check coils sims layout rules klayout-lvs picture macro macro-check macro-picture coupling-record coil-layout coil-picture coil-check test pytest signoff gmid crossings two-tone large-signal switch-two-tone sweeps datasheet clean
 
 all: coils sims
 
@@ -95,31 +95,63 @@ klayout-lvs: $(GDS)
 picture: $(GDS)
 	$(KIT_KLAYOUT_RUN) -rd gds=$(GDS) -rd png=doc/lna_core_layout.png -r layout/picture.py
 
+# Place the core and the three coils into the macro. A failed or empty
+# drawing is removed, so that the next run draws it again.
+MACRO_GDS := build/gds/lna_macro.gds
+MACRO_PARTS := $(GDS) build/gds/coil_lg_bare.gds build/gds/coil_ls.gds build/gds/coil_ld.gds
+
+macro: $(MACRO_GDS)
+
+$(MACRO_GDS): $(MACRO_PARTS) coils/coils.toml layout/macro.py layout/layers.py $(wildcard mazecoil/*.py) | $(STAMP)
+	@mkdir -p $(dir $@) && rm -f $@
+	$(PYTHON) layout/macro.py coils/coils.toml $(MACRO_PARTS) --gds $@ || { rm -f $@; exit 1; }
+	@[ -s $@ ] || { rm -f $@; echo "macro: $@ was not written"; exit 1; }
+
+# Hold the drawn macro to the coil file: area, centres, leads and where they
+# land, LU.b and the wide-line spacing rules
+macro-check: $(MACRO_GDS) | $(STAMP)
+	$(call announce,macro-check)
+	$(PYTHON) layout/macro_check.py coils/coils.toml $(MACRO_GDS)
+
+# Picture of the macro for the documents
+macro-picture: $(MACRO_GDS)
+	$(KIT_KLAYOUT_RUN) -rd gds=$(MACRO_GDS) -rd png=doc/lna_macro_layout.png -rd size=1400x600 -r layout/picture.py
+
+# S21, S11, K and NF at every corner with the coils apart, coupled, and on
+# Magic's capacitance to SUB, outside CI (design notes, "Drawn coils and the macro")
+coupling-record: coils $(GDS) | $(STAMP)
+	$(PYTHON) scripts/coupling_record.py
+
 # Draw coil_lg on its shield from coils/shielded/coils.toml, once with the
-# shield and once bare. A failed or empty drawing is removed, so that the next
-# run draws it again.
+# shield and once bare, and the amplifier's coil_ls and coil_ld from
+# coils/coils.toml. A failed or empty drawing is removed, so that the next run
+# draws it again.
 SHIELDED := coils/shielded/coils.toml
-COIL_GDS := build/gds/coil_lg.gds build/gds/coil_lg_bare.gds
+COIL_GDS := build/gds/coil_lg.gds build/gds/coil_lg_bare.gds build/gds/coil_ls.gds build/gds/coil_ld.gds
 
 coil-layout: $(COIL_GDS) coils/shielded/coil_lg.spice
 
 coils/shielded/coil_lg.spice: $(SHIELDED) $(wildcard mazecoil/*.py) | $(STAMP)
 	$(PYTHON) -m mazecoil coils $(SHIELDED)
 
-$(COIL_GDS): build/gds/%.gds: $(SHIELDED) layout/coil.py layout/layers.py $(wildcard mazecoil/*.py) | $(STAMP)
+$(COIL_GDS): build/gds/%.gds: $(SHIELDED) coils/coils.toml layout/coil.py layout/layers.py $(wildcard mazecoil/*.py) | $(STAMP)
 	@mkdir -p $(dir $@) && rm -f $@
-	$(PYTHON) layout/coil.py $(SHIELDED) coil_lg $@ $(if $(filter %_bare,$*),--bare) || { rm -f $@; exit 1; }
+	$(PYTHON) layout/coil.py $(if $(filter coil_lg%,$*),$(SHIELDED),coils/coils.toml) $(patsubst %_bare,%,$*) $@ \
+		$(if $(filter %_bare,$*),--bare) || { rm -f $@; exit 1; }
 	@[ -s $@ ] || { rm -f $@; echo "coil-layout: $@ was not written"; exit 1; }
 
 # Picture of the drawn coil_lg for the documents
 coil-picture: build/gds/coil_lg.gds
 	$(KIT_KLAYOUT_RUN) -rd gds=$< -rd png=doc/coil_lg_layout.png -rd size=900x900 -r layout/picture.py
 
-# Check the drawn coil_lg against the calculator. Magic extracts the bare
-# and the shielded coil one after the other.
+# Check the drawn coils against the calculator. Magic extracts one coil at a
+# time: coil_lg bare and shielded, then coil_ls and coil_ld, each beside
+# coil_lg bare, since a bare coil has no shielded twin to be held to.
 coil-check: $(COIL_GDS) | $(STAMP)
 	$(call announce,coil-check)
-	$(PYTHON) layout/coil_check.py $(SHIELDED) coil_lg $(word 1,$(COIL_GDS)) --bare $(word 2,$(COIL_GDS))
+	$(PYTHON) layout/coil_check.py $(SHIELDED) coil_lg build/gds/coil_lg.gds --bare build/gds/coil_lg_bare.gds --pending signoff/pending
+	$(PYTHON) layout/coil_check.py coils/coils.toml coil_ls build/gds/coil_ls.gds --pending signoff/pending --reference $(SHIELDED) coil_lg build/gds/coil_lg_bare.gds
+	$(PYTHON) layout/coil_check.py coils/coils.toml coil_ld build/gds/coil_ld.gds --pending signoff/pending --reference $(SHIELDED) coil_lg build/gds/coil_lg_bare.gds
 
 # Run each bench once at the typical corner, without mismatch samples
 sims: coils $(GDS)
@@ -137,7 +169,7 @@ pytest: $(STAMP)
 	$(PYTHON) -m pytest -s -rxX tests
 
 # Sign off every configuration in signoff/
-signoff: coils $(GDS) coil-layout
+signoff: coils $(GDS) coil-layout macro
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
 	@for config in $(CONFIGS); do \
@@ -147,7 +179,7 @@ signoff: coils $(GDS) coil-layout
 
 # Close with each configuration's table, the worst value of every row and its
 # corner. The run folder takes the configuration's file name.
-test: pytest rules klayout-lvs coil-check signoff
+test: pytest rules klayout-lvs coil-check macro-check signoff
 	@for config in $(CONFIGS); do \
 		table=build/signoff/$$(basename $$config .toml)/spec/table.md; \
 		[ -s $$table ] || { echo "test: signoff run $$config left no $$table"; exit 1; }; \
@@ -245,7 +277,9 @@ DATASHEET_INPUTS := \
 	build/signoff/large_signal.sim.max_input/spec/max_input/tt/run.log:"make large-signal" \
 	doc/sweeps_two_tone.png:"make sweeps" \
 	doc/sweeps_sfdr.png:"make sweeps" \
-	doc/lna_core_layout.png:"make picture"
+	doc/lna_core_layout.png:"make picture" \
+	build/gds/lna_macro.gds:"make macro" \
+	doc/lna_macro_layout.png:"make macro-picture"
 
 datasheet: $(STAMP)
 	@missing=0; for input in $(DATASHEET_INPUTS); do \

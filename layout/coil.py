@@ -10,8 +10,11 @@ import klayout.db as db
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
+from mazecoil import process  # noqa: E402
 from mazecoil import shield as shield_model  # noqa: E402
 from mazecoil import spiral  # noqa: E402
+from mazecoil import placement  # noqa: E402
+from mazecoil.placement import drawn_outline  # noqa: E402
 from mazecoil.coilfile import GeometryError, load  # noqa: E402
 from layers import GDS, text  # noqa: E402
 
@@ -27,7 +30,6 @@ CONT = (0.16, 0.20, 0.07)
 TOPVIA2 = (0.9, 1.06, 0.5)
 
 # Substrate-tie ring, in um
-TIE_WIDTH = 1.0
 TIE_GAP = 5.0
 PSD_ENCLOSURE = 0.03
 
@@ -133,12 +135,13 @@ class Drawing:
 
 
 def draw_spiral(drawing, geometry):
-    """The winding in its own cell, the outline of a flat-ended path through the calculator's vertices."""
+    """The winding in its own cell, the outline of a flat-ended path through the calculator's vertices,
+    turned into the drawn frame."""
     cell = drawing.layout.create_cell(f"{geometry.name}_spiral")
 
     # Draw the path's outline rather than the path, whose 45-degree edges sit
     # width / sqrt(2) off the centre line in x + y and so never on the grid
-    vertices = [db.DPoint(float(x), float(y)) for x, y in spiral.outline(geometry)]
+    vertices = [db.DPoint(float(x), float(y)) for x, y in drawn_outline(geometry)]
     outline = db.DPath(vertices, geometry.width).polygon()
     drawing.add("TopMetal2", polygon([(point.x, point.y) for point in outline.each_point_hull()]), cell)
     drawing.top.insert(db.CellInstArray(cell.cell_index(), db.Trans()))
@@ -147,19 +150,13 @@ def draw_spiral(drawing, geometry):
 
 def draw_leads(drawing, geometry):
     """Two parallel leads toward -x, one spacing apart; returns each lead's (y bottom, y top)."""
-    vertices = spiral.outline(geometry)
-    end_x, end_y = vertices[-1]
-    before_x, before_y = vertices[-2]
-    if not (end_x < 0 and abs(end_x - before_x) < 1e-9 and before_y > end_y):
-        raise DrawError(f"{geometry.name}: the outer end is not at the bottom of the 180-degree flat, "
-                        "so the leads cannot leave toward -x")
-
-    # P1 carries on below the outer end, and P2 runs one spacing under it
+    try:
+        leads = placement.leads(geometry)
+    except ValueError as error:
+        raise DrawError(str(error)) from None
     inner = -geometry.outer_diameter / 2
     outer = inner - geometry.lead_length
     width = geometry.lead_width
-    leads = {"P1": (end_y - width, end_y)}
-    leads["P2"] = (end_y - 2 * width - geometry.spacing, end_y - width - geometry.spacing)
     for name, (bottom, top) in leads.items():
         drawing.box("TopMetal2", outer, bottom, inner, top)
         drawing.label("TopMetal2", name, outer + width / 2, (bottom + top) / 2)
@@ -168,25 +165,20 @@ def draw_leads(drawing, geometry):
 
 def draw_underpass(drawing, geometry, lead):
     """TopMetal1 from under the inner end to under P2's lead; returns its centre-line length in um."""
-    vertices = spiral.outline(geometry)
+    vertices = drawn_outline(geometry)
     width = geometry.width
 
     # Land on the square inscribed in the winding's first width, which keeps
-    # every via enclosed by the winding's own edges and ends
-    start = vertices[0]
+    # every via enclosed by the winding's own edges and ends, and come up at the
+    # start of P2's lead, a width square inside it. The route runs flat across
+    # the open centre, then out at 45 degrees under the turns, which it crosses
+    # nearly square.
+    inner, knee, outer = placement.underpass(geometry)
+    if abs(outer[1] - sum(lead) / 2) > 1e-9:
+        raise DrawError(f"{geometry.name}: the underpass does not come up under P2's lead")
     along = (vertices[1] - vertices[0]) / math.hypot(*(vertices[1] - vertices[0]))
-    inner = start + along * width / 2
     side = width / (abs(along[0]) + abs(along[1]))
-
-    # Come up at the start of P2's lead, a width square inside it
-    bottom, top = lead
-    outer = (-geometry.outer_diameter / 2 - width / 2, (bottom + top) / 2)
-
-    # Run flat across the open centre, then out at 45 degrees under the turns,
-    # which it crosses nearly square
-    rise = inner[1] - outer[1]
-    knee = (outer[0] + math.copysign(abs(rise), inner[0] - outer[0]), inner[1])
-    route = [db.DPoint(*inner), db.DPoint(*knee), db.DPoint(*outer)]
+    route = [db.DPoint(*point) for point in (inner, knee, outer)]
     drawing.add("TopMetal1", polygon([(p.x, p.y) for p in db.DPath(route, width).polygon().each_point_hull()]))
 
     for (x, y), size in ((inner, side), (outer, width)):
@@ -205,7 +197,7 @@ def _tie_sides(inner, outer):
 def draw_tie_ring(drawing, geometry):
     """A ptap square around the coil, open on the +x side; returns its inner half-size."""
     inner = geometry.outer_diameter / 2 + geometry.ground_distance
-    outer = inner + TIE_WIDTH
+    outer = inner + process.TIE_RING_WIDTH
     shield = geometry.shield
     step = GATPOLY_CLEARANCE if shield is not None and shield.layer == "GatPoly" else 0.0
 
@@ -221,7 +213,7 @@ def draw_tie_ring(drawing, geometry):
         drawing.cuts("Cont", x1, y1, x2, y2, CONT)
     drawing.shapes("Activ").insert(activ.merged())
     drawing.shapes("pSD").insert(activ.sized(round(PSD_ENCLOSURE * 1000)))
-    drawing.label("Metal1", "SUB", -inner - TIE_WIDTH / 2, inner / 2)
+    drawing.label("Metal1", "SUB", -inner - process.TIE_RING_WIDTH / 2, inner / 2)
     return inner
 
 
@@ -244,6 +236,25 @@ def draw_shield(drawing, geometry, tie_inner):
     return x2 - x1
 
 
+def check_gap(drawing, geometry, tie_inner):
+    """Refuse leads, underpass or shield that reach the tie ring's open side.
+
+    The leads leave toward -x and the ring is open on +x, so nothing should come
+    near the gap. A shield tap across it would also close the ring.
+    """
+    outer = tie_inner + process.TIE_RING_WIDTH
+    gap = db.Region(rectangle(tie_inner - TIE_GAP, -TIE_GAP, outer + TIE_GAP, TIE_GAP))
+    found = {layer: db.Region(drawing.top.begin_shapes_rec(drawing.layout.layer(*LAYERS[layer])))
+             for layer in ("TopMetal2", "TopMetal1")}
+    if geometry.shield is not None:
+        pieces = shield_model.strips(geometry) + [shield_model.ring(geometry), shield_model.tap(geometry)]
+        found["shield"] = db.Region([polygon(points) for points in pieces])
+    for layer, shapes in found.items():
+        if not shapes.interacting(gap).is_empty():
+            raise DrawError(f"{geometry.name}: the {layer} reaches the tie ring's open side at "
+                            f"x = {tie_inner:g} um, where the leads must not run")
+
+
 def draw(geometry):
     drawing = Drawing(geometry.name)
     cell = draw_spiral(drawing, geometry)
@@ -258,6 +269,7 @@ def draw(geometry):
         tap = draw_shield(drawing, geometry, tie_inner)
         marked.insert(polygon(shield_model.ring(geometry)))
     drawing.add("IND", db.Box(marked.bbox()))
+    check_gap(drawing, geometry, tie_inner)
     return drawing, {"underpass": underpass, "tap": tap}
 
 

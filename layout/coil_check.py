@@ -372,13 +372,40 @@ def winding_total(folder, cell, gds):
     return total, substrate
 
 
-def spread_result(figures):
-    """Hold the shielded coil's difference to the bare coil's, from (calculator, Magic) pairs in F."""
-    differences = {label: relative(calculated, extracted) for label, (calculated, extracted) in figures.items()}
-    spread = differences["shielded"] - differences["bare"]
-    text = (f"shielded {100 * differences['shielded']:+.1f} % less bare {100 * differences['bare']:+.1f} %: "
+def spread_result(figures, first="shielded", second="bare"):
+    """Hold one coil's calculator-less-Magic difference to another's, from (calculator, Magic) pairs in F."""
+    missing = [label for label in (first, second) if label not in figures]
+    if missing:
+        raise CheckError(f"no calculator and Magic figures for {' and '.join(missing)}")
+    for label in (first, second):
+        calculated, extracted = figures[label]
+        if not (calculated > 0 and extracted > 0):
+            raise CheckError(f"{label}: the calculator gives {calculated!r} F and Magic {extracted!r} F, "
+                             "and both must be above zero")
+    differences = {label: relative(*figures[label]) for label in (first, second)}
+    spread = differences[first] - differences[second]
+    text = (f"{first} {100 * differences[first]:+.1f} % less {second} {100 * differences[second]:+.1f} %: "
             f"{100 * spread:+.1f} points, bound {100 * SPREAD_LIMIT:g} points")
     return Result("C to SUB spread", abs(spread) <= SPREAD_LIMIT, text)
+
+
+def extract_each(drawings, progress=None):
+    """Extract each (label, geometry, GDS) in turn; yield a result for each, then their figures."""
+    figures = {}
+    for label, geometry, path in drawings:
+        calculated = Coil(geometry).capacitance_to_sub()
+        try:
+            extracted, seconds = magic_capacitance(path, geometry.name, progress)
+        except CheckError as error:
+            yield Result(f"C to SUB {label}", False, str(error))
+            continue
+        figures[label] = (calculated, extracted)
+        difference = relative(calculated, extracted)
+        yield Result(f"C to SUB {label}", True,
+                     f"Magic {extracted * 1e12:.4f} pF ({seconds:.1f} s), calculator "
+                     f"{calculated * 1e12:.4f} pF, calculator less Magic {100 * difference:+.1f} %",
+                     extracted, calculated)
+    return figures
 
 
 def check_capacitance(geometry, gds, bare_gds, progress=None):
@@ -386,34 +413,29 @@ def check_capacitance(geometry, gds, bare_gds, progress=None):
         yield Result("C to SUB", False, f"{geometry.name} has no shield in the coil file, so the shielded "
                                         "coil has no calculator figure")
         return
-    calculated = {
-        "bare": Coil(dataclasses.replace(geometry, shield=None)).capacitance_to_sub(),
-        "shielded": Coil(geometry).capacitance_to_sub(),
-    }
 
     # Extract one coil at a time
-    figures = {}
-    for label, path in (("bare", bare_gds), ("shielded", gds)):
-        try:
-            extracted, seconds = magic_capacitance(path, geometry.name, progress)
-        except CheckError as error:
-            yield Result(f"C to SUB {label}", False, str(error))
-            continue
-        figures[label] = (calculated[label], extracted)
-        difference = relative(calculated[label], extracted)
-        yield Result(f"C to SUB {label}", True,
-                     f"Magic {extracted * 1e12:.4f} pF ({seconds:.1f} s), calculator "
-                     f"{calculated[label] * 1e12:.4f} pF, calculator less Magic {100 * difference:+.1f} %",
-                     extracted, calculated[label])
+    figures = yield from extract_each([("bare", dataclasses.replace(geometry, shield=None), bare_gds),
+                                       ("shielded", geometry, gds)], progress)
     if len(figures) == 2:
         yield spread_result(figures)
 
 
-def check(coil_file, name, gds, bare_gds, progress=None):
-    """Run every comparison of the drawn coil, yielding each result as it is made."""
-    report = progress or (lambda text: None)
+def check_against(geometry, gds, reference, reference_gds, progress=None):
+    """Hold a bare coil's capacitance to SUB to another bare coil's, the fringe being alike."""
+    if geometry.shield is not None:
+        yield Result("C to SUB", False, f"{geometry.name} has a shield in the coil file, so it is held to "
+                                        "its own bare drawing (--bare)")
+        return
+    label, reference_label = geometry.name, f"{reference.name} bare"
+    figures = yield from extract_each([(label, geometry, gds),
+                                       (reference_label, dataclasses.replace(reference, shield=None),
+                                        reference_gds)], progress)
+    if len(figures) == 2:
+        yield spread_result(figures, label, reference_label)
 
-    # Read the geometry and both drawings
+
+def read_geometry(coil_file, name, report):
     report(f"reading {coil_file}")
     try:
         geometries = {geometry.name: geometry for geometry in load(str(coil_file))}
@@ -421,18 +443,74 @@ def check(coil_file, name, gds, bare_gds, progress=None):
         raise CheckError(f"{coil_file} is refused: {error}") from None
     if name not in geometries:
         raise CheckError(f"{coil_file} has no coil {name}")
-    geometry = geometries[name]
-    report(f"reading {gds} and {bare_gds}")
-    layout = read_layout(gds)
-    top = top_cell(layout, name, gds)
-    bare = read_layout(bare_gds)
-    bare_top = top_cell(bare, name, bare_gds)
+    return geometries[name]
+
+
+def check(coil_file, name, gds, bare_gds=None, progress=None, reference=None):
+    """Run every comparison of the drawn coil, yielding each result as it is made.
+
+    A shielded coil is held to its own bare drawing (bare_gds). A bare coil is
+    held to another bare coil, reference = (coil file, name, GDS).
+    """
+    report = progress or (lambda text: None)
+    if (bare_gds is None) == (reference is None):
+        raise CheckError("give either the coil's own bare drawing or a bare reference coil")
+
+    # Read the geometry and the drawings
+    geometry = read_geometry(coil_file, name, report)
+    if reference is not None:
+        reference_file, reference_name, reference_gds = reference
+        reference_geometry = read_geometry(reference_file, reference_name, report)
+        report(f"reading {gds} and {reference_gds}")
+        layout = read_layout(gds)
+        top = top_cell(layout, name, gds)
+        top_cell(read_layout(reference_gds), reference_name, reference_gds)
+    else:
+        report(f"reading {gds} and {bare_gds}")
+        layout = read_layout(gds)
+        top = top_cell(layout, name, gds)
+        bare = read_layout(bare_gds)
+        bare_top = top_cell(bare, name, bare_gds)
 
     yield check_length(layout, geometry)
     yield from check_diameters(layout, geometry)
     yield check_loops(layout, top)
-    yield check_loops(bare, bare_top, "loops, bare")
-    yield from check_capacitance(geometry, gds, bare_gds, progress)
+    if reference is not None:
+        yield from check_against(geometry, gds, reference_geometry, reference_gds, progress)
+    else:
+        yield check_loops(bare, bare_top, "loops, bare")
+        yield from check_capacitance(geometry, gds, bare_gds, progress)
+
+
+def slug(name):
+    return re.sub(r"[^a-z0-9]+", "_", name.lower()).strip("_")
+
+
+def read_pending(path, coil):
+    """This coil's listed misses in the open-items file: {item: reason}, keys coil_check:COIL:ITEM."""
+    listed = {}
+    for line in Path(path).read_text().splitlines():
+        words = line.split(None, 1)
+        if not words or line.startswith("#"):
+            continue
+        parts = words[0].split(":")
+        if len(parts) == 3 and parts[0] == "coil_check" and parts[1] == coil:
+            listed[parts[2]] = words[1] if len(words) > 1 else ""
+    return listed
+
+
+def judge(results, listed):
+    """Names of the failures: a miss not listed, or a listed row under which nothing fails."""
+    failed = []
+    for result in results:
+        key = slug(result.name)
+        if not result.passed and key not in listed:
+            failed.append(result.name)
+        elif result.passed and key in listed:
+            failed.append(f"{result.name} (listed as open but met: remove its row)")
+    named = {slug(result.name) for result in results}
+    failed += [f"{key} (listed as open, but no such result)" for key in listed if key not in named]
+    return failed
 
 
 def main(argv=None):
@@ -440,7 +518,12 @@ def main(argv=None):
     parser.add_argument("coil_file")
     parser.add_argument("coil")
     parser.add_argument("gds")
-    parser.add_argument("--bare", required=True, help="the same coil drawn without its shield")
+    against = parser.add_mutually_exclusive_group(required=True)
+    against.add_argument("--bare", help="the same coil drawn without its shield")
+    against.add_argument("--reference", nargs=3, metavar=("COIL_FILE", "COIL", "GDS"),
+                         help="a bare coil whose calculator-less-Magic difference this bare coil's "
+                              f"must stay within {100 * SPREAD_LIMIT:g} points of")
+    parser.add_argument("--pending", help="open-items file whose rows coil_check:COIL:ITEM are listed misses")
     arguments = parser.parse_args(argv)
 
     def progress(text):
@@ -448,13 +531,18 @@ def main(argv=None):
 
     results = []
     try:
-        for result in check(arguments.coil_file, arguments.coil, arguments.gds, arguments.bare, progress):
+        for result in check(arguments.coil_file, arguments.coil, arguments.gds, arguments.bare, progress,
+                            arguments.reference):
             print(result.line(), flush=True)
             results.append(result)
     except CheckError as error:
         print(f"coil_check: error: {error}", file=sys.stderr)
         return 2
-    failed = [result.name for result in results if not result.passed]
+    listed = read_pending(arguments.pending, arguments.coil) if arguments.pending else {}
+    for result in results:
+        if not result.passed and slug(result.name) in listed:
+            print(f"coil_check: listed miss, not failed: coil_check:{arguments.coil}:{slug(result.name)}")
+    failed = judge(results, listed)
     print(f"coil_check: {len(failed)} failed" + (f" ({', '.join(failed)})" if failed else ""))
     return 1 if failed else 0
 

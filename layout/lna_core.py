@@ -179,21 +179,23 @@ via(-10, 27, -4, 45, "TopMetal1", "TopMetal2")
 box("TopMetal1", -10, 27, 14, 45)
 cin, cin_plate = mim(6, 5, 64)
 
-# Land coil_ls's ground end and the VSS pad's lead on one TopMetal2 landing,
-# tied to the ring and to M1's substrate rows there and nowhere else
-box("TopMetal2", LEFT, 48, 0, 67)
-label("TopMetal2", LEFT, 48, LEFT + 2, 67, "VSS")
-via(LEFT, 49, LEFT + 5, 66, "Metal1", "TopMetal2")
-via(-4, 50, 0, 66, "Metal1", "TopMetal2")
+# Land coil_ls's ground end and the VSS pad's lead on one TopMetal2 landing
+# above DEGEN, tied to the ring and to M1's substrate rows there and nowhere
+# else. In the macro the pad's lead comes down to it between coil_ls and the
+# core, and coil_lg's leads reach IN below DEGEN.
+box("TopMetal2", LEFT, 90, 0, 109)
+label("TopMetal2", LEFT, 90, LEFT + 2, 109, "VSS")
+via(LEFT, 91, LEFT + 5, 108, "Metal1", "TopMetal2")
+via(-4, 91, 0, 108, "Metal1", "TopMetal2")
 ptap(4, 72, 76, 73)
 ptap(4, 98, 76, 99)
-box("Metal1", -3, 50, -1, 98.9)
+box("Metal1", -3, 72.1, -1, 108)
 box("Metal1", -3, 72.1, 4.5, 72.9)
 box("Metal1", -3, 98.1, 4.5, 98.9)
 
 # Run the VSS bus on TopMetal2 from the landing past the follower to the right edge
 bus = (69.6, 73.2)
-box("TopMetal2", -4, 48, 0, bus[1])
+box("TopMetal2", -4, bus[0], 0, 90)
 box("TopMetal2", -4, bus[0], 369.5, bus[1])
 
 # Place M1 in two halves with the bias mirror between, a dummy at each end
@@ -506,9 +508,10 @@ via(mlgn["d"][0], mlg["g"][1], mlgn["d"][2], mlg["g"][3] + 0.1, "Metal2", "Metal
 # the PMOS mirror and R_damp. Every um of VDD adds capacitance to the substrate,
 # which the VSS bond wire separates from the board's ground, and K with one
 # long VSS wire falls with it.
+# coil_ld's VDD lead lands one coil spacing beside TANK.
 box("TopMetal2", 62.0, m2a["g"][1], 65.0, HEIGHT)
-box("TopMetal2", 61.0, 139.0, 66.0, HEIGHT)
-label("TopMetal2", 61.0, HEIGHT - 2, 66.0, HEIGHT, "VDD")
+box("TopMetal2", 34.5, 139.0, 66.0, HEIGHT)
+label("TopMetal2", 34.5, HEIGHT - 2, 39.5, HEIGHT, "VDD")
 via(62.0, m2a["g"][1], 65.0, m2a["g"][1] + 2.2, "Metal2", "TopMetal2")
 box("TopMetal2", 62.0, 96.3, 142.0, 98.5)
 box("TopMetal1", ct[0], ct[3] - 3, ct[2], 132.0)
