@@ -355,10 +355,21 @@ covers it. A row whose part is not built yet names the part and stands in
        ("coupling to non-existent inductor"), and a top-level card would need
        each bench's instance path.
      - medium
-     - The calculator is to write the three coils and their K elements as one
-       coupled-coil subcircuit.
-     - Covered by later work, the drawn coils and the macro; not built yet, and
-       listed in signoff/pending.
+     - Held. The calculator writes the three coils, each element and node
+       named after its coil, and a K card for each pair between their LS0 as
+       one subcircuit, coils/coils_coupled.spice, which lna_pads_coils
+       instances in place of the three; signoff/lna.toml lists it as a cell.
+       M is summed over each coil's whole circuit (spiral, underpass and
+       leads): k is -1.57 % for coil_lg and coil_ls, -0.18 % for coil_lg and
+       coil_ld and -0.66 % for coil_ls and coil_ld.
+     - tests/test_coupling.py: coaxial loops against the elliptic closed
+       form (within 0.04 %), far coplanar coils against the dipole (within
+       0.2 %), the same M either way, its sign with the winding, the
+       committed subcircuit current, and an ngspice AC run that gives the
+       calculator's M. Every locked and project row with the coupling in
+       place (``signoff run signoff/lna.toml``), and S21, S11, K and NF at
+       every corner with the coils apart and coupled (``make
+       coupling-record``; design notes, "Drawn coils and the macro").
    * - M3
      - The plan gave two figures for the input stage's intercept and no corner
        for either, and left out the low-gain switch's own distortion.

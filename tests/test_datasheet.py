@@ -18,13 +18,15 @@ import matplotlib.pyplot as plt  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "scripts"))
+sys.path.insert(0, str(ROOT / "layout"))
 
 import datasheet  # noqa: E402
 
 SPEC = "build/signoff/lna/spec"
 TWO_TONE_LOG = "build/signoff/two_tone.sim.two_tone/spec/two_tone/tt/command.log"
 COPIED = ["signoff/lna.toml", "signoff/lna.limits.toml", "benches", "netlist", "layout/lna_core.py",
-          "coils/coils.toml", "doc/lna_core_layout.png"]
+          "coils/coils.toml", "doc/lna_core_layout.png", "doc/lna_macro_layout.png"]
+MACRO_GDS = "build/gds/lna_macro.gds"
 
 FIGURES = {
     "sparam": {"s21_db": 14.5, "s11_max_db": -13.8, "s21_min_band_db": 14.4, "s11_min_freq_ghz": 2.43,
@@ -79,6 +81,26 @@ def write(path, text):
 def picture(path):
     path.parent.mkdir(parents=True, exist_ok=True)
     plt.imsave(path, np.zeros((4, 4)))
+
+
+def macro(path, ports=datasheet.MACRO_PORTS, twice=()):
+    """A made-up lna_macro, 500 by 300 um, with each port a labelled 10 um TopMetal2 pin box."""
+    import klayout.db as db
+    from layers import GDS, PIN, TEXT
+
+    layout = db.Layout()
+    layout.dbu = 0.001
+    top = layout.create_cell(datasheet.MACRO)
+    number, datatype = GDS["TopMetal2"]
+    top.shapes(layout.layer(GDS["Metal1"][0], GDS["Metal1"][1])).insert(db.DBox(0, 0, 500, 300))
+    for index, name in enumerate(list(ports) + list(twice)):
+        box = db.DBox(20 + 40 * index, 0, 30 + 40 * index, 2)
+        for purpose in (datatype, PIN):
+            top.shapes(layout.layer(number, purpose)).insert(box)
+        for purpose in (PIN, TEXT):
+            top.shapes(layout.layer(number, purpose)).insert(db.DText(name, db.DTrans(box.center() - db.DPoint(0, 0))))
+    path.parent.mkdir(parents=True, exist_ok=True)
+    layout.write(str(path))
 
 
 def log(figures, scale=1.0):
@@ -149,6 +171,7 @@ def fake_project(root, model=True, two_tone=True, sweeps=True, large_signal=True
             values.append(f"{row['name']},{place},{printed[figure]:g},{row.get('unit', '')},schematic")
     write(root / SPEC / "values.csv", "\n".join(values) + "\n")
     write(root / "build/signoff/lna/report.json", json.dumps({"verdict": "OPEN"}))
+    macro(root / MACRO_GDS)
 
     # Write the runs that the model brings
     if two_tone:
@@ -200,6 +223,10 @@ def test_writes_datasheet(tmp_path, capsys):
     assert "| EN high | 1.800 dBm |" in maximum and "| EN low | -0.8000 dBm |" in maximum
     assert "| Input third-order intercept in low gain, from the model |" in modes
     assert "$" not in text.replace("$ROOT", "")
+    placed = text.split("## The macro")[1].split("\n## ")[0]
+    assert "lna_macro is 500.00 by 300.00 um, 0.1500 mm^2" in placed
+    assert "| RFIN | TopMetal2 | 25.00 | 1.00 | 10 by 2 |" in placed and "| VSS | TopMetal2 |" in placed
+    assert "| coil_lg, coil_ls |" in placed and "| coil_ls, coil_ld |" in placed
 
     for name in ("s21", "s11", "s22", "nf", "stability", "coils"):
         image = plt.imread(tmp_path / f"doc/datasheet_{name}.png")
@@ -267,13 +294,24 @@ def test_refuses_stale_results(tmp_path, capsys):
     assert "older than netlist/lna_tank.spice" in errors
 
 
-@pytest.mark.parametrize("relative", ["doc/lna_core_layout.png", "layout/lna_core.py", "benches/board.spice"])
+@pytest.mark.parametrize("relative", ["doc/lna_core_layout.png", "layout/lna_core.py", "benches/board.spice",
+                                      "doc/lna_macro_layout.png", MACRO_GDS])
 def test_refuses_missing_input(tmp_path, capsys, relative):
     fake_project(tmp_path)
     (tmp_path / relative).unlink()
     status, errors = generate(tmp_path, capsys)
     assert status == 1
     assert f"{relative}: missing" in errors
+    assert written(tmp_path) == []
+
+
+def test_refuses_macro_port_left_out_or_twice(tmp_path, capsys):
+    fake_project(tmp_path)
+    macro(tmp_path / MACRO_GDS, ports=[port for port in datasheet.MACRO_PORTS if port != "IBIAS"], twice=["EN"])
+    status, errors = generate(tmp_path, capsys)
+    assert status == 1
+    assert "labels port IBIAS 0 times, not once (make macro)" in errors
+    assert "labels port EN 2 times, not once (make macro)" in errors
     assert written(tmp_path) == []
 
 
@@ -284,6 +322,6 @@ def test_pins_follow_the_layout():
     assert inputs.problems == []
     assert size == (396.0, 146.0)
     assert [(pin["edge"], pin["pin"]) for pin in pins] == [
-        ("left", "IN"), ("left", "VSS"), ("left", "DEGEN"),
+        ("left", "IN"), ("left", "DEGEN"), ("left", "VSS"),
         ("bottom", "EN"), ("bottom", "IBIAS"), ("bottom", "LOWGAIN"), ("bottom", "OUT"), ("bottom", "VSS"),
         ("top", "TANK"), ("top", "VDD"), ("top", "VDDO")]

@@ -209,6 +209,51 @@ At -35 dBm per tone the low-gain IM3 products would sit near -100 dBm, so the lo
 
 One `signoff run signoff/lna.toml` failed its planted fault vb6_pulldown_left_out because the fault's `make layout` stopped with "No such file or directory: '/tmp/via_stack_code_pre.py'". signoff builds its faults side by side, and the kit's PCell library writes each preprocessed PCell module under a fixed name in the temporary folder and removes it once loaded, so one KLayout removed the file that another was loading. Every KLayout run with the kit's PCells now gets a temporary folder of its own (TMPDIR, KIT_KLAYOUT_RUN in the Makefile). The core drawn this way is identical to the one before (KLayout's LayoutDiff).
 
+## Drawn coils and the macro
+
+layout/coil.py draws coil_ls and coil_ld from coils/coils.toml as it draws coil_lg, and layout/macro.py places the core and the three coils in lna_macro (`make macro`). coils/coils.toml gives each coil its centre, its orientation and the nets at its two ends; the calculator refuses footprints that overlap, naming both coils, and centres off the 5 nm grid.
+
+Failures and changes on the way:
+
+- coil_lg's tie ring came in from 200 um to keep the macro within 0.4 mm^2, which took three attempts. (1) A 10 um winding with D_in 119 um and the ring 50 um out kept the bare coil's peak Q above the band, but the shielded coil's Q at ss_hot fell to 9.68, below the coil's own row (coil_lg_q, at least 10). (2) The original 12 um winding with D_in 117 um: with the ring 40 um out, the shield's ring came within 1.5 um of the tie ring's gap, which the drawing refuses (5 um); at 44 um the shielded Q held (10.33 at ss_hot), but the bare coil's peak Q fell to 2.35 GHz, below the plan's "at or above 2.44 GHz" (tests/test_coils.py, test_coil_targets). (3) An 11 um winding with D_in 117 um and the ring 44 um out: 7.21 nH, Q 11.55 at 2.44 GHz bare with its peak at 2.51 GHz, and 15.7, 10.05 and 29.5 at tt, ss_hot and ff_cold with the shield (`signoff sim signoff/coil_lg.toml coil_q --schematic`). The shielded figure at ss_hot is 0.5 % above its bound.
+- coil_ls went from two turns (D_in 59 um) to one and a half (D_in 84 um, 0.445 nH at 2.44 GHz as before). With a whole number of turns the leads leave at the middle of the coil's side; a half turn puts them at the bottom of the side, which leaves room for coil_lg's leads below the coil and for the core's pins in line with them.
+- The first macro placed the core at y = 85.073 um, off the kit's 5 nm grid, and the deck reported about 170,000 off-grid shapes (rule 3.1). Every coil centre is now refused off the grid, and so is the core's origin in layout/macro.py.
+- The core's VSS landing moved above DEGEN, so that the VSS pad's lead comes down between coil_ls and the core while coil_lg's leads reach IN below DEGEN, and the VDD pin widened to the left so that coil_ld's VDD lead lands one coil spacing beside TANK. The TANK strap from the core's edge to its bus has 35.5 pH of partial self-inductance (mazecoil.strap.inductance), now in series with rtank in netlist/lna.spice. `make rules` measures the carried resistances within 1 % (rtank 0.576 against 0.58 ohm, rdegen 0.561 against 0.56 ohm).
+
+Coupling. The mutual inductance of a pair is the Neumann sum over each coil's whole circuit: spiral, underpass and the two leads, closed across the leads' far ends. The spiral alone is an open path, whose coupling to a far coil falls as one over the distance; doubling the distance divided it by 1.95 instead of 8 (tests/test_coupling.py). With the whole circuit, k is -1.56 % for coil_lg and coil_ls (their centres 273 um apart, with coil_lg's 242 um leads passing under coil_ls), -0.17 % for coil_lg and coil_ld (492 um) and -0.66 % for coil_ls and coil_ld (226 um). The calculator writes the three coils with a K card for each pair as coils/coils_coupled.spice, which netlist/lna.spice instances.
+
+The specification's area formula for C_ox (D_out^2 - D_in^2) reads 24.2 % below Magic's whole capacitance to SUB for the bare coil_lg, 38.9 % for coil_ls and 53.1 % for coil_ld (`make coil-check`). coil_ls's one and a half turns and coil_ld's 5 um winding have more fringe outside their annulus, so both miss the check against the bare coil_lg's difference (14.7 and 28.9 points against 10), and both stand in signoff/pending. Their effect on the amplifier was measured by giving every coil Magic's whole capacitance in place of the formula's (magic_c below): at most 0.13 dB less S21 and 0.08 dB more NF, at ss_hot.
+
+coil_ls's Ls0 is 9.5 % above the current-sheet expression (bound 5 %). At the same D_in the difference is 9.5 % at 1.5 turns, 3.4 % at 2.5 turns and within 1 % at 1, 2 and 3 turns, so it comes from the half turn, which the expression spreads evenly round the coil. The test stays in as a listed miss.
+
+S21, S11, K and NF at every corner with the coils apart (the coupled subcircuit without its K cards), coupled (as built) and coupled on Magic's capacitance to SUB (`make coupling-record`, run of 2026-12-26 on the extracted core, `signoff sim` of the sparam and noise benches without mismatch samples). K is the least over 0.1 to 10 GHz with the bench's 0.5 nH VSS wire, and with one 1.1 nH wire.
+
+| Corner | Coils | S21 dB | S11 dB | K | K 1.1 nH | NF dB | step dB | S11 low dB | K low | K low 1.1 nH |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | apart | 14.28 | -13.95 | 2.49 | 1.72 | 2.76 | 10.08 | -23.93 | 2.48 | 2.18 |
+| tt | coupled | 14.39 | -13.15 | 2.48 | 1.65 | 2.73 | 10.07 | -22.07 | 2.47 | 2.10 |
+| tt | magic_c | 14.31 | -13.26 | 2.52 | 1.67 | 2.79 | 10.03 | -22.51 | 2.51 | 2.16 |
+| ff_cold | apart | 16.39 | -12.07 | 1.84 | 1.17 | 1.78 | 11.24 | -16.72 | 2.49 | 1.52 |
+| ff_cold | coupled | 16.52 | -11.02 | 1.72 | 1.12 | 1.77 | 11.22 | -16.16 | 2.47 | 1.47 |
+| ff_cold | magic_c | 16.45 | -11.15 | 1.74 | 1.12 | 1.80 | 11.19 | -16.35 | 2.51 | 1.49 |
+| ss_cold | apart | 14.04 | -12.70 | 2.45 | 1.74 | 2.43 | 9.72 | -19.78 | 2.44 | 2.28 |
+| ss_cold | coupled | 14.16 | -12.23 | 2.45 | 1.67 | 2.41 | 9.71 | -19.33 | 2.43 | 2.27 |
+| ss_cold | magic_c | 14.03 | -12.33 | 2.50 | 1.70 | 2.48 | 9.66 | -19.40 | 2.48 | 2.31 |
+| ss_fast_passives_cold | apart | 15.49 | -11.04 | 2.19 | 1.32 | 1.83 | 10.22 | -16.79 | 2.51 | 1.75 |
+| ss_fast_passives_cold | coupled | 15.60 | -10.14 | 2.05 | 1.26 | 1.81 | 10.20 | -15.92 | 2.49 | 1.68 |
+| ss_fast_passives_cold | magic_c | 15.53 | -10.26 | 2.08 | 1.27 | 1.85 | 10.17 | -16.12 | 2.53 | 1.71 |
+| ss_hot | apart | 11.77 | -13.16 | 2.54 | 2.35 | 4.02 | 8.86 | -18.56 | 2.52 | 2.35 |
+| ss_hot | coupled | 11.87 | -12.90 | 2.53 | 2.31 | 3.99 | 8.86 | -18.35 | 2.52 | 2.34 |
+| ss_hot | magic_c | 11.75 | -12.98 | 2.58 | 2.34 | 4.07 | 8.80 | -18.41 | 2.57 | 2.38 |
+
+The coupling adds about 0.1 dB of S21, costs up to 1 dB of S11 (at ss_fast_passives_cold and ff_cold) and takes K with one 1.1 nH wire from 1.17 to 1.12 at ff_cold. The coil_lg-coil_ls pair sets most of it: coil_ls carries M1's source current, and M = -27 pH against its 417 pH of Ls0 acts as a change of the degeneration seen from the input. Against the figures before this work (the mode rows' table above), NF at ss_hot rose from 3.78 to 3.99 dB, mostly from coil_lg's Q at the 44 um ring (11.55 against 14.6 with the ring at 200 um).
+
+The macro is 966.06 by 398.92 um, 0.3854 mm^2, with coil_lg and coil_ld 492 um apart (`make macro`, `make macro-check`). It is clean in the kit's KLayout DRC deck (`signoff run signoff/lna_macro.toml`). signoff's LVS refuses the macro: its schematic holds the coils' ideal R, L, C and K, and the project's own extracted netlist under the `extracted` key is refused too, because an ideal inductor is no kit device. That item stands in signoff/pending with a 'tool:' reason; the core's LVS and macro-check's landings (each coil's two leads end on the TopMetal2 of their own nets) stand in.
+
+## Tests that a default tolerance passed
+
+pytest.approx adds an absolute tolerance of 1e-12 to its relative one, which is larger than every capacitance and most inductances in farads and henries. Five comparisons in the tests of the shield, the straps, the leads and the coupling therefore passed whatever the value. They now set abs=0. That showed the leads' test off by 2 % on coil_ld: at P1 the deck's C_ox shunts the input and takes R_dc^2 C_ox (0.31 pH) off the inductance that it reads, which the test now counts. The shield's hand calculation had kept coil_lg's old D_out of 294 um, which the same tolerance hid; it now takes the coil's own.
+
 ## Thin margins to watch
 
 Figures are from `signoff run signoff/lna.toml` on the extracted core unless named otherwise.
