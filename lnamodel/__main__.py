@@ -10,8 +10,13 @@ from lnamodel import model, spice, sweeps, twotone
 ROOT = Path.cwd()
 
 
-def bench(low_gain=False):
-    """The command bench: block simulations, the model's figures, and the transistor runs it is held to."""
+def bench(low_gain=False, runs=("ac", "two-tone")):
+    """A command bench: block simulations, the model's figures, and the transistor runs it is held to.
+
+    runs names the transistor runs of the whole amplifier: the AC run that the
+    model's S21 is held to, the two-tone transients that its IIP3 is held to,
+    or both.
+    """
     folder, header, netlist = model.signoff_run()
     corner = model.corner_from_environment()
     mode = "low gain" if low_gain else "high gain"
@@ -35,19 +40,18 @@ def bench(low_gain=False):
     figures.update({"iip3_dbm": iip3, "sfdr_db": sfdr})
 
     # Transistor runs of the whole amplifier, held against the model only
-    print(f"model: transistor AC run and two-tone transients of the amplifier in {mode}", flush=True)
-    weak = twotone.LOW_GAIN_WEAK_LEVELS_DBM if low_gain else twotone.WEAK_LEVELS_DBM
-    transistor_s21 = twotone.transistor_s21(folder / "transistor_ac", header, netlist, ROOT, low_gain)
-    levels = twotone.two_tone(folder / "transistor_two_tone", header, netlist, ROOT, weak, low_gain=low_gain)
-    twotone.write_csv(folder / "transistor_two_tone.csv", levels)
-    transistor_iip3, spread = twotone.weak_intercept(levels, weak)
-    figures.update({
-        "transistor_s21_db": transistor_s21,
-        "s21_error_db": s21 - transistor_s21,
-        "transistor_iip3_dbm": transistor_iip3,
-        "transistor_iip3_spread_db": spread,
-        "iip3_error_db": iip3 - transistor_iip3,
-    })
+    if "ac" in runs:
+        print(f"model: transistor AC run of the amplifier in {mode}", flush=True)
+        transistor_s21 = twotone.transistor_s21(folder / "transistor_ac", header, netlist, ROOT, low_gain)
+        figures.update({"transistor_s21_db": transistor_s21, "s21_error_db": s21 - transistor_s21})
+    if "two-tone" in runs:
+        print(f"model: two-tone transients of the amplifier in {mode}", flush=True)
+        weak = twotone.LOW_GAIN_WEAK_LEVELS_DBM if low_gain else twotone.WEAK_LEVELS_DBM
+        levels = twotone.two_tone(folder / "transistor_two_tone", header, netlist, ROOT, weak, low_gain=low_gain)
+        twotone.write_csv(folder / "transistor_two_tone.csv", levels)
+        transistor_iip3, spread = twotone.weak_intercept(levels, weak)
+        figures.update({"transistor_iip3_dbm": transistor_iip3, "transistor_iip3_spread_db": spread,
+                        "iip3_error_db": iip3 - transistor_iip3})
     for name, value in figures.items():
         print(f"{name} = {value:.4f}", flush=True)
     return 0
@@ -84,10 +88,13 @@ def main(argv=None):
     parser.add_argument("command", choices=["bench", "sweeps"])
     parser.add_argument("--config", default="signoff/lna.toml", help="configuration whose corners the sweeps cover")
     parser.add_argument("--low-gain", action="store_true", help="bench: the amplifier with LOWGAIN high")
+    parser.add_argument("--transistors", choices=["ac", "two-tone", "both"], default="both",
+                        help="bench: the transistor runs that the model is held to (default both)")
     arguments = parser.parse_args(argv)
     try:
         if arguments.command == "bench":
-            return bench(arguments.low_gain)
+            runs = ("ac", "two-tone") if arguments.transistors == "both" else (arguments.transistors,)
+            return bench(arguments.low_gain, runs)
         return sweeps.run(arguments.config, ROOT)
     except spice.BlockError as error:
         print(f"model: block simulation failed: {error}", file=sys.stderr)

@@ -46,7 +46,8 @@ MAX_INPUT_MODES = (("EN high", "max_input_dbm_on"), ("EN low", "max_input_dbm_of
 TWO_TONE_BENCH = "two_tone"
 MODEL_BENCH = "model"
 MODEL_LOW_GAIN_BENCH = "model_low_gain"
-MODEL_BENCHES = (MODEL_BENCH, MODEL_LOW_GAIN_BENCH)
+MODEL_TWO_TONE_BENCH = "model_two_tone"
+MODEL_BENCHES = (MODEL_BENCH, MODEL_TWO_TONE_BENCH, MODEL_LOW_GAIN_BENCH)
 MODES_BENCH = "modes"
 LOW_GAIN = {"lowgain": 1}
 
@@ -67,7 +68,8 @@ NEEDED = {
     MODES_BENCH: ["idd_on_ma", "off_current_ua", "turn_off_us", "wake_up_us", "current_wake_up_us",
                   "gate_wake_up_us", "vb6_wake_up_us", "low_gain_current_change_pct"],
     MODEL_BENCH: ["s21_db", "s21_error_db", "nf_db", "iip3_dbm", "iip3_input_dbm", "iip3_follower_dbm",
-                  "iip3_error_db", "sfdr_db", "transistor_s21_db", "transistor_iip3_dbm"],
+                  "sfdr_db", "transistor_s21_db"],
+    MODEL_TWO_TONE_BENCH: ["iip3_dbm", "iip3_error_db", "transistor_iip3_dbm", "transistor_iip3_spread_db"],
     MODEL_LOW_GAIN_BENCH: ["s21_db", "s21_error_db", "nf_db", "iip3_dbm", "iip3_input_dbm", "iip3_follower_dbm",
                            "iip3_switch_dbm", "iip3_error_db", "sfdr_db", "transistor_s21_db",
                            "transistor_iip3_dbm"],
@@ -171,10 +173,19 @@ DESCRIPTIONS = {
         "iip3_dbm": "IIP3 of the amplifier, model",
         "iip3_input_dbm": "IIP3 of the input stage, model",
         "iip3_follower_dbm": "IIP3 of the follower, model",
+        "sfdr_db": "SFDR in 20 MHz, model",
+    },
+    MODEL_TWO_TONE_BENCH: {
+        "s21_db": "S21 at 2.44 GHz, model (two-tone bench)",
+        "s11_max_db": "S11, worst in the band, model (two-tone bench)",
+        "nf_db": "NF, model (two-tone bench)",
+        "iip3_dbm": "IIP3 of the amplifier, model (two-tone bench)",
+        "iip3_input_dbm": "IIP3 of the input stage, model (two-tone bench)",
+        "iip3_follower_dbm": "IIP3 of the follower, model (two-tone bench)",
+        "sfdr_db": "SFDR in 20 MHz, model (two-tone bench)",
         "iip3_error_db": "IIP3 error of the model against the transistors",
         "transistor_iip3_dbm": "IIP3, transistors",
         "transistor_iip3_spread_db": "Spread of the transistor intercepts at -35 and -30 dBm",
-        "sfdr_db": "SFDR in 20 MHz, model",
     },
     MODEL_LOW_GAIN_BENCH: {
         "s21_db": "S21 at 2.44 GHz in low gain, model",

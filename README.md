@@ -55,7 +55,7 @@ At tt the S11 minimum lies at 2.435 GHz and the S21 peak at 2.415 GHz, and S22 i
 
 The datasheet (doc/datasheet.md) gives every figure at every corner with the run that made it, the curves, the pins and the bias.
 
-IIP3 comes from the Python model (`lnamodel`), which the command bench `model` of signoff/lna.toml runs at every corner on the same extracted core. The bench also runs the whole amplifier once in an AC analysis and twice in a two-tone transient (2.44 and 2.46 GHz, -35 and -30 dBm per tone), and the model is held to both.
+IIP3 comes from the Python model (`lnamodel`), which the command bench `model` of signoff/lna.toml runs at every corner on the same extracted core. The bench also runs the whole amplifier once in an AC analysis, and the model's S21 is held to it. A second command bench, `model_two_tone`, computes the model again and runs the whole amplifier twice in a two-tone transient (2.44 and 2.46 GHz, -35 and -30 dBm per tone), and the model's IIP3 is held to it. Benches share no results, so a planted fault that the model's own rows catch reruns only the first.
 
 | Figure | Limit | tt | ss_hot | ss_cold | ff_cold | ss_fast_passives_cold |
 |---|---|---|---|---|---|---|
@@ -221,7 +221,7 @@ The project needs `signoff`, the sign-off command installed on the machine (`sig
 | signoff/lna_core.toml | the drawn core on its own: the kit's KLayout DRC, Magic and netgen LVS, C-only extraction, its supply current at tt, ss_hot and ff_cold, and the planted layout fault m2_gates_unjoined |
 | signoff/coil_lg.toml | the drawn coil_lg on its shield: the kit's KLayout DRC, its area with the leads and the tie ring (at most 230,000 um^2), and its Q at 2.44 GHz (benches/coil_q.sp, at least 10) at tt, ss_hot and ff_cold |
 | signoff/coil_ls.toml, signoff/coil_ld.toml | the drawn coil_ls and coil_ld: the kit's KLayout DRC, the area with the leads and the tie ring (at most 33,000 and 27,500 um^2), and Q at 2.44 GHz (benches/coil_q_ls.sp and coil_q_ld.sp, at least 6.5 and 5.5) at tt, ss_hot and ff_cold |
-| signoff/lna_macro.toml | the macro lna_macro: the kit's KLayout DRC on the whole macro, LVS against netlist/macro.spice, and the C-only extraction |
+| signoff/lna_macro.toml | the macro lna_macro: the kit's KLayout DRC on the whole macro, LVS against netlist/macro.spice, the C-only extraction, and the extracted macro's supply current with 200 uA into IBIAS at tt, ss_hot and ff_cold (benches/macro_dc.sp, 9 to 16 mA), which reaches M1's source and M2's drain only through the coils' drawn metal |
 
 signoff/lna.toml gives ngspice the option noopiter, so every operating point starts from gmin stepping. ngspice's first plain Newton iteration once settled on a non-physical operating point without a warning (doc/design_notes.md, "Power-down and low gain").
 
