@@ -36,41 +36,41 @@ Every bench that the specification's rows use holds EN high and LOWGAIN low thro
 
 ## Results
 
-Every figure in this table comes from `signoff run signoff/lna.toml`, which simulates the drawn core as Magic extracts it (devices finger by finger and wiring capacitance, no inductance) with the coil models, the pads and the carried VSS, DEGEN and TANK metal around it. Corners are tt (1.2 V, 27 C), ss_hot (1.08 V, 85 C), ss_cold (1.08 V, -40 C) and ff_cold (1.32 V, -40 C), each with the kit's resistor and capacitor corner and the coil parameters, and ss_fast_passives_cold (ss transistors at 1.08 V and -40 C with the fast resistor, capacitor and coil corner), where the corner crossings left the least stability margin.
+Every figure in this table comes from `signoff run signoff/lna.toml` (CI on a clean clone of commit 0749cbd), which simulates the drawn core as Magic extracts it (devices finger by finger and wiring capacitance, no inductance) with the coupled coil models, the pads and the carried VSS, DEGEN and TANK metal around it. Corners are tt (1.2 V, 27 C), ss_hot (1.08 V, 85 C), ss_cold (1.08 V, -40 C) and ff_cold (1.32 V, -40 C), each with the kit's resistor and capacitor corner and the coil parameters, and ss_fast_passives_cold (ss transistors at 1.08 V and -40 C with the fast resistor, capacitor and coil corner), where the corner crossings left the least stability margin.
 
 | Figure | Limit | tt | ss_hot | ss_cold | ff_cold | ss_fast_passives_cold |
 |---|---|---|---|---|---|---|
-| S21 at 2.44 GHz | at least 11 dB | 14.39 dB | 11.91 dB | 14.18 dB | 16.49 dB | 15.60 dB |
-| NF, worst over the band, 290 K source | at most 4.5 dB | 2.57 dB | 3.78 dB | 2.25 dB | 1.66 dB | 1.69 dB |
-| S11, worst over the band | at most -8 dB | -13.9 dB | -13.3 dB | -12.8 dB | -11.6 dB | -10.6 dB |
-| Rollett K, least over 0.1 to 10 GHz | above 1 | 2.42 | 2.43 | 2.34 | 1.81 | 2.16 |
-| K with one 1.1 nH VSS wire | above 1 | 1.71 | 2.26 | 1.72 | 1.17 | 1.32 |
+| S21 at 2.44 GHz | at least 11 dB | 14.39 dB | 11.87 dB | 14.16 dB | 16.52 dB | 15.60 dB |
+| NF, worst over the band, 290 K source | at most 4.5 dB | 2.74 dB | 3.99 dB | 2.41 dB | 1.77 dB | 1.81 dB |
+| S11, worst over the band | at most -8 dB | -13.2 dB | -12.9 dB | -12.2 dB | -11.0 dB | -10.1 dB |
+| Rollett K, least over 0.1 to 10 GHz | above 1 | 2.48 | 2.53 | 2.45 | 1.72 | 2.05 |
+| K with one 1.1 nH VSS wire | above 1 | 1.65 | 2.31 | 1.68 | 1.12 | 1.26 |
 | Supply current with IBIAS | at most 16 mA at tt | 11.89 mA | | | | |
 | V_DS - V_DSAT of M1 | at least 0.1 V | 0.40 V | 0.27 V | 0.24 V | 0.54 V | 0.24 V |
 | V_DS - V_DSAT of M2 | at least 0.1 V | 0.39 V | 0.38 V | 0.48 V | 0.41 V | 0.49 V |
 | V_DS - V_DSAT of M6 | at least 0.1 V | 0.35 V | 0.22 V | 0.21 V | 0.48 V | 0.22 V |
 | VDD - V(IBIAS) | at least 0.3 V | 0.52 V | 0.37 V | 0.32 V | 0.67 V | 0.32 V |
 
-At tt the S11 minimum lies at 2.435 GHz and the S21 peak at 2.415 GHz, and S22 is -4.4 dB. Over ten mismatch samples of the bias at tt, S21 stays between 13.95 and 14.76 dB and the supply current between 11.06 and 12.95 mA. The crossings of the specification's ranges are in doc/crossings.md (`make crossings`).
+At tt the S11 minimum and the S21 peak lie at 2.425 GHz, and S22 is -4.4 dB. Over ten mismatch samples of the bias at tt, S21 stays between 13.94 and 14.77 dB and the supply current between 11.07 and 12.96 mA. The coils' coupling adds about 0.1 dB of S21 and costs up to 1 dB of S11; the figures with the coils apart are in doc/design_notes.md ("Drawn coils and the macro"). The crossings of the specification's ranges are in doc/crossings.md (`make crossings`).
 
-The datasheet (doc/datasheet.md) gives every figure at every corner with the run that made it, the curves, the pins and the bias.
+The datasheet (doc/datasheet.md) gives every figure at every corner with the run that made it, the curves, the pins and the bias. It was last written before the macro, from the run with the coils uncoupled; its new section on the macro (size, port map, picture and coupling) waits on a whole `make large-signal` (signoff/pending, datasheet_macro), and the tables above are the newer figures.
 
 IIP3 comes from the Python model (`lnamodel`), which the command bench `model` of signoff/lna.toml runs at every corner on the same extracted core. The bench also runs the whole amplifier once in an AC analysis, and the model's S21 is held to it. A second command bench, `model_two_tone`, computes the model again and runs the whole amplifier twice in a two-tone transient (2.44 and 2.46 GHz, -35 and -30 dBm per tone), and the model's IIP3 is held to it. Benches share no results, so a planted fault that the model's own rows catch reruns only the first.
 
 | Figure | Limit | tt | ss_hot | ss_cold | ff_cold | ss_fast_passives_cold |
 |---|---|---|---|---|---|---|
-| IIP3, model, stages cascaded at the source | at least -10 dBm | -4.40 dBm | -3.64 dBm | -6.75 dBm | -5.43 dBm | -8.25 dBm |
-| IIP3 of the input stage at the source, model | | +5.91 dBm | +3.30 dBm | +1.69 dBm | +5.45 dBm | +0.82 dBm |
-| IIP3 of the follower at the source, model | | -3.98 dBm | -2.66 dBm | -6.08 dBm | -5.06 dBm | -7.68 dBm |
-| IIP3, transistor two-tone | | -4.02 dBm | -3.32 dBm | -6.51 dBm | -5.20 dBm | -8.09 dBm |
-| Model IIP3 less the transistors' | within 3 dB | -0.39 dB | -0.32 dB | -0.24 dB | -0.23 dB | -0.16 dB |
+| IIP3, model, stages cascaded at the source | at least -10 dBm | -4.42 dBm | -3.63 dBm | -6.75 dBm | -5.48 dBm | -8.28 dBm |
+| IIP3 of the input stage at the source, model | | +5.81 dBm | +3.27 dBm | +1.61 dBm | +5.23 dBm | +0.67 dBm |
+| IIP3 of the follower at the source, model | | -3.99 dBm | -2.63 dBm | -6.06 dBm | -5.09 dBm | -7.68 dBm |
+| IIP3, transistor two-tone | | -4.04 dBm | -3.30 dBm | -6.50 dBm | -5.24 dBm | -8.11 dBm |
+| Model IIP3 less the transistors' | within 3 dB | -0.38 dB | -0.33 dB | -0.24 dB | -0.23 dB | -0.16 dB |
 | Model S21 less the transistors' at 2.44 GHz | within 0.5 dB | 0.029 dB | 0.025 dB | 0.029 dB | 0.034 dB | 0.032 dB |
-| NF at worst in the band, model | | 2.60 dB | 3.81 dB | 2.27 dB | 1.67 dB | 1.71 dB |
-| SFDR in 20 MHz, model (stretch) | at least 58 dB | 62.7 dB | 62.4 dB | 61.3 dB | 62.6 dB | 60.7 dB |
+| NF at worst in the band, model | | 2.76 dB | 4.02 dB | 2.44 dB | 1.78 dB | 1.83 dB |
+| SFDR in 20 MHz, model (stretch) | at least 58 dB | 62.5 dB | 62.2 dB | 61.2 dB | 62.5 dB | 60.6 dB |
 
-The follower sets the intercept at every corner. The model's noise breakdown at tt puts 23 % of the added noise in the follower's gate resistor R_g, 23 % in coil_lg and 19 % in M1. The planted fault rt_left_off (R_t left out of the tank) raises the gain by about 7 dB and takes IIP3 to between -10.3 and -18.6 dBm, so the iip3 row catches it at every corner.
+The follower sets the intercept at every corner. The model's noise breakdown at tt puts 27 % of the added noise in coil_lg, 22 % in the follower's gate resistor R_g and 19 % in M1. The planted fault rt_left_off (R_t left out of the tank) raises the gain by about 7 dB and takes IIP3 to between -10.4 and -18.4 dBm, so the iip3 row catches it at every corner.
 
-Outside CI, `make two-tone` runs the transistor two-tone of the extracted core with the coil models at tt from -35 to -16 dBm per tone: IIP3 -4.02 dBm and input 1 dB compression -19.03 dBm per tone, against -4.40 dBm and -18.71 dBm from the model at the same corner. `make sweeps` draws the model's two-tone sweep with these points and its SFDR against bandwidth (doc/sweeps_two_tone.png, doc/sweeps_sfdr.png); the model's SFDR in 20 MHz is at least 60.7 dB, at ss_fast_passives_cold (`signoff run signoff/lna.toml`).
+Outside CI, `make two-tone` runs the transistor two-tone of the extracted core with the coil models at tt from -35 to -16 dBm per tone: IIP3 -4.04 dBm and input 1 dB compression -19.04 dBm per tone, against -4.42 dBm and -18.71 dBm from the model at the same corner (run on commit 0749cbd). `make sweeps` draws the model's two-tone sweep with these points and its SFDR against bandwidth (doc/sweeps_two_tone.png, doc/sweeps_sfdr.png); the model's SFDR in 20 MHz is at least 60.6 dB, at ss_fast_passives_cold (`signoff run signoff/lna.toml`).
 
 ## Modes
 
@@ -89,12 +89,12 @@ EN low pulls VB and VB6 to VSS through NMOS switches, so M1, M6 and the bias leg
 | Supply current with EN low, VDD and VDDO | at most 1 uA at tt, 5 uA at every corner | 0.027 uA | 0.032 uA | 0.017 uA | 0.018 uA | 0.014 uA |
 | Wake-up, EN rising until the current is within 1 % and GATE and VB6 within 2 mV | at most 1 us | 0.66 us | 0.80 us | 0.82 us | 0.54 us | 0.57 us |
 | Turn-off, EN falling until the current is below 1 % | at most 0.2 us | 53 ns | 67 ns | 50 ns | 40 ns | 35 ns |
-| Supply current change with LOWGAIN high | at most 1 % | 0.08 % | 0.15 % | 0.07 % | 0.03 % | 0.03 % |
-| Gain step, S21 high less S21 low at 2.44 GHz | 8 to 12 dB | 10.04 dB | 8.79 dB | 9.68 dB | 11.22 dB | 10.20 dB |
-| S11 in low gain, worst over the band | at most -8 dB | -21.7 dB | -19.5 dB | -20.9 dB | -15.6 dB | -15.7 dB |
-| K in low gain | above 1 | 2.41 | 2.41 | 2.33 | 2.46 | 2.49 |
-| K in low gain with one 1.1 nH VSS wire | above 1 | 1.98 | 2.25 | 2.18 | 1.43 | 1.60 |
-| NF in low gain, worst over the band | at most 10 dB | 5.84 dB | 7.36 dB | 5.15 dB | 4.42 dB | 4.29 dB |
+| Supply current change with LOWGAIN high | at most 1 % | 0.07 % | 0.13 % | 0.06 % | 0.03 % | 0.02 % |
+| Gain step, S21 high less S21 low at 2.44 GHz | 8 to 12 dB | 10.07 dB | 8.86 dB | 9.72 dB | 11.22 dB | 10.20 dB |
+| S11 in low gain, worst over the band | at most -8 dB | -22.1 dB | -18.4 dB | -19.3 dB | -16.2 dB | -15.9 dB |
+| K in low gain | above 1 | 2.47 | 2.52 | 2.43 | 2.47 | 2.49 |
+| K in low gain with one 1.1 nH VSS wire | above 1 | 2.10 | 2.34 | 2.27 | 1.47 | 1.68 |
+| NF in low gain, worst over the band | at most 10 dB | 5.93 dB | 7.52 dB | 5.27 dB | 4.47 dB | 4.35 dB |
 
 The off current is averaged 9 to 10 us after EN falls, while it still falls toward the devices' leakage. At the leakage corner (ff, 85 C, 1.32 V), which `make crossings` runs once, it is 0.69 uA (doc/crossings.md). Adding the modes moved the high-gain NF by at most 0.018 dB (doc/design_notes.md, "Power-down and low gain").
 
@@ -102,12 +102,12 @@ In low gain the model runs in a command bench of its own, model_low_gain, with L
 
 | Figure | Goal | tt | ss_hot | ss_cold | ff_cold | ss_fast_passives_cold |
 |---|---|---|---|---|---|---|
-| IIP3 in low gain, model | at least 0 dBm at tt, -3 dBm at every corner | +3.51 dBm | +2.06 dBm | +0.86 dBm | +4.16 dBm | +0.16 dBm |
-| IIP3 of the input stage, follower and switch in low gain, model | | +6.06, +7.56, +16.5 dBm | +3.86, +7.42, +15.2 dBm | +3.28, +5.11, +13.9 dBm | +6.91, +7.89, +17.6 dBm | +2.79, +4.17, +12.6 dBm |
-| IIP3 in low gain, transistor two-tone | | +3.50 dBm | +2.23 dBm | +0.93 dBm | +4.14 dBm | +0.32 dBm |
-| Model IIP3 less the transistors' in low gain | within 3 dB | 0.02 dB | -0.18 dB | -0.07 dB | 0.02 dB | -0.16 dB |
+| IIP3 in low gain, model | at least 0 dBm at tt, -3 dBm at every corner | +3.47 dBm | +2.11 dBm | +0.87 dBm | +4.03 dBm | +0.10 dBm |
+| IIP3 of the input stage, follower and switch in low gain, model | | +5.95, +7.59, +16.6 dBm | +3.88, +7.52, +15.3 dBm | +3.23, +5.17, +14.0 dBm | +6.69, +7.86, +17.6 dBm | +2.67, +4.17, +12.7 dBm |
+| IIP3 in low gain, transistor two-tone | | +3.48 dBm | +2.30 dBm | +0.95 dBm | +4.06 dBm | +0.27 dBm |
+| Model IIP3 less the transistors' in low gain | within 3 dB | -0.01 dB | -0.19 dB | -0.08 dB | -0.03 dB | -0.17 dB |
 | Model S21 less the transistors' in low gain | within 0.5 dB | 0.018 dB | 0.017 dB | 0.018 dB | 0.019 dB | 0.019 dB |
-| SFDR in 20 MHz in low gain, model | | 65.8 dB | 63.8 dB | 64.4 dB | 67.1 dB | 64.6 dB |
+| SFDR in 20 MHz in low gain, model | | 65.7 dB | 63.7 dB | 64.4 dB | 67.0 dB | 64.5 dB |
 
 In low gain the input stage sets the intercept, as the follower's intercept at the source rises by more than the gain step.
 
@@ -250,7 +250,7 @@ From a fresh clone, `make` runs the main job and `make test` runs the checks, an
 
 `make test` prints one line as each long stage starts (`test: pytest`, `test: rules`, `test: klayout-lvs`, `test: coil-check`, `test: macro-check` and `test: signoff run` for each configuration). coil-check reads signoff/pending: a miss listed there under coil_check:COIL:ITEM is printed and does not fail, and a listed item that passes fails the run until its row is removed. It ends with the results table of each configuration (for example build/signoff/lna/spec/table.md), which gives the worst value of every row and the corner where it occurs. A missing table fails the run.
 
-On a fresh clone on an 8-core machine, with an empty HOME, shared/ beside it and no earlier `make`, `bash .ci/run` (which first installs make, patch and rsync with apt-get, then runs `make test` and last prints its own time) took 14 min 54 s on commit 2432997. Of that, `signoff run signoff/lna.toml` took about 13 minutes: its rows 340 s, the model in both gain modes among them, and its three planted faults 435 s, since each fault reruns its row at every corner and rt_left_off's row is the model bench.
+On a fresh clone on an 8-core machine, with an empty HOME, shared/ beside it and no earlier `make`, `bash .ci/run` (which first installs make, patch and rsync with apt-get, then runs `make test` and last prints its own time) took 28 min 57 s on commit 0749cbd. Of that, `signoff run signoff/lna.toml` took about 22 minutes: its rows 665 s, the model in both gain modes among them, and its three planted faults 671 s, since each fault reruns its row at every corner and rt_left_off's row is the model bench. On the commit before it, with the model's two-tones in the model bench, the faults took 887 s.
 
 ## Commands
 

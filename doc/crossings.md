@@ -87,12 +87,14 @@ IIP3 from -35 and -30 dBm is -5.20 dBm with the switch and -5.23 dBm without, 0.
 
 | Corner | Output tone within 0.5 dB of its final amplitude | Wake-up of the supply current in the same run | Wake-up row (modes bench) | Final output power |
 |---|---|---|---|---|
-| tt | 0.457 us | 0.657 us | 0.66 us | -25.6 dBm |
-| ss_cold | 0.568 us | 0.788 us | 0.82 us | -25.9 dBm |
+| tt | 0.459 us | 0.657 us | 0.66 us | -25.6 dBm |
+| ss_cold | 0.569 us | 0.788 us | 0.82 us | -25.9 dBm |
 
-The gain is back within 0.5 dB before the supply current is within 1 %, so the wake-up row bounds the gain's recovery too.
+The gain is back within 0.5 dB before the supply current is within 1 %, so the wake-up row bounds the gain's recovery too. These figures are from the run on commit 0749cbd, with the coupled coils of the macro.
 
 ### Largest input power
+
+The figures of this section are from the run before the macro (coil_lg's ring 200 um out, the coils uncoupled). The run on commit 0749cbd was stopped after its first three levels at each corner, where the peaks agree with the table below within 0.01 V at both corners; the whole run takes about two hours.
 
 `make large-signal` also runs benches/max_input.sp at tt and at ff_cold, where the swing is largest (`signoff sim benches/large_signal.toml max_input --corner tt,ff_cold --samples 0 -j 2`, log in build/large-signal/max_input.txt). One 2.44 GHz tone drives RFIN, first with EN high and then with EN low and IBIAS off. Each level runs 500 ns, by which the bias has moved to its large-signal value, and the peaks are taken over the last 50 ns. The limit is the kit's model cards' 1.6 V for every terminal pair of a low-voltage MOS (VGS_MAX, VGD_MAX and the like). The process specification, section 2.1, states V_GS at most 1.65 V at 125 C. The figure is the input at which M1's peak |V_GS| or |V_GD| reaches 1.6 V, interpolated between the levels that bracket it. Between the window 100 ns earlier and the last 50 ns, the peak moved by at most 0.8 mV at the two levels that bracket each limit, and by at most 4.6 mV at any level.
 

@@ -254,17 +254,23 @@ The macro is 966.06 by 398.92 um, 0.3854 mm^2, with coil_lg and coil_ld 492 um a
 
 pytest.approx adds an absolute tolerance of 1e-12 to its relative one, which is larger than every capacitance and most inductances in farads and henries. Five comparisons in the tests of the shield, the straps, the leads and the coupling therefore passed whatever the value. They now set abs=0. That showed the leads' test off by 2 % on coil_ld: at P1 the deck's C_ox shunts the input and takes R_dc^2 C_ox (0.31 pH) off the inductance that it reads, which the test now counts. The shield's hand calculation had kept coil_lg's old D_out of 294 um, which the same tolerance hid; it now takes the coil's own.
 
+## CI's time with the macro
+
+The first clean-clone CI with the macro ran past 30 minutes: `signoff run signoff/lna.toml` alone took 652 s for its rows and 887 s for its faults, since rt_left_off reruns the model bench at every corner and that bench ran the two transistor two-tones (about 140 s each) beside the model. It also stopped on signoff/lna_macro.toml, whose spec check needs at least one row on a bench. The model's transistor runs are now split: the bench model runs the model and the transistor AC run that its S21 is held to, and model_two_tone runs the model again with the two-tones that its IIP3 is held to (iip3_error and two_tone_levels). The faults then took 671 s, and CI passed in 28 min 57 s (commit 0749cbd). The macro gained the bench macro_dc, its supply current through the coils' drawn metal (12.25, 10.84 and 13.62 mA at tt, ss_hot and ff_cold).
+
 ## Thin margins to watch
 
-Figures are from `signoff run signoff/lna.toml` on the extracted core unless named otherwise.
+Figures are from `signoff run signoff/lna.toml` on the extracted core with the coupled coils (CI on a clean clone of commit 0749cbd) unless named otherwise.
 
 - VDD - V(IBIAS) is 0.32 V at ss_cold and ss_fast_passives_cold against the 0.3 V bound, set by M_b's V_GS at the mirror's current density.
-- S21 is 11.91 dB at ss_hot against the 11 dB limit, and NF 3.78 dB there against 4.5 dB.
-- K with one 1.1 nH VSS wire is 1.17 at ff_cold. Before the modes it was 1.12 there and crossed 1 near 1.37 nH (see the note on the follower's supply).
+- S21 is 11.87 dB at ss_hot against the 11 dB limit, and NF 3.99 dB there against 4.5 dB. Before the macro (coil_lg's ring 200 um out, no coupling) they were 11.91 and 3.78 dB.
+- S11 is -10.1 dB at ss_fast_passives_cold against -8 dB; the coupling took 0.9 dB of it.
+- K with one 1.1 nH VSS wire is 1.12 at ff_cold (1.17 with the coils apart).
 - On the schematic before drawing, M6 carried 5.5 mA at ss_cold and 7.3 mA at ff_cold instead of 6.5 mA, because its V_DS differs from the VB6 diode's. In the buffer's block fixture the follower's OIP3 into 50 ohm was +10.2 dBm at ss_cold (two-tone transient), short of the +12 dBm that the linearity budget gives it.
-- IIP3 is -8.25 dBm at ss_fast_passives_cold against the -10 dBm limit (model; -8.09 dBm from the transistor two-tone), where the gain is 15.6 dB and the follower's intercept at the source is -7.68 dBm.
-- Over ten mismatch samples at tt the supply current spreads from 11.06 to 12.95 mA. The extracted netlist draws each finger's mismatch on its own, so this spread is narrower than the schematic's, where each half of a device had one draw.
+- IIP3 is -8.28 dBm at ss_fast_passives_cold against the -10 dBm limit (model; -8.11 dBm from the transistor two-tone), where the gain is 15.6 dB and the follower's intercept at the source is -7.68 dBm.
+- Over ten mismatch samples at tt the supply current spreads from 11.07 to 12.96 mA. The extracted netlist draws each finger's mismatch on its own, so this spread is narrower than the schematic's, where each half of a device had one draw.
 - The rppd model prints "voltage is greater than specified by vmax" at the operating point of the resistors with their body at VSS and both ends near VDD. Every run converges, but at ff_hot_low one operating point converged to a wrong solution (see "Power-down and low gain").
-- The gain step is 8.79 dB at ss_hot against its 8 dB bound and 11.22 dB at ff_cold against 12 dB, and the wake-up 0.82 us at ss_cold against 1 us.
-- The low-gain IIP3 of the model is +0.16 dBm at ss_fast_passives_cold against the -3 dBm goal, and +3.51 dBm at tt against 0 dBm.
-- M2's drain-to-bulk voltage passes the model cards' 1.6 V from about -16 dBm of input at tt and below -20 dBm at ff_cold, and the core's VDD-to-VSS swing (M2's gate-to-bulk voltage) from about -8.3 dBm at ff_cold, below the stated maximum input of -3.15 dBm, which covers M1's gate alone (`make large-signal` on the extracted core with the coil models, doc/crossings.md).
+- The gain step is 8.86 dB at ss_hot against its 8 dB bound and 11.22 dB at ff_cold against 12 dB, and the wake-up 0.82 us at ss_cold against 1 us.
+- The low-gain IIP3 of the model is +0.10 dBm at ss_fast_passives_cold against the -3 dBm goal, and +3.47 dBm at tt against 0 dBm.
+- The shielded coil_lg's Q at 2.44 GHz is 10.05 at ss_hot against its row's 10 (`signoff sim signoff/coil_lg.toml coil_q --schematic`).
+- M2's drain-to-bulk voltage passes the model cards' 1.6 V from about -16 dBm of input at tt and below -20 dBm at ff_cold, and the core's VDD-to-VSS swing (M2's gate-to-bulk voltage) from about -8.3 dBm at ff_cold, below the stated maximum input of -3.15 dBm, which covers M1's gate alone (`make large-signal` on the extracted core with the coil models before the macro, doc/crossings.md).
