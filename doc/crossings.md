@@ -22,6 +22,8 @@ It calls `signoff sim benches/crossings.toml BENCH --corner CORNER --samples 0` 
 
 ## Results on the extracted core
 
+These crossings, the leakage corner and the off-switch run were made before the macro: the coils uncoupled, coil_lg 12 um wide with its tie ring 200 um out, and coil_ls of two turns. They were not run again on the coupled coils of the macro; the sign-off's own corners were (README, "Results").
+
 `make crossings` (about 6 min on 8 cores), with the drawn core extracted by Magic (C only), the coil models and the carried VSS, DEGEN and TANK metal, on the core with the power-down and low-gain switches. Every row is met at every crossing, the modes' rows among them. K is the least from 0.1 to 10 GHz, and the S11 minimum and S21 peak are the sparam bench's centres at the board's nominal 0.5 nH VSS.
 
 | Corner | S21 (dB) | S11 worst (dB) | K | K, one 1.1 nH VSS wire | NF worst (dB) | I_DD (mA) | M1, M2, M6 margin (V) | VDD - V(IBIAS) (V) | S11 min, S21 peak (GHz) |

@@ -218,6 +218,9 @@ Failures and changes on the way:
 - coil_lg's tie ring came in from 200 um to keep the macro within 0.4 mm^2, which took three attempts. (1) A 10 um winding with D_in 119 um and the ring 50 um out kept the bare coil's peak Q above the band, but the shielded coil's Q at ss_hot fell to 9.68, below the coil's own row (coil_lg_q, at least 10). (2) The original 12 um winding with D_in 117 um: with the ring 40 um out, the shield's ring came within 1.5 um of the tie ring's gap, which the drawing refuses (5 um); at 44 um the shielded Q held (10.33 at ss_hot), but the bare coil's peak Q fell to 2.35 GHz, below the plan's "at or above 2.44 GHz" (tests/test_coils.py, test_coil_targets). (3) An 11 um winding with D_in 117 um and the ring 44 um out: 7.21 nH, Q 11.55 at 2.44 GHz bare with its peak at 2.51 GHz, and 15.7, 10.05 and 29.5 at tt, ss_hot and ff_cold with the shield (`signoff sim signoff/coil_lg.toml coil_q --schematic`). The shielded figure at ss_hot is 0.5 % above its bound.
 - coil_ls went from two turns (D_in 59 um) to one and a half (D_in 84 um, 0.445 nH at 2.44 GHz as before). With a whole number of turns the leads leave at the middle of the coil's side; a half turn puts them at the bottom of the side, which leaves room for coil_lg's leads below the coil and for the core's pins in line with them.
 - The first macro placed the core at y = 85.073 um, off the kit's 5 nm grid, and the deck reported about 170,000 off-grid shapes (rule 3.1). Every coil centre is now refused off the grid, and so is the core's origin in layout/macro.py.
+- Moving coil_lg's ring out from 40 to 44 um widened its footprint by 8 um, and the calculator refused the coil file: coil_lg's footprint overlapped coil_ls's. coil_ls, coil_ld and the core moved right by 4 um more than coil_lg's centre, and coil_lg's leads grew from 238 to 242 um to reach the core.
+- The first mutual-inductance sum looped over every pair of segments in Python and took about 5 minutes for the coupling tests. The same Neumann sum now stacks the segment pairs that share a number of pieces into one array operation (spiral.filament_mutual takes stacks), and the tests take 15 s with the same figures to four digits.
+- The datasheet's generator refused layout/lna_core.py once the VSS landing's label took its edges from a tuple ("label at line 188 is not plain numbers and names"). The landing is written with plain numbers again; the drawn core is identical (KLayout's LayoutDiff).
 - The core's VSS landing moved above DEGEN, so that the VSS pad's lead comes down between coil_ls and the core while coil_lg's leads reach IN below DEGEN, and the VDD pin widened to the left so that coil_ld's VDD lead lands one coil spacing beside TANK. The TANK strap from the core's edge to its bus has 35.5 pH of partial self-inductance (mazecoil.strap.inductance), now in series with rtank in netlist/lna.spice. `make rules` measures the carried resistances within 1 % (rtank 0.576 against 0.58 ohm, rdegen 0.561 against 0.56 ohm).
 
 Coupling. The mutual inductance of a pair is the Neumann sum over each coil's whole circuit: spiral, underpass and the two leads, closed across the leads' far ends. The spiral alone is an open path, whose coupling to a far coil falls as one over the distance; doubling the distance divided it by 1.95 instead of 8 (tests/test_coupling.py). With the whole circuit, k is -1.56 % for coil_lg and coil_ls (their centres 273 um apart, with coil_lg's 242 um leads passing under coil_ls), -0.17 % for coil_lg and coil_ld (492 um) and -0.66 % for coil_ls and coil_ld (226 um). The calculator writes the three coils with a K card for each pair as coils/coils_coupled.spice, which netlist/lna.spice instances.
@@ -256,7 +259,7 @@ pytest.approx adds an absolute tolerance of 1e-12 to its relative one, which is 
 
 ## CI's time with the macro
 
-The first clean-clone CI with the macro ran past 30 minutes: `signoff run signoff/lna.toml` alone took 652 s for its rows and 887 s for its faults, since rt_left_off reruns the model bench at every corner and that bench ran the two transistor two-tones (about 140 s each) beside the model. It also stopped on signoff/lna_macro.toml, whose spec check needs at least one row on a bench. The model's transistor runs are now split: the bench model runs the model and the transistor AC run that its S21 is held to, and model_two_tone runs the model again with the two-tones that its IIP3 is held to (iip3_error and two_tone_levels). The faults then took 671 s, and CI passed in 28 min 57 s (commit 0749cbd). The macro gained the bench macro_dc, its supply current through the coils' drawn metal (12.25, 10.84 and 13.62 mA at tt, ss_hot and ff_cold).
+The first clean-clone CI with the macro ran past 30 minutes: `signoff run signoff/lna.toml` alone took 652 s for its rows and 887 s for its faults, since rt_left_off reruns the model bench at every corner and that bench ran the two transistor two-tones (about 140 s each) beside the model. It also stopped on signoff/lna_macro.toml, whose spec check needs at least one row on a bench. The model's transistor runs are now split: the bench model runs the model and the transistor AC run that its S21 is held to, and model_two_tone runs the model again with the two-tones that its IIP3 is held to (iip3_error and two_tone_levels). The faults then took 671 s, and CI passed in 28 min 57 s (commit 0749cbd). The macro gained the bench macro_dc, its supply current through the coils' drawn metal: 12.25, 10.84 and 13.62 mA at tt, ss_hot and ff_cold on the extracted macro (`signoff run signoff/lna_macro.toml` in that CI run).
 
 ## Thin margins to watch
 
