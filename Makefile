@@ -17,7 +17,7 @@ KIT_KLAYOUT_RUN = tmp=$$(mktemp -d) && trap 'rm -rf "$$tmp"' EXIT && TMPDIR=$$tm
 TOOLS := ngspice klayout magic netgen signoff
 STAMP := build/requirements.stamp
 
-.PHONY: all setup check coils sims layout rules klayout-lvs picture macro macro-check macro-picture coupling-record coil-layout coil-picture coil-check test pytest signoff gmid crossings two-tone large-signal switch-two-tone sweeps datasheet clean
+.PHONY: all setup check coils sims layout rules klayout-lvs picture macro macro-check macro-picture coupling-record coil-layout coil-picture coil-check test pytest signoff gmid crossings two-tone large-signal switch-two-tone sweeps temperature datasheet clean
 
 all: coils sims
 
@@ -82,7 +82,7 @@ LVS_LOG := build/klayout-lvs/run.log
 klayout-lvs: $(GDS)
 	$(call announce,klayout-lvs)
 	@rm -rf build/klayout-lvs && mkdir -p build/klayout-lvs
-	cat $(CORE) | sed -E 's/;.*//; s/^x(\S+)(.*\ssg13_lv_[np]mos\s)/M\1\2/; s/^x(\S+)(.*\scap_cmim\s)/C\1\2/; s/^x(\S+)(.*\srppd\s)/R\1\2/' \
+	cat $(CORE) | sed -E 's/;.*//; s/^x(\S+)(.*\ssg13_lv_[np]mos\s)/M\1\2/; s/^x(\S+)(.*\scap_cmim\s)/C\1\2/; s/^x(\S+)(.*\s(rppd|rsil)\s)/R\1\2/' \
 		> build/klayout-lvs/lna_core.cdl
 	@status=0; $(PYTHON) $(KIT_KLAYOUT)/tech/lvs/run_lvs.py --layout=$(GDS) --netlist=build/klayout-lvs/lna_core.cdl \
 		--topcell=lna_core --run_mode=deep --run_dir=build/klayout-lvs > $(LVS_LOG) 2>&1 || status=$$?; \
@@ -128,11 +128,25 @@ coupling-record: coils $(GDS) | $(STAMP)
 # draws it again.
 SHIELDED := coils/shielded/coils.toml
 COIL_GDS := build/gds/coil_lg.gds build/gds/coil_lg_bare.gds build/gds/coil_ls.gds build/gds/coil_ld.gds
+INDUCTOR2 := $(addprefix coils/inductor2/,inductor2.spice coil_lg.spice coil_ls.spice coil_ld.spice)
+COIL_EXTRACTED := $(patsubst %,build/coils/%.extracted.spice,coil_lg coil_ls coil_ld)
 
-coil-layout: $(COIL_GDS) coils/shielded/coil_lg.spice
+coil-layout: $(COIL_GDS) coils/shielded/coil_lg.spice $(INDUCTOR2) $(COIL_EXTRACTED)
 
 coils/shielded/coil_lg.spice: $(SHIELDED) $(wildcard mazecoil/*.py) | $(STAMP)
 	$(PYTHON) -m mazecoil coils $(SHIELDED)
+
+# Write the kit's inductor2 as every drawn coil's circuit, and each coil's
+# schematic as one inductor2. coil_lg takes its shielded form, which
+# signoff/coil_lg.toml signs off.
+$(INDUCTOR2) &: $(SHIELDED) coils/coils.toml $(wildcard mazecoil/*.py) | $(STAMP)
+	$(PYTHON) -m mazecoil inductor2 coils/inductor2 $(SHIELDED) coils/coils.toml
+
+# Extract each drawn coil as one inductor2 and the capacitance to SUB that
+# Magic finds beyond the calculator's circuit
+$(COIL_EXTRACTED): build/coils/%.extracted.spice: build/gds/%.gds layout/coil_check.py $(wildcard mazecoil/*.py) | $(STAMP)
+	$(PYTHON) layout/coil_check.py $(if $(filter coil_lg,$*),$(SHIELDED),coils/coils.toml) $* $< --extracted $@ \
+		|| { rm -f $@; exit 1; }
 
 $(COIL_GDS): build/gds/%.gds: $(SHIELDED) coils/coils.toml layout/coil.py layout/layers.py $(wildcard mazecoil/*.py) | $(STAMP)
 	@mkdir -p $(dir $@) && rm -f $@
@@ -238,35 +252,46 @@ switch-two-tone: coils $(GDS)
 	@echo "switch-two-tone: levels and powers in build/signoff/two_tone.sim.switch_two_tone/spec/switch_two_tone/ff_cold"
 
 # Large-signal runs of the whole amplifier, outside sign-off: the RF envelope
-# after EN rises at tt and ss_cold, and the largest input power that M1's gate
-# takes at tt and ff_cold. Each entry is bench:corners:figures, and the two
-# corners of a bench run side by side.
+# after EN rises at tt and ss_cold, and the largest input power that keeps
+# every device inside its voltage limits at tt and ff_cold, with EN high and
+# low as separate runs. Each entry is bench:corners:sweep:figures, where sweep
+# is an --at setting or empty, and up to four runs go side by side.
 LARGE_SIGNAL_RUNS := \
-	wake_envelope:tt,ss_cold:envelope_settle_us,output_power_dbm,current_wake_up_us \
-	max_input:tt,ff_cold:max_input_dbm_on,max_input_dbm_off
+	wake_envelope:tt,ss_cold::envelope_settle_us,output_power_dbm,current_wake_up_us \
+	max_input:tt,ff_cold:max_input_enable=1,0:max_input_dbm_on,max_input_dbm_off
 
 large-signal: coils $(GDS)
 	@mkdir -p build/large-signal
 	@for run in $(LARGE_SIGNAL_RUNS); do \
-		bench=$${run%%:*}; rest=$${run#*:}; corners=$${rest%%:*}; figures=$${rest#*:}; \
+		bench=$${run%%:*}; rest=$${run#*:}; corners=$${rest%%:*}; rest=$${rest#*:}; \
+		sweep=$${rest%%:*}; figures=$${rest#*:}; \
 		log=build/large-signal/$$bench.txt; \
-		echo "signoff sim benches/large_signal.toml $$bench --corner $$corners --samples 0 -j 2"; \
-		$(call logged,signoff sim benches/large_signal.toml $$bench --corner $$corners --samples 0 -j 2,$$log); \
+		command="signoff sim benches/large_signal.toml $$bench --corner $$corners --samples 0 -j 4$${sweep:+ --at $$sweep}"; \
+		echo "$$command"; \
+		$(call logged,$$command,$$log); \
 		for corner in $$(echo $$corners | tr , ' '); do \
-			line=$$(grep -E "^$$bench $$corner: " $$log); \
+			lines=$$(grep -E "^$$bench $$corner[ :]" $$log); \
 			for figure in $$(echo $$figures | tr , ' '); do \
-				echo "$$line" | grep -qE "[:,] $$figure=" || \
+				echo "$$lines" | grep -qE "[:,] $$figure=" || \
 					{ echo "large-signal: $$bench at $$corner printed no $$figure, see $$log"; exit 1; }; \
 			done; \
-			echo "$$line"; \
+			echo "$$lines"; \
 		done; \
 	done
-	@echo "large-signal: peaks per level in build/signoff/large_signal.sim.max_input/spec/max_input/CORNER/max_input.csv"
+	@grep "set by" build/signoff/large_signal.sim.max_input/spec/max_input/*/run.log
+	@echo "large-signal: peaks per level and pair in build/signoff/large_signal.sim.max_input/spec/max_input/CORNER_max_input_enable_*/max_input.csv"
 
 # Two-tone and dynamic-range sweeps of the model, from the model runs of
 # signoff run $(CONFIG) and the transistor points of make two-tone
 sweeps: $(STAMP)
 	$(PYTHON) -m lnamodel sweeps --config $(CONFIG)
+
+# S21 and NF at 2.44 GHz at tt from -40 to 85 C at 1.08, 1.2 and 1.32 V, with
+# the first cut's curves dashed beside them
+TEMPERATURE_FIRST_CUT := doc/temperature_first_cut.csv
+
+temperature: coils $(GDS) | $(STAMP)
+	$(PYTHON) scripts/temperature.py $(if $(wildcard $(TEMPERATURE_FIRST_CUT)),--first-cut $(TEMPERATURE_FIRST_CUT))
 
 # Write doc/datasheet.md and its plots from results that are already present.
 # Nothing is rerun here, so each input names the command that makes it.
@@ -274,12 +299,14 @@ DATASHEET_INPUTS := \
 	build/signoff/lna/spec/values.csv:"signoff run $(CONFIG)" \
 	build/signoff/two_tone.sim.two_tone/spec/two_tone/tt/command.log:"make two-tone" \
 	build/signoff/large_signal.sim.wake_envelope/spec/wake_envelope/tt/post.log:"make large-signal" \
-	build/signoff/large_signal.sim.max_input/spec/max_input/tt/run.log:"make large-signal" \
+	build/signoff/large_signal.sim.max_input/spec/max_input/tt_max_input_enable_1.0/run.log:"make large-signal" \
 	doc/sweeps_two_tone.png:"make sweeps" \
 	doc/sweeps_sfdr.png:"make sweeps" \
 	doc/lna_core_layout.png:"make picture" \
 	build/gds/lna_macro.gds:"make macro" \
-	doc/lna_macro_layout.png:"make macro-picture"
+	doc/lna_macro_layout.png:"make macro-picture" \
+	build/temperature/temperature.csv:"make temperature" \
+	doc/temperature.png:"make temperature"
 
 datasheet: $(STAMP)
 	@missing=0; for input in $(DATASHEET_INPUTS); do \

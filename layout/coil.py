@@ -16,9 +16,15 @@ from mazecoil import spiral  # noqa: E402
 from mazecoil import placement  # noqa: E402
 from mazecoil.placement import drawn_outline  # noqa: E402
 from mazecoil.coilfile import GeometryError, load  # noqa: E402
-from layers import GDS, text  # noqa: E402
+from layers import GDS, PIN, text  # noqa: E402
 
-LAYERS = {**GDS, "Metal1.text": text("Metal1"), "TopMetal2.text": text("TopMetal2")}
+LAYERS = {**GDS, "Metal1.text": text("Metal1"), "TopMetal2.text": text("TopMetal2"), "IND.pin": (GDS["IND"][0], PIN),
+          "IND.text": text("IND"), "TEXT": (63, 0)}
+
+# Device that the kit's LVS deck reads from the IND marker, and the length of
+# each IND pin along its lead, in um
+INDUCTOR = "inductor2"
+IND_PIN_LENGTH = 2.0
 
 # Drawing grid in nm. A diagonal edge keeps x + y or x - y on twice the grid,
 # so that a corner where two diagonals meet lands on the grid as well.
@@ -255,6 +261,30 @@ def check_gap(drawing, geometry, tie_inner):
                             f"x = {tie_inner:g} um, where the leads must not run")
 
 
+def draw_recognition(drawing, geometry, marked, leads):
+    """The kit's inductor recognition: IND over the coil, an IND pin labelled LA or LB where
+    each lead crosses its edge, and the device's name inside it."""
+    box = db.Box(marked.bbox())
+    left = box.left / 1000
+    start, end = -geometry.outer_diameter / 2, -geometry.outer_diameter / 2 - geometry.lead_length
+    if not end + IND_PIN_LENGTH <= left < start:
+        raise DrawError(f"{geometry.name}: the IND edge at x = {left:g} um does not cross the leads "
+                        f"({end:g} to {start:g} um)")
+
+    # Take in both leads' full width where they cross the edge
+    box += rectangle(left, min(min(lead) for lead in leads.values()), start,
+                     max(max(lead) for lead in leads.values())).bbox()
+    drawing.add("IND", box)
+
+    # Pin and label each lead at the edge, and name the device
+    for port, name in (("P1", "LA"), ("P2", "LB")):
+        bottom, top = leads[port]
+        drawing.box("IND.pin", left, bottom, left + IND_PIN_LENGTH, top)
+        drawing.label("IND", name, left + IND_PIN_LENGTH / 2, (bottom + top) / 2)
+    drawing.add("TEXT", db.Text(INDUCTOR, db.Trans(db.Point(0, 0))))
+    return box
+
+
 def draw(geometry):
     drawing = Drawing(geometry.name)
     cell = draw_spiral(drawing, geometry)
@@ -268,7 +298,7 @@ def draw(geometry):
     if geometry.shield is not None:
         tap = draw_shield(drawing, geometry, tie_inner)
         marked.insert(polygon(shield_model.ring(geometry)))
-    drawing.add("IND", db.Box(marked.bbox()))
+    draw_recognition(drawing, geometry, marked, leads)
     check_gap(drawing, geometry, tie_inner)
     return drawing, {"underpass": underpass, "tap": tap}
 

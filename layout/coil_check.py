@@ -18,6 +18,7 @@ import klayout.db as db
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
+from mazecoil import inductor2  # noqa: E402
 from mazecoil.coilfile import GeometryError, load  # noqa: E402
 from mazecoil.spiral import Coil, wire_length  # noqa: E402
 from layers import GDS, text  # noqa: E402
@@ -215,17 +216,18 @@ def winding_point(layout, top, name):
     raise CheckError(f"no TopMetal2 of {name}_spiral is placed in {name}")
 
 
-def winding_copy(source, name, target):
-    """Write a flat copy of the spiral alone with one label on it, the SUB labels kept."""
+def winding_copy(source, name, target, whole=False):
+    """Write a flat copy of the spiral alone, or of the whole coil, with one label on it, the SUB labels kept."""
     layout = read_layout(source, editable=True)
     top = top_cell(layout, name, source)
     point = winding_point(layout, top, name)
 
     # Drop the leads and the underpass, which the calculator's C_ox leaves out
-    for layer in LEAD_LAYERS:
-        index = layout.find_layer(db.LayerInfo(*layer))
-        if index is not None:
-            top.shapes(index).clear()
+    if not whole:
+        for layer in LEAD_LAYERS:
+            index = layout.find_layer(db.LayerInfo(*layer))
+            if index is not None:
+                top.shapes(index).clear()
     top.flatten(True)
 
     # Keep only the SUB labels
@@ -301,8 +303,11 @@ def read_extraction(folder, cell):
     return capacitors, substrate, types
 
 
-def magic_capacitance(gds, cell, progress=None):
+def magic_capacitance(gds, cell, progress=None, whole=False):
     """Whole capacitance in F from the winding to SUB, from one Magic run on a flat copy.
+
+    With whole, the copy keeps the leads and the underpass, which the winding
+    then includes.
 
     The SUB net, the substrate node and any shield tied to them are one ground.
     Another net that couples to the winding fails the run, because its share
@@ -321,7 +326,7 @@ def magic_capacitance(gds, cell, progress=None):
     build.mkdir(exist_ok=True)
     folder = Path(tempfile.mkdtemp(prefix="coil_check.", dir=build))
     try:
-        winding_copy(gds, cell, folder / "copy.gds")
+        winding_copy(gds, cell, folder / "copy.gds", whole)
     except CheckError:
         shutil.rmtree(folder)
         raise
@@ -482,6 +487,31 @@ def check(coil_file, name, gds, bare_gds=None, progress=None, reference=None):
         yield from check_capacitance(geometry, gds, bare_gds, progress)
 
 
+def extraction(coil_file, name, gds, progress=None):
+    """The project's extraction of a drawn coil: one inductor2 with the calculator's circuit, and
+    the capacitance to SUB that Magic finds on the whole cell beyond that circuit's own, half at
+    each port as the circuit splits its own."""
+    report = progress or (lambda text: None)
+    geometry = read_geometry(coil_file, name, report)
+    drawn, _ = magic_capacitance(gds, name, progress, whole=True)
+    own = Coil(geometry).capacitance_to_sub()
+    wiring = drawn - own
+    if wiring <= 0:
+        raise CheckError(f"Magic finds {drawn * 1e15:.4g} fF from {name} to {GROUND}, no more than the "
+                         f"calculator's own {own * 1e15:.4g} fF")
+    text = "\n".join([
+        f"* {name}, extracted by the project from {gds} with layout/coil_check.py",
+        f"* Magic finds {drawn * 1e15:.4g} fF from the whole coil to {GROUND}, of which the calculator's circuit "
+        f"holds {own * 1e15:.4g} fF",
+        f".subckt {name} P1 P2 SUB",
+        inductor2.instance(geometry),
+        f"Cw1 P1 SUB {wiring / 2:.6g}",
+        f"Cw2 P2 SUB {wiring / 2:.6g}",
+        f".ends {name}",
+    ]) + "\n"
+    return text, drawn, own
+
+
 def slug(name):
     return re.sub(r"[^a-z0-9]+", "_", name.lower()).strip("_")
 
@@ -518,16 +548,33 @@ def main(argv=None):
     parser.add_argument("coil_file")
     parser.add_argument("coil")
     parser.add_argument("gds")
-    against = parser.add_mutually_exclusive_group(required=True)
+    against = parser.add_mutually_exclusive_group()
     against.add_argument("--bare", help="the same coil drawn without its shield")
     against.add_argument("--reference", nargs=3, metavar=("COIL_FILE", "COIL", "GDS"),
                          help="a bare coil whose calculator-less-Magic difference this bare coil's "
                               f"must stay within {100 * SPREAD_LIMIT:g} points of")
     parser.add_argument("--pending", help="open-items file whose rows coil_check:COIL:ITEM are listed misses")
+    parser.add_argument("--extracted", metavar="SPICE",
+                        help="write the coil's extraction as the kit's inductor2 instead of checking it")
     arguments = parser.parse_args(argv)
 
     def progress(text):
         print(f"coil_check: {text}", flush=True)
+
+    # Write the extraction
+    if arguments.extracted:
+        try:
+            text, drawn, own = extraction(arguments.coil_file, arguments.coil, arguments.gds, progress)
+            Path(arguments.extracted).parent.mkdir(parents=True, exist_ok=True)
+            Path(arguments.extracted).write_text(text)
+        except (CheckError, OSError) as error:
+            print(f"coil_check: error: {error}", file=sys.stderr)
+            return 2
+        print(f"coil_check: {arguments.coil}: Magic {drawn * 1e15:.4g} fF to {GROUND}, calculator "
+              f"{own * 1e15:.4g} fF, wrote {arguments.extracted}")
+        return 0
+    if arguments.bare is None and arguments.reference is None:
+        parser.error("one of the arguments --bare --reference --extracted is required")
 
     results = []
     try:

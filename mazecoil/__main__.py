@@ -4,7 +4,7 @@ import argparse
 import os
 import sys
 
-from mazecoil import coupling, process
+from mazecoil import coupling, inductor2, process
 from mazecoil.coilfile import GeometryError, load
 from mazecoil.emit import COUPLED, coupled_subcircuit, subcircuit, write_all
 from mazecoil.spiral import Coil, Geometry, skin_depth
@@ -81,6 +81,42 @@ def run_coils(path):
     return 0
 
 
+def run_inductor2(folder, paths):
+    files = []
+    for path in paths:
+        try:
+            files.append((path, load(path)))
+        except GeometryError as error:
+            for message in error.messages:
+                print(f"refused: {message}", file=sys.stderr)
+            print("refused: no inductor2 file written", file=sys.stderr)
+            return 1
+    geometries, skipped = inductor2.gather(files)
+    for name, path, earlier in skipped:
+        print(f"{name} of {path} left out: taken from {earlier}")
+
+    command = f"python3 -m mazecoil inductor2 {folder} {' '.join(paths)}"
+    coils = [Coil(geometry) for geometry in geometries]
+    try:
+        texts = {os.path.join(folder, f"{inductor2.DEVICE}.spice"): inductor2.model(coils, command)}
+    except inductor2.InductorError as error:
+        print(f"refused: {error}", file=sys.stderr)
+        print("refused: no inductor2 file written", file=sys.stderr)
+        return 1
+    texts.update({os.path.join(folder, f"{geometry.name}.spice"): inductor2.schematic(geometry, command)
+                  for geometry in geometries})
+
+    # Report each coil's instance
+    for geometry in geometries:
+        print(f"{geometry.name:<10}{inductor2.instance(geometry)}")
+
+    os.makedirs(folder, exist_ok=True)
+    write_all(texts)
+    for file in texts:
+        print(f"wrote {file}")
+    return 0
+
+
 def run_straps(path):
     try:
         chains = strap.load(path)
@@ -116,7 +152,14 @@ def main(argv=None):
     coils.add_argument("geometry", help="TOML file of coil geometries, e.g. coils/coils.toml")
     straps = commands.add_parser("straps", help="write the subcircuits of straight TopMetal2 straps beside their file")
     straps.add_argument("geometry", help="TOML file of straps, e.g. coils/straps.toml")
+    device = commands.add_parser("inductor2", help="write the kit's inductor2 as every coil's circuit, and each "
+                                                    "coil's subcircuit as one inductor2, into a folder")
+    device.add_argument("folder", help="folder to write, e.g. coils/inductor2")
+    device.add_argument("geometry", nargs="+", help="coil files; a coil takes its first file's form, e.g. "
+                                                    "coils/shielded/coils.toml coils/coils.toml")
     arguments = parser.parse_args(argv)
+    if arguments.command == "inductor2":
+        return run_inductor2(arguments.folder, arguments.geometry)
     if arguments.command == "coils":
         return run_coils(arguments.geometry)
     if arguments.command == "straps":
