@@ -4,13 +4,14 @@ Design review
 The plan was reviewed before design work by reviewers who had only the
 specification and the plan. They worked cases through it by hand, and each
 finding was checked against the plan, the kit and the sign-off tool before the
-plan was changed. A second review of the plan followed (rows S1 to S3), and a review of the
+plan was changed. A second review of the plan followed (rows B1 to B3), and a review of the
 core's layout plan and the corner crossings once the schematic met every row
 (rows L1 to L4 and C1). The drawn core was then reviewed with cut lines on the
 GDS and from the README as a new user would (rows G1 to G5 and N1 to N3), and
 the plan's ground, model, datasheet and shield sections were reviewed (rows P1
 to P7). The modes and macro sections were reviewed before they were built
-(rows M1 to M4). The
+(rows M1 to M4), and the second cut and the coils' sign-off before they were
+built (rows S1 to S4, in a table of their own at the end). The
 table keeps each failing case, its severity, the fix, and the test or run that
 covers it. A row whose part is not built yet names the part and stands in
 ``signoff/pending``.
@@ -107,7 +108,7 @@ covers it. A row whose part is not built yet names the part and stands in
      - Wrong. The lock check asks for a locked file of the configuration's
        name only where one exists.
      - None needed.
-   * - S1
+   * - B1
      - The benches gave VDD a 1 nH bond wire and VSS none. With 1 nH on VSS
        the follower's output current moves the on-chip ground in series with
        M1's input loop, and K falls near 0.9.
@@ -119,7 +120,7 @@ covers it. A row whose part is not built yet names the part and stands in
        bound, with both RF ports referred to the board ground.
      - Locked rows rollett_k, s11 and s21 at every corner; project row
        rollett_k_single_vss_wire holds K above 1 with one 1 nH VSS wire.
-   * - S2
+   * - B2
      - Ls0 came from the surrounding square, since 1.21 times an octagon's
        perimeter (3.31 D) is 4.0 D. A 5-turn coil of 300/150 um read 8.0 nH
        where the octagon's current-sheet expression gives 7.4 nH.
@@ -128,7 +129,7 @@ covers it. A row whose part is not built yet names the part and stands in
        drawn octagon's own sides.
      - test_ls0_against_current_sheet: Ls0 within 5 % of the octagon
        current-sheet expression for a small and a large coil.
-   * - S3
+   * - B3
      - A large D_ground needs long leads to the core, which no netlist held.
        Two 500 um leads add 0.37 nH to coil_ls and cost 2.4 dB of gain.
      - medium
@@ -398,3 +399,73 @@ covers it. A row whose part is not built yet names the part and stands in
      - Project rows off_current_typical and off_current (modes bench), 0.014
        to 0.032 uA over the corners and 0.69 uA at the leakage corner
        (``make crossings``, doc/crossings.md).
+
+Review of the second cut and of the coils' sign-off
+---------------------------------------------------
+
+Before the second cut was built, the plan's section on margin and its paragraph
+on the coils' sign-off were reviewed by hand and with small calculations
+against the built netlists, the kit's resistor cards and the first cut's
+sign-off run (rows S1 to S4). The rows B1 to B3 above belong to the plan's
+earlier review.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Row
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+   * - S1
+     - The intercept goal and the gain goal exclude each other at the slow
+       corners with the first cut's bias: the follower's output intercept
+       follows its own current, which was 23 % below tt at
+       ss_fast_passives_cold.
+     - high
+     - Held. The reference M_b's drain sits on the source of a cascode M_c
+       with its gate on VDD, so it sees the V_DS of its copies, and M6 takes
+       its gate from the same reference. M1 and the follower stay within
+       -1.7 to +3.9 % of tt, and the model's IIP3 is at least -5.71 dBm at
+       every corner (-8.28 dBm in the first cut).
+     - Project rows follower_current and m1_current (supply bench, every
+       corner), with the planted fault m6_fingers_left_long caught by
+       follower_current at every corner; the iip3 row; the operating-point
+       currents and the goals table in doc/design_notes.md, "The second cut
+       for margin".
+   * - S2
+     - A noise figure of 3.0 dB at ss_hot is out of reach of the second cut,
+       since it leaves the front end (coil_lg and M1, about 0.70 of F - 1)
+       alone.
+     - high
+     - The goal is 3.3 dB at every corner. It is not met: R_g stays, because
+       none of the follower's stabilisations tried on copies of the extracted
+       netlist held K with one 1.1 nH VSS wire (design notes), and NF is
+       3.72 dB at ss_hot (3.99 dB in the first cut).
+     - Locked row nf at every corner (``signoff run signoff/lna.toml``); the
+       attempts' table and the goals table in doc/design_notes.md.
+   * - S3
+     - The coils cannot be the kit's inductor2 cells in the amplifier's
+       benches and coupled at once, since no K card reaches inside three
+       inductor2 instances.
+     - high
+     - Held. signoff/lna.toml simulates coils/coils_coupled.spice. Each drawn
+       coil is signed off in its own configuration as inductor2: the cell
+       carries the kit's inductor recognition, its schematic and extracted
+       netlist hold one inductor2 with the drawn dimensions, and
+       coils/inductor2/inductor2.spice gives it the calculator's circuit.
+     - Every locked row with the coupling in place; signoff/coil_ls.toml and
+       coil_ld.toml (pex and Q on the extraction pass);
+       signoff/coil_lg.toml, whose extraction signoff refuses and whose Q on
+       the project's extraction misses at ss_hot (signoff/pending);
+       tests/test_inductor2.py.
+   * - S4
+     - Coil LVS could be made to pass by writing the deck's readings (for
+       coil_lg, d 229 um and 2 turns) into the schematic.
+     - medium
+     - Not taken: the schematic would then describe a coil that was not
+       drawn. Each coil's LVS stands in signoff/pending with a 'tool:' reason
+       that gives the deck's readings against the drawing.
+     - ``make coil-check`` (wire length, diameters, closed loops and the
+       capacitance to SUB against the calculator); the pending rows' reasons.

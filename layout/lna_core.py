@@ -160,6 +160,12 @@ def rppd(x, y, width, length):
     return (x + 0.02, y - 0.43, x + width - 0.02, y - 0.13), (x + 0.02, y + length + 0.13, x + width - 0.02, y + length + 0.43)
 
 
+def rsil(x, y, width, length):
+    """Vertical rsil: returns the lower and upper Metal1 heads."""
+    pcell("rsil", x, y, w=f"{width:g}u", l=f"{length:g}u")
+    return (x + 0.02, y - 0.33, x + width - 0.02, y - 0.07), (x + 0.02, y + length + 0.07, x + width - 0.02, y + length + 0.33)
+
+
 # The left edge starts at x = LEFT, so the coils and the VSS pad land on a
 # column of their own beside the input stage.
 LEFT, WIDTH, HEIGHT = -24.0, 372.0, 146.0
@@ -198,19 +204,18 @@ bus = (69.6, 73.2)
 box("TopMetal2", -4, bus[0], 0, 90)
 box("TopMetal2", -4, bus[0], 369.5, bus[1])
 
-# Place M1 in two halves with the bias mirror between, a dummy at each end
+# Place M1 in two halves with the reference and a dummy between, a dummy at each end
 row1 = 76.5
 dummy_left = mos(6.0, row1, 2.3, 1)
 m1a = mos(7.81, row1, 64.4, 28)
 mb = mos(23.39, row1, 4.6, 2)
-mn = mos(25.71, row1, 2.3, 1)
+dummy_middle = mos(25.71, row1, 2.3, 1)
 m1b = mos(27.52, row1, 64.4, 28)
 dummy_right = mos(43.10, row1, 2.3, 1)
-for device in (dummy_left, dummy_right):
+for device in (dummy_left, dummy_middle, dummy_right):
     box("Metal2", device["d"][0], device["s"][1], device["d"][2], device["g"][3])
-for device in (dummy_left, mb, mn, dummy_right):
+for device in (dummy_left, mb, dummy_middle, dummy_right):
     box("Metal1", device["s"][0], 72.5, device["s"][2], device["s"][1] + 0.1)
-box("Metal2", mb["d"][0], mb["d"][1], mb["d"][2], mb["g"][3])
 
 # Place M2 directly above M1
 row2 = 91.0
@@ -252,25 +257,26 @@ rb1_gate, rb1_vb = (pad(head, 0.5) for head in rppd(79, 78, 0.5, 24))
 box("Metal4", rb1_gate[0], 77.3, 80.0, 80.9)
 via(*rb1_gate, "Metal1", "Metal4")
 
-# Take the mirror's nets down under M1 and out along the gap between the bands
-tracks = {"IBIAS": 69.9, "VB": 70.7, "TURN": 71.5}
-box("Metal3", mb["d"][0], tracks["IBIAS"], mb["d"][2], mb["d"][3])
+# Take the reference's drain and gate down under M1 and out along the gap between the bands
+tracks = {"IBIAS": 69.9, "VB": 70.7, "REFDRAIN": 71.5}
+box("Metal3", mb["d"][0], tracks["REFDRAIN"], mb["d"][2], mb["d"][3])
 via(mb["d"][0], mb["d"][1], mb["d"][2], mb["d"][3], "Metal2", "Metal3")
-box("Metal2", 24.9, mn["g"][1], mn["g"][2], mn["g"][3])
-box("Metal3", 24.9, tracks["VB"], 25.3, mn["g"][3])
-via(24.9, mn["g"][1], 25.3, mn["g"][3] + 0.1, "Metal2", "Metal3")
-box("Metal3", mn["d"][0], tracks["TURN"], mn["d"][2], mn["d"][3])
-via(mn["d"][0], mn["d"][1], mn["d"][2], mn["d"][3], "Metal2", "Metal3")
-box("Metal3", mb["d"][0], tracks["IBIAS"], 96.0, tracks["IBIAS"] + 0.4)
-box("Metal3", 24.9, tracks["VB"], 344.0, tracks["VB"] + 0.4)
-box("Metal3", mn["d"][0], tracks["TURN"], 143.0, tracks["TURN"] + 0.4)
+box("Metal3", mb["d"][0], tracks["REFDRAIN"], 141.0, tracks["REFDRAIN"] + 0.4)
+via(mb["g"][0], mb["g"][1], mb["g"][0] + 0.5, mb["g"][3], "Metal2", "Metal4")
+box("Metal4", mb["g"][0], tracks["IBIAS"], mb["g"][0] + 0.5, mb["g"][3])
+via(mb["g"][0], tracks["IBIAS"], mb["g"][0] + 0.5, tracks["IBIAS"] + 0.4, "Metal3", "Metal4")
+box("Metal3", mb["g"][0], tracks["IBIAS"], 143.0, tracks["IBIAS"] + 0.4)
+box("Metal3", 80.5, tracks["VB"], 344.0, tracks["VB"] + 0.4)
 
 # Place R_f and R_f6 beside R_b1
 rf_ibias, rf_vb = (pad(head, 0.5) for head in rppd(83, 78, 0.5, 5))
-rf6_diode, rf6_vb6 = (pad(head, 0.5) for head in rppd(87, 78, 0.5, 7.7))
+rf6_ibias, rf6_vb6 = (pad(head, 0.5) for head in rppd(87, 78, 0.5, 7.7))
 via(rf_ibias[0], tracks["IBIAS"], rf_ibias[2], tracks["IBIAS"] + 0.4, "Metal3", "Metal4")
 box("Metal4", rf_ibias[0], tracks["IBIAS"], rf_ibias[2], rf_ibias[3])
 via(*rf_ibias, "Metal1", "Metal4")
+via(rf6_ibias[0], tracks["IBIAS"], rf6_ibias[2], tracks["IBIAS"] + 0.4, "Metal3", "Metal4")
+box("Metal4", rf6_ibias[0], tracks["IBIAS"], rf6_ibias[2], rf6_ibias[3])
+via(*rf6_ibias, "Metal1", "Metal4")
 via(81.0, tracks["VB"], 81.6, tracks["VB"] + 0.4, "Metal3", "Metal4")
 box("Metal4", 81.0, tracks["VB"], 81.6, 102.5)
 box("Metal4", rb1_vb[0], 102.0, 81.6, 102.55)
@@ -283,19 +289,18 @@ via(95.0, tracks["IBIAS"], 96.0, tracks["IBIAS"] + 0.4, "Metal3", "Metal4")
 box("Metal4", 95.0, 0, 96.0, tracks["IBIAS"] + 0.4)
 label("Metal4", 95.0, 0, 96.0, 2, "IBIAS")
 
-# Place the follower: M6 in two halves with the VB6 diode between, M5 above
+# Place the follower: M6 in two halves, M5 above
 ptap(100, 74, 146, 75)
 ptap(100, 95, 146, 96)
 box("Metal1", 145.5, 74.1, 147.6, 95.9)
 row6, row5 = 78.0, 88.0
-m6a = mos(101.0, row6, 90, 30)
-m6d = mos(117.6, row6, 3, 1)
-m6b = mos(119.41, row6, 90, 30)
+m6a = mos(101.0, row6, 71.3, 31)
+m6b = mos(118.11, row6, 71.3, 31)
 m5a = mos(101.0, row5, 200, 40)
 m5b = mos(122.7, row5, 200, 40)
-for device in (m6a, m6d, m6b):
+for device in (m6a, m6b):
     box("Metal1", device["s"][0], 74.5, device["s"][2], device["s"][1] + 0.1)
-box("Metal2", m6d["d"][0], m6d["d"][1], m6d["d"][2], m6d["g"][3])
+box("Metal2", m6a["g"][2], m6a["g"][1], m6b["g"][0], m6a["g"][3])
 box("Metal2", m5a["s"][2], m5a["s"][1], m5b["s"][0], m5a["s"][3])
 box("Metal2", m5a["g"][2], m5a["g"][1], m5b["g"][0], m5a["g"][3])
 
@@ -356,14 +361,6 @@ via(364.0, 0.2, 369.5, 4.0, "Metal5", "TopMetal2")
 box("TopMetal2", 364.0, 0, 369.5, bus[1])
 label("TopMetal2", 364.0, 0, 369.5, 2.3, "VSS")
 
-# Join DIODE6: the diode, R_f6's lower end and the PMOS mirror's output
-tracks["DIODE6"] = 72.3
-box("Metal3", 117.8, tracks["DIODE6"], 118.2, m6d["g"][3])
-via(117.8, m6d["g"][1], 118.2, m6d["g"][3] + 0.1, "Metal2", "Metal3")
-box("Metal3", 87.0, tracks["DIODE6"], 143.0, tracks["DIODE6"] + 0.4)
-box("Metal3", rf6_diode[0], tracks["DIODE6"], rf6_diode[2], rf6_diode[3])
-via(*rf6_diode, "Metal1", "Metal3")
-
 # Place the VB and VB6 pull-downs beside R_f6, their gate bars level with the inverters' NMOS
 moff6 = mos(91.8, 76.0, 2, 1)
 moffb = mos(93.4, 77.0, 1, 1)
@@ -421,27 +418,22 @@ rg_gate, rg_tank = rppd(101, 98.5, 3, 1.15)
 box("Metal2", 101.1, m5a["g"][1], 103.9, 98.5)
 via(*pad(rg_gate, 0.4), "Metal1", "Metal2")
 
-# Place the PMOS turn-around above the follower, close to VDD
-box("NWell", 109.4, 109.6, 127.4, 115.3)
-mpd = mos(110.0, 110.0, 20, 10, 0.3, "pmos")
-mpo = mos(119.0, 110.0, 22, 11, 0.3, "pmos")
-tap(111.0, 114.0, 125.0, 115.0)
-box("Metal2", mpd["d"][0], mpd["d"][1], mpd["d"][2], mpd["g"][3])
-box("Metal2", mpd["g"][2], mpd["g"][1], mpo["g"][0], mpd["g"][3])
-box("Metal2", mpd["s"][2], mpd["s"][1], mpo["s"][0], mpd["s"][3])
-for x in (112.0, 124.0):
-    via(x, mpd["s"][1], x + 1, mpd["s"][3], "Metal2", "Metal3")
-    box("Metal3", x, mpd["s"][1], x + 1, 115.5)
-via(140.0, tracks["TURN"], 140.6, tracks["TURN"] + 0.4, "Metal3", "Metal4")
-box("Metal4", 140.0, tracks["TURN"], 140.6, 111.0)
-box("Metal4", 114.0, 110.4, 140.6, 111.0)
-via(114.0, mpd["d"][1], 116.0, mpd["d"][3], "Metal2", "Metal4")
-via(142.0, tracks["DIODE6"], 142.6, tracks["DIODE6"] + 0.4, "Metal3", "Metal4")
-box("Metal4", 142.0, tracks["DIODE6"], 142.6, 113.5)
-box("Metal4", 120.5, 113.0, 142.6, 113.5)
-via(120.5, 113.0, 121.5, 113.5, "Metal3", "Metal4")
-box("Metal3", 120.5, mpo["d"][1], 121.5, 113.5)
-via(120.5, mpo["d"][1], 121.5, mpo["d"][3], "Metal2", "Metal3")
+# Place the reference's cascode above the follower, its gate on VDD, its source
+# down to REFDRAIN and its drain down to IBIAS
+mc = mos(118.0, 110.0, 25, 5)
+ptap(117.0, 106.0, 122.0, 106.6)
+via(mc["s"][0], mc["s"][1], mc["s"][2], mc["s"][3], "Metal2", "Metal4")
+box("Metal4", mc["s"][0], mc["s"][1], mc["s"][2], 111.0)
+box("Metal4", mc["s"][0], 110.4, 140.6, 111.0)
+via(140.0, tracks["REFDRAIN"], 140.6, tracks["REFDRAIN"] + 0.4, "Metal3", "Metal4")
+box("Metal4", 140.0, tracks["REFDRAIN"], 140.6, 111.0)
+via(mc["d"][0], 112.0, mc["d"][2], 113.0, "Metal2", "Metal4")
+box("Metal4", mc["d"][0], 112.0, 142.6, 113.0)
+via(142.0, tracks["IBIAS"], 142.6, tracks["IBIAS"] + 0.4, "Metal3", "Metal4")
+box("Metal4", 142.0, tracks["IBIAS"], 142.6, 113.0)
+via(mc["g"][0] - 0.5, mc["g"][1], mc["g"][2] + 0.5, mc["g"][1] + 2.2, "Metal2", "TopMetal2")
+box("TopMetal2", 112.0, 96.3, 114.2, mc["g"][1] + 2.2)
+box("TopMetal2", 112.0, mc["g"][1], mc["g"][2] + 0.5, mc["g"][1] + 2.2)
 
 # Place the damped decoupling: R_damp at VDD, plates on VSS to the top edge
 for x in (150.0, 217.6, 285.2):
@@ -466,8 +458,8 @@ for x in (8.0, 16.0, 24.0, 32.0, 44.0, 52.0, 60.0, 68.0):
 box("Metal5", 6.0, 101.0, 104.0, 104.0)
 ct, ct_plate = mim(56, 108, ct_side)
 box("Metal5", ct[0], 101.0, ct[2], ct_plate[1] + 1)
-rt_tank, rt_vdd = rppd(44, 110, 5, 2.3)
-via(*rt_tank, "Metal1", "Metal5")
+rt_tank, rt_vdd = rsil(12.0, 106.0, 2, 36.5)
+via(rt_tank[0], rt_tank[1] - 0.2, rt_tank[2], rt_tank[3], "Metal1", "Metal5")
 box("Metal5", rt_tank[0], 101.0, rt_tank[2], rt_tank[3])
 box("Metal5", rg_tank[0], rg_tank[1], rg_tank[2], 104.0)
 via(*rg_tank, "Metal1", "Metal5")
@@ -477,7 +469,7 @@ via(27.5, 120.0, 32.5, HEIGHT, "TopMetal1", "TopMetal2")
 label("TopMetal2", 27.5, HEIGHT - 2, 32.5, HEIGHT, "TANK")
 
 # Place R_lg under TANK's bus, where TANK gains only the stack on its head, and M_lg above the bus
-rlg_tank, rlg_drain = rppd(82.2, 102.2, 16, 0.75)
+rlg_tank, rlg_drain = rppd(82.2, 102.2, 16, 0.6)
 via(rlg_tank[0], 100.2, rlg_tank[2], rlg_tank[3], "Metal1", "Metal5")
 via(rlg_drain[0], rlg_drain[1], rlg_drain[2], 104.9, "Metal1", "Metal3")
 mlg = mos(79.85, 109.4, 200, 40, kind="pmos")
@@ -516,8 +508,9 @@ via(62.0, m2a["g"][1], 65.0, m2a["g"][1] + 2.2, "Metal2", "TopMetal2")
 box("TopMetal2", 62.0, 96.3, 142.0, 98.5)
 box("TopMetal1", ct[0], ct[3] - 3, ct[2], 132.0)
 via(62.0, 127.0, 65.0, 132.0, "TopMetal1", "TopMetal2")
-via(*rt_vdd, "Metal1", "Metal4")
-box("Metal4", rt_vdd[0], rt_vdd[1], rt_vdd[2], 132.0)
+via(rt_vdd[0], rt_vdd[1], rt_vdd[2], rt_vdd[3] + 0.2, "Metal1", "Metal4")
+box("Metal4", rt_vdd[0], rt_vdd[3] - 2.5, 49.0, rt_vdd[3] + 0.2)
+box("Metal4", 44.0, 127.0, 49.0, rt_vdd[3] + 0.2)
 via(44.0, 127.0, 49.0, 132.0, "Metal4", "TopMetal1")
 box("TopMetal1", 44.0, ct[3] - 3, ct[0] + 1, 132.0)
 
@@ -530,8 +523,6 @@ box("TopMetal1", 101.5, drains5[0], 144.0, drains5[1])
 box("TopMetal1", 105.0, drains5[0], 110.0, HEIGHT)
 via(105.0, 139.0, 110.0, HEIGHT, "TopMetal1", "TopMetal2")
 label("TopMetal2", 105.0, HEIGHT - 2, 110.0, HEIGHT, "VDDO")
-via(112.0, 114.0, 125.0, 116.2, "Metal1", "TopMetal2")
-box("TopMetal2", 112.0, 96.3, 114.2, 116.2)
 via(130.0, 101.6, 135.0, rdamp_vdd[3], "Metal1", "TopMetal2")
 box("TopMetal2", 130.0, 96.3, 135.0, rdamp_vdd[3])
 

@@ -176,10 +176,10 @@ def build(elements, transistors, passives, corner, root):
             middle = element.name + ".plate"
             network.resistor(a, middle, passives[element.name]["r"], temperature, "cap_cmim " + nets(element))
             network.capacitor(middle, b, passives[element.name]["c"])
-        elif kind == "rppd":
+        elif kind in blocks.RESISTORS:
             values = passives[element.name]
             body = element.nodes[2]
-            network.resistor(a, b, values["r"], temperature, "rppd " + nets(element))
+            network.resistor(a, b, values["r"], temperature, f"{kind} " + nets(element))
             network.capacitor(a, body, values["c1"])
             network.capacitor(b, body, values["c2"])
         elif kind in coils:

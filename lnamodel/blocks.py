@@ -9,7 +9,8 @@ import numpy as np
 from lnamodel import spice
 
 TRANSISTORS = ("sg13_lv_nmos", "sg13_lv_pmos")
-PASSIVES = ("rppd", "cap_cmim", "cparasitic")
+RESISTORS = ("rppd", "rsil")
+PASSIVES = RESISTORS + ("cap_cmim", "cparasitic")
 
 # Taylor grid: five points a side, fitted to fourth order so that the third
 # order terms are not biased by the fourth
@@ -209,7 +210,7 @@ def channel_noise(folder, header, devices, voltages):
 def passives(folder, header, elements, voltages):
     """Small-signal values of the kit's resistors and capacitors at their bias.
 
-    rppd is R between its ends with a capacitance from each end to its body;
+    rppd and rsil are R between their ends with a capacitance from each end to the body;
     cap_cmim a series resistance and C; cparasitic a C.
     """
     block = "passives"
@@ -243,7 +244,7 @@ def passives(folder, header, elements, voltages):
                                for t in range(len(element.nodes))])
         column += len(element.nodes)
         (y11, y21, *_), (y12, y22, *_) = admittance
-        if element.kind == "rppd":
+        if element.kind in RESISTORS:
             values[element.name] = {"r": -1 / y21.real, "c1": y11.imag / omega - (-y21).imag / omega,
                                     "c2": y22.imag / omega - (-y12).imag / omega}
         elif element.kind == "cap_cmim":

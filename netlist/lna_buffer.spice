@@ -5,8 +5,8 @@
 xrg TANK GATE VSS rppd w=3u l=1.15u  ; 120 ohm: Re(Z_in) above 80 ohm from 1 to 10 GHz at every corner
 xm5a VDDO GATE SOURCE VSS sg13_lv_nmos w=200u l=0.13u ng=40  ; 16 uA/um, gm/ID 11 in the gm/ID table: 71 mS for both halves, A_f 0.6, OIP3 +12 dBm
 xm5b VDDO GATE SOURCE VSS sg13_lv_nmos w=200u l=0.13u ng=40
-xm6a SOURCE VB6 VSS VSS sg13_lv_nmos w=90u l=0.13u ng=30  ; both halves 60 times the VB6 diode at 36 uA/um, so that little drain capacitance loads SOURCE
-xm6b SOURCE VB6 VSS VSS sg13_lv_nmos w=90u l=0.13u ng=30
+xm6a SOURCE VB6 VSS VSS sg13_lv_nmos w=71.3u l=0.13u ng=31  ; both halves 62 of the reference's 2.3 um fingers at its density on VB6, 6.2 mA
+xm6b SOURCE VB6 VSS VSS sg13_lv_nmos w=71.3u l=0.13u ng=31
 
 * Bypass VB6 at M6. Its 0.24 pF of gate-drain overlap would otherwise couple the output
 * onto VB6, and M6 would then sink part of the signal current (2.4 dB of gain lost with

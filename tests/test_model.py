@@ -216,3 +216,29 @@ def test_low_gain_stages():
     print("test: the low-gain model adds the switch as a stage of its own")
     assert amplifier.LOW_GAIN_STAGES["switch"] == ("mlg",)
     assert {name: amplifier.LOW_GAIN_STAGES[name] for name in amplifier.STAGES} == amplifier.STAGES
+
+
+@pytest.mark.parametrize("kind, size", [("rsil", "w=2u l=36.5u"), ("rppd", "w=3u l=1.15u")])
+def test_kit_resistor_thermal_noise(tmp_path, kind, size):
+    print(f"test: ngspice's {kind} makes the thermal noise 4kTR that the noise bench counts")
+    models = spice.spiceinit().parent / "models"
+    deck = f"""{kind} noise
+.lib {models}/cornerRES.lib res_typ
+.temp 27
+ibias 0 a dc 1u ac 1
+x1 a 0 0 {kind} {size}
+.control
+op
+let resistance = v(a) / 1u
+echo "resistance = $&resistance"
+noise v(a) ibias lin 1 2.44e9 2.44e9
+setplot noise1
+let density = onoise_spectrum^2
+echo "density = $&density"
+.endc
+.end
+"""
+    log = spice.run(kind, tmp_path, deck)
+    figures = spice.read_figures(kind, log, ["resistance", "density"])
+    thermal = 4 * 1.380649e-23 * 300.15 * figures["resistance"]
+    assert figures["density"] == pytest.approx(thermal, rel=0.05)
