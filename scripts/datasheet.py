@@ -37,12 +37,15 @@ LARGE_SIGNAL_CONFIG = "benches/large_signal.toml"
 LARGE_SIGNAL_COMMAND = "make large-signal"
 
 # Large-signal benches: the corners that make large-signal runs, the log that
-# prints the figures, and the figures
+# prints the figures, and the figures in each run folder of a corner, named by
+# the suffix that an --at setting adds to the corner
 LARGE_SIGNAL = {
-    "wake_envelope": (("tt", "ss_cold"), "post.log", ["envelope_settle_us", "output_power_dbm"]),
-    "max_input": (("tt", "ff_cold"), "run.log", ["max_input_dbm_on", "max_input_dbm_off"]),
+    "wake_envelope": (("tt", "ss_cold"), "post.log", {"": ["envelope_settle_us", "output_power_dbm"]}),
+    "max_input": (("tt", "ff_cold"), "run.log", {"_max_input_enable_1.0": ["max_input_dbm_on"],
+                                                 "_max_input_enable_0.0": ["max_input_dbm_off"]}),
 }
 MAX_INPUT_MODES = (("EN high", "max_input_dbm_on"), ("EN low", "max_input_dbm_off"))
+MAX_INPUT_SET_BY = re.compile(r"^max_input: (EN high|EN low), set by (\S+) (\S+)\s*$", re.MULTILINE)
 TWO_TONE_BENCH = "two_tone"
 MODEL_BENCH = "model"
 MODEL_LOW_GAIN_BENCH = "model_low_gain"
@@ -56,6 +59,10 @@ SWEEP_PLOTS = {"doc/sweeps_two_tone.png": "make sweeps", "doc/sweeps_sfdr.png": 
 LAYOUT_PICTURE = ("doc/lna_core_layout.png", "make picture")
 MACRO_PICTURE = ("doc/lna_macro_layout.png", "make macro-picture")
 MACRO_GDS = ("build/gds/lna_macro.gds", "make macro")
+TEMPERATURE_CSV = ("build/temperature/temperature.csv", "make temperature")
+TEMPERATURE_PICTURE = ("doc/temperature.png", "make temperature")
+TEMPERATURE_COLUMNS = ["temp_c", "vdd_v", "s21_db", "nf_center_db"]
+TEMPERATURE_TABLE = (-40, 27, 85)
 MACRO = "lna_macro"
 MACRO_PORTS = ("RFIN", "RFOUT", "IBIAS", "EN", "LOWGAIN", "VDD", "VDDO", "VSS")
 
@@ -278,7 +285,7 @@ $pin_table
 
 ## Bias and power-up
 
-IBIAS takes a reference current of 200 uA, which your bias generator pushes in from VDD. The generator must keep regulating while its output sits at V(IBIAS), and the amplifier leaves it a compliance of VDD - V(IBIAS). The specification asks for at least $compliance_limit V, and the least that the amplifier leaves is $compliance_worst V at $compliance_corner. Expect the supply currents below, which include the 200 uA of IBIAS.
+IBIAS takes a reference current of 200 uA, which your bias generator pushes in from VDD. The generator must keep regulating while its output sits at V(IBIAS), and the amplifier leaves it a compliance of VDD - V(IBIAS). The specification asks for at least $compliance_limit V, and the least that the amplifier leaves is $compliance_worst V at $compliance_corner. Expect the supply currents below, which include the 200 uA of IBIAS. The reference's drain sits one cascode V_GS below VDD, where M1's drain sits, so M1's and the follower's currents stay within 5 % of their typical values over supply, temperature and process (rows m1_current and follower_current).
 
 $bias_table
 
@@ -300,7 +307,7 @@ Two static CMOS inputs in the VDD domain select the mode. Each drives the gates 
 | high | low | high gain, the mode that the specification's rows judge |
 | high | high | low gain, about 10 dB less gain for strong signals |
 
-With EN low, NMOS switches pull VB and VB6 to VSS, so M1, M6 and the bias legs carry no current. Your bias generator should switch IBIAS off with EN. If it does not, its 200 uA flows to VSS through the reference diode and the VB switch. A copy of the modes bench with IBIAS held at 200 uA, run once outside the sign-off on the extracted core with the coil models, gave 0.14 uA from VDD and VDDO with EN low at tt and 0.59 uA at ss_hot. With LOWGAIN high, a PMOS switch in series with an rppd loads the tank from TANK to VDD beside R_t. Its ends sit only coil_ld's DC drop apart, so the bias, the supply current and the input match stay as they are, while the branch takes 0.4 to 0.85 mA of the cascode's current past coil_ld (the operating point of the model_low_gain bench).
+With EN low, NMOS switches pull VB and VB6 to VSS, so M1, M6 and the bias legs carry no current. Your bias generator should switch IBIAS off with EN. If it does not, its 200 uA flows to VSS through R_f and the VB switch, and the VB6 switch holds M6 off, which the row off_current_ibias_left_on holds at every corner (the modes bench with IBIAS left at 200 uA while EN is low). With LOWGAIN high, a PMOS switch in series with an rppd loads the tank from TANK to VDD beside R_t. Its ends sit only coil_ld's DC drop apart, so the bias, the supply current and the input match stay as they are, while the branch takes 0.4 to 0.85 mA of the cascode's current past coil_ld (the operating point of the model_low_gain bench).
 
 The modes bench (benches/modes.sp) ramps the supply with EN high, takes EN low at 5 us and high again at 15 us, and raises LOWGAIN at 25 us. EN and LOWGAIN come from sources with 100 ps edges through 1 kohm, and IBIAS switches with EN from a supply of its own, so the currents below are those of VDD and VDDO alone. The off current is averaged from 9 to 10 us after EN falls, while it is still falling toward the devices' DC leakage. Wake-up runs from EN rising at the pin until the supply current stays within 1 % and V(GATE) and V(VB6) stay within 2 mV of their values 9 to 10 us later. Turn-off runs from EN falling until the supply current stays below 1 % of its on value.
 
@@ -335,11 +342,19 @@ $single_wire
 
 ## Maximum input
 
-The largest input power is the available power of one 2.44 GHz tone at which M1's gate-source and gate-drain voltages just reach the 1.6 V that the kit's model cards allow a low-voltage MOS (VGS_MAX and VGD_MAX). The transient runs each level until the bias has settled and takes the peaks over its last 50 ns, and the limit is interpolated between levels (benches/max_input.sp). With EN low, IBIAS is off.
+The largest input power is the available power of one 2.44 GHz tone at which the first terminal pair of any MOS or MIM capacitor in the core reaches its limit. The transient runs each level until the bias has settled and takes the peaks over its last 50 ns, and the limit is interpolated between levels (benches/max_input.sp). With EN low, IBIAS is off. The limits are these.
+
+| Device | Terminal pair | Limit | Source |
+|---|---|---|---|
+| sg13_lv_nmos, sg13_lv_pmos | gate-source, gate-drain, gate-bulk | 1.6 V | SG13G2 process specification, sections 2.1 and 2.2 (1.65 V at 125 C), and the model cards' 1.6 V, the lower applied |
+| sg13_lv_nmos, sg13_lv_pmos | drain-source | 1.5 V | the kit's low-voltage MOS model parameters, "Maximum drain-source voltage" |
+| sg13_lv_nmos, sg13_lv_pmos | drain-bulk and source-bulk, reverse | 1.5 V | no operating figure in the kit's documents (section 2.1 gives only an STI-bounded junction's 12 V breakdown), so the drain-source figure is applied |
+| sg13_lv_nmos, sg13_lv_pmos | drain-bulk and source-bulk, forward | 0.4 V | no figure in the kit's documents; below the kit's junction model's turn-on at 27 C and -40 C (1 mA/cm^2 at 0.455 V NMOS and 0.400 V PMOS at 27 C) |
+| cap_cmim | across the plates | 15 V | SG13G2 process specification, section 2.12 (BVMIM, a breakdown) |
 
 $max_input_table
 
-$max_input_text This maximum covers M1's gate only. M2's drain-to-bulk voltage (TANK against VSS, as the tank swings above VDD) and its gate-to-bulk voltage (the core's VDD against VSS, as the supply swings through its bond wires) pass the same 1.6 V at lower inputs, the first from about -16 dBm at tt and below -20 dBm at ff_cold in high gain. The process specification gives no limit of its own for these pairs. Their levels are in doc/crossings.md, and the point stands open in signoff/pending.
+$max_input_text In high gain the tank swings above VDD, and the cascode M2's drain junction (TANK against VSS) reaches its reverse limit first. The forward limit of 0.4 V holds at 27 C and -40 C, the corners run; at 85 C the junction model turns on at 1 mA/cm^2 from 0.29 V (NMOS) and 0.13 V (PMOS), and no hot corner was run.
 
 ## Corners
 
@@ -360,6 +375,14 @@ $figure_tables
 ## Transistor two-tone
 
 $two_tone_table
+
+## Gain and noise against temperature
+
+![S21 and NF against temperature](temperature.png)
+
+$temperature_text
+
+$temperature_table
 
 ## Plots
 
@@ -536,8 +559,12 @@ def source_of(config, bench, inputs, transistors=False):
 
 # Logs and values
 
-def read_outside_run(inputs, config_path, command, name, places, log, needed):
-    """Source and figures by corner of a bench that a make target runs outside the sign-off."""
+def read_outside_run(inputs, config_path, command, name, places, log, needed, texts=None):
+    """Source and figures by corner of a bench that a make target runs outside the sign-off.
+
+    needed maps each run folder's suffix to the figures that it must print, or
+    is a list for a corner's own folder. texts, where given, collects each log.
+    """
     source = None
     config = load_config(inputs, config_path, command)
     if config is not None:
@@ -546,16 +573,21 @@ def read_outside_run(inputs, config_path, command, name, places, log, needed):
             inputs.refuse(config_path, f"has no bench {name}")
         else:
             source = source_of(config, bench, inputs)
+    if not isinstance(needed, dict):
+        needed = {"": needed}
     found = {}
     for corner in places:
-        relative = f"build/signoff/{Path(config_path).stem}.sim.{name}/spec/{name}/{corner}/{log}"
-        figures = read_figures(inputs, relative, command)
-        if figures is None:
-            continue
-        for figure in needed:
-            if figure not in figures:
-                inputs.refuse(relative, f"prints no {figure} ({command})")
-        found[corner] = figures
+        for suffix, names in needed.items():
+            relative = f"build/signoff/{Path(config_path).stem}.sim.{name}/spec/{name}/{corner}{suffix}/{log}"
+            figures = read_figures(inputs, relative, command)
+            if figures is None:
+                continue
+            for figure in names:
+                if figure not in figures:
+                    inputs.refuse(relative, f"prints no {figure} ({command})")
+            found.setdefault(corner, {}).update(figures)
+            if texts is not None:
+                texts.setdefault(corner, []).append((relative, inputs.text(relative, command)))
     return source, found
 
 
@@ -827,6 +859,42 @@ def check_png(inputs, relative, run):
         inputs.refuse(relative, f"unreadable ({error})")
 
 
+def read_temperature(inputs, relative, run):
+    """S21 and NF at 2.44 GHz by temperature and supply, from the CSV of make temperature."""
+    text = inputs.text(relative, run)
+    if text is None:
+        return None
+    lines = text.splitlines()
+    if not lines or not lines[0].startswith("#"):
+        inputs.refuse(relative, f"does not begin with a comment that names its run ({run})")
+        return None
+    reader = csv.DictReader(line for line in lines if line.strip() and not line.startswith("#"))
+    if reader.fieldnames != TEMPERATURE_COLUMNS:
+        inputs.refuse(relative, f"columns {', '.join(reader.fieldnames or ['(none)'])}, "
+                                f"expected {', '.join(TEMPERATURE_COLUMNS)}")
+        return None
+    points = {}
+    for line in reader:
+        try:
+            temperature, supply, gain, noise = (float(line[name]) for name in TEMPERATURE_COLUMNS)
+        except (TypeError, ValueError):
+            inputs.refuse(relative, f"holds a value that is not a number: {','.join(map(str, line.values()))}")
+            continue
+        if not all(map(math.isfinite, (temperature, supply, gain, noise))):
+            inputs.refuse(relative, f"holds a value that is not finite at {temperature:g} C and {supply:g} V")
+            continue
+        points[(temperature, supply)] = (gain, noise)
+    temperatures = sorted({temperature for temperature, _ in points})
+    supplies = sorted({supply for _, supply in points})
+    for temperature in temperatures:
+        for supply in supplies:
+            if (temperature, supply) not in points:
+                inputs.refuse(relative, f"holds no point at {temperature:g} C and {supply:g} V ({run})")
+    if not points:
+        inputs.refuse(relative, f"holds no point ({run})")
+    return points
+
+
 def check_fresh(inputs, relative, run):
     target = inputs.path(relative)
     if not target.exists():
@@ -1094,10 +1162,20 @@ def gather(root):
     two_tone_source, found = read_outside_run(inputs, TWO_TONE_CONFIG, "make two-tone", TWO_TONE_BENCH, ("tt",),
                                               "command.log", NEEDED[TWO_TONE_BENCH])
     two_tone = found.get("tt")
-    large_signal, large_signal_sources = {}, {}
+    large_signal, large_signal_sources, max_input_logs = {}, {}, {}
     for name, (places, log, needed) in LARGE_SIGNAL.items():
         large_signal_sources[name], large_signal[name] = read_outside_run(
-            inputs, LARGE_SIGNAL_CONFIG, LARGE_SIGNAL_COMMAND, name, places, log, needed)
+            inputs, LARGE_SIGNAL_CONFIG, LARGE_SIGNAL_COMMAND, name, places, log, needed,
+            max_input_logs if name == "max_input" else None)
+    max_input_set_by = {}
+    for corner, logs in max_input_logs.items():
+        for relative, text in logs:
+            lines = MAX_INPUT_SET_BY.findall(text or "")
+            if len(lines) != 1:
+                inputs.refuse(relative, f"names no single device and pair that sets the maximum ({LARGE_SIGNAL_COMMAND})")
+                continue
+            mode, device, pair = lines[0]
+            max_input_set_by[(corner, mode)] = f"{device} {pair}"
 
     # Check the pictures that are only embedded
     for picture, command in SWEEP_PLOTS.items():
@@ -1105,6 +1183,11 @@ def gather(root):
     check_png(inputs, *LAYOUT_PICTURE)
     check_png(inputs, *MACRO_PICTURE)
     macro_size, macro_ports = read_macro(inputs, *MACRO_GDS)
+
+    # Read the sweep over temperature and supply
+    temperature = read_temperature(inputs, *TEMPERATURE_CSV)
+    check_fresh(inputs, *TEMPERATURE_CSV)
+    check_png(inputs, *TEMPERATURE_PICTURE)
 
     # Group the corners by their coil parameters
     try:
@@ -1150,9 +1233,10 @@ def gather(root):
                                for name in MODEL_BENCHES if name in benches},
         "two_tone": two_tone, "two_tone_source": two_tone_source, "geometries": geometries,
         "large_signal": large_signal, "large_signal_sources": large_signal_sources,
+        "max_input_set_by": max_input_set_by,
         "groups": [(", ".join(names), key) for key, names in groups.items()], "ports": ports, "pins": pins,
         "size": size, "wires": wires, "ramp": ramp, "macro_size": macro_size, "macro_ports": macro_ports,
-        "pairs": pairs,
+        "pairs": pairs, "temperature": temperature,
     }
 
 
@@ -1317,16 +1401,40 @@ def render(data):
           number(found["output_power_dbm"]), data["large_signal_sources"]["wake_envelope"],
           f"`{LARGE_SIGNAL_COMMAND}`; wake-up row `{run}`"] for corner, found in envelope.items()])
     maximum = data["large_signal"]["max_input"]
+    set_by = data["max_input_set_by"]
     max_input_table = table(
-        ["Mode", *maximum, "Source", "Run"],
-        [[label, *(f"{number(found[name])} dBm" for found in maximum.values()),
+        ["Mode", "Corner", "Maximum input", "Device and pair that reach their limit first", "Source", "Run"],
+        [[label, corner, f"{number(found[name])} dBm", set_by.get((corner, label), ""),
           data["large_signal_sources"]["max_input"], f"`{LARGE_SIGNAL_COMMAND}`"]
-         for label, name in MAX_INPUT_MODES])
+         for label, name in MAX_INPUT_MODES for corner, found in maximum.items()])
 
     least = min((found[name], label, corner) for corner, found in maximum.items()
                 for label, name in MAX_INPUT_MODES)
     max_input_text = (f"Keep the input below {number(least[0])} dBm, the least of these ({least[1]} at {least[2]}), "
                       "in every mode.")
+
+    # Gain and noise against temperature at tt
+    points = data["temperature"]
+    temperatures = sorted({temperature for temperature, _ in points})
+    supplies = sorted({supply for _, supply in points})
+    chosen = sorted({min(temperatures, key=lambda found: abs(found - wanted)) for wanted in TEMPERATURE_TABLE})
+    temperature_source = sources["sparam"] if sources["sparam"] == sources["noise"] else (
+        f"{sources['sparam']} and {sources['noise']}")
+    temperature_command = TEMPERATURE_CSV[1]
+    supply_words = [f"{supply:g}" for supply in supplies]
+    supply_words = ", ".join(supply_words[:-1]) + " and " * (len(supply_words) > 1) + supply_words[-1]
+    temperature_text = (
+        f"`{temperature_command}` runs the sparam and noise benches at the tt process from {temperatures[0]:g} to "
+        f"{temperatures[-1]:g} C, with VDD and VDDO at {supply_words} V "
+        f"({temperature_source}). S21 is taken at 2.44 GHz, and NF at 2.44 GHz against a 50 ohm source at 290 K "
+        "whatever the temperature. Where the plot also holds dashed curves, they are the first cut's, whose "
+        "tank resistor R_t was an rppd. The table gives the figures at the ends of the range and at the point "
+        "nearest 27 C.")
+    temperature_table = table(
+        ["Temperature (C)", "VDD (V)", "S21 at 2.44 GHz (dB)", "NF at 2.44 GHz (dB)", "Source", "Run"],
+        [[f"{temperature:g}", f"{supply:g}", number(points[(temperature, supply)][0]),
+          number(points[(temperature, supply)][1]), temperature_source, f"`{temperature_command}`"]
+         for temperature in chosen for supply in supplies])
 
     fields = {
         "command": COMMAND, "run": run, "verdict_text": verdict_text(data["verdict"], run), "core_size": core_size,
@@ -1342,6 +1450,7 @@ def render(data):
         "modes_table": modes_table, "low_gain_table": low_gain_table,
         "low_gain_intercept_table": low_gain_intercept_table,
         "envelope_table": envelope_table, "max_input_table": max_input_table, "max_input_text": max_input_text,
+        "temperature_text": temperature_text, "temperature_table": temperature_table,
     }
     return string.Template(TEMPLATE).substitute(fields)
 

@@ -27,6 +27,7 @@ TWO_TONE_LOG = "build/signoff/two_tone.sim.two_tone/spec/two_tone/tt/command.log
 COPIED = ["signoff/lna.toml", "signoff/lna.limits.toml", "benches", "netlist", "layout/lna_core.py",
           "coils/coils.toml", "doc/lna_core_layout.png", "doc/lna_macro_layout.png"]
 MACRO_GDS = "build/gds/lna_macro.gds"
+TEMPERATURE_CSV = "build/temperature/temperature.csv"
 
 FIGURES = {
     "sparam": {"s21_db": 14.5, "s11_max_db": -13.8, "s21_min_band_db": 14.4, "s11_min_freq_ghz": 2.43,
@@ -126,7 +127,18 @@ def curves(folder, bench):
     np.savetxt(folder / name, np.column_stack(columns), header=header, comments=" ")
 
 
-def fake_project(root, model=True, two_tone=True, sweeps=True, large_signal=True):
+def temperature_sweep(path, left_out=()):
+    """A made-up make temperature CSV, S21 falling and NF rising with temperature."""
+    lines = ["# made-up sweep for the datasheet tests", "temp_c,vdd_v,s21_db,nf_center_db"]
+    for temperature in (-40, -15, 10, 35, 60, 85):
+        for supply in (1.08, 1.2, 1.32):
+            if (temperature, supply) not in left_out:
+                lines.append(f"{temperature},{supply:g},{15 - temperature / 50 + supply - 1.2:.4f},"
+                             f"{2.6 + temperature / 100:.4f}")
+    write(path, "\n".join(lines) + "\n")
+
+
+def fake_project(root, model=True, two_tone=True, sweeps=True, large_signal=True, temperature=True):
     """A project tree with made-up results at every corner."""
     for relative in COPIED:
         source, target = ROOT / relative, root / relative
@@ -182,12 +194,18 @@ def fake_project(root, model=True, two_tone=True, sweeps=True, large_signal=True
     if large_signal:
         for bench, log_name, places, text in (
                 ("wake_envelope", "post.log", ("tt", "ss_cold"), "envelope_settle_us = 0.57\noutput_power_dbm = -25.9\n"),
-                ("max_input", "run.log", ("tt", "ff_cold"), "max_input_dbm_on = 1.8\nmax_input_dbm_off = -0.8\n")):
+                ("max_input", "run.log", ("tt_max_input_enable_1.0", "ff_cold_max_input_enable_1.0"),
+                 "max_input: EN high, set by m2 db_reverse\nmax_input_dbm_on = -18.3\n"),
+                ("max_input", "run.log", ("tt_max_input_enable_0.0", "ff_cold_max_input_enable_0.0"),
+                 "max_input: EN low, set by m_en_n ds\nmax_input_dbm_off = -1.3\n")):
             for corner in places:
                 write(root / f"build/signoff/large_signal.sim.{bench}/spec/{bench}/{corner}/{log_name}", text)
     if sweeps:
         picture(root / "doc/sweeps_two_tone.png")
         picture(root / "doc/sweeps_sfdr.png")
+    if temperature:
+        temperature_sweep(root / TEMPERATURE_CSV)
+        picture(root / "doc/temperature.png")
     return corners
 
 
@@ -222,13 +240,21 @@ def test_writes_datasheet(tmp_path, capsys):
     assert "| IIP3 of the low-gain switch, model |" in modes
     assert "| ss_cold | 0.5700 |" in modes
     maximum = text.split("## Maximum input")[1].split("\n## ")[0]
-    assert "| EN high | 1.800 dBm |" in maximum and "| EN low | -0.8000 dBm |" in maximum
+    assert "| EN high | tt | -18.30 dBm | m2 db_reverse |" in maximum
+    assert "| EN low | ff_cold | -1.300 dBm | m_en_n ds |" in maximum
+    assert "Keep the input below -18.30 dBm" in maximum
     assert "| Input third-order intercept in low gain, from the model |" in modes
     assert "$" not in text.replace("$ROOT", "")
     placed = text.split("## The macro")[1].split("\n## ")[0]
     assert "lna_macro is 500.00 by 300.00 um, 0.1500 mm^2" in placed
     assert "| RFIN | TopMetal2 | 25.00 | 1.00 | 10 by 2 |" in placed and "| VSS | TopMetal2 |" in placed
     assert "| coil_lg, coil_ls |" in placed and "| coil_ls, coil_ld |" in placed
+    swept = text.split("## Gain and noise against temperature")[1].split("\n## ")[0]
+    assert "![S21 and NF against temperature](temperature.png)" in swept
+    assert "from -40 to 85 C, with VDD and VDDO at 1.08, 1.2 and 1.32 V (extracted core, coil models)" in swept
+    assert "| -40 | 1.08 | 15.68 | 2.200 | extracted core, coil models | `make temperature` |" in swept
+    assert "| 35 | 1.2 | 14.30 | 2.950 |" in swept and "| 85 | 1.32 | 13.42 | 3.450 |" in swept
+    assert "| 10 |" not in swept and "| 60 |" not in swept
 
     for name in ("s21", "s11", "s22", "nf", "stability", "coils"):
         image = plt.imread(tmp_path / f"doc/datasheet_{name}.png")
@@ -236,14 +262,34 @@ def test_writes_datasheet(tmp_path, capsys):
 
 
 def test_refuses_without_model(tmp_path, capsys):
-    fake_project(tmp_path, model=False, two_tone=False, sweeps=False, large_signal=False)
+    fake_project(tmp_path, model=False, two_tone=False, sweeps=False, large_signal=False, temperature=False)
     status, errors = generate(tmp_path, capsys)
     assert status == 1
     assert "has no bench model" in errors
-    assert "max_input/tt/run.log: missing (make large-signal)" in errors
+    assert "max_input/tt_max_input_enable_1.0/run.log: missing (make large-signal)" in errors
     assert "two_tone/tt/command.log: missing (make two-tone)" in errors
     assert "doc/sweeps_sfdr.png: missing (make sweeps)" in errors
+    assert f"{TEMPERATURE_CSV}: missing (make temperature)" in errors
+    assert "doc/temperature.png: missing (make temperature)" in errors
     assert written(tmp_path) == []
+
+
+def test_refuses_temperature_sweep_with_a_point_left_out(tmp_path, capsys):
+    fake_project(tmp_path)
+    temperature_sweep(tmp_path / TEMPERATURE_CSV, left_out=[(85, 1.2)])
+    status, errors = generate(tmp_path, capsys)
+    assert status == 1
+    assert f"{TEMPERATURE_CSV}: holds no point at 85 C and 1.2 V (make temperature)" in errors
+    assert written(tmp_path) == []
+
+
+def test_refuses_temperature_sweep_without_its_comment(tmp_path, capsys):
+    fake_project(tmp_path)
+    path = tmp_path / TEMPERATURE_CSV
+    path.write_text("\n".join(path.read_text().splitlines()[1:]) + "\n")
+    status, errors = generate(tmp_path, capsys)
+    assert status == 1
+    assert f"{TEMPERATURE_CSV}: does not begin with a comment that names its run (make temperature)" in errors
 
 
 @pytest.mark.parametrize("relative, message", [
