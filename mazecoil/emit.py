@@ -13,25 +13,29 @@ def _value(number):
     return f"{number:.9g}"
 
 
+def value_field(key, value, shield_tc1=None, expression=False):
+    """An element's value field from a number's text or an expression's.
+    Metal and substrate resistances scale with their corner parameters."""
+    alone = f"{{{value}}}" if expression else value
+    if key in METAL_VALUES:
+        return f"r={{tm2_rsheet*{value}}} tc1={process.TM2_TC1:g}"
+    if key in SUBSTRATE_VALUES:
+        return f"r={{sub_rho*{value}}}"
+    if key in SHIELD_VALUES:
+        return f"r={alone}" + (f" tc1={shield_tc1:g}" if shield_tc1 is not None else "")
+    return alone
+
+
 def _element_lines(coil, node=str, suffix=""):
     # At the nominal temperature and unit sheet resistance and resistivity, the
     # metal and substrate values are the coefficients of their parameters
     unit = coil.elements(tm2_rsheet=1.0, sub_rho=1.0)
-    tc1 = f"tc1={process.TM2_TC1:g}"
     shield = coil.geometry.shield
     lines = []
     for section, elements in coil.circuit:
         lines.append(f"* {section}")
         for element, first, second, key, share in elements:
-            value = unit[key] * share
-            if key in METAL_VALUES:
-                text = f"r={{tm2_rsheet*{_value(value)}}} {tc1}"
-            elif key in SUBSTRATE_VALUES:
-                text = f"r={{sub_rho*{_value(value)}}}"
-            elif key in SHIELD_VALUES:
-                text = f"r={_value(value)} tc1={shield.material.tc1:g}"
-            else:
-                text = _value(value)
+            text = value_field(key, _value(unit[key] * share), shield.material.tc1 if shield else None)
             lines.append(f"{element}{suffix} {node(first)} {node(second)} {text}")
     return lines
 

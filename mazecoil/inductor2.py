@@ -1,7 +1,7 @@
 """The coils as the kit's inductor2"""
 
-from mazecoil import process
-from mazecoil.spiral import METAL_VALUES, SHIELD_VALUES, SHIELDED_CIRCUIT, SUBSTRATE_VALUES
+from mazecoil.emit import value_field
+from mazecoil.spiral import SHIELD_VALUES, SHIELDED_CIRCUIT
 
 DEVICE = "inductor2"
 
@@ -106,21 +106,13 @@ def model(coils, command):
         f".param picked = {{{' + '.join(_selector(coil) for coil in coils)}}}",
     ]
     units = [coil.elements(tm2_rsheet=1.0, sub_rho=1.0) for coil in coils]
-    shield_tc1 = f" tc1={tc1.pop():g}" if tc1 else ""
+    shield_tc1 = tc1.pop() if tc1 else None
     for section, elements in _union(coils):
         lines.append(f"* {section}")
         for element, first, second, key, share in elements:
             values = [unit[key] * share if element in _names(coil) else _absent(element, key)
                       for coil, unit in zip(coils, units)]
-            picked = _pick(coils, values)
-            if key in METAL_VALUES:
-                text = f"r={{tm2_rsheet*{picked}}} tc1={process.TM2_TC1:g}"
-            elif key in SUBSTRATE_VALUES:
-                text = f"r={{sub_rho*{picked}}}"
-            elif key in SHIELD_VALUES:
-                text = f"r={{{picked}}}{shield_tc1}"
-            else:
-                text = f"{{{picked}}}"
+            text = value_field(key, _pick(coils, values), shield_tc1, expression=True)
             nodes = [TERMINALS.get(node, node) for node in (first, second)]
             lines.append(f"{element} {nodes[0]} {nodes[1]} {text}")
     lines.append(f".ends {DEVICE}")
