@@ -6,12 +6,10 @@ LNA modes: off current, wake-up, turn-off and the low-gain supply current
 * Supply ramps up with EN high. EN falls at 5 us and rises again at 15 us,
 * and LOWGAIN rises at 25 us. The chip's bias generator switches IBIAS with EN
 * from a supply of its own, so i(vsupply) is VDD's and VDDO's current alone.
-* With ibias_left_on = 1 the generator leaves IBIAS on while EN is low.
-.param ibias_left_on=0
 vsupply supply 0 pwl(0 0 1u {vdd})
 xwires supply vdd vddo vss vsso wires
 vbias bias_supply 0 {vdd}
-ibias bias_supply ibias pwl(0 200u 5u 200u 5.0001u {200u * ibias_left_on} 15u {200u * ibias_left_on} 15.0001u 200u)
+ibias bias_supply ibias pwl(0 200u 5u 200u 5.0001u 0 15u 0 15.0001u 200u)
 ven en_drive 0 pwl(0 {vdd} 5u {vdd} 5.0001u 0 15u 0 15.0001u {vdd})
 ren en_drive en 1k
 vlowgain lowgain_drive 0 pwl(0 0 25u 0 25.0001u {vdd})
@@ -45,11 +43,8 @@ let en_half = 0.5 * en_high
 meas tran t_en_fall when v(en)=$&en_half fall=1
 meas tran t_en_rise when v(en)=$&en_half rise=1
 
-* turn-off, from EN falling until the supply current is below 1 % of its on value for good.
-* A current that never falls keeps the window's end, 10 us, so that the off
-* current is still read and the turn-off fails with a figure.
+* turn-off, from EN falling until the supply current is below 1 % of its on value for good
 let threshold = 0.01 * idd_on
-let t_current_off = 15u
 meas tran t_current_off when isup=$&threshold cross=last from=5u to=15u
 let turn_off_us = 1e6 * (t_current_off - t_en_fall)
 

@@ -52,6 +52,7 @@ MODEL_LOW_GAIN_BENCH = "model_low_gain"
 MODEL_TWO_TONE_BENCH = "model_two_tone"
 MODEL_BENCHES = (MODEL_BENCH, MODEL_TWO_TONE_BENCH, MODEL_LOW_GAIN_BENCH)
 MODES_BENCH = "modes"
+OFF_BENCH = "off"
 LOW_GAIN = {"lowgain": 1}
 
 # Runs that must have been made before the datasheet, and the command of each
@@ -170,6 +171,10 @@ DESCRIPTIONS = {
         "vb6_wake_up_us": "EN rising until V(VB6) is within 2 mV",
         "wake_up_us": "Wake-up, the latest of the three above",
         "low_gain_current_change_pct": "Change of the supply current when LOWGAIN rises",
+    },
+    OFF_BENCH: {
+        "idd_off": "Supply current, VDD and VDDO, with EN low from power-up and IBIAS left on",
+        "off_current_ua": "Supply current, VDD and VDDO, with EN low from power-up and IBIAS left on",
     },
     MODEL_BENCH: {
         "s21_db": "S21 at 2.44 GHz, model",
@@ -307,7 +312,7 @@ Two static CMOS inputs in the VDD domain select the mode. Each drives the gates 
 | high | low | high gain, the mode that the specification's rows judge |
 | high | high | low gain, about 10 dB less gain for strong signals |
 
-With EN low, NMOS switches pull VB and VB6 to VSS, so M1, M6 and the bias legs carry no current. Your bias generator should switch IBIAS off with EN. If it does not, its 200 uA flows to VSS through R_f and the VB switch, and the VB6 switch holds M6 off, which the row off_current_ibias_left_on holds at every corner (the modes bench with IBIAS left at 200 uA while EN is low). With LOWGAIN high, a PMOS switch in series with an rppd loads the tank from TANK to VDD beside R_t. Its ends sit only coil_ld's DC drop apart, so the bias, the supply current and the input match stay as they are, while the branch takes 0.4 to 0.85 mA of the cascode's current past coil_ld (the operating point of the model_low_gain bench).
+With EN low, NMOS switches pull VB and VB6 to VSS, so M1, M6 and the bias legs carry no current. Your bias generator should switch IBIAS off with EN. If it does not, its 200 uA flows to VSS through R_f and the VB switch, and the VB6 switch holds M6 off, which the row off_current_ibias_left_on holds at every corner (benches/off.sp, EN low from power-up with IBIAS left at 200 uA). With LOWGAIN high, a PMOS switch in series with an rppd loads the tank from TANK to VDD beside R_t. Its ends sit only coil_ld's DC drop apart, so the bias, the supply current and the input match stay as they are, while the branch takes 0.4 to 0.85 mA of the cascode's current past coil_ld (the operating point of the model_low_gain bench).
 
 The modes bench (benches/modes.sp) ramps the supply with EN high, takes EN low at 5 us and high again at 15 us, and raises LOWGAIN at 25 us. EN and LOWGAIN come from sources with 100 ps edges through 1 kohm, and IBIAS switches with EN from a supply of its own, so the currents below are those of VDD and VDDO alone. The off current is averaged from 9 to 10 us after EN falls, while it is still falling toward the devices' DC leakage. Wake-up runs from EN rising at the pin until the supply current stays within 1 % and V(GATE) and V(VB6) stay within 2 mV of their values 9 to 10 us later. Turn-off runs from EN falling until the supply current stays below 1 % of its on value.
 
@@ -1342,7 +1347,8 @@ def render(data):
     row_table = table(header, row_lines)
 
     # Rows of the modes, again in their own section
-    modes_lines = [line for row, line in zip(rows, row_lines) if row["figure"].startswith(f"{MODES_BENCH}.")]
+    modes_lines = [line for row, line in zip(rows, row_lines)
+                   if row["figure"].split(".")[0] in (MODES_BENCH, OFF_BENCH)]
     low_gain_lines = [line for row, line in zip(rows, row_lines)
                       if row.get("at", {}).get("lowgain") == 1 or row["figure"] == "sparam.gain_step_db"
                       or row["figure"].startswith(f"{MODEL_LOW_GAIN_BENCH}.")]

@@ -38,6 +38,7 @@ FIGURES = {
                "m2_margin_v": 0.39, "m6_margin_v": 0.35, "ibias_compliance_v": 0.52},
     "modes": {"idd_on_ma": 11.7, "off_current_ua": 0.027, "turn_off_us": 0.053, "current_wake_up_us": 0.66,
               "gate_wake_up_us": 0.64, "vb6_wake_up_us": 0.6, "wake_up_us": 0.66, "low_gain_current_change_pct": 0.08},
+    "off": {"off_current_ua": 0.09},
     "model": {"s21_db": 14.6, "s21_error_db": 0.1, "nf_db": 2.4, "iip3_dbm": -5.0, "iip3_input_dbm": 2.0,
               "iip3_follower_dbm": -3.0, "sfdr_db": 60.0, "transistor_s21_db": 14.5, "s11_max_db": -13.5},
     "model_two_tone": {"s21_db": 14.6, "nf_db": 2.4, "iip3_dbm": -5.0, "iip3_input_dbm": 2.0,
