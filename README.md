@@ -16,7 +16,7 @@ A 2.44 GHz low-noise amplifier for the 2.40 to 2.48 GHz receive path of a Wi-Fi 
                         R_b1 -- VB      DEGEN -- coil_ls --- VSS
 ```
 
-The match resonates C_pad, coil_lg, C_in and M1's gate capacitance (topped up by C_ex from gate to source) at 2.44 GHz, and coil_ls sets the real part. The follower draws from VDDO, a supply pin of its own, so its output current never flows through the VDD wire that the tank shares, and R_t alone sets the gain. The reference current enters at IBIAS into a diode of M1's unit fingers (ratio 28), and a second diode leg, fed through a PMOS turn-around, sets M6's gate at a lower overdrive than M1's.
+The match resonates C_pad, coil_lg, C_in and M1's gate capacitance (topped up by C_ex from gate to source) at 2.44 GHz, and coil_ls sets the real part. The follower draws from VDDO, a supply pin of its own, so its output current never flows through the VDD wire that the tank shares, and R_t alone sets the gain. R_t is an rsil resistor, whose resistance rises with temperature as M1's transconductance falls, so the gain holds over temperature. The reference current enters at IBIAS into M_b, two of M1's unit fingers (ratio 28), whose drain sits at the source of a small cascode M_c with its gate on VDD. M_b's drain then sits one cascode V_GS below VDD, where M1's and M6's drains sit, so both copies follow IBIAS and not the supply. M6 takes its gate from the same reference through R_f6.
 
 ## Ports
 
@@ -36,41 +36,43 @@ Every bench that the specification's rows use holds EN high and LOWGAIN low thro
 
 ## Results
 
-Every figure in this table comes from `signoff run signoff/lna.toml` (CI on a clean clone of commit 0749cbd), which simulates the drawn core as Magic extracts it (devices finger by finger and wiring capacitance, no inductance) with the coupled coil models, the pads and the carried VSS, DEGEN and TANK metal around it. Corners are tt (1.2 V, 27 C), ss_hot (1.08 V, 85 C), ss_cold (1.08 V, -40 C) and ff_cold (1.32 V, -40 C), each with the kit's resistor and capacitor corner and the coil parameters, and ss_fast_passives_cold (ss transistors at 1.08 V and -40 C with the fast resistor, capacitor and coil corner), where the corner crossings left the least stability margin.
+Every figure in this table comes from `signoff run signoff/lna.toml` of 2026-12-26 on the second cut (the bias, tank and gain-step resistor described in doc/design_notes.md, "The second cut for margin"), which simulates the drawn core as Magic extracts it (devices finger by finger and wiring capacitance, no inductance) with the coupled coil models, the pads and the carried VSS, DEGEN and TANK metal around it. Corners are tt (1.2 V, 27 C), ss_hot (1.08 V, 85 C), ss_cold (1.08 V, -40 C) and ff_cold (1.32 V, -40 C), each with the kit's resistor and capacitor corner and the coil parameters, and ss_fast_passives_cold (ss transistors at 1.08 V and -40 C with the fast resistor, capacitor and coil corner), where the corner crossings left the least stability margin.
 
 | Figure | Limit | tt | ss_hot | ss_cold | ff_cold | ss_fast_passives_cold |
 |---|---|---|---|---|---|---|
-| S21 at 2.44 GHz | at least 11 dB | 14.39 dB | 11.87 dB | 14.16 dB | 16.52 dB | 15.60 dB |
-| NF, worst over the band, 290 K source | at most 4.5 dB | 2.74 dB | 3.99 dB | 2.41 dB | 1.77 dB | 1.81 dB |
-| S11, worst over the band | at most -8 dB | -13.2 dB | -12.9 dB | -12.2 dB | -11.0 dB | -10.1 dB |
-| Rollett K, least over 0.1 to 10 GHz | above 1 | 2.48 | 2.53 | 2.45 | 1.72 | 2.05 |
-| K with one 1.1 nH VSS wire | above 1 | 1.65 | 2.31 | 1.68 | 1.12 | 1.26 |
-| Supply current with IBIAS | at most 16 mA at tt | 11.89 mA | | | | |
-| V_DS - V_DSAT of M1 | at least 0.1 V | 0.40 V | 0.27 V | 0.24 V | 0.54 V | 0.24 V |
-| V_DS - V_DSAT of M2 | at least 0.1 V | 0.39 V | 0.38 V | 0.48 V | 0.41 V | 0.49 V |
-| V_DS - V_DSAT of M6 | at least 0.1 V | 0.35 V | 0.22 V | 0.21 V | 0.48 V | 0.22 V |
-| VDD - V(IBIAS) | at least 0.3 V | 0.52 V | 0.37 V | 0.32 V | 0.67 V | 0.32 V |
+| S21 at 2.44 GHz | at least 11 dB | 14.31 dB | 13.26 dB | 13.99 dB | 14.39 dB | 14.64 dB |
+| NF, worst over the band, 290 K source | at most 4.5 dB | 2.70 dB | 3.72 dB | 2.43 dB | 1.92 dB | 1.91 dB |
+| S11, worst over the band | at most -8 dB | -14.3 dB | -12.8 dB | -13.6 dB | -13.4 dB | -11.7 dB |
+| Rollett K, least over 0.1 to 10 GHz | above 1 | 2.58 | 2.64 | 2.57 | 2.57 | 2.39 |
+| K with one 1.1 nH VSS wire | above 1 | 1.82 | 2.01 | 1.82 | 1.83 | 1.53 |
+| Supply current with IBIAS | at most 16 mA at tt | 11.77 mA | | | | |
+| M1 current | 5.15 to 5.68 mA | 5.41 mA | 5.32 mA | 5.34 mA | 5.62 mA | 5.40 mA |
+| Follower current, from VDDO | 5.85 to 6.45 mA | 6.15 mA | 6.04 mA | 6.06 mA | 6.39 mA | 6.08 mA |
+| V_DS - V_DSAT of M1 | at least 0.1 V | 0.40 V | 0.26 V | 0.22 V | 0.53 V | 0.22 V |
+| V_DS - V_DSAT of M2 | at least 0.1 V | 0.39 V | 0.38 V | 0.49 V | 0.41 V | 0.50 V |
+| V_DS - V_DSAT of M6 | at least 0.1 V | 0.33 V | 0.18 V | 0.16 V | 0.48 V | 0.17 V |
+| VDD - V(IBIAS) | at least 0.3 V | 0.518 V | 0.355 V | 0.308 V | 0.668 V | 0.309 V |
 
-At tt the S11 minimum and the S21 peak lie at 2.425 GHz, and S22 is -4.4 dB. Over ten mismatch samples of the bias at tt, S21 stays between 13.94 and 14.77 dB and the supply current between 11.07 and 12.96 mA. The coils' coupling adds about 0.1 dB of S21 and costs up to 1 dB of S11; the figures with the coils apart are in doc/design_notes.md ("Drawn coils and the macro"). The crossings of the specification's ranges are in doc/crossings.md (`make crossings`).
+At tt the S11 minimum lies at 2.435 GHz and the S21 peak at 2.42 GHz, and S22 is -4.4 dB. Over ten mismatch samples of the bias at tt, S21 stays between 14.06 and 14.52 dB and the supply current between 11.49 and 12.23 mA. The gain over the corners spans 1.38 dB (4.65 dB in the first cut), and S21 at tt moves by 0.58 dB from -40 to 85 C and 1.08 to 1.32 V (`make temperature`, doc/temperature.png). The coils' coupling adds about 0.1 dB of S21 and costs up to 1 dB of S11; the figures with the coils apart, on the first cut, are in doc/design_notes.md ("Drawn coils and the macro"). The crossings of the specification's ranges are in doc/crossings.md (`make crossings`).
 
-The datasheet (doc/datasheet.md) gives every figure at every corner with the run that made it, the curves, the pins and the bias. It was last written before the macro, from the run with the coils uncoupled; its new section on the macro (size, port map, picture and coupling) waits on a whole `make large-signal` (signoff/pending, datasheet_macro), and the tables above are the newer figures.
+The datasheet (doc/datasheet.md) gives every figure at every corner with the run that made it, the curves, the pins, the bias, the macro and the maximum input (`make datasheet`).
 
 IIP3 comes from the Python model (`lnamodel`), which the command bench `model` of signoff/lna.toml runs at every corner on the same extracted core. The bench also runs the whole amplifier once in an AC analysis, and the model's S21 is held to it. A second command bench, `model_two_tone`, computes the model again and runs the whole amplifier twice in a two-tone transient (2.44 and 2.46 GHz, -35 and -30 dBm per tone), and the model's IIP3 is held to it. Benches share no results, so a planted fault that the model's own rows catch reruns only the first.
 
 | Figure | Limit | tt | ss_hot | ss_cold | ff_cold | ss_fast_passives_cold |
 |---|---|---|---|---|---|---|
-| IIP3, model, stages cascaded at the source | at least -10 dBm | -4.42 dBm | -3.63 dBm | -6.75 dBm | -5.48 dBm | -8.28 dBm |
-| IIP3 of the input stage at the source, model | | +5.81 dBm | +3.27 dBm | +1.61 dBm | +5.23 dBm | +0.67 dBm |
-| IIP3 of the follower at the source, model | | -3.99 dBm | -2.63 dBm | -6.06 dBm | -5.09 dBm | -7.68 dBm |
-| IIP3, transistor two-tone | | -4.04 dBm | -3.30 dBm | -6.50 dBm | -5.24 dBm | -8.11 dBm |
-| Model IIP3 less the transistors' | within 3 dB | -0.38 dB | -0.33 dB | -0.24 dB | -0.23 dB | -0.16 dB |
-| Model S21 less the transistors' at 2.44 GHz | within 0.5 dB | 0.029 dB | 0.025 dB | 0.029 dB | 0.034 dB | 0.032 dB |
-| NF at worst in the band, model | | 2.76 dB | 4.02 dB | 2.44 dB | 1.78 dB | 1.83 dB |
-| SFDR in 20 MHz, model (stretch) | at least 58 dB | 62.5 dB | 62.2 dB | 61.2 dB | 62.5 dB | 60.6 dB |
+| IIP3, model, stages cascaded at the source | at least -10 dBm | -4.25 dBm | -4.25 dBm | -5.18 dBm | -3.89 dBm | -5.71 dBm |
+| IIP3 of the input stage at the source, model | | +5.69 dBm | +2.54 dBm | +1.17 dBm | +5.93 dBm | +0.57 dBm |
+| IIP3 of the follower at the source, model | | -3.79 dBm | -3.23 dBm | -4.04 dBm | -3.41 dBm | -4.54 dBm |
+| IIP3, transistor two-tone | | -3.78 dBm | -3.89 dBm | -4.98 dBm | -3.59 dBm | -5.57 dBm |
+| Model IIP3 less the transistors' | within 3 dB | -0.47 dB | -0.36 dB | -0.20 dB | -0.30 dB | -0.14 dB |
+| Model S21 less the transistors' at 2.44 GHz | within 0.5 dB | 0.029 dB | 0.026 dB | 0.027 dB | 0.029 dB | 0.029 dB |
+| NF at worst in the band, model | | 2.72 dB | 3.75 dB | 2.45 dB | 1.94 dB | 1.93 dB |
+| SFDR in 20 MHz, model (stretch) | at least 58 dB | 62.7 dB | 62.0 dB | 62.2 dB | 63.4 dB | 62.2 dB |
 
-The follower sets the intercept at every corner. The model's noise breakdown at tt puts 27 % of the added noise in coil_lg, 22 % in the follower's gate resistor R_g and 19 % in M1. The planted fault rt_left_off (R_t left out of the tank) raises the gain by about 7 dB and takes IIP3 to between -10.4 and -18.4 dBm, so the iip3 row catches it at every corner.
+The follower sets the intercept at every corner, and with its current held within 4 % of tt the intercept spreads over 1.8 dB (4.7 dB in the first cut). The model's noise breakdown at tt puts 27 % of the added noise in coil_lg, 22 % in the follower's gate resistor R_g, 19 % in M1 and 8 % in R_t. R_g stays, since no other stabilisation of the follower tried held K (doc/design_notes.md, "The second cut for margin"). The planted fault rt_left_off (R_t left out of the tank) raises the gain by several dB, and the iip3 row catches it.
 
-Outside CI, `make two-tone` runs the transistor two-tone of the extracted core with the coil models at tt from -35 to -16 dBm per tone: IIP3 -4.04 dBm and input 1 dB compression -19.04 dBm per tone, against -4.42 dBm and -18.71 dBm from the model at the same corner (run on commit 0749cbd). `make sweeps` draws the model's two-tone sweep with these points and its SFDR against bandwidth (doc/sweeps_two_tone.png, doc/sweeps_sfdr.png); the model's SFDR in 20 MHz is at least 60.6 dB, at ss_fast_passives_cold (`signoff run signoff/lna.toml`).
+Outside CI, `make two-tone` runs the transistor two-tone of the extracted core with the coil models at tt from -35 to -16 dBm per tone: IIP3 -3.78 dBm and input 1 dB compression -18.83 dBm per tone, against -4.25 dBm and -18.53 dBm from the model at the same corner (run of 2026-12-26 on the second cut). `make sweeps` draws the model's two-tone sweep with these points and its SFDR against bandwidth (doc/sweeps_two_tone.png, doc/sweeps_sfdr.png); the model's SFDR in 20 MHz is at least 62.0 dB, at ss_hot (`signoff run signoff/lna.toml`).
 
 ## Modes
 
@@ -82,42 +84,43 @@ EN and LOWGAIN are static CMOS inputs in the VDD domain, and each drives a small
 | high | low | high gain, the mode of the specification's rows |
 | high | high | low gain, about 10 dB less gain for strong signals |
 
-EN low pulls VB and VB6 to VSS through NMOS switches, so M1, M6 and the bias legs carry no current. The chip's bias generator is expected to switch IBIAS off with EN. LOWGAIN high closes a PMOS switch (200 um, about 10 ohm at tt) in series with a 17 ohm rppd from TANK to VDD beside R_t, which lowers the tank's loaded resistance. Its ends sit only coil_ld's DC drop apart, so the bias and the match stay put, although the branch takes 0.4 to 0.85 mA of the cascode's current past coil_ld. The modes bench (benches/modes.sp) ramps the supply with EN high, takes EN low at 5 us and high at 15 us and raises LOWGAIN at 25 us, with 100 ps edges through 1 kohm, and switches IBIAS with EN. The rows below are the project's own, in signoff/lna.toml, on the extracted core with the coil models (`signoff run signoff/lna.toml`).
+EN low pulls VB and VB6 to VSS through NMOS switches, so M1, M6 and the reference leg carry no current. The chip's bias generator is expected to switch IBIAS off with EN. If it leaves IBIAS on, its 200 uA flows to VSS through R_f and the VB switch, and the VB6 switch holds M6 off (row off_current_ibias_left_on). LOWGAIN high closes a PMOS switch (200 um, about 10 ohm at tt) in series with a 14 ohm rppd from TANK to VDD beside R_t, which lowers the tank's loaded resistance. Its ends sit only coil_ld's DC drop apart, so the bias and the match stay put, although the branch takes 0.4 to 0.85 mA of the cascode's current past coil_ld. The modes bench (benches/modes.sp) ramps the supply with EN high, takes EN low at 5 us and high at 15 us and raises LOWGAIN at 25 us, with 100 ps edges through 1 kohm, and switches IBIAS with EN. The off bench (benches/off.sp) holds EN low from power-up with IBIAS left at 200 uA. The rows below are the project's own, in signoff/lna.toml, on the extracted core with the coil models (`signoff run signoff/lna.toml`).
 
 | Figure | Goal | tt | ss_hot | ss_cold | ff_cold | ss_fast_passives_cold |
 |---|---|---|---|---|---|---|
-| Supply current with EN low, VDD and VDDO | at most 1 uA at tt, 5 uA at every corner | 0.027 uA | 0.032 uA | 0.017 uA | 0.018 uA | 0.014 uA |
-| Wake-up, EN rising until the current is within 1 % and GATE and VB6 within 2 mV | at most 1 us | 0.66 us | 0.80 us | 0.82 us | 0.54 us | 0.57 us |
-| Turn-off, EN falling until the current is below 1 % | at most 0.2 us | 53 ns | 67 ns | 50 ns | 40 ns | 35 ns |
-| Supply current change with LOWGAIN high | at most 1 % | 0.07 % | 0.13 % | 0.06 % | 0.03 % | 0.02 % |
-| Gain step, S21 high less S21 low at 2.44 GHz | 8 to 12 dB | 10.07 dB | 8.86 dB | 9.72 dB | 11.22 dB | 10.20 dB |
-| S11 in low gain, worst over the band | at most -8 dB | -22.1 dB | -18.4 dB | -19.3 dB | -16.2 dB | -15.9 dB |
-| K in low gain | above 1 | 2.47 | 2.52 | 2.43 | 2.47 | 2.49 |
-| K in low gain with one 1.1 nH VSS wire | above 1 | 2.10 | 2.34 | 2.27 | 1.47 | 1.68 |
-| NF in low gain, worst over the band | at most 10 dB | 5.93 dB | 7.52 dB | 5.27 dB | 4.47 dB | 4.35 dB |
+| Supply current with EN low, VDD and VDDO | at most 1 uA at tt, 5 uA at every corner | 0.026 uA | 0.030 uA | 0.017 uA | 0.021 uA | 0.014 uA |
+| The same with IBIAS left at 200 uA, EN low from power-up (off bench) | at most 5 uA | 0.095 uA | 0.188 uA | 0.045 uA | 0.049 uA | 0.037 uA |
+| Wake-up, EN rising until the current is within 1 % and GATE and VB6 within 2 mV | at most 1 us | 0.67 us | 0.83 us | 0.81 us | 0.54 us | 0.56 us |
+| Turn-off, EN falling until the current is below 1 % | at most 0.2 us | 54 ns | 69 ns | 52 ns | 41 ns | 37 ns |
+| Supply current change with LOWGAIN high | at most 1 % | 0.07 % | 0.15 % | 0.07 % | 0.03 % | 0.03 % |
+| Gain step, S21 high less S21 low at 2.44 GHz | 8 to 12 dB | 10.38 dB | 9.94 dB | 9.43 dB | 9.97 dB | 9.25 dB |
+| S11 in low gain, worst over the band | at most -8 dB | -23.1 dB | -19.6 dB | -21.7 dB | -16.5 dB | -15.9 dB |
+| K in low gain | above 1 | 2.56 | 2.62 | 2.54 | 2.57 | 2.59 |
+| K in low gain with one 1.1 nH VSS wire | above 1 | 2.14 | 2.41 | 2.11 | 1.60 | 1.46 |
+| NF in low gain, worst over the band | at most 10 dB | 6.11 dB | 7.40 dB | 5.28 dB | 4.80 dB | 4.41 dB |
 
-The off current is averaged 9 to 10 us after EN falls, while it still falls toward the devices' leakage. At the leakage corner (ff, 85 C, 1.32 V), which `make crossings` runs once, it is 0.69 uA (doc/crossings.md). Adding the modes moved the high-gain NF by at most 0.018 dB (doc/design_notes.md, "Power-down and low gain").
+The off current is averaged 9 to 10 us after EN falls, while it still falls toward the devices' leakage. At the leakage corner (ff, 85 C, 1.32 V), which `make crossings` runs once, it is 0.58 uA (doc/crossings.md). Adding the modes moved the high-gain NF by at most 0.018 dB (doc/design_notes.md, "Power-down and low gain").
 
 In low gain the model runs in a command bench of its own, model_low_gain, with LOWGAIN held high in every block simulation. The low-gain switch is a third stage beside the input stage and the follower, and the bench holds the model to a transistor AC run and a two-tone transient at -30 and -25 dBm per tone in low gain. These rows are the project's own (`signoff run signoff/lna.toml`).
 
 | Figure | Goal | tt | ss_hot | ss_cold | ff_cold | ss_fast_passives_cold |
 |---|---|---|---|---|---|---|
-| IIP3 in low gain, model | at least 0 dBm at tt, -3 dBm at every corner | +3.47 dBm | +2.11 dBm | +0.87 dBm | +4.03 dBm | +0.10 dBm |
-| IIP3 of the input stage, follower and switch in low gain, model | | +5.95, +7.59, +16.6 dBm | +3.88, +7.52, +15.3 dBm | +3.23, +5.17, +14.0 dBm | +6.69, +7.86, +17.6 dBm | +2.67, +4.17, +12.7 dBm |
-| IIP3 in low gain, transistor two-tone | | +3.48 dBm | +2.30 dBm | +0.95 dBm | +4.06 dBm | +0.27 dBm |
-| Model IIP3 less the transistors' in low gain | within 3 dB | -0.01 dB | -0.19 dB | -0.08 dB | -0.03 dB | -0.17 dB |
-| Model S21 less the transistors' in low gain | within 0.5 dB | 0.018 dB | 0.017 dB | 0.018 dB | 0.019 dB | 0.019 dB |
-| SFDR in 20 MHz in low gain, model | | 65.7 dB | 63.7 dB | 64.4 dB | 67.0 dB | 64.5 dB |
+| IIP3 in low gain, model | at least 0 dBm at tt, -3 dBm at every corner | +3.57 dBm | +2.07 dBm | +1.11 dBm | +4.13 dBm | +0.50 dBm |
+| IIP3 of the input stage, follower and switch in low gain, model | | +5.87, +8.07, +16.1 dBm | +3.68, +8.14, +14.2 dBm | +2.87, +6.74, +13.4 dBm | +6.82, +7.92, +17.6 dBm | +2.37, +5.95, +12.4 dBm |
+| IIP3 in low gain, transistor two-tone | | +4.11 dBm | +2.52 dBm | +1.38 dBm | +4.37 dBm | +0.91 dBm |
+| Model IIP3 less the transistors' in low gain | within 3 dB | -0.54 dB | -0.45 dB | -0.26 dB | -0.25 dB | -0.41 dB |
+| Model S21 less the transistors' in low gain | within 0.5 dB | 0.018 dB | 0.017 dB | 0.018 dB | 0.018 dB | 0.018 dB |
+| SFDR in 20 MHz in low gain, model | | 65.6 dB | 63.8 dB | 64.5 dB | 66.9 dB | 64.7 dB |
 
 In low gain the input stage sets the intercept, as the follower's intercept at the source rises by more than the gain step.
 
-Three large-signal runs are made outside CI on the extracted core with the coil models, and recorded in doc/crossings.md. After EN rises, the output of a -40 dBm tone is within 0.5 dB of its final amplitude after 0.46 us at tt and 0.57 us at ss_cold, before the supply current settles, so the wake-up row stands for the gain (`make large-signal`). In high gain at ff_cold the transistor two-tone gives IIP3 -5.20 dBm as drawn and -5.23 dBm with the low-gain switch left out, so the off switch, whose drain follows the tank above VDD, does not shape the intercept (`make switch-two-tone`). M1's gate-source and gate-drain voltages reach the model cards' 1.6 V at +1.79 dBm at tt and +0.90 dBm at ff_cold with EN high, and at -0.83 and -3.15 dBm with EN low, so the datasheet states -3.15 dBm as the maximum input (`make large-signal`). M2's drain-to-bulk and gate-to-bulk voltages pass 1.6 V at lower inputs, and that stands open in signoff/pending (max_input_every_device).
+Large-signal runs are made outside CI on the extracted core with the coil models, and recorded in doc/crossings.md. After EN rises, the output of a -40 dBm tone is within 0.5 dB of its final amplitude after 0.45 us at tt and 0.54 us at ss_cold, before the supply current settles, so the wake-up row stands for the gain (`make large-signal`, second cut). The largest input that keeps every MOS and MIM of the core within its voltage limits is -18.23 dBm at tt and -22.58 dBm at ff_cold with EN high, set by M2's drain junction as the tank swings above VDD, and -1.27 and -4.09 dBm with EN low, set by the EN inverter's NMOS on the swinging VDD (`make large-signal`, second cut). The limits are the kit's (1.6 V on the gate oxide, 1.5 V drain-source) and, where its documents give none, 1.5 V on a junction in reverse and 0.4 V forward; the datasheet gives each with its source. The hot corners were not run, and that stands open in signoff/pending (max_input_every_device). In high gain at ff_cold on the first cut, the transistor two-tone gave IIP3 -5.20 dBm as drawn and -5.23 dBm with the low-gain switch left out, so the off switch, whose drain follows the tank above VDD, does not shape the intercept (`make switch-two-tone`, not run again on the second cut).
 
 ## Layout
 
 ![The drawn core](doc/lna_core_layout.png)
 
-The active core (lna_core: the four blocks and the decoupling) is 396 by 146 um, 57,849 um^2 (`signoff run signoff/lna_core.toml`). layout/lna_core.py draws it with the kit's PCells, and `make picture` writes the picture above. A 24 um column at the left edge takes the coils and the VSS pad. coil_lg lands on a 20 um TopMetal2 IN pin, and coil_ls on a 15 um TopMetal2 DEGEN pin beside a 24 by 19 um TopMetal2 VSS landing. The VSS pad's lead and M1's substrate rows join the landing, so the input loop closes there. M2 stands directly above M1, with CASCODE a Metal3 plate under its full width, and M_b and the 100 uA mirror leg sit between the two halves of M1, with a dummy at each end. The follower sits beside the input stage, with the VB6 diode between the halves of M6 and the PMOS turn-around above. Between the input stage and the follower stand R_b1, R_f and R_f6, the two pull-downs and the EN and LOWGAIN inverters, whose inputs run down to the bottom edge beside IBIAS. The low-gain branch's rppd lies under TANK's Metal5 bus, so TANK gains only the stack on its head, and its 200 um PMOS switch stands above the bus in its own n-well, with a TopMetal2 strap to the VDD strap. TANK, VDD and VDDO leave at the top edge on TopMetal2 (5 um, like coil_ld's lead), OUT at the bottom edge directly under C_out, and IBIAS, EN and LOWGAIN at the bottom on Metal4. A 3.6 um TopMetal2 VSS bus runs from the landing past the follower, whose sources reach it on Metal4, to the decoupling and down the right edge to the bottom band's plates. The decoupling's three plates fill the top band, the VB6 bypass, C_out and the bias capacitors the bottom band, and a substrate ring of ties surrounds the core with rows of ties beside every transistor row.
+The active core (lna_core: the four blocks and the decoupling) is 396 by 146 um, 57,849 um^2 (`signoff run signoff/lna_core.toml`). layout/lna_core.py draws it with the kit's PCells, and `make picture` writes the picture above. A 24 um column at the left edge takes the coils and the VSS pad. coil_lg lands on a 20 um TopMetal2 IN pin, and coil_ls on a 15 um TopMetal2 DEGEN pin beside a 24 by 19 um TopMetal2 VSS landing. The VSS pad's lead and M1's substrate rows join the landing, so the input loop closes there. M2 stands directly above M1, with CASCODE a Metal3 plate under its full width, and the reference M_b and a dummy sit between the two halves of M1, with a dummy at each end. The follower sits beside the input stage, with the reference's cascode M_c above it. R_t, one rsil of 2 by 36.5 um, stands beside TANK's strap above M2. Between the input stage and the follower stand R_b1, R_f and R_f6, the two pull-downs and the EN and LOWGAIN inverters, whose inputs run down to the bottom edge beside IBIAS. The low-gain branch's rppd lies under TANK's Metal5 bus, so TANK gains only the stack on its head, and its 200 um PMOS switch stands above the bus in its own n-well, with a TopMetal2 strap to the VDD strap. TANK, VDD and VDDO leave at the top edge on TopMetal2 (5 um, like coil_ld's lead), OUT at the bottom edge directly under C_out, and IBIAS, EN and LOWGAIN at the bottom on Metal4. A 3.6 um TopMetal2 VSS bus runs from the landing past the follower, whose sources reach it on Metal4, to the decoupling and down the right edge to the bottom band's plates. The decoupling's three plates fill the top band, the VB6 bypass, C_out and the bias capacitors the bottom band, and a substrate ring of ties surrounds the core with rows of ties beside every transistor row.
 
 | Check | Result | Run |
 |---|---|---|
@@ -126,11 +129,11 @@ The active core (lna_core: the four blocks and the decoupling) is 396 by 146 um,
 | LVS, the kit's KLayout deck (run_lvs.py, deep) | match | `make klayout-lvs` |
 | LU.b, N+ area to a substrate tie | 11.1 um at worst, bound 20 um | `make rules` |
 | Wide-line spacing, Metal2 and Metal3 | 0.37 and 0.28 um at worst, bound 0.24 um | same run |
-| DC paths against the current-density limits at ff_cold | worst ratio 0.57 (follower), 0.47 (M1), 0.13 (VSS bus) | same run |
+| DC paths against the current-density limits at ff_cold | worst ratio 0.50 (follower), 0.47 (M1), 0.11 (VSS bus) | same run |
 | Drawn metal carried into the top level, typed against drawn | DEGEN 0.56 against 0.561 ohm, TANK 0.58 against 0.576 ohm, bound 10 % | same run |
-| Supply current of the core alone | 12.06 mA at tt, 10.68 mA at ss_hot, 13.41 mA at ff_cold, at most 16 mA | `signoff run signoff/lna_core.toml` |
+| Supply current of the core alone | 11.93 mA at tt, 11.81 mA at ss_hot, 12.30 mA at ff_cold, at most 16 mA | `signoff run signoff/lna_core.toml` |
 
-The other wide-line rules find either no line wide enough to apply or no pair within twice their bound. `make rules` also runs `signoff sim signoff/lna.toml supply --corner ff_cold`, whose branch currents (M1 5.57 mA through DEGEN, the follower 7.31 mA from VDDO, 7.74 mA at the core's VSS pin) layout/paths.py holds against the process specification's limits (section 2.15) for every strap and via array of the paths named in layout/paths.toml. It prints each path's narrowest width on each layer, its vias, its density against the limit and its resistance, each element weighted by its share of the path's current. The resistances of the paths m1 degen and m1 tank stand in the top level beside the DEGEN and TANK pins (rdegen and rtank in netlist/lna.spice), and `make rules` fails when a typed value differs from the drawn path by more than 10 %. The VSS bus drops 3.4 mV. Magic extracts 56 fF between VDD and VSS, 55 fF between the follower's source and VSS and 38 fF between OUT and VSS (`signoff run signoff/lna.toml`, extracted netlist), and the 1.1 nH row above holds with them. Magic extracts no inductance, so coil_ld's lead holds the core's TANK strap, and the VSS landing, pad lead and pad are carried in coils/vss_return.spice.
+The other wide-line rules find either no line wide enough to apply or no pair within twice their bound. `make rules` also runs `signoff sim signoff/lna.toml supply --corner ff_cold`, whose branch currents (M1 5.62 mA through DEGEN, the follower 6.39 mA from VDDO, 6.59 mA at the core's VSS pin) layout/paths.py holds against the process specification's limits (section 2.15) for every strap and via array of the paths named in layout/paths.toml. It prints each path's narrowest width on each layer, its vias, its density against the limit and its resistance, each element weighted by its share of the path's current. The resistances of the paths m1 degen and m1 tank stand in the top level beside the DEGEN and TANK pins (rdegen and rtank in netlist/lna.spice), and `make rules` fails when a typed value differs from the drawn path by more than 10 %. The VSS bus drops 2.8 mV. Magic extracts 57 fF between VDD and VSS, 50 fF between the follower's source and VSS and 38 fF between OUT and VSS (`signoff run signoff/lna.toml`, extracted netlist), and the 1.1 nH row above holds with them. Magic extracts no inductance, so coil_ld's lead holds the core's TANK strap, and the VSS landing, pad lead and pad are carried in coils/vss_return.spice.
 
 ## Coils
 
@@ -195,7 +198,15 @@ The specification's area formula for C_ox misses more of the fringe of coil_ls's
 | LU.b and the wide-line spacing rules | as for the core | |
 | The kit's KLayout DRC deck on the whole macro | 0 errors | `signoff run signoff/lna_macro.toml` |
 
-signoff cannot judge the rest of a drawn coil. Its LVS refuses the coil models' R, L, C and K as ideal elements, it refuses to extract a cell whose two ports are one net of metal, which every spiral's are, and an extracted netlist of the project's own is refused because an ideal inductor is no kit device. These items stand in signoff/pending with reasons that start with "tool:". `make coil-check`, the core's LVS and `make macro-check`'s landings stand in for them.
+Each coil cell carries the kit's inductor recognition (IND over the coil, IND pins labelled LA and LB where the leads cross its edge, and the text inductor2), so signoff extracts it as the kit's inductor2. The coil's schematic (coils/inductor2/COIL.spice) and its extracted netlist (build/coils/COIL.extracted.spice, written by `make coil-layout`) hold one inductor2 with the drawn w, s, D_in and turns, and the extracted netlist adds, half at each port, the capacitance that Magic finds beyond the calculator's circuit. `python3 -m mazecoil inductor2` writes one inductor2 model for every coil, whose values are picked by the instance's dimensions; other dimensions stop ngspice.
+
+| Coil, Q at 2.44 GHz on the extraction | tt | ss_hot | ff_cold | Row |
+|---|---|---|---|---|
+| coil_lg, shielded | 12.98 | 8.29 | 24.40 | at least 10, missed at ss_hot |
+| coil_ls | 10.91 | 7.17 | 20.68 | at least 6.5 |
+| coil_ld | 9.10 | 6.05 | 16.87 | at least 5.5 |
+
+coil_ls's and coil_ld's figures are `signoff run signoff/coil_ls.toml` and coil_ld.toml. signoff refuses coil_lg's extraction, since it counts the 245 fF that the calculator's circuit holds inside inductor2 as no wiring, so coil_lg's figures come from the same deck run with ngspice on the project's extraction. The kit's LVS deck measures an inductor2 as the kit's own symmetric octagon and reads coil_lg as d 229 um and 2 turns (drawn 117 um and 5.5 turns), so no coil's LVS can match. These items stand in signoff/pending, and `make coil-check`, the core's LVS and `make macro-check`'s landings stand beside them. The macro's LVS is refused because its schematic holds the coils' ideal R, L, C and K.
 
 ## Model
 
@@ -213,14 +224,14 @@ The model leaves out the devices' nonlinear capacitances, induced gate noise and
 
 ## Sign-off
 
-The project needs `signoff`, the sign-off command installed on the machine (`signoff help`). It runs the benches at every corner and over mismatch, holds each figure to the specification's locked limits, and plants the faults listed in the configurations. Only a last line of SIGNOFF PASS is signed off. signoff/lna.toml and signoff/lna_core.toml end SIGNOFF PASS. signoff/coil_lg.toml, coil_ls.toml and coil_ld.toml end SIGNOFF OPEN, so the drawn coils are not signed off: their DRC and their area rows pass, and their LVS, their extraction and their Q rows stand in `signoff/pending` with reasons that start with "tool:", because signoff cannot judge a drawn spiral. signoff/lna_macro.toml ends SIGNOFF OPEN as well: its DRC and extraction pass, and its LVS stands in `signoff/pending` with a 'tool:' reason (see "Drawn coils and the macro").
+The project needs `signoff`, the sign-off command installed on the machine (`signoff help`). It runs the benches at every corner and over mismatch, holds each figure to the specification's locked limits, and plants the faults listed in the configurations. Only a last line of SIGNOFF PASS is signed off. signoff/lna.toml and signoff/lna_core.toml end SIGNOFF PASS. signoff/coil_lg.toml, coil_ls.toml and coil_ld.toml end SIGNOFF OPEN, so the drawn coils are not signed off. Each coil carries the kit's inductor recognition, and signoff extracts it as the kit's inductor2, whose model (coils/inductor2/inductor2.spice, written by the calculator) is the calculator's circuit picked by the instance's w, s, d and turns. coil_ls and coil_ld pass their DRC, area, extraction and Q rows on the extraction. Their LVS stands in `signoff/pending` with a 'tool:' reason, because the kit's deck measures a spiral as its own symmetric octagon. coil_lg passes its DRC and area rows. Its LVS and its extraction stand open with 'tool:' reasons, and its Q on the extraction misses its row at ss_hot (8.29 against 10), because the leads' and the spiral's fringe capacitance that Magic finds lowers it (see "Drawn coils and the macro"). signoff/lna_macro.toml ends SIGNOFF OPEN as well: its DRC and extraction pass, and its LVS stands in `signoff/pending` with a 'tool:' reason.
 
 | Configuration | What it judges |
 |---|---|
-| signoff/lna.toml | every locked row and the project's own rows on the extracted core with the coil models, at tt, ss_hot, ss_cold, ff_cold and ss_fast_passives_cold, the model's rows in both gain modes and the modes' rows among them; the planted faults cex_left_off (C_ex left out, caught by s11), rt_left_off (R_t left out, caught by iip3) and vb6_pulldown_left_out (the VB6 pull-down left out, caught by turn_off at every corner) |
+| signoff/lna.toml | every locked row and the project's own rows on the extracted core with the coil models, at tt, ss_hot, ss_cold, ff_cold and ss_fast_passives_cold, the model's rows in both gain modes and the modes' rows among them; the planted faults cex_left_off (C_ex left out, caught by s11), rt_left_off (R_t left out, caught by iip3), m6_fingers_left_long (M6 left at its first cut's 3 um fingers, caught by follower_current at every corner) and vb6_pulldown_left_out (the VB6 pull-down left out, caught by off_current_ibias_left_on) |
 | signoff/lna_core.toml | the drawn core on its own: the kit's KLayout DRC, Magic and netgen LVS, C-only extraction, its supply current at tt, ss_hot and ff_cold, and the planted layout fault m2_gates_unjoined |
-| signoff/coil_lg.toml | the drawn coil_lg on its shield: the kit's KLayout DRC, its area with the leads and the tie ring (at most 230,000 um^2), and its Q at 2.44 GHz (benches/coil_q.sp, at least 10) at tt, ss_hot and ff_cold |
-| signoff/coil_ls.toml, signoff/coil_ld.toml | the drawn coil_ls and coil_ld: the kit's KLayout DRC, the area with the leads and the tie ring (at most 33,000 and 27,500 um^2), and Q at 2.44 GHz (benches/coil_q_ls.sp and coil_q_ld.sp, at least 6.5 and 5.5) at tt, ss_hot and ff_cold |
+| signoff/coil_lg.toml | the drawn coil_lg on its shield as the kit's inductor2: the kit's KLayout DRC, its area with the leads and the tie ring (at most 230,000 um^2), and its Q at 2.44 GHz on the extraction (benches/coil_q.sp, at least 10) at tt, ss_hot and ff_cold |
+| signoff/coil_ls.toml, signoff/coil_ld.toml | the drawn coil_ls and coil_ld as the kit's inductor2: the kit's KLayout DRC, the area with the leads and the tie ring (at most 33,000 and 27,500 um^2), the extraction, and Q at 2.44 GHz on it (benches/coil_q_ls.sp and coil_q_ld.sp, at least 6.5 and 5.5) at tt, ss_hot and ff_cold |
 | signoff/lna_macro.toml | the macro lna_macro: the kit's KLayout DRC on the whole macro, LVS against netlist/macro.spice, the C-only extraction, and the extracted macro's supply current with 200 uA into IBIAS at tt, ss_hot and ff_cold (benches/macro_dc.sp, 9 to 16 mA), which reaches M1's source and M2's drain only through the coils' drawn metal |
 
 signoff/lna.toml gives ngspice the option noopiter, so every operating point starts from gmin stepping. ngspice's first plain Newton iteration once settled on a non-physical operating point without a warning (doc/design_notes.md, "Power-down and low gain").
@@ -270,9 +281,10 @@ On a fresh clone on an 8-core machine, with an empty HOME, shared/ beside it and
 | `make coil-picture` | writes doc/coil_lg_layout.png from the drawn coil |
 | `make crossings` | runs the sparam, noise and supply benches once at each corner crossing and the modes bench at the leakage corner (doc/crossings.md), outside CI |
 | `make two-tone` | runs the transistor two-tone of the whole amplifier at tt from -35 to -16 dBm per tone and prints its IIP3 and 1 dB compression beside the model's, outside CI |
-| `make large-signal` | runs the RF envelope of a -40 dBm tone after EN rises at tt and ss_cold, and the largest input power that M1's gate takes with EN high and low at tt and ff_cold (benches/large_signal.toml, doc/crossings.md), outside CI |
+| `make large-signal` | runs the RF envelope of a -40 dBm tone after EN rises at tt and ss_cold, and the largest input power that keeps every MOS and MIM of the core within its voltage limits, with EN high and low at tt and ff_cold (benches/large_signal.toml, doc/crossings.md), outside CI |
 | `make switch-two-tone` | runs the same two-tone sweep at ff_cold in high gain, once as drawn and once with the low-gain switch left out, and prints both intercepts and compression points (doc/crossings.md), outside CI |
 | `make sweeps` | writes the model's two-tone sweep at tt in both gain modes and its SFDR against bandwidth at every corner (doc/sweeps_two_tone.png, doc/sweeps_sfdr.png), from the model runs of `signoff run signoff/lna.toml`, the points of `make two-tone` and the low-gain points of the model_low_gain bench |
+| `make temperature` | runs the sparam and noise benches at tt from -40 to 85 C at 1.08, 1.2 and 1.32 V on the extracted core and draws S21 and NF at 2.44 GHz against temperature, with the first cut's curves dashed (doc/temperature.png), outside CI |
 | `make datasheet` | writes doc/datasheet.md and its plots from the results already in build/ |
 | `make test` | runs the tests of the calculator, the coupling, the shield, the model, the two-tone, the datasheet's generator, the layout measures, the coil check and the macro check, then the layout measures, the kit's LVS, the coil check and the macro check, prints `signoff/pending`, then `signoff run` on each configuration in signoff/, and ends with every configuration's results table |
 
@@ -284,11 +296,11 @@ On a fresh clone on an 8-core machine, with an empty HOME, shared/ beside it and
 |---|---|
 | netlist/ | one block a file: lna_input, lna_bias, lna_tank, lna_buffer, lna_control (the EN and LOWGAIN inverters), the core lna_core, the top lna, and the macro lna_macro (the core and its coils as drawn) |
 | layout/ | the core's layout script, the coils' layout script and its check against the calculator, the macro's placement script and its check against the coil file, the picture script, the rule measure, the path measure with its path file, and the kit's GDS layer numbers that all of them share (layers.py) |
-| coils/ | coil and strap geometries with the coils' places in the macro, and the generated subcircuits, the coupled coils among them; coils/shielded/ holds coil_lg on its shield |
+| coils/ | coil and strap geometries with the coils' places in the macro, and the generated subcircuits, the coupled coils among them; coils/shielded/ holds coil_lg on its shield, and coils/inductor2/ the kit's inductor2 model of every drawn coil and each coil's schematic |
 | mazecoil/ | the coil and strap calculator, the coils' placement and their mutual inductance |
 | lnamodel/ | the amplifier's model, its block simulations, and the transistor two-tone |
-| benches/ | ngspice decks: sparam, noise, supply, modes, the core on its own, the board they share, each coil's Q, the RF envelope after EN rises and the largest input; the configurations of the crossings, the two-tone runs and the large-signal runs |
+| benches/ | ngspice decks: sparam, noise, supply, modes, off, the core on its own, the board they share, each coil's Q, the RF envelope after EN rises and the largest input; the configurations of the crossings, the two-tone runs and the large-signal runs |
 | signoff/ | the locked limits, the six configurations and the pending list |
-| scripts/ | the gm/ID table, the datasheet's generator and the coupling record |
+| scripts/ | the gm/ID table, the datasheet's generator, the coupling record and the sweep over temperature |
 | tests/ | calculator, coupling, shield, model, two-tone, datasheet, rule-measure, path-measure, coil-check and macro-check tests, refusal cases and planted faults |
 | doc/ | the datasheet and its plots, design review table, design notes, the crossings, the sweeps and the layout pictures |

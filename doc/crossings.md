@@ -22,33 +22,35 @@ It calls `signoff sim benches/crossings.toml BENCH --corner CORNER --samples 0` 
 
 ## Results on the extracted core
 
-These crossings, the leakage corner and the off-switch run were made before the macro: the coils uncoupled, coil_lg 12 um wide with its tie ring 200 um out, and coil_ls of two turns. They were not run again on the coupled coils of the macro; the sign-off's own corners were (README, "Results").
+These crossings and the leakage corner were run on the second cut (the reference that sees its copies' V_DS and the rsil tank, doc/design_notes.md), with the coupled coils of the macro. The off-switch run below was made before the macro and was not run again.
 
-`make crossings` (about 6 min on 8 cores), with the drawn core extracted by Magic (C only), the coil models and the carried VSS, DEGEN and TANK metal, on the core with the power-down and low-gain switches. Every row is met at every crossing, the modes' rows among them. K is the least from 0.1 to 10 GHz, and the S11 minimum and S21 peak are the sparam bench's centres at the board's nominal 0.5 nH VSS.
+`make crossings` (about 20 min on a machine shared with other runs), with the drawn core extracted by Magic (C only), the coupled coil models and the carried VSS, DEGEN and TANK metal. Every row of the specification is met at every crossing, the modes' rows among them. The stretch row s11_typical, whose -12 dB bound is the typical corner's, is missed at ff_hot_low, ss_fast_passives_cold and ss_fast_passives_hot (-11.3 dB at worst). K is the least from 0.1 to 10 GHz, and the S11 minimum and S21 peak are the sparam bench's centres at the board's nominal 0.5 nH VSS.
 
-| Corner | S21 (dB) | S11 worst (dB) | K | K, one 1.1 nH VSS wire | NF worst (dB) | I_DD (mA) | M1, M2, M6 margin (V) | VDD - V(IBIAS) (V) | S11 min, S21 peak (GHz) |
-|---|---|---|---|---|---|---|---|---|---|
-| ss_cold | 14.18 | -12.8 | 2.34 | 1.72 | 2.25 | 9.89 | 0.240, 0.483, 0.212 | 0.324 | 2.370, 2.400 |
-| ff_hot_low | 14.17 | -12.2 | 2.57 | 1.75 | 2.75 | 12.25 | 0.350, 0.287, 0.294 | 0.482 | 2.480, 2.430 |
-| ss_fast_passives_cold | 15.60 | -10.6 | 2.16 | 1.31 | 1.69 | 9.97 | 0.240, 0.492, 0.219 | 0.324 | 2.505, 2.480 |
-| ss_fast_passives_hot | 14.72 | -11.5 | 2.42 | 1.48 | 2.73 | 12.42 | 0.487, 0.415, 0.426 | 0.609 | 2.505, 2.470 |
-| ff_slow_passives_cold | 15.07 | -14.3 | 2.35 | 1.58 | 2.18 | 13.22 | 0.535, 0.400, 0.466 | 0.669 | 2.380, 2.390 |
-| ff_slow_passives_hot | 12.19 | -13.7 | 2.48 | 2.29 | 3.69 | 12.11 | 0.349, 0.272, 0.281 | 0.481 | 2.345, 2.325 |
+| Corner | S21 (dB) | S11 worst (dB) | K | K, one 1.1 nH VSS wire | NF worst (dB) | I_DD (mA) | M1, follower (mA) | M1, M2, M6 margin (V) | VDD - V(IBIAS) (V) | S11 min, S21 peak (GHz) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| ss_cold | 13.99 | -13.6 | 2.57 | 1.82 | 2.43 | 11.60 | 5.34, 6.06 | 0.223, 0.486, 0.159 | 0.308 | 2.375, 2.390 |
+| ff_hot_low | 14.56 | -12.0 | 2.70 | 1.74 | 2.79 | 11.90 | 5.50, 6.20 | 0.346, 0.289, 0.282 | 0.478 | 2.480, 2.440 |
+| ss_fast_passives_cold | 14.64 | -11.7 | 2.39 | 1.53 | 1.91 | 11.68 | 5.40, 6.08 | 0.223, 0.495, 0.167 | 0.309 | 2.520, 2.470 |
+| ss_fast_passives_hot | 15.06 | -11.3 | 2.41 | 1.47 | 2.79 | 11.93 | 5.50, 6.22 | 0.484, 0.417, 0.417 | 0.606 | 2.505, 2.485 |
+| ff_slow_passives_cold | 13.72 | -15.8 | 2.56 | 2.15 | 2.44 | 12.12 | 5.56, 6.37 | 0.534, 0.401, 0.468 | 0.668 | 2.380, 2.370 |
+| ff_slow_passives_hot | 12.86 | -13.4 | 2.69 | 2.35 | 3.72 | 11.77 | 5.41, 6.17 | 0.345, 0.275, 0.270 | 0.478 | 2.340, 2.350 |
+
+M1's and the follower's currents stay within 3 % of their typical values (5.41 and 6.15 mA) at every crossing. The least S21 is 12.86 dB at ff_slow_passives_hot (fast transistors at 1.08 V and 85 C with slow passives), which is none of the sign-off's corners and lies below the second cut's 13 dB goal.
 
 In low gain (LOWGAIN high through 1 kohm), from the same runs:
 
 | Corner | Gain step (dB) | S21 (dB) | S11 worst (dB) | K | K, one 1.1 nH VSS wire | NF worst (dB) |
 |---|---|---|---|---|---|---|
-| ss_cold | 9.68 | 4.50 | -20.9 | 2.33 | 2.18 | 5.15 |
-| ff_hot_low | 10.18 | 3.98 | -16.6 | 2.58 | 1.88 | 6.28 |
-| ss_fast_passives_cold | 10.20 | 5.40 | -15.7 | 2.48 | 1.60 | 4.29 |
-| ss_fast_passives_hot | 10.12 | 4.60 | -15.9 | 2.50 | 1.65 | 6.10 |
-| ff_slow_passives_cold | 10.57 | 4.49 | -26.0 | 2.33 | 1.99 | 5.26 |
-| ff_slow_passives_hot | 9.36 | 2.83 | -20.8 | 2.46 | 2.28 | 7.51 |
+| ss_cold | 9.43 | 4.56 | -21.7 | 2.54 | 2.11 | 5.28 |
+| ff_hot_low | 10.95 | 3.61 | -17.4 | 2.70 | 2.06 | 6.51 |
+| ss_fast_passives_cold | 9.25 | 5.38 | -15.9 | 2.59 | 1.47 | 4.41 |
+| ss_fast_passives_hot | 10.86 | 4.20 | -16.7 | 2.59 | 1.81 | 6.35 |
+| ff_slow_passives_cold | 10.12 | 3.59 | -24.0 | 2.52 | 2.33 | 5.71 |
+| ff_slow_passives_hot | 10.46 | 2.40 | -20.0 | 2.66 | 2.45 | 7.81 |
 
-Over the ten mismatch samples of the bias at ss_cold, VDD - V(IBIAS) stays between 0.310 and 0.333 V against the 0.3 V bound, the supply current between 9.14 and 10.86 mA, and M6's margin between 0.191 and 0.227 V. The extracted netlist holds every finger as its own device, each with its own mismatch draw. The samples differ from those of the core before the modes, because the new devices take draws of their own.
+Over the ten mismatch samples of the bias at ss_cold, VDD - V(IBIAS) stays between 0.303 and 0.313 V against the 0.3 V bound, the supply current between 11.32 and 12.07 mA, M6's margin between 0.152 and 0.169 V, M1's current between 5.18 and 5.59 mA and the follower's between 5.92 and 6.28 mA. The extracted netlist holds every finger as its own device, each with its own mismatch draw.
 
-The table that these figures replace, for the core before the modes, is in the project's history. Its least K with one 1.1 nH VSS wire was 1.28 at ss_fast_passives_cold, and its least S21 12.31 dB at ff_slow_passives_hot.
+The first cut's table, before the second cut, is in the project's history. Its least K with one 1.1 nH VSS wire was 1.31 at ss_fast_passives_cold, and its least S21 12.19 dB at ff_slow_passives_hot, before the macro.
 
 ## Leakage corner
 
@@ -56,13 +58,13 @@ The leakage corner (ff, 85 C, 1.32 V) is none of the sign-off's corners. `make c
 
 | Figure | Goal | Leakage corner |
 |---|---|---|
-| Supply current with EN low, VDD and VDDO, IBIAS off | at most 5 uA (1 uA at tt) | 0.69 uA |
-| Wake-up | at most 1 us | 0.53 us |
-| Turn-off | at most 0.2 us | 58 ns |
-| Supply current with EN high | | 14.06 mA |
+| Supply current with EN low, VDD and VDDO, IBIAS off | at most 5 uA (1 uA at tt) | 0.58 uA |
+| Wake-up | at most 1 us | 0.55 us |
+| Turn-off | at most 0.2 us | 60 ns |
+| Supply current with EN high | | 12.54 mA |
 | Supply current change with LOWGAIN high | at most 1 % | 0.06 % |
 
-The off current is averaged 9 to 10 us after EN falls. At this corner it has settled, while at tt (0.027 uA) it is still falling toward the devices' leakage.
+The off current is averaged 9 to 10 us after EN falls. At this corner it has settled, while at tt (0.026 uA) it is still falling toward the devices' leakage. The first cut drew 0.69 uA here, and its PMOS turn-around and mirror legs are gone.
 
 ## Large-signal runs
 
@@ -85,65 +87,29 @@ IIP3 from -35 and -30 dBm is -5.20 dBm with the switch and -5.23 dBm without, 0.
 
 ### RF envelope after EN rises
 
-`make large-signal` runs benches/wake_envelope.sp at tt and ss_cold, the corner with the slowest wake-up (`signoff sim benches/large_signal.toml wake_envelope --corner tt,ss_cold --samples 0 -j 2`, log in build/large-signal/wake_envelope.txt). A -40 dBm tone at 2.44 GHz drives RFIN from the start while EN is low, EN rises at 20 ns through 1 kohm with IBIAS switched on with it, and the output tone's amplitude is taken in 25 ns windows (61 periods) with a step of 40 points a period. The final amplitude is the mean of the windows from 0.9 us after EN rises to the end of the run.
+`make large-signal` runs benches/wake_envelope.sp at tt and ss_cold, where the first cut woke slowest (`signoff sim benches/large_signal.toml wake_envelope --corner tt,ss_cold --samples 0 -j 4`, log in build/large-signal/wake_envelope.txt). A -40 dBm tone at 2.44 GHz drives RFIN from the start while EN is low, EN rises at 20 ns through 1 kohm with IBIAS switched on with it, and the output tone's amplitude is taken in 25 ns windows (61 periods) with a step of 40 points a period. The final amplitude is the mean of the windows from 0.9 us after EN rises to the end of the run.
 
 | Corner | Output tone within 0.5 dB of its final amplitude | Wake-up of the supply current in the same run | Wake-up row (modes bench) | Final output power |
 |---|---|---|---|---|
-| tt | 0.459 us | 0.657 us | 0.66 us | -25.6 dBm |
-| ss_cold | 0.569 us | 0.788 us | 0.82 us | -25.9 dBm |
+| tt | 0.446 us | 0.640 us | 0.67 us | -25.7 dBm |
+| ss_cold | 0.538 us | 0.759 us | 0.81 us | -26.1 dBm |
 
-The gain is back within 0.5 dB before the supply current is within 1 %, so the wake-up row bounds the gain's recovery too. These figures are from the run on commit 0749cbd, with the coupled coils of the macro.
+The gain is back within 0.5 dB before the supply current is within 1 %, so the wake-up row bounds the gain's recovery too. These figures are from the run of 2026-12-26 on the second cut, with the coupled coils of the macro.
 
 ### Largest input power
 
-The figures of this section are from the run before the macro (coil_lg's ring 200 um out, the coils uncoupled). The run on commit 0749cbd was stopped after its first three levels at each corner, where the peaks agree with the table below within 0.01 V at both corners; the whole run takes about two hours.
+`make large-signal` also runs benches/max_input.sp at tt and at ff_cold, where the swing is largest (`signoff sim benches/large_signal.toml max_input --corner tt,ff_cold --samples 0 -j 4 --at max_input_enable=1,0`, log in build/large-signal/max_input.txt). One 2.44 GHz tone drives RFIN, with EN high or, in a run of its own, with EN low and IBIAS off. Each level runs 250 ns from a fresh operating point, by which the bias has moved to its large-signal value, and the peaks of every terminal pair of every MOS and MIM capacitor of the core are taken over the last 50 ns. The search brackets the first pair's crossing of its limit in 10 dB steps and narrows the bracket to at most 1 dB, and the figure is interpolated between the two levels. The limits, with their sources, are in the datasheet ("Maximum input"): 1.6 V for the gate oxide, 1.5 V drain-source, 1.5 V on a junction in reverse (the drain-source figure, since the kit's documents give only a breakdown), 0.4 V on a junction forward, and 15 V across a MIM.
 
-`make large-signal` also runs benches/max_input.sp at tt and at ff_cold, where the swing is largest (`signoff sim benches/large_signal.toml max_input --corner tt,ff_cold --samples 0 -j 2`, log in build/large-signal/max_input.txt). One 2.44 GHz tone drives RFIN, first with EN high and then with EN low and IBIAS off. Each level runs 500 ns, by which the bias has moved to its large-signal value, and the peaks are taken over the last 50 ns. The limit is the kit's model cards' 1.6 V for every terminal pair of a low-voltage MOS (VGS_MAX, VGD_MAX and the like). The process specification, section 2.1, states V_GS at most 1.65 V at 125 C. The figure is the input at which M1's peak |V_GS| or |V_GD| reaches 1.6 V, interpolated between the levels that bracket it. Between the window 100 ns earlier and the last 50 ns, the peak moved by at most 0.8 mV at the two levels that bracket each limit, and by at most 4.6 mV at any level.
+Run of 2026-12-26 on the second cut, extracted core with the coupled coils:
 
-| Corner | EN high | EN low |
-|---|---|---|
-| tt | +1.79 dBm | -0.83 dBm |
-| ff_cold | +0.90 dBm | -3.15 dBm |
+| Corner | EN | Maximum input | Set by | Bracket | Deciding pair's move between the windows |
+|---|---|---|---|---|---|
+| tt | high | -18.23 dBm | M2 drain to bulk, reverse (TANK against VSS) | -18.60 to -18.01 dBm | 0.05 mV |
+| tt | low | -1.27 dBm | the EN inverter's NMOS drain to source (ENB, at the core's VDD, against VSS) | -1.53 to -1.01 dBm | 0.48 mV |
+| ff_cold | high | -22.58 dBm | M2 drain to bulk, reverse | -23.03 to -22.22 dBm | 0.01 mV |
+| ff_cold | low | -4.09 dBm | the EN inverter's NMOS drain to source | -4.77 to -4.02 dBm | 0.35 mV |
 
-With EN high, M1's gate-source voltage limits first at tt and its gate-drain voltage at ff_cold. With EN low, M1's gate sits at VSS and its drain near VDD, so its gate-drain voltage starts at about 1.2 V and reaches the limit at a lower input. The least of the four, -3.15 dBm, is the maximum input that the datasheet states. The peak voltages of M1 and of the cascode M2 at each level, in volts:
-
-| Corner | EN | Input (dBm) | M1 V_GS | M1 V_GD | M1 V_DS | M2 V_DS | M2 V_DB |
-|---|---|---|---|---|---|---|---|
-| tt | high | -20 | 0.73 | 0.22 | 0.72 | 0.72 | 1.44 |
-| tt | high | -10 | 0.86 | 0.60 | 0.90 | 1.03 | 1.85 |
-| tt | high | -5 | 1.04 | 0.90 | 1.06 | 1.14 | 2.14 |
-| tt | high | 0 | 1.40 | 1.31 | 1.21 | 1.25 | 2.37 |
-| tt | high | 1.25 | 1.53 | 1.45 | 1.28 | 1.28 | 2.42 |
-| tt | high | 2.5 | 1.69 | 1.61 | 1.34 | 1.31 | 2.47 |
-| tt | high | 5 | 2.10 | 2.07 | 1.46 | 1.38 | 2.55 |
-| tt | low | -20 | 0.11 | 1.16 | 1.09 | 0.14 | 1.21 |
-| tt | low | -10 | 0.35 | 1.16 | 0.95 | 0.34 | 1.23 |
-| tt | low | -5 | 0.59 | 1.29 | 0.90 | 0.47 | 1.22 |
-| tt | low | -2.5 | 0.75 | 1.44 | 0.90 | 0.59 | 1.34 |
-| tt | low | -1.25 | 0.84 | 1.56 | 1.00 | 0.68 | 1.46 |
-| tt | low | 0 | 0.94 | 1.69 | 1.12 | 0.78 | 1.59 |
-| ff_cold | high | -20 | 0.71 | 0.28 | 0.86 | 0.77 | 1.63 |
-| ff_cold | high | -10 | 0.83 | 0.52 | 1.04 | 1.11 | 2.08 |
-| ff_cold | high | -5 | 1.01 | 0.84 | 1.23 | 1.24 | 2.41 |
-| ff_cold | high | 0 | 1.38 | 1.45 | 1.46 | 1.36 | 2.71 |
-| ff_cold | high | 1.25 | 1.53 | 1.66 | 1.53 | 1.39 | 2.78 |
-| ff_cold | high | 2.5 | 1.70 | 1.90 | 1.61 | 1.43 | 2.84 |
-| ff_cold | high | 5 | 2.14 | 2.43 | 1.79 | 1.50 | 2.94 |
-| ff_cold | low | -20 | 0.12 | 1.28 | 1.20 | 0.15 | 1.33 |
-| ff_cold | low | -10 | 0.39 | 1.27 | 1.03 | 0.39 | 1.35 |
-| ff_cold | low | -5 | 0.65 | 1.46 | 1.01 | 0.53 | 1.38 |
-| ff_cold | low | -3.75 | 0.73 | 1.55 | 1.03 | 0.60 | 1.47 |
-| ff_cold | low | -2.5 | 0.81 | 1.66 | 1.13 | 0.69 | 1.59 |
-| ff_cold | low | 0 | 0.99 | 1.94 | 1.37 | 0.89 | 1.84 |
-
-Two of M2's terminal pairs pass 1.6 V at lower inputs than M1's limits, so the stated maximum input covers M1's gate and not every device (signoff/pending, max_input_every_device). Interpolated between levels 5 to 10 dB apart, so only roughly:
-
-| M2's pair | tt, EN high | ff_cold, EN high | tt, EN low | ff_cold, EN low |
-|---|---|---|---|---|
-| V_DB, TANK against VSS | about -16 dBm | below -20 dBm (1.63 V there) | above 0 dBm | about -2.4 dBm |
-| V_GB, the core's VDD against VSS | about -3.8 dBm | about -8.3 dBm | about -0.9 dBm | about -3.3 dBm |
-
-V_DB is the drain junction's reverse bias as the tank swings above VDD, which every inductively loaded cascode shows. At ff_cold TANK sits at 1.32 V before any swing. V_GB is the supply itself, VDD against VSS inside the core, as the RF currents swing it through the bond wires. M2's V_GS and V_GD stay below 1.21 V at every level. The process specification gives no limit of its own for these pairs (section 2.1 states V_GS, and the drain-source breakdown is at least 2.0 V). The header of the kit's model file for the low-voltage devices also names a maximum drain-source voltage of 1.5 V, below the cards' 1.6 V. M1's V_DS passes 1.5 V at ff_cold with EN high near +0.7 dBm, above the stated maximum input, and stays below it at tt.
+In high gain the tank swings above VDD and M2's drain junction reaches 1.5 V first; at ff_cold VDD is 1.32 V, so the swing left is smaller. With EN low, the core's VDD swings through its bond wire and the inverters' devices on it limit. The least of the four, -22.58 dBm, is the maximum input that the datasheet states. The first cut's run held M1's gate alone to 1.6 V and gave +1.79 and +0.90 dBm with EN high and -0.83 and -3.15 dBm with EN low at tt and ff_cold. Levels of 250 ns against the former 500 ns moved the figures by 0.0005 dB (EN high) and 0.003 dB (EN low) at tt on the first cut's core, and every pair's peak at each level is in the run folder's max_input.csv. The hot corners were not run: at 85 C the kit's junction model passes 1 mA/cm^2 from 0.29 V (NMOS) and 0.13 V (PMOS), below the 0.4 V forward limit.
 
 ## Results on the schematic
 
@@ -164,6 +130,6 @@ Over the ten mismatch samples of the bias at ss_cold, VDD - V(IBIAS) stays betwe
 
 Before the follower was changed, K with one 1 nH VSS wire was 0.993 at slow transistors with fast passives and -40 C, and it fell further once the 100 fF of VDD-VSS wire load was added (0.73 at ff_cold). The cause and the fix are in the design notes. That crossing is now the corner ss_fast_passives_cold of the sign-off, so every row, the 1 nH row too, is held there on the extracted core.
 
-The crossing of slow transistors with fast passives at -40 C gives the lowest K and the least margin on the single-wire row (1.31 with one 1.1 nH wire on the extracted core). Fast transistors with slow passives at 85 C and 1.08 V give the lowest gain (12.19 dB), the highest noise (3.69 dB) and the smallest gain step (9.36 dB). VDD - V(IBIAS) is least at slow and cold and does not depend on the passives. At the fast-passive crossings the match moves up to about 2.505 GHz and the gain peak with it, which S11 still meets with 2.6 dB to spare.
+On the second cut, slow transistors with fast passives at 85 C give the least K with one 1.1 nH wire (1.47), and the same crossing at -40 C the least in low gain (1.47). Fast transistors with slow passives at 85 C and 1.08 V give the lowest gain (12.86 dB) and the highest noise (3.72 dB), and slow transistors with fast passives at -40 C the smallest gain step (9.25 dB). VDD - V(IBIAS) is least at slow and cold and does not depend on the passives. At the fast-passive crossings the match moves up to about 2.52 GHz and the gain peak with it, which S11 still meets with 3.3 dB to spare. On the first cut the least K with one wire was 1.31, and the least gain 12.19 dB.
 
 At ff_hot_low with LOWGAIN high, ngspice first settled on a non-physical operating point (M1's gate at -1.8e13 V) and reported S21 of -17 dB. The sign-off now starts every operating point from gmin stepping (design notes, "Power-down and low gain").

@@ -253,6 +253,74 @@ The coupling adds about 0.1 dB of S21, costs up to 1 dB of S11 (at ss_fast_passi
 
 The macro is 966.06 by 398.92 um, 0.3854 mm^2, with coil_lg and coil_ld 492 um apart (`make macro`, `make macro-check`). It is clean in the kit's KLayout DRC deck (`signoff run signoff/lna_macro.toml`). signoff's LVS refuses the macro: its schematic holds the coils' ideal R, L, C and K, and the project's own extracted netlist under the `extracted` key is refused too, because an ideal inductor is no kit device. That item stands in signoff/pending with a 'tool:' reason; the core's LVS and macro-check's landings (each coil's two leads end on the TopMetal2 of their own nets) stand in.
 
+## The second cut for margin
+
+The first cut met every row, but its gain ran from 11.9 dB at ss_hot to 16.5 dB at ff_cold, its bias currents followed the supply, and the follower's intercept fell with its current at the slow 1.08 V corners. The second cut changes the bias, the tank's load and the gain step's resistor, and keeps the topology, the pins and the typical current.
+
+Bias. Every copy of IBIAS now mirrors one reference whose drain sits where its copies' drains sit. The reference M_b (two of M1's fingers) takes its gate from IBIAS and its drain from REFDRAIN, the source of a small cascode M_c (five of M2's 5 um fingers, gate on VDD). REFDRAIN then sits one cascode V_GS below VDD, as M1's drain (CASCODE) does, so M_b's V_DS moves with VDD as M1's does. The follower's sink M6 now takes its gate from the same reference through R_f6 (62 fingers of 2.3 um at M_b's current density), and the PMOS turn-around, its mirror and the VB6 diode are gone, which saves 0.2 mA. M6's drain sits about 60 mV below CASCODE, so it shares the tracking. A single-device sweep showed why a longer channel alone would not do: from 0.40 to 0.70 V of V_DS the copy's current moves by 16 % at 0.13 um and still by 13 % at 0.5 um at the same overdrive (tt, 27 C), because at these current densities the drain conductance comes from DIBL as much as from the length.
+
+M_c's V_DS is only about 40 mV at tt, and at ff_cold M1's V_DS (0.76 V) is above M_b's gate (0.65 V), so M_c sits in triode there and REFDRAIN stops near V(IBIAS). The copies then run 4 % high at ff_cold against tt, inside the band. On the schematic a narrower M_c (12 um) narrowed the spread to +2.9 % but raised the typical supply current to 11.97 mA, and a wider one (48 um) lowered every current by 1.3 %. M_c at M2's current density (24 um on the schematic, drawn as five 5 um fingers) was kept.
+
+Operating-point currents (supply bench on the extracted core, `signoff run signoff/lna.toml`; the first cut's from `signoff sim signoff/lna.toml supply` on commit cb0badf). M5 and M6 carry the same current, the follower's, since SOURCE has no other DC path.
+
+| Corner | M1 first cut (mA) | M1 second cut (mA) | Follower first cut (mA) | Follower second cut (mA) | Supply first cut (mA) | Supply second cut (mA) |
+|---|---|---|---|---|---|---|
+| tt | 5.23 | 5.41 | 6.26 | 6.15 | 11.90 | 11.77 |
+| ss_hot | 4.85 (-7.3 %) | 5.32 (-1.7 %) | 5.21 (-16.8 %) | 6.04 (-1.8 %) | 10.45 | 11.57 |
+| ss_cold | 4.72 (-9.7 %) | 5.34 (-1.4 %) | 4.79 (-23.4 %) | 6.06 (-1.5 %) | 9.90 | 11.60 |
+| ff_cold | 5.58 (+6.6 %) | 5.62 (+3.9 %) | 7.31 (+16.9 %) | 6.39 (+3.8 %) | 13.32 | 12.21 |
+| ss_fast_passives_cold | 4.77 (-8.7 %) | 5.40 (-0.3 %) | 4.81 (-23.1 %) | 6.08 (-1.1 %) | 9.97 | 11.68 |
+
+The rows follower_current (5.85 to 6.45 mA) and m1_current (5.15 to 5.68 mA) hold these bands at every corner. The planted fault m6_fingers_left_long (M6 keeps its 3 um fingers after its gate moved onto the reference, in the netlist and the drawn core) takes the follower to about a quarter above its band at every corner, and follower_current catches it.
+
+M_b's V_GS at REFDRAIN's lower V_DS is about 15 mV higher than as a diode, so VDD - V(IBIAS) fell from 0.324 to 0.308 V at ss_cold against the 0.3 V bound. M6 at M_b's density leaves 0.159 V of V_DS - V_DSAT at ss_cold (0.213 V before). Both rows (ibias_compliance and m6_headroom) hold. Review row R7 had kept M6 off VB because of exactly these two margins with the plan's first degeneration. R_f6 now hangs on IBIAS beside R_f: on VB, the 26 pF behind it slowed VB and M1's gate, and the wake-up rose to 1.10 us at ss_cold (1.00 us with R_f6 halved). From IBIAS it is 0.83 us at ss_hot, as before.
+
+Tank. R_t is one rsil, 2 um by 36.5 um (131 ohm at tt, TC1 +3.1e-3/K), in place of the rppd. rsil rises with temperature as M1's g_m falls, and its wcs and bcs corners pair with the transistors' ss and ff, so the tank takes out most of the temperature spread and part of the process spread. A first what-if on a copy of the first cut's extracted netlist with R_t as rsil (4 by 76 um, about 135 ohm) and the new bias gave S21 from 13.45 to 14.88 dB and the worst model IIP3 -6.01 dBm at ss_fast_passives_cold, so R_t went to 73 um (131 ohm), which gave 13.29 to 14.63 dB and -5.76 dBm. The gain step fell to 8.86 dB at ss_fast_passives_cold there, so the low-gain branch's rppd went from 0.75 to 0.6 um long (14 ohm), which gives 9.25 to 10.38 dB. The drawn R_t is 2 um wide and 36.5 um long, the same squares in one straight resistor beside TANK's strap. C_t was not changed. ngspice's rsil and rppd make the thermal noise 4kTR (tests/test_model.py, test_kit_resistor_thermal_noise), and the model's noise split names R_t as "rsil vdd/tank" (0.08 of F - 1 at ss_hot, 6 %).
+
+Follower. R_g (120 ohm) stays. Each candidate was tried on a copy of the first cut's extracted netlist, edited for the new bias and an rsil R_t of 4 by 76 um, with ideal elements for the added parts (`signoff sim` of the sparam and noise benches at every corner). Attempt 5 ran on a copy of the second cut's own extraction. K is the least over 0.1 to 10 GHz with one 1.1 nH VSS wire, and NF is the noise bench's worst in the band with the 0.5 nH wire. Row 0 is the core as built.
+
+| # | Candidate | K 1.1 nH ff_cold | K 1.1 nH ss_fast_passives_cold | NF ss_hot (dB) | NF ff_cold (dB) | NF ss_fast_passives_cold (dB) |
+|---|---|---|---|---|---|---|
+| 0 | R_g 120 ohm, as built | 1.83 | 1.53 | 3.72 | 1.92 | 1.91 |
+| 1 | R_g shorted, series 50 ohm and 1 pF from SOURCE to VSS | -0.92 | -1.03 | not run | not run | not run |
+| 2 | R_g shorted, series 100 ohm and 0.3 pF from the follower's gate to VSS | -6.60 | -6.62 | not run | not run | not run |
+| 3 | R_g about 58 ohm, VDDO decoupled on chip through 30 ohm and 10 pF | 0.80 | 0.76 | 3.38 | 1.67 | 1.67 |
+| 3b | as 3, R_g about 88 ohm | 0.82 | 0.77 | 3.56 | 1.79 | 1.79 |
+| 4 | R_g about 58 ohm, series 100 ohm and 0.5 pF from SOURCE to VSS | 0.36 | 0.27 | 3.33 | 1.63 | 1.64 |
+| 5 | R_g about 58 ohm, series 100 ohm and 10 pF from SOURCE to VSS (second cut's extraction) | 0.81 | 0.67 | 3.32 | 1.63 | 1.63 |
+| - | R_g about 88 ohm alone | 1.28 | 1.07 | 3.48 | 1.74 | 1.74 |
+| - | R_g about 58 ohm alone | 0.91 | 0.74 | 3.31 | 1.61 | 1.62 |
+
+Any capacitance at SOURCE or at the gate made K worse: with R_g shorted, K fell below 1 from 2.48 to 7.94 GHz with its least near 7.4 GHz, and a shunt network there adds capacitance in the band. The VDDO decoupling moved the least K to 1.4 to 2.1 GHz, where the follower's output current then returns through the core's VSS. With the source shunt, S11 with the 1.1 nH wire rose to -0.45 dB, a sign of regeneration in the band. A lower R_g alone raised the gain by 1.3 to 2.4 dB partly through the same regeneration. None held K at 1.2, so R_g stays, and the noise figure goal of 3.3 dB is not met (3.72 dB at ss_hot).
+
+Goals of the second cut, first cut against second cut at every corner. S21, S11, K, NF, the gain step and the currents are from the extracted core with the coupled coils (first cut: `signoff sim signoff/lna.toml BENCH` on commit cb0badf; second cut: `signoff run signoff/lna.toml`); IIP3 is the model's. K is the least over 0.1 to 10 GHz with the bench's 0.5 nH VSS wire and with one 1.1 nH wire, high gain and low gain (LG).
+
+| Figure | Goal | tt | ss_hot | ss_cold | ff_cold | ss_fast_passives_cold | Met |
+|---|---|---|---|---|---|---|---|
+| S21 (dB) | at least 13 | 14.39 / 14.31 | 11.87 / 13.26 | 14.16 / 13.99 | 16.52 / 14.39 | 15.60 / 14.64 | yes |
+| S21 spread (dB) | at most 2.5 | 4.65 / 1.38 | | | | | yes |
+| NF, worst in the band (dB) | at most 3.3 | 2.73 / 2.70 | 3.99 / 3.72 | 2.41 / 2.43 | 1.77 / 1.92 | 1.81 / 1.91 | no, 3.72 at ss_hot |
+| S11, worst in the band (dB) | at most -8 (row) | -13.16 / -14.28 | -12.90 / -12.79 | -12.23 / -13.64 | -11.02 / -13.40 | -10.14 / -11.66 | yes |
+| K, 0.5 nH | above 1 (row) | 2.48 / 2.58 | 2.53 / 2.64 | 2.45 / 2.57 | 1.72 / 2.57 | 2.05 / 2.39 | yes |
+| K, 1.1 nH | at least 1.2 | 1.65 / 1.82 | 2.31 / 2.01 | 1.67 / 1.82 | 1.12 / 1.83 | 1.26 / 1.53 | yes |
+| K LG, 1.1 nH | at least 1.2 | 2.10 / 2.14 | 2.34 / 2.41 | 2.27 / 2.11 | 1.47 / 1.60 | 1.68 / 1.46 | yes |
+| IIP3, model (dBm) | at least -6 | -4.42 / -4.25 | -3.63 / -4.25 | -6.75 / -5.18 | -5.48 / -3.89 | -8.28 / -5.71 | yes |
+| M1 current, of tt | within 5 % | 5.23 / 5.41 mA | -7.3 / -1.7 % | -9.7 / -1.4 % | +6.6 / +3.9 % | -8.7 / -0.3 % | yes |
+| Follower current, of tt | within 5 % | 6.26 / 6.15 mA | -16.8 / -1.8 % | -23.4 / -1.5 % | +16.9 / +3.8 % | -23.1 / -1.1 % | yes |
+| Supply current (mA) | at most 11.9 at tt | 11.90 / 11.77 | 10.45 / 11.57 | 9.90 / 11.60 | 13.32 / 12.21 | 9.97 / 11.68 | yes |
+| Gain step (dB) | 9 to 11 | 10.07 / 10.38 | 8.86 / 9.94 | 9.71 / 9.43 | 11.22 / 9.97 | 10.20 / 9.25 | yes |
+
+S21 at 2.44 GHz against temperature at the tt process and three supplies (`make temperature`, doc/temperature.png) now runs from 13.87 to 14.45 dB over -40 to 85 C and 1.08 to 1.32 V, against 12.94 to 15.71 dB in the first cut. NF at 2.44 GHz rises from 2.12 dB at -40 C to 3.19 dB at 85 C (2.00 to 3.36 dB before).
+
+Failures and changes on the way:
+
+- R_f6 from VB slowed the wake-up to 1.10 us at ss_cold (above). It now hangs on IBIAS.
+- The first drawing of M_c tied its source bar to the substrate tap beside it, as every other NMOS's source is, and ran REFDRAIN on Metal4 through R_damp's via stack. signoff's LVS merged REFDRAIN, DAMP and CASCODE with VSS. M_c's source now has no tie, and REFDRAIN runs above the stack.
+- The planted fault vb6_pulldown_left_out (the VB6 pull-down left out) was no longer caught by turn_off: without the pull-down, VB6 now drains through R_f6 into the reference when IBIAS switches off, and the turn-off took 0.097 us against 0.2 us (`signoff run signoff/lna.toml`, faults). The pull-down's remaining task is the case of review row M4, a bias generator that leaves IBIAS on while EN is low: VB6 would then follow the IBIAS node. The new row off_current_ibias_left_on holds that case at every corner on the off bench (EN low from power-up, benches/off.sp, 0.04 to 0.19 uA), and with the fault VDDO draws 1.6 mA at tt there. A first version of the row ran on the modes bench, whose 30 us transient made the fault's five serial runs the longest of the faults.
+- The maximum-input run now watches every MOS and MIM of the core against its own pair's limit. In its first run each level started from the previous level's end, and one level at tt converged with M1's gate at 13.8 V falling to 5.8 V, which set a false limit. Every level now starts from a fresh operating point (reset), and levels of 250 ns instead of 500 ns moved the figures by at most 0.003 dB on the first cut's core. With EN high and low as runs of their own side by side, the run at tt and ff_cold takes about 42 minutes instead of about two hours. Its figures are in doc/crossings.md.
+- make klayout-lvs failed once R_t was an rsil ("Netlists don't match"), because the CDL it writes turned only rppd lines into R elements. rsil lines are now converted too, and the kit's LVS passes.
+- A coil's Q on its extraction: with the inductor markers drawn, coil_ls and coil_ld now pass signoff's pex and their Q rows on the extraction (10.91 and 9.10 at tt, 7.17 and 6.05 at ss_hot). coil_lg does not. Its extraction adds Magic's 165 fF beyond the calculator's circuit (the leads', the underpass' and the spiral's fringe), and its Q at ss_hot falls from 10.05 to 8.29 against 10 (signoff/pending). signoff also refuses the extraction, since the 245 fF inside inductor2 is not counted as wiring.
+
 ## Tests that a default tolerance passed
 
 pytest.approx adds an absolute tolerance of 1e-12 to its relative one, which is larger than every capacitance and most inductances in farads and henries. Five comparisons in the tests of the shield, the straps, the leads and the coupling therefore passed whatever the value. They now set abs=0. That showed the leads' test off by 2 % on coil_ld: at P1 the deck's C_ox shunts the input and takes R_dc^2 C_ox (0.31 pH) off the inductance that it reads, which the test now counts. The shield's hand calculation had kept coil_lg's old D_out of 294 um, which the same tolerance hid; it now takes the coil's own.
@@ -263,17 +331,17 @@ The first clean-clone CI with the macro ran past 30 minutes: `signoff run signof
 
 ## Thin margins to watch
 
-Figures are from `signoff run signoff/lna.toml` on the extracted core with the coupled coils (CI on a clean clone of commit 0749cbd) unless named otherwise.
+Figures are from `signoff run signoff/lna.toml` on the extracted core with the coupled coils, run on the second cut before its commit, unless named otherwise.
 
-- VDD - V(IBIAS) is 0.32 V at ss_cold and ss_fast_passives_cold against the 0.3 V bound, set by M_b's V_GS at the mirror's current density.
-- S21 is 11.87 dB at ss_hot against the 11 dB limit, and NF 3.99 dB there against 4.5 dB. Before the macro (coil_lg's ring 200 um out, no coupling) they were 11.91 and 3.78 dB.
-- S11 is -10.1 dB at ss_fast_passives_cold against -8 dB; the coupling took 0.9 dB of it.
-- K with one 1.1 nH VSS wire is 1.12 at ff_cold (1.17 with the coils apart).
-- On the schematic before drawing, M6 carried 5.5 mA at ss_cold and 7.3 mA at ff_cold instead of 6.5 mA, because its V_DS differs from the VB6 diode's. In the buffer's block fixture the follower's OIP3 into 50 ohm was +10.2 dBm at ss_cold (two-tone transient), short of the +12 dBm that the linearity budget gives it.
-- IIP3 is -8.28 dBm at ss_fast_passives_cold against the -10 dBm limit (model; -8.11 dBm from the transistor two-tone), where the gain is 15.6 dB and the follower's intercept at the source is -7.68 dBm.
-- Over ten mismatch samples at tt the supply current spreads from 11.07 to 12.96 mA. The extracted netlist draws each finger's mismatch on its own, so this spread is narrower than the schematic's, where each half of a device had one draw.
+- VDD - V(IBIAS) is 0.308 V at ss_cold and 0.309 V at ss_fast_passives_cold against the 0.3 V bound, set by M_b's V_GS at the mirror's current density and REFDRAIN's V_DS (0.324 V in the first cut). Over ten mismatch samples at ss_cold it falls to 0.303 V (`make crossings`).
+- The maximum input is -22.58 dBm at ff_cold with EN high, where M2's drain junction reaches the 1.5 V reverse limit that the project applies because the kit gives none (`make large-signal`). The hot corners are not run (signoff/pending).
+- S21 is 13.26 dB at ss_hot against the 11 dB limit and the 13 dB goal, and NF 3.72 dB there against 4.5 dB.
+- S11 is -11.7 dB at ss_fast_passives_cold against -8 dB.
+- K with one 1.1 nH VSS wire is 1.46 at ss_fast_passives_cold in low gain and 1.53 there in high gain.
+- IIP3 is -5.71 dBm at ss_fast_passives_cold against the -10 dBm limit (model), where the input stage's own intercept is lowest.
+- M6's V_DS - V_DSAT is 0.159 V at ss_cold against 0.1 V, since M6 runs at the reference's density (0.213 V in the first cut).
+- Over ten mismatch samples at tt the supply current spreads from 11.49 to 12.23 mA. The extracted netlist draws each finger's mismatch on its own, so this spread is narrower than the schematic's, where each half of a device had one draw.
 - The rppd model prints "voltage is greater than specified by vmax" at the operating point of the resistors with their body at VSS and both ends near VDD. Every run converges, but at ff_hot_low one operating point converged to a wrong solution (see "Power-down and low gain").
-- The gain step is 8.86 dB at ss_hot against its 8 dB bound and 11.22 dB at ff_cold against 12 dB, and the wake-up 0.82 us at ss_cold against 1 us.
-- The low-gain IIP3 of the model is +0.10 dBm at ss_fast_passives_cold against the -3 dBm goal, and +3.47 dBm at tt against 0 dBm.
-- The shielded coil_lg's Q at 2.44 GHz is 10.05 at ss_hot against its row's 10 (`signoff sim signoff/coil_lg.toml coil_q --schematic`).
-- M2's drain-to-bulk voltage passes the model cards' 1.6 V from about -16 dBm of input at tt and below -20 dBm at ff_cold, and the core's VDD-to-VSS swing (M2's gate-to-bulk voltage) from about -8.3 dBm at ff_cold, below the stated maximum input of -3.15 dBm, which covers M1's gate alone (`make large-signal` on the extracted core with the coil models before the macro, doc/crossings.md).
+- The gain step is 9.25 dB at ss_fast_passives_cold against its 8 dB bound, and the wake-up 0.83 us at ss_hot against 1 us.
+- The low-gain IIP3 of the model is +0.50 dBm at ss_fast_passives_cold against the -3 dBm goal, and +3.57 dBm at tt against 0 dBm.
+- The shielded coil_lg's Q at 2.44 GHz is 10.05 at ss_hot on its model against its row's 10 (`signoff sim signoff/coil_lg.toml coil_q --schematic`), and 8.29 on its extraction with the drawn capacitance (signoff/pending).
