@@ -36,7 +36,7 @@ Every bench that the specification's rows use holds EN high and LOWGAIN low thro
 
 ## Results
 
-Every figure in this table comes from `signoff run signoff/lna.toml` of 2026-12-26 on the second cut (the bias, tank and gain-step resistor described in doc/design_notes.md, "The second cut for margin"), which simulates the drawn core as Magic extracts it (devices finger by finger and wiring capacitance, no inductance) with the coupled coil models, the pads and the carried VSS, DEGEN and TANK metal around it. Corners are tt (1.2 V, 27 C), ss_hot (1.08 V, 85 C), ss_cold (1.08 V, -40 C) and ff_cold (1.32 V, -40 C), each with the kit's resistor and capacitor corner and the coil parameters, and ss_fast_passives_cold (ss transistors at 1.08 V and -40 C with the fast resistor, capacitor and coil corner), where the corner crossings left the least stability margin.
+Every figure in this table comes from `signoff run signoff/lna.toml` of 2026-12-26 on the second cut (the bias, tank and gain-step resistor described in doc/design_notes.md, "The second cut for margin"), and the clean-clone CI of commit c117f34 gave the same figures. The run simulates the drawn core as Magic extracts it (devices finger by finger and wiring capacitance, no inductance) with the coupled coil models, the pads and the carried VSS, DEGEN and TANK metal around it. Corners are tt (1.2 V, 27 C), ss_hot (1.08 V, 85 C), ss_cold (1.08 V, -40 C) and ff_cold (1.32 V, -40 C), each with the kit's resistor and capacitor corner and the coil parameters, and ss_fast_passives_cold (ss transistors at 1.08 V and -40 C with the fast resistor, capacitor and coil corner), where the corner crossings left the least stability margin.
 
 | Figure | Limit | tt | ss_hot | ss_cold | ff_cold | ss_fast_passives_cold |
 |---|---|---|---|---|---|---|
@@ -261,7 +261,7 @@ From a fresh clone, `make` runs the main job and `make test` runs the checks, an
 
 `make test` prints one line as each long stage starts (`test: pytest`, `test: rules`, `test: klayout-lvs`, `test: coil-check`, `test: macro-check` and `test: signoff run` for each configuration). coil-check reads signoff/pending: a miss listed there under coil_check:COIL:ITEM is printed and does not fail, and a listed item that passes fails the run until its row is removed. It ends with the results table of each configuration (for example build/signoff/lna/spec/table.md), which gives the worst value of every row and the corner where it occurs. A missing table fails the run.
 
-On a fresh clone on an 8-core machine, with an empty HOME, shared/ beside it and no earlier `make`, `bash .ci/run` (which first installs make, patch and rsync with apt-get, then runs `make test` and last prints its own time) took 28 min 57 s on commit 0749cbd. Of that, `signoff run signoff/lna.toml` took about 22 minutes: its rows 665 s, the model in both gain modes among them, and its three planted faults 671 s, since each fault reruns its row at every corner and rt_left_off's row is the model bench. On the commit before it, with the model's two-tones in the model bench, the faults took 887 s.
+On a fresh clone on an 8-core machine, with an empty HOME, shared/ beside it and no earlier `make`, `bash .ci/run` (which first installs make, patch and rsync with apt-get, then runs `make test` and last prints its own time) took 18 min 50 s on commit c117f34. Of that, `signoff run signoff/lna.toml` took its rows 648 s, the model in both gain modes among them, and its four planted faults 147 s, since each fault reruns its row at every corner and the faults run side by side. Before the second cut, on commit cb0badf, CI took 29 min 37 s and the faults 671 s: vb6_pulldown_left_out then reran the 30 us transient of the modes bench at every corner, and its row is now on the short off bench.
 
 ## Commands
 

@@ -329,9 +329,13 @@ pytest.approx adds an absolute tolerance of 1e-12 to its relative one, which is 
 
 The first clean-clone CI with the macro ran past 30 minutes: `signoff run signoff/lna.toml` alone took 652 s for its rows and 887 s for its faults, since rt_left_off reruns the model bench at every corner and that bench ran the two transistor two-tones (about 140 s each) beside the model. It also stopped on signoff/lna_macro.toml, whose spec check needs at least one row on a bench. The model's transistor runs are now split: the bench model runs the model and the transistor AC run that its S21 is held to, and model_two_tone runs the model again with the two-tones that its IIP3 is held to (iip3_error and two_tone_levels). The faults then took 671 s, and CI passed in 28 min 57 s (commit 0749cbd). The macro gained the bench macro_dc, its supply current through the coils' drawn metal: 12.25, 10.84 and 13.62 mA at tt, ss_hot and ff_cold on the extracted macro (`signoff run signoff/lna_macro.toml` in that CI run).
 
+## CI's time with the second cut
+
+The second cut's first clean-clone CI passed in 18 min 50 s (commit c117f34), against 29 min 37 s before it (commit cb0badf). `signoff run signoff/lna.toml` took 648 s for its rows and 147 s for its four faults, which run side by side. The faults had taken 671 s, and the longest of them was vb6_pulldown_left_out, whose row turn_off reran the modes bench's 30 us transient at every corner, one run after another. Its row is now off_current_ibias_left_on on the off bench (5 us, about 13 s a run).
+
 ## Thin margins to watch
 
-Figures are from `signoff run signoff/lna.toml` on the extracted core with the coupled coils, run on the second cut before its commit, unless named otherwise.
+Figures are from `signoff run signoff/lna.toml` on the extracted core with the coupled coils, on the second cut (the clean-clone CI of commit c117f34 gave the same), unless named otherwise.
 
 - VDD - V(IBIAS) is 0.308 V at ss_cold and 0.309 V at ss_fast_passives_cold against the 0.3 V bound, set by M_b's V_GS at the mirror's current density and REFDRAIN's V_DS (0.324 V in the first cut). Over ten mismatch samples at ss_cold it falls to 0.303 V (`make crossings`).
 - The maximum input is -22.58 dBm at ff_cold with EN high, where M2's drain junction reaches the 1.5 V reverse limit that the project applies because the kit gives none (`make large-signal`). The hot corners are not run (signoff/pending).
