@@ -92,7 +92,9 @@ covers it. A row whose part is not built yet names the part and stands in
        compliance.
      - medium
      - M6 takes its gate from its own diode leg (VB6). V(IBIAS) at most
-       VDD - 0.3 V.
+       VDD - 0.3 V. In the second cut M6 mirrors the reference again, whose
+       drain now sits at its copies' V_DS, and both rows still hold (0.159 V
+       and 0.308 V at ss_cold).
      - Project rows m6_headroom and ibias_compliance (supply bench, every
        corner).
    * - R8
@@ -348,7 +350,9 @@ covers it. A row whose part is not built yet names the part and stands in
      - R_f6 is 4.1 kohm. GATE then set the wake-up (0.99 us at tt), because
        R_f sits in series with R_b1, so R_f went from 10.4 to 2.7 kohm as
        well. The NF moved by less than 0.001 dB at every corner for the two.
-     - Project row wake_up (modes bench, every corner), 0.54 to 0.82 us;
+     - Project row wake_up (modes bench, every corner), 0.54 to 0.82 us, and
+       0.54 to 0.83 us in the second cut, where R_f6 hangs on IBIAS and the
+       turn-around is gone;
        locked row nf, up by at most 0.018 dB (``signoff run
        signoff/lna.toml``; design notes, "Power-down and low gain").
    * - M2

@@ -497,7 +497,7 @@ box("Metal3", mlgn["d"][0], mlgp["d"][3], mlgn["d"][2], mlg["g"][3] + 0.1)
 via(mlgn["d"][0], mlg["g"][1], mlgn["d"][2], mlg["g"][3] + 0.1, "Metal2", "Metal3")
 
 # Keep VDD on short TopMetal2 straps from the top edge to M2's gates, C_t, R_t,
-# the PMOS mirror and R_damp. Every um of VDD adds capacitance to the substrate,
+# M_c's gate and R_damp. Every um of VDD adds capacitance to the substrate,
 # which the VSS bond wire separates from the board's ground, and K with one
 # long VSS wire falls with it.
 # coil_ld's VDD lead lands one coil spacing beside TANK.

@@ -10,7 +10,7 @@ xm6b SOURCE VB6 VSS VSS sg13_lv_nmos w=71.3u l=0.13u ng=31
 
 * Bypass VB6 at M6. Its 0.24 pF of gate-drain overlap would otherwise couple the output
 * onto VB6, and M6 would then sink part of the signal current (2.4 dB of gain lost with
-* only the bias diode on VB6).
+* only the bias leg holding VB6).
 xcba VB6 VSS cap_cmim w=63.6u l=63.6u  ; both 12 pF, 5 ohm at 2.44 GHz, in two plates under the kit's largest MIM area
 xcbb VB6 VSS cap_cmim w=63.6u l=63.6u
 

@@ -2,7 +2,7 @@
 .subckt lna_input IN DEGEN TANK VB VDD VSS
 
 * input device and cascode
-* Each device is drawn as two halves with the bias mirror between them.
+* Each device is drawn as two halves with the bias reference between them.
 xm1a CASCODE GATE DEGEN VSS sg13_lv_nmos w=64.4u l=0.13u ng=28 ; 42 uA/um, gm/ID 8 at 5.4 mA for both halves (gm/ID table, VDS 0.6 V): 43 mS for the match
 xm1b CASCODE GATE DEGEN VSS sg13_lv_nmos w=64.4u l=0.13u ng=28
 * End dummies of M1's row, every terminal on VSS
