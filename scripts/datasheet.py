@@ -28,6 +28,8 @@ from lnamodel.corners import worst  # noqa: E402
 from lnamodel.twotone import INTERCEPT_AGREEMENT_DB, LEVELS_DBM, TONES_HZ, WEAK_LEVELS_DBM  # noqa: E402
 from mazecoil import coupling  # noqa: E402
 from mazecoil.coilfile import GeometryError, load  # noqa: E402
+from runlog import TEMPERATURE_COLUMNS  # noqa: E402
+import runlog  # noqa: E402
 from mazecoil.spiral import Coil  # noqa: E402
 
 COMMAND = "make datasheet"
@@ -62,7 +64,6 @@ MACRO_PICTURE = ("doc/lna_macro_layout.png", "make macro-picture")
 MACRO_GDS = ("build/gds/lna_macro.gds", "make macro")
 TEMPERATURE_CSV = ("build/temperature/temperature.csv", "make temperature")
 TEMPERATURE_PICTURE = ("doc/temperature.png", "make temperature")
-TEMPERATURE_COLUMNS = ["temp_c", "vdd_v", "s21_db", "nf_center_db"]
 TEMPERATURE_TABLE = (-40, 27, 85)
 MACRO = "lna_macro"
 MACRO_PORTS = ("RFIN", "RFOUT", "IBIAS", "EN", "LOWGAIN", "VDD", "VDDO", "VSS")
@@ -101,7 +102,6 @@ GROUP_STYLES = ["-", "--", ":", "-."]
 CORNER_COLOURS = ["black", "tab:red", "tab:blue", "tab:green", "tab:purple", "tab:orange", "tab:brown"]
 COIL_FREQUENCIES = np.geomspace(1e8, 1e10, 241)
 
-FIGURE_LINE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(?=\s|$)")
 
 UNITS = [("_dbm", "dBm"), ("_db", "dB"), ("_ghz", "GHz"), ("_ma", "mA"), ("_ua", "uA"), ("_us", "us"),
          ("_pct", "%"), ("_v", "V"), ("_freq", "Hz")]
@@ -600,18 +600,9 @@ def read_figures(inputs, relative, run):
     text = inputs.text(relative, run)
     if text is None:
         return None
-    # A deck's meas line and its echo print one figure at different precision,
-    # so a repeated name must agree to rounding, and the first value is kept.
-    figures = {}
-    for line in text.splitlines():
-        found = FIGURE_LINE.match(line)
-        if not found:
-            continue
-        name, value = found.group(1), float(found.group(2))
-        if name in figures and abs(figures[name] - value) > 1e-4 * max(abs(value), abs(figures[name])) + 1e-12:
-            inputs.refuse(relative, f"prints {name} as both {figures[name]:g} and {value:g}")
-            continue
-        figures.setdefault(name, value)
+    figures, clashes = runlog.figures(text)
+    for name, first, second in clashes:
+        inputs.refuse(relative, f"prints {name} as both {first:g} and {second:g}")
     if not figures:
         inputs.refuse(relative, f"prints no figure as name = number ({run})")
     return figures

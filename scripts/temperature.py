@@ -15,6 +15,9 @@ import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
+import runlog  # noqa: E402
+from runlog import TEMPERATURE_COLUMNS  # noqa: E402
+
 ROOT = Path(__file__).resolve().parents[1]
 CONFIG = "signoff/lna.toml"
 BOARD = "benches/board.spice"
@@ -31,13 +34,12 @@ PLOT = "doc/temperature.png"
 # Bench and figure of each column. nf_center_db is point 8 of the noise
 # bench's 17, which lies at exactly 2.44 GHz.
 FIGURES = {"s21_db": ("sparam", "s21_db"), "nf_center_db": ("noise", "nf_center_db")}
-COLUMNS = ["temp_c", "vdd_v", *FIGURES]
+COLUMNS = TEMPERATURE_COLUMNS
 TITLES = {"s21_db": "S21 at 2.44 GHz (dB)", "nf_center_db": "NF at 2.44 GHz, 290 K source (dB)"}
 COLOURS = ["tab:blue", "black", "tab:red"]
 PLOT_SIZE = (6.4, 3.2)
 PLOT_DPI = 100
 
-FIGURE_LINE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(?=\s|$)")
 
 
 class Failed(Exception):
@@ -123,21 +125,14 @@ def read_points(lines, pinned):
 
 
 def read_log(path):
-    """Figures that a run printed as name = number. The meas line and its echo
-    print one figure at different precision, so the first is kept."""
-    figures = {}
+    """Figures that a run printed as name = number."""
     try:
         text = path.read_text()
     except OSError:
-        return figures
-    for line in text.splitlines():
-        found = FIGURE_LINE.match(line)
-        if not found:
-            continue
-        name, value = found.group(1), float(found.group(2))
-        if name in figures and not math.isclose(figures[name], value, rel_tol=1e-4, abs_tol=1e-9):
-            raise Failed(f"{path.relative_to(ROOT)} prints {name} as both {figures[name]:g} and {value:g}")
-        figures.setdefault(name, value)
+        return {}
+    figures, clashes = runlog.figures(text)
+    for name, first, second in clashes:
+        raise Failed(f"{path.relative_to(ROOT)} prints {name} as both {first:g} and {second:g}")
     return figures
 
 

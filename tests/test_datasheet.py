@@ -374,3 +374,11 @@ def test_pins_follow_the_layout():
         ("left", "IN"), ("left", "DEGEN"), ("left", "VSS"),
         ("bottom", "EN"), ("bottom", "IBIAS"), ("bottom", "LOWGAIN"), ("bottom", "OUT"), ("bottom", "VSS"),
         ("top", "TANK"), ("top", "VDD"), ("top", "VDDO")]
+
+
+def test_run_log_figures():
+    print("test: a figure printed twice must agree to rounding, and the first value is kept")
+    import runlog
+    found, clashes = runlog.figures("a = 1.5\nnoise\n  a = 1.500001\nb = 2 V\nb = 3\nc = nan\n")
+    assert found == {"a": 1.5, "b": 2.0}
+    assert clashes == [("b", 2.0, 3.0)]

@@ -5,27 +5,20 @@ from pathlib import Path
 
 import pytest
 
+from lnamodel import circuit
+
 ROOT = Path(__file__).resolve().parent.parent
 DECK = ROOT / "benches" / "max_input.sp"
 KINDS = {"sg13_lv_nmos": "nmos", "sg13_lv_pmos": "pmos", "cap_cmim": "mim"}
 
 
 def subcircuits(text):
-    """{name: (ports, [instance lines])} of a SPICE file, continuation lines joined."""
-    text = re.sub(r"\n\+", " ", text)
-    found, current = {}, None
-    for line in text.split("\n"):
-        words = line.split(";")[0].split()
-        if not words or words[0].startswith("*"):
-            continue
-        if words[0].lower() == ".subckt":
-            current = words[1].lower()
-            found[current] = ([word.lower() for word in words[2:]], [])
-        elif words[0].lower() == ".ends":
-            current = None
-        elif current and words[0].lower().startswith("x"):
-            found[current][1].append([word.lower() for word in words if "=" not in word])
-    return found
+    """{name: (ports, [instance words])} of a SPICE file, parameters dropped."""
+    found = {}
+    circuit.read(text, found, {})
+    return {name: (ports, [[word for word in line.split() if "=" not in word]
+                           for line in lines if line.startswith("x")])
+            for name, (ports, lines) in found.items()}
 
 
 def watched(deck_text):

@@ -301,6 +301,6 @@ On a fresh clone on an 8-core machine, with an empty HOME, shared/ beside it and
 | lnamodel/ | the amplifier's model, its block simulations, and the transistor two-tone |
 | benches/ | ngspice decks: sparam, noise, supply, modes, off, the core on its own, the board they share, each coil's Q, the RF envelope after EN rises and the largest input; the configurations of the crossings, the two-tone runs and the large-signal runs |
 | signoff/ | the locked limits, the six configurations and the pending list |
-| scripts/ | the gm/ID table, the datasheet's generator, the coupling record and the sweep over temperature |
+| scripts/ | the gm/ID table, the datasheet's generator, the coupling record, the sweep over temperature, and the reader of run logs that the last two share |
 | tests/ | calculator, coupling, shield, model, two-tone, datasheet, rule-measure, path-measure, coil-check and macro-check tests, refusal cases and planted faults |
 | doc/ | the datasheet and its plots, design review table, design notes, the crossings, the sweeps and the layout pictures |
