@@ -1,18 +1,21 @@
 * Bench board around the LNA
-.param vss_inductance=0.5n vss_resistance=0.1 lowgain=0
+.param vdd_inductance=1n vdd_resistance=0.2 vddo_inductance=1n vddo_resistance=0.2
+.param vss_inductance=0.5n vss_resistance=0.1 vsso_inductance=1n vsso_resistance=0.2
+.param lowgain=0
 
 * Bond wires
-* One bond wire each to VDD and to the follower's VDDO. VSS returns through two in parallel (or the exposed
-* pad), the most that the port table allows, unless a row asks for more.
+* Each wire sits at the port table's bound unless a row sets it shorter. VSS
+* returns through two wires in parallel (or the exposed pad), and a row may
+* also set one longer wire there.
 .subckt wires SUPPLY VDD VDDO VSS VSSO
-lvdd SUPPLY vdd_wire 1n
-rvdd vdd_wire VDD 0.2
-lvddo SUPPLY vddo_wire 1n
-rvddo vddo_wire VDDO 0.2
+lvdd SUPPLY vdd_wire {vdd_inductance}
+rvdd vdd_wire VDD {vdd_resistance}
+lvddo SUPPLY vddo_wire {vddo_inductance}
+rvddo vddo_wire VDDO {vddo_resistance}
 lvss 0 vss_wire {vss_inductance}
 rvss vss_wire VSS {vss_resistance}
-lvsso 0 vsso_wire 1n
-rvsso vsso_wire VSSO 0.2
+lvsso 0 vsso_wire {vsso_inductance}
+rvsso vsso_wire VSSO {vsso_resistance}
 .ends wires
 
 * Board
