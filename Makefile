@@ -17,7 +17,7 @@ KIT_KLAYOUT_RUN = tmp=$$(mktemp -d) && trap 'rm -rf "$$tmp"' EXIT && TMPDIR=$$tm
 TOOLS := ngspice klayout magic netgen signoff
 STAMP := build/requirements.stamp
 
-.PHONY: all setup check coils sims layout rules klayout-lvs picture macro macro-check macro-picture coupling-record coil-layout coil-picture coil-check test pytest signoff gmid crossings two-tone large-signal switch-two-tone sweeps temperature datasheet clean
+.PHONY: all setup check coils sims layout rules klayout-lvs picture macro macro-check macro-picture coupling-record coil-layout coil-picture coil-check test pytest signoff gmid crossings wires two-tone large-signal switch-two-tone sweeps temperature datasheet clean
 
 all: coils sims
 
@@ -226,6 +226,26 @@ crossings: coils $(GDS)
 	@log=build/crossings/modes.leakage.txt; \
 	$(call logged,signoff sim benches/crossings.toml modes --corner leakage --samples 0,$$log); \
 	grep -E "^(row|modes )" $$log
+
+# The sparam and noise benches with every bond wire at 1 pH, half its bound
+# and its bound, in every combination, at every corner of the stated ranges
+# (the sign-off corners and those of benches/wires.toml), outside sign-off.
+# Each wire keeps its bound's resistance.
+WIRE_CORNERS = $(shell awk -F'"' '/^\[\[corner\]\]/ { want = 1; next } want && /^name/ { print $$2; want = 0 }' \
+	signoff/lna.limits.toml benches/wires.toml | paste -sd, -)
+WIRE_GRID := --at vdd_inductance=1e-12,0.5e-9,1e-9 --at vddo_inductance=1e-12,0.5e-9,1e-9 \
+	--at vss_inductance=1e-12,0.25e-9,0.5e-9 --at vsso_inductance=1e-12,0.5e-9,1e-9
+
+wires: coils $(GDS)
+	@mkdir -p build/wires
+	@[ -n "$(WIRE_CORNERS)" ] || { echo "wires: no corner found in signoff/lna.limits.toml and benches/wires.toml"; exit 1; }
+	@for bench in sparam noise; do \
+		log=build/wires/$$bench.txt; \
+		command="signoff sim benches/wires.toml $$bench --corner $(WIRE_CORNERS) --samples 0 -j 8 $(WIRE_GRID)"; \
+		echo "$$command"; \
+		$(call logged,$$command,$$log); \
+		grep -E "^row " $$log; \
+	done
 
 # Transistor two-tone of the whole amplifier at tt over input levels up past
 # 1 dB compression, with the model's intercept and compression beside it

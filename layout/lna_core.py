@@ -167,8 +167,10 @@ def rsil(x, y, width, length):
 
 
 # The left edge starts at x = LEFT, so the coils and the VSS pad land on a
-# column of their own beside the input stage.
+# column of their own beside the input stage. Right of x = BAND the core rises
+# to TOP for the decoupling's upper row, which starts at DECAP_ROW.
 LEFT, WIDTH, HEIGHT = -24.0, 372.0, 146.0
+BAND, DECAP_ROW, TOP = 150.0, 151.0, 221.0
 
 # Draw the substrate ring
 ptap(LEFT, 0, WIDTH, 2)
@@ -177,6 +179,13 @@ ptap(LEFT, 2.6, LEFT + 2, HEIGHT - 2.6)
 ptap(WIDTH - 2, 2.6, WIDTH, HEIGHT - 2.6)
 for x in (LEFT + 0.3, WIDTH - 1.7):
     box("Metal1", x, 1, x + 1.4, HEIGHT - 1)
+
+# Carry the ring round the decoupling's band
+ptap(BAND, TOP - 2, WIDTH, TOP)
+ptap(BAND, HEIGHT + 0.6, BAND + 2, TOP - 2.6)
+ptap(WIDTH - 2, HEIGHT + 0.6, WIDTH, TOP - 2.6)
+for x in (BAND + 0.3, WIDTH - 1.7):
+    box("Metal1", x, HEIGHT - 1, x + 1.4, TOP - 1)
 
 # Land coil_lg on IN, 20 um of TopMetal2 like its lead, and feed C_in
 box("TopMetal2", LEFT, 25, -4, 45)
@@ -240,7 +249,7 @@ box("TopMetal1", -10, degen[0], 46.4, degen[1])
 via(-22, degen[0], -6, 86, "TopMetal1", "TopMetal2")
 box("TopMetal2", LEFT, 72, -6, 87)
 label("TopMetal2", LEFT, 72, LEFT + 2, 87, "DEGEN")
-cex, cex_plate = mim(48, 73.5, 18, 14.5)
+cex, cex_plate = mim(48, 73.5, 18, 12.5)
 box("Metal4", 44, 73.3, 68, 75.8)
 via(44, 73.5, 46.4, 75.8, "Metal4", "TopMetal1")
 via(48.5, 73.3, 67.5, 75.8, "Metal4", "Metal5")
@@ -435,19 +444,33 @@ via(mc["g"][0] - 0.5, mc["g"][1], mc["g"][2] + 0.5, mc["g"][1] + 2.2, "Metal2", 
 box("TopMetal2", 112.0, 96.3, 114.2, mc["g"][1] + 2.2)
 box("TopMetal2", 112.0, mc["g"][1], mc["g"][2] + 0.5, mc["g"][1] + 2.2)
 
-# Place the damped decoupling: R_damp at VDD, plates on VSS to the top edge
+# Place the decoupling: six plates on VSS in two rows, the upper row in a band
+# of its own above the core's right half, beside coil_ld
 for x in (150.0, 217.6, 285.2):
     mim(x, 78, 64)
-box("TopMetal1", 205.0, 100.0, 226.0, 110.0)
-box("TopMetal1", 275.0, 100.0, 295.0, 110.0)
+for x in (157.0, 224.6, 292.2):
+    mim(x, DECAP_ROW, 64)
+for x1, x2 in ((205.0, 226.0), (275.0, 295.0)):
+    box("TopMetal1", x1, 100.0, x2, 110.0)
+    box("TopMetal1", x1 + 7.4, DECAP_ROW + 22.0, x2 + 7.4, DECAP_ROW + 32.0)
+for x in (170.0, 240.0, 310.0):
+    box("TopMetal1", x, 130.0, x + 20.0, DECAP_ROW + 10.0)
+
+# Tie the bottom plates to the ring along both top edges and to the VSS bus
 via(150.0, 144.2, 349.0, 145.8, "Metal1", "Metal5")
-box("Metal5", 150.0, 141.0, 349.0, 145.8)
-box("Metal5", 180.0, 73.5, 190.0, 78.5)
-via(180.0, 73.5, 190.0, 76.3, "Metal5", "TopMetal2")
-box("TopMetal2", 180.0, bus[0], 190.0, 76.3)
-rdamp_vdd, rdamp_damp = rppd(130, 104, 5, 3.5)
-via(130.0, rdamp_damp[1], 135.0, 109.9, "Metal1", "TopMetal1")
-box("TopMetal1", 130.0, rdamp_damp[1], 155.0, 109.9)
+box("Metal5", 150.0, 141.0, 357.0, DECAP_ROW)
+via(157.0, TOP - 1.8, 356.0, TOP - 0.2, "Metal1", "Metal5")
+box("Metal5", 157.0, DECAP_ROW + 64.0, 356.0, TOP - 0.2)
+for x in (180.0, 250.0, 318.0):
+    box("Metal5", x, 73.5, x + 10.0, 78.5)
+    via(x, 73.5, x + 10.0, 76.3, "Metal5", "TopMetal2")
+    box("TopMetal2", x, bus[0], x + 10.0, 76.3)
+
+# R_damp above the reference's cascode: VDD below, the plates' top plates above
+rdamp_vdd, rdamp_damp = rsil(128.0, 124.0, 14, 4)
+via(128.0, 121.5, 142.0, rdamp_vdd[3], "Metal1", "TopMetal2")
+via(128.0, rdamp_damp[1], 142.0, 130.5, "Metal1", "TopMetal1")
+box("TopMetal1", 128.0, rdamp_damp[1], 152.0, 130.5)
 
 # Join TANK: M2's drains, C_t's bottom plate, R_t, R_g and the top edge
 ct_side = 9.5
@@ -458,7 +481,7 @@ for x in (8.0, 16.0, 24.0, 32.0, 44.0, 52.0, 60.0, 68.0):
 box("Metal5", 6.0, 101.0, 104.0, 104.0)
 ct, ct_plate = mim(56, 108, ct_side)
 box("Metal5", ct[0], 101.0, ct[2], ct_plate[1] + 1)
-rt_tank, rt_vdd = rsil(12.0, 106.0, 2, 36.5)
+rt_tank, rt_vdd = rsil(12.0, 106.0, 1.15, 36)
 via(rt_tank[0], rt_tank[1] - 0.2, rt_tank[2], rt_tank[3], "Metal1", "Metal5")
 box("Metal5", rt_tank[0], 101.0, rt_tank[2], rt_tank[3])
 box("Metal5", rg_tank[0], rg_tank[1], rg_tank[2], 104.0)
@@ -469,7 +492,7 @@ via(27.5, 120.0, 32.5, HEIGHT, "TopMetal1", "TopMetal2")
 label("TopMetal2", 27.5, HEIGHT - 2, 32.5, HEIGHT, "TANK")
 
 # Place R_lg under TANK's bus, where TANK gains only the stack on its head, and M_lg above the bus
-rlg_tank, rlg_drain = rppd(82.2, 102.2, 16, 0.6)
+rlg_tank, rlg_drain = rppd(82.2, 102.2, 16, 1.5)
 via(rlg_tank[0], 100.2, rlg_tank[2], rlg_tank[3], "Metal1", "Metal5")
 via(rlg_drain[0], rlg_drain[1], rlg_drain[2], 104.9, "Metal1", "Metal3")
 mlg = mos(79.85, 109.4, 200, 40, kind="pmos")
@@ -496,11 +519,8 @@ box("TopMetal2", 62.0, 105.2, 79.9, mlg["d"][3])
 box("Metal3", mlgn["d"][0], mlgp["d"][3], mlgn["d"][2], mlg["g"][3] + 0.1)
 via(mlgn["d"][0], mlg["g"][1], mlgn["d"][2], mlg["g"][3] + 0.1, "Metal2", "Metal3")
 
-# Keep VDD on short TopMetal2 straps from the top edge to M2's gates, C_t, R_t,
-# M_c's gate and R_damp. Every um of VDD adds capacitance to the substrate,
-# which the VSS bond wire separates from the board's ground, and K with one
-# long VSS wire falls with it.
-# coil_ld's VDD lead lands one coil spacing beside TANK.
+# Run VDD on TopMetal2 straps from the top edge to M2's gates, C_t, R_t, M_c's
+# gate and R_damp. coil_ld's VDD lead lands one coil spacing beside TANK.
 box("TopMetal2", 62.0, m2a["g"][1], 65.0, HEIGHT)
 box("TopMetal2", 34.5, 139.0, 66.0, HEIGHT)
 label("TopMetal2", 34.5, HEIGHT - 2, 39.5, HEIGHT, "VDD")
@@ -523,8 +543,7 @@ box("TopMetal1", 101.5, drains5[0], 144.0, drains5[1])
 box("TopMetal1", 105.0, drains5[0], 110.0, HEIGHT)
 via(105.0, 139.0, 110.0, HEIGHT, "TopMetal1", "TopMetal2")
 label("TopMetal2", 105.0, HEIGHT - 2, 110.0, HEIGHT, "VDDO")
-via(130.0, 101.6, 135.0, rdamp_vdd[3], "Metal1", "TopMetal2")
-box("TopMetal2", 130.0, 96.3, 135.0, rdamp_vdd[3])
+box("TopMetal2", 62.0, 121.5, 142.0, 123.9)
 
 layout.write(GDS)
-print(f"layout: wrote {GDS}, {WIDTH - LEFT:g} x {HEIGHT:g} um")
+print(f"layout: wrote {GDS}, {WIDTH - LEFT:g} x {TOP:g} um")

@@ -124,19 +124,38 @@ def core_port(layout, core, placed, name, pin):
     return metal, placed * box
 
 
-def tie_rings(layout, top, geometries, core_box):
+def core_top(layout, core, placed, x):
+    """Top of the core's Metal1 over x in the macro's frame: the ring's top edge there."""
+    index = layout.find_layer(db.LayerInfo(*GDS["Metal1"]))
+    tops = []
+    for shape in core.shapes(index).each():
+        if shape.is_box() or shape.is_polygon():
+            box = placed * microns(shape.bbox(), layout.dbu)
+            if box.left <= x <= box.right:
+                tops.append(box.top)
+    if not tops:
+        raise MacroError(f"the core has no Metal1 over x = {x:g} um")
+    return max(tops)
+
+
+def tie_rings(layout, top, geometries, core, placed):
     """Metal1 straps from each coil's tie ring to the core's ring or to the next coil's ring."""
     straps = []
+    core_box = placed * microns(core.bbox(), layout.dbu)
     rings = {name: db.DBox(*footprint) for name, footprint in geometries.items()}
     ls, lg, ld = rings["coil_ls"], rings["coil_lg"], rings["coil_ld"]
-    middle = (max(ls.bottom, core_box.bottom) + min(ls.top, core_box.top)) / 2
+
+    # The core is higher on its right, so each strap ends on the ring's top edge where it lands
+    left_top = core_top(layout, core, placed, core_box.left + 1)
+    middle = (max(ls.bottom, core_box.bottom) + min(ls.top, left_top)) / 2
     straps.append(db.DBox(ls.right - 1, middle - TIE_STRAP / 2, core_box.left + 1, middle + TIE_STRAP / 2))
 
     # Keep clear of the gap in coil_ls's ring, which faces coil_lg at the coil's middle
     middle = max(lg.bottom, ls.bottom) + 20
     straps.append(db.DBox(lg.right - 1, middle - TIE_STRAP / 2, ls.left + 1, middle + TIE_STRAP / 2))
     middle = (max(ld.left, core_box.left) + min(ld.right, core_box.right)) / 2
-    straps.append(db.DBox(middle - TIE_STRAP / 2, core_box.top - 1, middle + TIE_STRAP / 2, ld.bottom + 1))
+    straps.append(db.DBox(middle - TIE_STRAP / 2, core_top(layout, core, placed, middle) - 1, middle + TIE_STRAP / 2,
+                          ld.bottom + 1))
     for strap in straps:
         if strap.width() <= 0 or strap.height() <= 0:
             raise MacroError(f"a tie strap has no length: {strap}")
@@ -179,7 +198,7 @@ def build(coil_file, core_gds, coil_gds):
 
     # Tie the coils' rings to the core's
     straps = tie_rings(layout, top, {name: placement.footprint(geometry) for name, geometry in geometries.items()},
-                       core_box)
+                       cells[CORE], placed_core)
 
     # Label the ports: RFIN at coil_lg's lead end, the rest on the core's pins
     rfin = [end for port, end in ends["coil_lg"].items() if geometries["coil_lg"].ports[("P1", "P2").index(port)]

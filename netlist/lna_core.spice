@@ -6,15 +6,18 @@ xtank TANK LGB VDD VSS lna_tank
 xbuffer TANK VB6 OUT VDDO VSS lna_buffer
 xcontrol EN LOWGAIN ENB LGB VDD VSS lna_control
 
-* supply decoupling, damped
-* The rppd sits on the VDD side and the cmim's bottom plate on VSS. A plate on
-* DAMP would add about 0.3 pF to the substrate across the damping, and K with
-* one VSS bond wire would fall below 1.
-xdamp VDD DAMP VSS rppd w=5u l=3.5u ; about 200 ohm: damps the supply loop of the bond wires, the decoupling and the drawn core's rail capacitance, which holds K with one long VSS wire
-* 18 pF in three plates, each under the kit's largest MIM area. On the schematic,
-* 60 pF gave K only about 0.015 higher than 12 to 24 pF with one 1 nH VSS wire,
-* because the resistor sets the damping.
+* supply decoupling
+* The tank, M2's gate and R_t return to VDD, and M1's source loop to the VSS
+* landing, so the cascode's signal current must close through this path on
+* chip and not through the bond wires. Its series resistance damps the
+* resonance of the decoupling with the supply and ground wires.
+xdamp VDD DAMP VSS rsil w=14u l=4u ; 2.6 ohm, about 3.2 ohm with the VSS bus: damps the wires' resonance with 37 pF near 0.7 GHz, and the path stays near 3.5 ohm at 2.44 GHz
+* 37 pF in six plates, each under the kit's largest MIM area. Less capacitance
+* lets a short supply wire and the decoupling resonate near the band.
 xdecap1 DAMP VSS cap_cmim w=64u l=64u
 xdecap2 DAMP VSS cap_cmim w=64u l=64u
 xdecap3 DAMP VSS cap_cmim w=64u l=64u
+xdecap4 DAMP VSS cap_cmim w=64u l=64u
+xdecap5 DAMP VSS cap_cmim w=64u l=64u
+xdecap6 DAMP VSS cap_cmim w=64u l=64u
 .ends lna_core

@@ -14,6 +14,6 @@ xm2b TANK VDD CASCODE VSS sg13_lv_nmos w=320u l=0.13u ng=64
 
 * match and gate bias
 xcin IN GATE cap_cmim w=64u l=64u ; 6.1 pF in the resonance, above 5 pF because a smaller C_in lowers the real part of the match
-xcex GATE DEGEN cap_cmim w=18u l=14.5u ; 0.39 pF, with the drawn core's own gate capacitance, brings C_gs to resonance with coil_lg and coil_ls at 2.44 GHz
+xcex GATE DEGEN cap_cmim w=18u l=12.5u ; 0.34 pF, with the drawn core's own gate capacitance, brings C_gs to resonance with coil_lg and coil_ls at 2.44 GHz with half the ground wires' range in the loop
 xrb1 VB GATE VSS rppd w=0.5u l=24u ; 12.6 kohm typ and 11.3 kohm at bcs, so its noise stays near 0.1 dB
 .ends lna_input

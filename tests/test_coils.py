@@ -277,15 +277,7 @@ SHEET_CASES = {
     "coil_ls": None,
 }
 
-# A listed miss, in signoff/pending as test_coils:ls0_against_current_sheet[coil_ls]
-SHEET_MISSES = {
-    "coil_ls": "the current-sheet expression spreads the turns evenly round the coil, and coil_ls's one and a "
-               "half turns put its outer half turn on one side only",
-}
-
-
-@pytest.mark.parametrize("label", [pytest.param(label, marks=pytest.mark.xfail(strict=False, reason=SHEET_MISSES[label]))
-                                   if label in SHEET_MISSES else label for label in SHEET_CASES])
+@pytest.mark.parametrize("label", list(SHEET_CASES))
 def test_ls0_against_current_sheet(label):
     geometry = SHEET_CASES[label] or project_coils()[label].geometry
     coil = Coil(geometry)
@@ -334,7 +326,7 @@ def test_leads_are_included(name, tmp_path):
 
 def test_coil_targets():
     coils = project_coils()
-    targets = {"coil_lg": (7.0, 7.5, 10.0), "coil_ls": (0.40, 0.50, None), "coil_ld": (2.0, 4.0, None)}
+    targets = {"coil_lg": (7.0, 7.5, 10.0), "coil_ls": (0.75, 0.85, None), "coil_ld": (2.0, 4.0, None)}
     for name, (low, high, q_min) in targets.items():
         coil = coils[name]
         inductance = float(coil.inductance(2.44e9)) * 1e9
