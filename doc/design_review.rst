@@ -473,3 +473,9 @@ earlier review.
        that gives the deck's readings against the drawing.
      - ``make coil-check`` (wire length, diameters, closed loops and the
        capacitance to SUB against the calculator); the pending rows' reasons.
+   * - W1
+     - Bond wires shorter than their bounds: S21 9.7 dB with stiff supplies,
+       S11 -7.7 dB with stiff VSS.
+     - high
+     - VDD decoupled to the landing on chip (37 pF, 2.6 ohm); coil_ls 0.80 nH.
+     - Rows for stiff wires; ``make wires``.

@@ -312,7 +312,7 @@ Two static CMOS inputs in the VDD domain select the mode. Each drives the gates 
 | high | low | high gain, the mode that the specification's rows judge |
 | high | high | low gain, about 10 dB less gain for strong signals |
 
-With EN low, NMOS switches pull VB and VB6 to VSS, so M1, M6 and the bias legs carry no current. Your bias generator should switch IBIAS off with EN. If it does not, its 200 uA flows to VSS through R_f and the VB switch, and the VB6 switch holds M6 off, which the row off_current_ibias_left_on holds at every corner (benches/off.sp, EN low from power-up with IBIAS left at 200 uA). With LOWGAIN high, a PMOS switch in series with an rppd loads the tank from TANK to VDD beside R_t. Its ends sit only coil_ld's DC drop apart, so the bias, the supply current and the input match stay as they are, while the branch takes 0.4 to 0.85 mA of the cascode's current past coil_ld (the operating point of the model_low_gain bench).
+With EN low, NMOS switches pull VB and VB6 to VSS, so M1, M6 and the bias legs carry no current. Your bias generator should switch IBIAS off with EN. If it does not, its 200 uA flows to VSS through R_f and the VB switch, and the VB6 switch holds M6 off, which the row off_current_ibias_left_on holds at every corner (benches/off.sp, EN low from power-up with IBIAS left at 200 uA). With LOWGAIN high, a PMOS switch in series with an rppd loads the tank from TANK to VDD beside R_t. Its ends sit only coil_ld's DC drop apart, so the bias, the supply current and the input match stay as they are, while the branch takes 0.3 to 0.65 mA of the cascode's current past coil_ld (the operating point of the model_low_gain bench).
 
 The modes bench (benches/modes.sp) ramps the supply with EN high, takes EN low at 5 us and high again at 15 us, and raises LOWGAIN at 25 us. EN and LOWGAIN come from sources with 100 ps edges through 1 kohm, and IBIAS switches with EN from a supply of its own, so the currents below are those of VDD and VDDO alone. The off current is averaged from 9 to 10 us after EN falls, while it is still falling toward the devices' DC leakage. Wake-up runs from EN rising at the pin until the supply current stays within 1 % and V(GATE) and V(VB6) stay within 2 mV of their values 9 to 10 us later. Turn-off runs from EN falling until the supply current stays below 1 % of its on value.
 
@@ -339,7 +339,7 @@ $low_gain_intercept_table
 | Temperature | $temp_range C |
 | Source and load | 50 ohm |
 
-Every bench places the bond wires below between the board and the pins (benches/board.spice), with both RF ports referred to the board ground. Your bond wires must stay within these bounds.
+Every bench places a bond wire between the board and each pin (benches/board.spice), at its upper bound below unless a row sets it shorter, with both RF ports referred to the board ground. Any wire from stiff to its bound, in any combination, is within the range.
 
 $wire_table
 
@@ -736,7 +736,8 @@ def read_pins(inputs, relative, ports):
     if missing:
         inputs.refuse(relative, f"no label for the port {', '.join(missing)} of lna_core")
     pins.sort(key=lambda pin: (EDGES.index(pin["edge"]), pin["centre"]))
-    return pins, (right - left, top - bottom)
+    # A band of the core may rise above the pins' top edge (TOP in the layout script)
+    return pins, (right - left, max(top, names.get("TOP", top)) - bottom)
 
 
 def read_macro(inputs, relative, run):
@@ -929,6 +930,11 @@ def unit_of(name, units):
         if name.startswith(prefix):
             return unit
     return ""
+
+
+def words(items):
+    """Items joined as in a sentence: a, b and c."""
+    return ", ".join(items[:-1]) + " and " * (len(items) > 1) + items[-1]
 
 
 def limit_text(row):
@@ -1284,14 +1290,29 @@ def render(data):
     # Range and wires
     vdds = [corner_conditions[corner]["vdd"] for corner in corners]
     temps = [corner_conditions[corner]["temp"] for corner in corners]
-    wire_table = table(["Pin", "Bond wire inductance, at most", "Series resistance, at most"],
-                       [[pin, f"{inductance * 1e9:g} nH", f"{resistance:g} ohm"]
+    wire_table = table(["Pin", "Bond wire inductance", "Series resistance"],
+                       [[pin, f"0 to {inductance * 1e9:g} nH", f"0 to {resistance:g} ohm"]
                         for pin, inductance, resistance in data["wires"]])
-    single = [row for row in rows if row.get("at", {}).get("vss_inductance")]
+    bounds = {pin.lower(): inductance for pin, inductance, _ in data["wires"]}
+    single = [row for row in rows if row.get("at", {}).get("vss_inductance", 0) > bounds.get("vss", 0)]
     single_wire = " ".join(
         f"The row {row['name']} also judges the amplifier with one {row['at']['vss_inductance'] * 1e9:g} nH, "
         f"{row['at'].get('vss_resistance', 0):g} ohm wire on VSS, on top of the carried pad and lead "
         f"({row['figure']} {limit_text(row)})." for row in single)
+
+    # Rows that set some wires shorter than their bounds, grouped by those wires
+    shorter = {}
+    for row in rows:
+        at = row.get("at", {})
+        pins = tuple(pin for pin in bounds if at.get(f"{pin}_inductance", bounds[pin]) < bounds[pin])
+        if pins:
+            shorter.setdefault(pins, []).append(row)
+    for pins, group in shorter.items():
+        at = group[0]["at"]
+        names = words([row["name"] for row in group])
+        wires = words([pin.upper() for pin in pins])
+        single_wire += (f" The rows {names} hold their figures with {wires} at {at[pins[0] + '_inductance'] * 1e12:g} pH "
+                        f"and {at.get(pins[0] + '_resistance', 0) * 1e3:g} mohm, and every other wire at its bound.")
 
     # Corners
     corner_rows = []

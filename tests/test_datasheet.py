@@ -369,7 +369,7 @@ def test_pins_follow_the_layout():
     cells = {cell["name"]: cell for cell in tomllib.loads((ROOT / "signoff/lna.toml").read_text())["cell"]}
     pins, size = datasheet.read_pins(inputs, "layout/lna_core.py", cells["lna_core"]["ports"].split())
     assert inputs.problems == []
-    assert size == (396.0, 146.0)
+    assert size == (396.0, 221.0)
     assert [(pin["edge"], pin["pin"]) for pin in pins] == [
         ("left", "IN"), ("left", "DEGEN"), ("left", "VSS"),
         ("bottom", "EN"), ("bottom", "IBIAS"), ("bottom", "LOWGAIN"), ("bottom", "OUT"), ("bottom", "VSS"),

@@ -227,7 +227,7 @@ Coupling. The mutual inductance of a pair is the Neumann sum over each coil's wh
 
 The specification's area formula for C_ox (D_out^2 - D_in^2) reads 24.2 % below Magic's whole capacitance to SUB for the bare coil_lg, 38.9 % for coil_ls and 53.1 % for coil_ld (`make coil-check`). coil_ls's one and a half turns and coil_ld's 5 um winding have more fringe outside their annulus, so both miss the check against the bare coil_lg's difference (14.7 and 28.9 points against 10), and both stand in signoff/pending. Their effect on the amplifier was measured by giving every coil Magic's whole capacitance in place of the formula's (magic_c below): at most 0.13 dB less S21 and 0.08 dB more NF, at ss_hot.
 
-coil_ls's Ls0 is 9.5 % above the current-sheet expression (bound 5 %). At the same D_in the difference is 9.5 % at 1.5 turns, 3.4 % at 2.5 turns and within 1 % at 1, 2 and 3 turns, so it comes from the half turn, which the expression spreads evenly round the coil. The test stays in as a listed miss.
+The one-and-a-half-turn coil_ls's Ls0 was 9.5 % above the current-sheet expression (bound 5 %). At the same D_in the difference is 9.5 % at 1.5 turns, 3.4 % at 2.5 turns and within 1 % at 1, 2 and 3 turns, so it comes from the half turn, which the expression spreads evenly round the coil. The test stood in as a listed miss until coil_ls went to two and a half turns (+3.8 %, below).
 
 S21, S11, K and NF at every corner with the coils apart (the coupled subcircuit without its K cards), coupled (as built) and coupled on Magic's capacitance to SUB (`make coupling-record`, run of 2026-12-26 on the extracted core, `signoff sim` of the sparam and noise benches without mismatch samples). K is the least over 0.1 to 10 GHz with the bench's 0.5 nH VSS wire, and with one 1.1 nH wire.
 
@@ -321,6 +321,50 @@ Failures and changes on the way:
 - make klayout-lvs failed once R_t was an rsil ("Netlists don't match"), because the CDL it writes turned only rppd lines into R elements. rsil lines are now converted too, and the kit's LVS passes.
 - A coil's Q on its extraction: with the inductor markers drawn, coil_ls and coil_ld now pass signoff's pex and their Q rows on the extraction (10.91 and 9.10 at tt, 7.17 and 6.05 at ss_hot). coil_lg does not. Its extraction adds Magic's 165 fF beyond the calculator's circuit (the leads', the underpass' and the spiral's fringe), and its Q at ss_hot falls from 10.05 to 8.29 against 10 (signoff/pending). signoff also refuses the extraction, since the 245 fF inside inductor2 is not counted as wiring.
 
+## Bond wires from stiff to their bounds
+
+The port table bounds each bond wire from above only, but every bench ran the wires at their bounds, so the rows were shown at one end of the range. With VDD, VDDO and VSSO stiff (1 pH, 0.1 mohm) the second cut gave S21 of 9.71 dB at ss_hot to 10.38 dB at tt, with VSS stiff S11 of -7.72 dB at ss_cold and -7.74 dB at ss_fast_passives_cold, and with every wire stiff S21 of 10.70 dB at ss_hot (`signoff sim signoff/lna.toml sparam` and `noise` at each sign-off corner, once benches/board.spice gave every wire a parameter). The tank, M2's gate and R_t returned to VDD, which had no RF ground on chip, since the decoupling sat behind 200 ohm. M1's drain current therefore closed through the VDD and VSS wires, so the supply wires were part of the tank's load, and the VSS wire carried M1's drain current in series with coil_ls and set half of the match's real part. The rows s21, s11, nf and rollett_k with stiff supplies, with a stiff VSS and with every wire stiff now stand in signoff/lna.toml.
+
+The fix ties VDD to the VSS landing on chip. The decoupling is 37 pF in six plates behind 2.6 ohm of rsil, so the cascode's signal current closes through it and not through the wires, and coil_ls alone sets the real part of the match. coil_ls went from one and a half turns (0.445 nH) to two and a half (12 um winding, D_in 60 um, 0.80 nH, same D_out within 1 um, so its cell stays within 33,000 um^2), R_t from 131 to 223 ohm (rsil 1.15 by 36 um), C_ex from 18 by 14.5 to 18 by 12.5 um and the low-gain rppd from 0.6 to 1.5 um long. Three plates were added in a band of their own above the core's right half, beside coil_ld, so the core is now L-shaped (396 by 221 um) inside the macro's outline, which is unchanged.
+
+The VDD wire now reaches the VSS landing through the decoupling as a second ground return, so the input loop's ground runs from zero to about 0.36 nH over the port table's range. C_ex centres the match on half of that range. The follower's drain still draws its output current through the VDDO wire, which is inherent to a source follower into a load on the board's ground. An inductive drain makes M5's gate-drain capacitance regenerative, so the gain at ss_hot is about 1.2 dB lower with a stiff VDDO wire than with 1 nH. Decoupling VDDO on chip would return the output current through the VSS wire, which M1's input loop shares (see "The second cut for margin", attempt 3).
+
+The attempts below ran on copies of the second cut's extracted sparam deck, with ideal elements in place of the parts not yet drawn and the kit's devices resized where named. "Bounds and stiff" sets each wire at its bound or at 1 pH and 0.1 mohm, in every combination, with K taken with one 1.1 nH VSS wire and the other wires at their bounds. "Three levels" adds half the bound, and takes K over every combination with the VSS wire at 1.1 nH in place of its bound.
+
+| # | Change | Run | Result |
+|---|---|---|---|
+| 1 | 40 pF with 0.5 ohm from VDD to the landing | the bounds, the three stiff cases and the 1.1 nH wire at tt, ss_hot and ss_cold | S21 10.69 to 13.71 dB, S11 at the bounds -6.2 to -6.7 dB, K -111 at 0.68 GHz (tt) |
+| 2 | as 1 with 0.45 nH more in series with coil_ls and R_t 212 ohm, damped by 0.3, 1 or 2 ohm | three levels at tt, ff_cold and ss_fast_passives_cold | K -145 with 0.3 ohm and -10 with 1 ohm; with 2 ohm S21 11.97 dB least and K 1.55 |
+| 3 | 37 pF with 2 ohm, coil_ls of two and a half turns (0.80 nH), R_t 219 ohm, C_ex 18 by 12.5 um | bounds and stiff at the five corners | S21 11.46 dB least (ss_hot, VDDO and VSS stiff), S11 -10.55 dB, K 1.21 |
+| 3b | 27 pF with 3 ohm, a 0.90 nH coil_ls, R_t 247 ohm, C_ex as before, R_g 92 ohm instead of 120 ohm | three levels at the five corners | S21 11.83 dB least, K 0.78 (1.20 with R_g at 120 ohm) |
+| 3c | 18.4 pF (the three plates that were there) with 3 ohm, the 0.90 nH coil_ls, R_t 247 ohm, C_ex 18 by 12.5 um | bounds and stiff at the five corners | S21 11.12 dB, S11 -8.10 dB (ss_fast_passives_cold, VDD and VDDO stiff), K 1.10 |
+
+Attempt 1 returned the cascode's current on chip, but the match lost the VSS wire's part of its real part, and the decoupling's resonance with the wires near 1 GHz was undamped. A larger coil_ls and a higher R_t gave the match and the gain back, and about 2 ohm of damping held K (attempts 2 and 3). A lower R_g raised the gain through the follower's regeneration and lost K with the 1.1 nH wire (3b), so R_g stays at 120 ohm, and R_t trades the last tenths of a dB of gain against K with that wire. The three existing plates alone left S11 at -8.1 dB with stiff supplies (3c), so the decoupling was doubled. coil_ls's 0.80 nH keeps its Q at ss_hot at 7.2, 10 % above its row, where a 0.90 nH coil in the same outline gave 6.7.
+
+The drawn core first had R_damp 20 um wide (1.85 ohm). K with the 1.1 nH VSS wire then fell to -49 at 0.72 GHz at ff_cold, the resonance of the decoupling with the VDD and VSS wires, which the copies with an ideal 2 ohm had damped. R_damp is 14 um wide (2.6 ohm), which leaves K 1.19 in the band at ss_fast_passives_cold. Over bounds and stiff at the five corners, R_t of 223 ohm gives the least S21 11.45 dB (ss_hot, VDDO and VSS stiff) with that K on the drawn core, where 229 ohm gave 11.52 dB and 1.15 on a copy of its first drawing. The straps from the VDD pin to R_damp and from the plates along the VSS bus to the landing add about 0.6 ohm and some 0.2 to 0.3 nH, which the C-only extraction does not carry. With the changes of attempt 3 as ideal elements and 2.5 ohm of damping, 0.3 nH in series with the 37 pF improved S11 from -10.87 to -12.48 dB and K with the 1.1 nH wire from 1.20 to 1.32, and moved the least S21 from 11.41 to 11.51 dB, so leaving the strap out of the sign-off is the cautious side.
+
+Figures of the fixed core from `signoff run signoff/lna.toml` on the extracted core with the coupled coils:
+
+| Figure | tt | ss_hot | ss_cold | ff_cold | ss_fast_passives_cold |
+|---|---|---|---|---|---|
+| S21 at the bounds (dB) | 14.88 | 13.32 | 14.54 | 15.66 | 15.87 |
+| S21, VDD, VDDO and VSSO stiff (dB) | 13.48 | 11.96 | 13.12 | 14.30 | 14.24 |
+| S21, VSS stiff (dB) | 13.94 | 12.54 | 13.68 | 14.61 | 14.62 |
+| S21, every wire stiff (dB) | 12.88 | 11.59 | 12.59 | 13.43 | 13.42 |
+| S11 worst of the four cases (dB) | -12.19 | -11.55 | -11.35 | -10.60 | -10.34 |
+| NF worst of the four cases (dB) | 2.60 | 3.69 | 2.25 | 1.73 | 1.75 |
+| K least of the four cases | 2.31 | 2.25 | 2.20 | 2.38 | 2.08 |
+| K, one 1.1 nH VSS wire | 1.65 | 1.91 | 1.69 | 1.41 | 1.19 |
+
+`make wires` runs the sparam and noise benches with every wire at 1 pH, half its bound and its bound, in every combination (81), at the four locked corners and the thirteen others of benches/wires.toml, which cover every crossing of tt, ss and ff with 1.08 and 1.32 V and -40 and 85 C and the passives against the transistors. Each wire keeps its bound's resistance there. Its worst figures are in doc/crossings.md.
+
+Goals of the second cut after this change (`signoff run signoff/lna.toml`). The gain at the bounds still meets 13 dB at every corner (13.32 dB at ss_hot), but its spread over the corners is 2.55 dB against 2.5. NF is 3.56 dB at ss_hot against 3.3 dB (3.72 dB before), the model's IIP3 -6.70 dBm at ss_fast_passives_cold against -6 dBm (-5.71 dBm before, the higher gain lowers it), K with one 1.1 nH wire 1.19 at ss_fast_passives_cold against 1.2 (1.53 before), the gain step 9.69 to 11.11 dB against 9 to 11 dB, and the supply current 11.68 mA at tt against 11.9 mA. Every row holds. coil_ls's higher DC resistance sits in M1's source, so M1 runs 1.6 % lower (5.33 mA at tt, 5.20 mA at ss_hot), inside the band of m1_current (5.15 to 5.68 mA).
+
+Failures on the way:
+
+- The first rebase of three planted faults lost the blank line between each patch's header and its first file line, because a shell substitution dropped the header's last newline. The patches were mended before the faults ran.
+- The macro's Metal1 tie from coil_ld's ring ran up to the core's bounding box, which is now the top of the decoupling's band, so it ended inside coil_ld's ring and tied nothing. layout/macro.py now ends each tie on the core's ring where the strap lands (146 um above the core's origin under coil_ld).
+
 ## Tests that a default tolerance passed
 
 pytest.approx adds an absolute tolerance of 1e-12 to its relative one, which is larger than every capacitance and most inductances in farads and henries. Five comparisons in the tests of the shield, the straps, the leads and the coupling therefore passed whatever the value. They now set abs=0. That showed the leads' test off by 2 % on coil_ld: at P1 the deck's C_ox shunts the input and takes R_dc^2 C_ox (0.31 pH) off the inductance that it reads, which the test now counts. The shield's hand calculation had kept coil_lg's old D_out of 294 um, which the same tolerance hid; it now takes the coil's own.
@@ -335,17 +379,12 @@ The second cut's first clean-clone CI passed in 18 min 50 s (commit c117f34), ag
 
 ## Thin margins to watch
 
-Figures are from `signoff run signoff/lna.toml` on the extracted core with the coupled coils, on the second cut (the clean-clone CI of commit c117f34 gave the same), unless named otherwise.
+Figures are from `signoff run signoff/lna.toml` on the extracted core with the coupled coils, with VDD tied to the VSS landing by the decoupling ("Bond wires from stiff to their bounds" above), unless named otherwise.
 
-- VDD - V(IBIAS) is 0.308 V at ss_cold and 0.309 V at ss_fast_passives_cold against the 0.3 V bound, set by M_b's V_GS at the mirror's current density and REFDRAIN's V_DS (0.324 V in the first cut). Over ten mismatch samples at ss_cold it falls to 0.303 V (`make crossings`).
-- The maximum input is -22.58 dBm at ff_cold with EN high, where M2's drain junction reaches the 1.5 V reverse limit that the project applies because the kit gives none (`make large-signal`). The hot corners are not run (signoff/pending).
-- S21 is 13.26 dB at ss_hot against the 11 dB limit and the 13 dB goal, and NF 3.72 dB there against 4.5 dB.
-- S11 is -11.7 dB at ss_fast_passives_cold against -8 dB.
-- K with one 1.1 nH VSS wire is 1.46 at ss_fast_passives_cold in low gain and 1.53 there in high gain.
-- IIP3 is -5.71 dBm at ss_fast_passives_cold against the -10 dBm limit (model), where the input stage's own intercept is lowest.
-- M6's V_DS - V_DSAT is 0.159 V at ss_cold against 0.1 V, since M6 runs at the reference's density (0.213 V in the first cut).
-- Over ten mismatch samples at tt the supply current spreads from 11.49 to 12.23 mA. The extracted netlist draws each finger's mismatch on its own, so this spread is narrower than the schematic's, where each half of a device had one draw.
-- The rppd model prints "voltage is greater than specified by vmax" at the operating point of the resistors with their body at VSS and both ends near VDD. Every run converges, but at ff_hot_low one operating point converged to a wrong solution (see "Power-down and low gain").
-- The gain step is 9.25 dB at ss_fast_passives_cold against its 8 dB bound, and the wake-up 0.83 us at ss_hot against 1 us.
-- The low-gain IIP3 of the model is +0.50 dBm at ss_fast_passives_cold against the -3 dBm goal, and +3.57 dBm at tt against 0 dBm.
-- The shielded coil_lg's Q at 2.44 GHz is 10.05 at ss_hot on its model against its row's 10 (`signoff sim signoff/coil_lg.toml coil_q --schematic`), and 8.29 on its extraction with the drawn capacitance (signoff/pending).
+- VDD - V(IBIAS) is 0.308 V at ss_cold and 0.309 V at ss_fast_passives_cold against the 0.3 V bound, set by M_b's V_GS at the mirror's current density and REFDRAIN's V_DS (0.324 V in the first cut). Over ten mismatch samples at ss_cold it falls to 0.296 V in one sample, below the bound (`make crossings`, signoff/pending), where the second cut's samples stayed above 0.303 V.
+- The maximum input is -23.33 dBm at ff_cold with EN high, where M2's drain junction reaches the 1.5 V reverse limit that the project applies because the kit gives none (`make large-signal`). The hot corners are not run (signoff/pending).
+- S21 is 11.59 dB at ss_hot with every wire stiff against the 11 dB limit, and 11.27 dB at fast transistors with slow passives, 1.08 V and 85 C with VDDO and VSS stiff and VDD and VSSO at their bounds (`make wires`), which no row of CI runs. NF is 3.69 dB at ss_hot with stiff supplies against 4.5 dB.
+- S11 is -10.3 dB at ss_fast_passives_cold with stiff supplies against -8 dB, and -9.6 dB at slow transistors with fast passives, 1.32 V and 85 C in the sweep of `make wires`.
+- K with one 1.1 nH VSS wire is 1.19 at ss_fast_passives_cold in high gain, in the band (2.34 GHz).
+- IIP3 is -6.70 dBm at ss_fast_passives_cold against the -10 dBm limit (model), where the follower's own intercept is lowest.
+- M1 runs at 5.20 mA at ss_hot against the lower bound of 5.15 mA of m1_current, since coil_ls's DC resistance sits in its source.
