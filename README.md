@@ -16,7 +16,7 @@ A 2.44 GHz low-noise amplifier for the 2.40 to 2.48 GHz receive path of a Wi-Fi 
                         R_b1 -- VB      DEGEN -- coil_ls --- VSS
 ```
 
-The match resonates C_pad, coil_lg, C_in and M1's gate capacitance (topped up by C_ex from gate to source) at 2.44 GHz, and coil_ls sets the real part. The tank, M2's gate and R_t return to VDD, and the core's decoupling (37 pF behind 2.6 ohm) ties VDD to the VSS landing, where coil_ls's ground end arrives. The cascode's signal current therefore closes on chip, and neither the VDD nor the VSS bond wire sits in the tank's load or in the real part of the match. The VDD wire reaches the landing through the decoupling as a second ground return, so the input loop's ground runs from zero to about 0.36 nH over the port table's range, and C_ex centres the match on half of it. The tank's loaded resistance, R_t with coil_ld and the follower's input, sets the gain. The follower draws its output current from VDDO through a bond wire of its own, and that wire's inductance makes M5's gate-drain capacitance slightly regenerative, so S21 with a stiff VDDO wire is 1.2 to 1.4 dB lower than with 1 nH. R_t is an rsil resistor, whose resistance rises with temperature as M1's transconductance falls, so the gain holds over temperature. The reference current enters at IBIAS into M_b, two of M1's unit fingers (ratio 28), whose drain sits at the source of a small cascode M_c with its gate on VDD. M_b's drain then sits one cascode V_GS below VDD, where M1's and M6's drains sit, so both copies follow IBIAS and not the supply. M6 takes its gate from the same reference through R_f6.
+The match resonates C_pad, coil_lg, C_in and M1's gate capacitance (topped up by C_ex from gate to source) at 2.44 GHz, and coil_ls sets the real part. The tank, M2's gate and R_t return to VDD, and the core's decoupling (37 pF behind 2.6 ohm) ties VDD to the VSS landing, where coil_ls's ground end arrives. The cascode's signal current therefore closes on chip, and neither the VDD nor the VSS bond wire sits in the tank's load or in the real part of the match. The VDD wire reaches the landing through the decoupling as a second ground return, so the input loop's ground runs from zero to about 0.36 nH over the port table's range, and C_ex centres the match on half of it. The tank's loaded resistance, R_t with coil_ld and the follower's input, sets the gain. The follower draws its output current from VDDO through a bond wire of its own, and that wire's inductance makes M5's gate-drain capacitance slightly regenerative, so S21 with a stiff VDDO wire is 1.2 to 1.4 dB lower than with 1 nH. R_t is an rsil resistor, whose resistance rises with temperature as M1's transconductance falls, so the gain holds over temperature. The reference current enters at IBIAS into M_b, two of M1's unit fingers (ratio 28), whose drain sits at the source of a small cascode M_c with its gate on VDD. M_b's drain then sits one cascode V_GS below VDD, where M1's and M6's drains sit, so both copies follow IBIAS, and not the supply, at the sign-off corners. M6 takes its gate from the same reference through R_f6.
 
 ## Ports
 

@@ -69,7 +69,7 @@ The core's pins are labelled on its edges in layout/lna_core.py. The table lists
 
 ## Bias and power-up
 
-IBIAS takes a reference current of 200 uA, which your bias generator pushes in from VDD. The generator must keep regulating while its output sits at V(IBIAS), and the amplifier leaves it a compliance of VDD - V(IBIAS). The specification asks for at least 0.3 V, and the least that the amplifier leaves is 0.3085 V at ss_cold. Expect the supply currents below, which include the 200 uA of IBIAS. The reference's drain sits one cascode V_GS below VDD, where M1's drain sits, so M1's and the follower's currents stay within 5 % of their typical values over supply, temperature and process (rows m1_current and follower_current).
+IBIAS takes a reference current of 200 uA, which your bias generator pushes in from VDD. The generator must keep regulating while its output sits at V(IBIAS), and the amplifier leaves it a compliance of VDD - V(IBIAS). The specification asks for at least 0.3 V, and the least that the amplifier leaves is 0.3085 V at ss_cold. Expect the supply currents below, which include the 200 uA of IBIAS. The reference's drain sits one cascode V_GS below VDD, where M1's drain sits, so M1's and the follower's currents stay within 5 % of their typical values at the sign-off corners (rows m1_current and follower_current). At fast transistors with 1.32 V and 85 C both run above that band.
 
 | Corner | VDD (V) | Temperature (C) | Supply current (mA) | VDDO alone (mA) | VDD - V(IBIAS) (V) |
 |---|---|---|---|---|---|
