@@ -267,7 +267,7 @@ From a fresh clone, `make` runs the main job and `make test` runs the checks, an
 
 `make test` prints one line as each long stage starts (`test: pytest`, `test: rules`, `test: klayout-lvs`, `test: coil-check`, `test: macro-check` and `test: signoff run` for each configuration). coil-check reads signoff/pending: a miss listed there under coil_check:COIL:ITEM is printed and does not fail, and a listed item that passes fails the run until its row is removed. It ends with the results table of each configuration (for example build/signoff/lna/spec/table.md), which gives the worst value of every row and the corner where it occurs. A missing table fails the run.
 
-On a fresh clone on an 8-core machine, with an empty HOME, shared/ beside it and no earlier `make`, `bash .ci/run` (which first installs make, patch and rsync with apt-get, then runs `make test` and last prints its own time) took 18 min 50 s on commit c117f34. Of that, `signoff run signoff/lna.toml` took its rows 648 s, the model in both gain modes among them, and its four planted faults 147 s, since each fault reruns its row at every corner and the faults run side by side. Before the second cut, on commit cb0badf, CI took 29 min 37 s and the faults 671 s: vb6_pulldown_left_out then reran the 30 us transient of the modes bench at every corner, and its row is now on the short off bench.
+On a fresh clone on an 8-core machine, with an empty HOME, shared/ beside it and no earlier `make`, `bash .ci/run` (which first installs make, patch and rsync with apt-get, then runs `make test` and last prints its own time) took 19 min 39 s on commit 7fb5b7a, and its values.csv of signoff/lna.toml matched the run that the figures above come from, row for row. Of that, `signoff run signoff/lna.toml` took its rows 673 s, the model in both gain modes and the twelve rows with stiff bond wires among them, and its four planted faults 149 s, since each fault reruns its row at every corner and the faults run side by side.
 
 ## Commands
 

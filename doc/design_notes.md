@@ -377,6 +377,10 @@ The first clean-clone CI with the macro ran past 30 minutes: `signoff run signof
 
 The second cut's first clean-clone CI passed in 18 min 50 s (commit c117f34), against 29 min 37 s before it (commit cb0badf). `signoff run signoff/lna.toml` took 648 s for its rows and 147 s for its four faults, which run side by side. The faults had taken 671 s, and the longest of them was vb6_pulldown_left_out, whose row turn_off reran the modes bench's 30 us transient at every corner, one run after another. Its row is now off_current_ibias_left_on on the off bench (5 us, about 13 s a run).
 
+## CI's time with the bond wires' range
+
+The twelve rows with stiff bond wires add three sparam and three noise runs at each corner. The clean-clone CI of commit 7fb5b7a passed in 19 min 39 s, against 18 min 50 s for the second cut (commit c117f34): `signoff run signoff/lna.toml` took 673 s for its rows and 149 s for its faults. Its values.csv matched the local run that the documents cite, row for row.
+
 ## Thin margins to watch
 
 Figures are from `signoff run signoff/lna.toml` on the extracted core with the coupled coils, with VDD tied to the VSS landing by the decoupling ("Bond wires from stiff to their bounds" above), unless named otherwise.
