@@ -231,14 +231,13 @@ crossings: coils $(GDS)
 # and its bound, in every combination, at every corner of the stated ranges
 # (the sign-off corners and those of benches/wires.toml), outside sign-off.
 # Each wire keeps its bound's resistance.
-WIRE_CORNERS = $(shell awk -F'"' '/^\[\[corner\]\]/ { want = 1; next } want && /^name/ { print $$2; want = 0 }' \
-	signoff/lna.limits.toml benches/wires.toml | paste -sd, -)
+WIRE_CORNERS = $(shell $(PYTHON) -c "from lnamodel.sweeps import corners; print(','.join(corners('benches/wires.toml')))")
 WIRE_GRID := --at vdd_inductance=1e-12,0.5e-9,1e-9 --at vddo_inductance=1e-12,0.5e-9,1e-9 \
 	--at vss_inductance=1e-12,0.25e-9,0.5e-9 --at vsso_inductance=1e-12,0.5e-9,1e-9
 
 wires: coils $(GDS)
 	@mkdir -p build/wires
-	@[ -n "$(WIRE_CORNERS)" ] || { echo "wires: no corner found in signoff/lna.limits.toml and benches/wires.toml"; exit 1; }
+	@[ -n "$(WIRE_CORNERS)" ] || { echo "wires: no corner read from benches/wires.toml and the file it includes"; exit 1; }
 	@for bench in sparam noise; do \
 		log=build/wires/$$bench.txt; \
 		command="signoff sim benches/wires.toml $$bench --corner $(WIRE_CORNERS) --samples 0 -j 8 $(WIRE_GRID)"; \

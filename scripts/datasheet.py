@@ -1439,8 +1439,7 @@ def render(data):
     temperature_source = sources["sparam"] if sources["sparam"] == sources["noise"] else (
         f"{sources['sparam']} and {sources['noise']}")
     temperature_command = TEMPERATURE_CSV[1]
-    supply_words = [f"{supply:g}" for supply in supplies]
-    supply_words = ", ".join(supply_words[:-1]) + " and " * (len(supply_words) > 1) + supply_words[-1]
+    supply_words = words([f"{supply:g}" for supply in supplies])
     temperature_text = (
         f"`{temperature_command}` runs the sparam and noise benches at the tt process from {temperatures[0]:g} to "
         f"{temperatures[-1]:g} C, with VDD and VDDO at {supply_words} V "
